@@ -1,0 +1,100 @@
+# Ouray-Trip build
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+
+CELLS := bandgap_comparator divider supply_detector output_stage level_up level_down
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/ouray_trip.toml
+CORNER ?= tt
+
+.PHONY: all netlist engine sim block signoff pending unit rtl-test test runs clean
+
+# Run the whole circuit at the typical corner
+all: netlist engine
+	signoff sim $(CONFIG) system --corner tt
+
+netlist: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit
+# Each run keeps its undo buffer in memory, because xschem runs that start
+# together and share one undo folder can exit 1 with no netlist.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Compile the trim engine for d_cosim
+engine: build/engine/trim_engine.vvp
+
+build/engine/trim_engine.vvp: rtl/trim_engine.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Run one bench at one corner while designing
+sim: netlist engine
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run one block deck at the typical corner
+# Block decks name the project and the kit as $ROOT and $PDK_ROOT.
+block: netlist engine
+	@test -n "$(BLOCK)" || { echo "usage: make block BLOCK=name"; exit 1; }
+	@mkdir -p build/blocks/$(BLOCK)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$(BLOCK)/
+	echo 'set num_threads=1' >> build/blocks/$(BLOCK)/.spiceinit
+	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' spice/trim_engine.spice \
+	  > build/blocks/$(BLOCK)/trim_engine.spice
+	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' benches/blocks/$(BLOCK).sp \
+	  > build/blocks/$(BLOCK)/deck.sp
+	cd build/blocks/$(BLOCK) && ngspice -b deck.sp | tee deck.log
+
+# Run every check of every configuration
+signoff: netlist engine
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+rtl-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_engine_tb.vvp rtl/trim_engine.sv tests/rtl/trim_engine_tb.sv
+	cd build/rtl && vvp -n trim_engine_tb.vvp
+
+unit: rtl-test
+	$(PYTHON) -m pytest -q tests
+
+test: signoff pending unit
+
+clean:
+	rm -rf build
+
+# Record the design-review runs
+# The mirror run widens MP1 by 1 % in a copy of the core netlist.
+runs: netlist engine
+	@mkdir -p build/runs/nominal build/runs/mirror build/runs/vddc_loss
+	for run in nominal mirror vddc_loss; do \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/$$run/; \
+	  echo 'set num_threads=1' >> build/runs/$$run/.spiceinit; \
+	done
+	cp build/netlist/bandgap_comparator.spice build/runs/nominal/core.spice
+	sed 's/^\(XMP1 .*\) w=16u /\1 w=16.16u /' build/netlist/bandgap_comparator.spice > build/runs/mirror/core.spice
+	grep -q 'XMP1 .* w=16.16u' build/runs/mirror/core.spice
+	for run in nominal mirror; do \
+	  cp benches/runs/core_balance.sp build/runs/$$run/; \
+	  (cd build/runs/$$run && ngspice -b core_balance.sp > core_balance.log); \
+	  echo "== core balance, $$run"; grep -E '^(vb_star|vbe2|core_ua|per_unit_na) ' build/runs/$$run/core_balance.log; \
+	done
+	cd build/runs/vddc_loss && sed -e 's|\$$ROOT|$(CURDIR)|g' $(CURDIR)/benches/runs/vddc_loss.sp > deck.sp && \
+	  { cat $(CURDIR)/build/netlist/*.spice; echo '.lib cornerMOShv.lib mos_tt'; echo '.lib cornerMOSlv.lib mos_tt'; \
+	    echo '.lib cornerRES.lib res_typ'; echo '.lib cornerHBT.lib hbt_typ'; echo '.param vcore=1.2'; \
+	    echo '.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12'; } > cells.spice && \
+	  sed -i '2i .include cells.spice' deck.sp && ngspice -b deck.sp > deck.log
+	@echo "== core supply removed during a search"; grep '^at ' build/runs/vddc_loss/deck.log

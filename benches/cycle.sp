@@ -1,0 +1,86 @@
+Ouray-Trip power cycle, brown-out and recovery without the core supply
+.include $ROOT/spice/ouray_trip.spice
+
+* Rail through 1 ohm with ripple
+* 10 us power-up, dip to 2.6 V, dip to 1.0 V, power-down, 1 ms power-up
+Vramp ramp 0 PWL(0 0 10u {vdd} 60u {vdd} 61u 2.6 80u 2.6 81u {vdd} 120u {vdd} 121u 1.0 140u 1.0
++ 141u {vdd} 190u {vdd} 200u 0 220u 0 1220u {vdd})
+Vripple src ramp SIN(0 10m 100k 12u)
+Rsource src VDD 1
+
+* Code 16 on the trim straps, test enable low
+Rtrim4 VDD trim4 1k
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+Rscode0 scode0 0 1k
+Rscode1 scode1 0 1k
+Rscode2 scode2 0 1k
+Rscode3 scode3 0 1k
+Rscode4 scode4 0 1k
+Rtest test_en 0 1k
+
+* Core supply absent until the end, then raised with force high
+Vcore VDDC 0 PWL(0 0 1270u 0 1271u {vcore})
+Rforce VDDC force 1k
+
+Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
++ ouray_trip
+Cload rst_n 0 1p
+Cflag flag 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n) v(ramp)
+tran 100n 1310u 0 100n
+let errors = 0
+let half = v(rst_n) - 0.5*v(vdd)
+
+* Check released states
+foreach t 55u 115u 185u 1265u 1305u
+  meas tran rail find v(vdd) at=$t
+  meas tran out find v(rst_n) at=$t
+  if out < 0.9*rail
+    echo "error: rst_n at $&out V with the rail at $&rail V, t = $t"
+    let errors = errors + 1
+  end
+end
+
+* Check locked states, including the 1 ms ramp at 2.6 V
+meas tran rail_top find v(ramp) at=170u
+let t_ramp = 220u + 1000u * 2.6 / rail_top
+foreach t 75u 135u 195u $&t_ramp
+  meas tran rail find v(vdd) at=$t
+  meas tran out find v(rst_n) at=$t
+  if out > 0.3
+    echo "error: rst_n at $&out V with the rail at $&rail V, t = $t"
+    let errors = errors + 1
+  end
+end
+
+* Time each release from the rail passing 2.94 V
+let release_us = 0
+foreach start 0 140u 220u
+  let t_rail = -1
+  let t_out = -1
+  meas tran t_rail when v(vdd)=2.94 rise=1 from=$start
+  meas tran t_out when half=0 rise=1 from=$start
+  if t_rail < 0
+    echo "error: the rail never passed 2.94 V after $start"
+    quit 1
+  end
+  if t_out < 0
+    echo "error: rst_n never released after $start"
+    quit 1
+  end
+  let wait_us = (t_out - t_rail) * 1e6
+  echo "release after $start: $&wait_us us"
+  if wait_us > release_us
+    let release_us = wait_us
+  end
+end
+
+print errors release_us
+.endc
+.end

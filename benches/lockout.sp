@@ -1,0 +1,73 @@
+Ouray-Trip lockout delay below the falling trip
+.include $ROOT/spice/ouray_trip.spice
+
+* Rail through 1 ohm, slow fall to find the falling trip
+Vramp src 0 PWL(0 0 10u {vdd} 40u {vdd} 240u 2.5)
+Rsource src VDD 1
+
+* Code 16 on the trim straps, search path idle
+Rtrim4 VDD trim4 1k
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+Rscode0 scode0 0 1k
+Rscode1 scode1 0 1k
+Rscode2 scode2 0 1k
+Rscode3 scode3 0 1k
+Rscode4 scode4 0 1k
+Rforce force 0 1k
+Rtest test_en 0 1k
+Vcore VDDC 0 {vcore}
+
+Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
++ ouray_trip
+Cload rst_n 0 1p
+Cflag flag 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n)
+
+* Measure the falling trip
+tran 100n 240u 0 100n
+let half = v(rst_n) - 0.5*v(vdd)
+let t_down = -1
+meas tran t_down when half=0 fall=1 from=40u
+if t_down < 0
+  echo "error: rst_n never asserted on the slow fall"
+  quit 1
+end
+meas tran fall_v find v(vdd) at=$&t_down
+meas tran v_start find v(vdd) at=35u
+let v_low = fall_v - 0.1
+set fall = $&fall_v
+
+* Step 100 mV below it from the corner's rail, then from 3.6 V
+alter @vramp[pwl] = [ 0 0 10u $&v_start 40u $&v_start 40.1u $&v_low 55u $&v_low 56u 3.6 90u 3.6 90.1u $&v_low 105u $&v_low ]
+tran 20n 105u 0 50n
+let half = v(rst_n) - 0.5*v(vdd)
+let delay_us = -1
+foreach t_step 40u 90u
+  meas tran high find half at=$t_step
+  if high < 0
+    echo "error: rst_n is not released before the step at $t_step"
+    quit 1
+  end
+  let t_lock = -1
+  meas tran t_lock when half=0 fall=1 from=$t_step
+  if t_lock < 0
+    echo "error: rst_n never asserted after the step at $t_step"
+    quit 1
+  end
+  let step_delay = (t_lock - $t_step) * 1e6
+  echo "step at $t_step: $&step_delay us"
+  if step_delay > delay_us
+    let delay_us = step_delay
+  end
+end
+
+echo "fall_v = $fall"
+print delay_us
+.endc
+.end

@@ -1,0 +1,53 @@
+* Ouray-Trip top level
+
+.subckt ouray_trip VDD VSS VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4
++ force test_en rst_n flag
+
+* Comparator core and divider
+Xdivider VDD VSS trim0 trim1 trim2 trim3 trim4 scode_hv0 scode_hv1 scode_hv2 scode_hv3 scode_hv4
++ force_hv hyst_n base casc divider
+Xcore VDD VSS base casc cmp bandgap_comparator
+
+* Rail detector and output
+Xdetector VDD VSS valid supply_detector
+Xoutput VDD VSS cmp valid force_hv hyst_n rst_n flag_hv output_stage
+
+* Search path shifters
+* test_en gates every shifter, so an unreset engine on a live VDDC cannot
+* reach the divider or rst_n in mission.
+Xup0 VDD VDDC VSS scode0 test_en scode_hv0 level_up
+Xup1 VDD VDDC VSS scode1 test_en scode_hv1 level_up
+Xup2 VDD VDDC VSS scode2 test_en scode_hv2 level_up
+Xup3 VDD VDDC VSS scode3 test_en scode_hv3 level_up
+Xup4 VDD VDDC VSS scode4 test_en scode_hv4 level_up
+Xupforce VDD VDDC VSS force test_en force_hv level_up
+Xdown VDDC VSS flag_hv flag level_down
+
+* Estimated wire loads
+Cw_base base VSS 40f
+Cw_casc casc VSS 30f
+Cw_cmp cmp VSS 15f
+Cw_valid valid VSS 10f
+Cw_hyst hyst_n VSS 20f
+Cw_force force_hv VSS 40f
+Cw_flag_hv flag_hv VSS 10f
+Cw_scode0 scode_hv0 VSS 15f
+Cw_scode1 scode_hv1 VSS 15f
+Cw_scode2 scode_hv2 VSS 15f
+Cw_scode3 scode_hv3 VSS 15f
+Cw_scode4 scode_hv4 VSS 15f
+Cw_rst rst_n VSS 50f
+Cw_trim0 trim0 VSS 20f
+Cw_trim1 trim1 VSS 20f
+Cw_trim2 trim2 VSS 20f
+Cw_trim3 trim3 VSS 20f
+Cw_trim4 trim4 VSS 20f
+Cw_scode_in0 scode0 VSS 20f
+Cw_scode_in1 scode1 VSS 20f
+Cw_scode_in2 scode2 VSS 20f
+Cw_scode_in3 scode3 VSS 20f
+Cw_scode_in4 scode4 VSS 20f
+Cw_force_in force VSS 20f
+Cw_test test_en VSS 20f
+Cw_flag flag VSS 20f
+.ends

@@ -1,0 +1,63 @@
+# Design notes
+
+These notes keep the runs behind the design-review findings and every design failure met on the way to the first working circuit. Every figure here comes from the schematic (no layout exists yet) and names the command that made it. Design runs were made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0`, which is `make sim BENCH=... CORNER=...` without the mismatch samples.
+
+## Design-review runs
+
+### DR1: core balance and mirror error
+
+`make runs` sweeps the core's base through 330 kohm (the divider's source resistance) with the rail at 3.3 V and `casc` at 0.74 of it, at tt and 27 C, and reports the balance point.
+
+| run | VB* | Vbe2 at balance | core current | current per Q2 unit |
+|---|---|---|---|---|
+| nominal core | 1.0263 V | 0.5738 V | 2.03 uA | 31.7 nA |
+| MP1 1 % wider | 1.0249 V | 0.5737 V | 2.02 uA | 31.6 nA |
+
+A 1 % wider mirror output device lowers VB* by 1.4 mV, which is about 3.8 mV at the rail through the divider ratio of 2.8. The source degeneration of 0.2 V keeps this well under the 0.66 V per unit error that an undegenerated mirror gives at the base. Vbe2 sits at 0.57 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so the absolute VB* carries a model risk that the trim absorbs.
+
+The untrimmed trip over the 30 mismatch samples of the `trip` bench at tt had a sigma of 19 mV over the 25 samples that finished in the first design run, before the solver settings below were fixed. The sign-off run's own figure is in the README.
+
+### DR2: no core supply
+
+The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the design runs the highest `rst_n` during the 10 us and 1 ms ramps to 2.80 V was 0.6 mV at tt, 0.8 mV at slow_cold and 0.6 mV at fast_hot, and the `cycle` bench counted no errors at any corner.
+
+`make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us.
+
+| time | condition | `rst_n` | `force_hv` |
+|---|---|---|---|
+| 28 us | VDDC up, `force` low | 3.30 V | 0 V |
+| 58 us | `force` high | 0 V | 3.30 V |
+| 88 us | VDDC removed, `test_en` still high | 0 V | 3.30 V |
+| 118 us | `test_en` low | 3.30 V | 0 V |
+
+With `test_en` low, which is the mission state, `force_hv` is low whatever VDDC and the engine do. With `test_en` high and VDDC lost, the shifter latch keeps its last state, so `force_hv` stays high until `test_en` falls. The plan wanted `force_hv` to read low whenever VDDC is lost. A rail-side pull strong enough to flip the latch draws microamps while VDDC is up, so the first cut relies on `test_en` instead, and a test-mode-only detector is listed in `signoff/pending`.
+
+### DR4: release on slow and fast power-ups
+
+The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at 0 V. `release_us` is the longest time from the rail passing 2.94 V to `rst_n` rising through half the rail. The design runs gave 0.86 us at tt, 1.20 us at slow_cold and 0.76 us at fast_hot, all against the 20 us limit, so the supply detector leaves its off state on the 1 ms ramp as well.
+
+## Design failures
+
+**VB* rose with temperature.** With R2 at 250 kohm VB* rose from 1.073 V at -40 C to 1.102 V at 125 C, about 0.18 mV/K, too much PTAT. R2 was cut to 224 kohm, which leaves 2.7 mV of spread from -40 to 125 C in a DC sweep of the core alone.
+
+**Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail, and it varied from 15 to 35 nA over the corners. The sink is now five 0.5u/20u devices in series and draws a few nA.
+
+**Solver stopped with Q1 saturated.** In lockout `cmp` fell to 0.46 V, Q1 saturated deeply and the transient stopped with "timestep too small" at each flip. A clamp NMOS (MCL, gate on `casc`, a quarter of MC1's W/L) now holds `cmp` just under Q1's collector, so Q1 never saturates, and the swing that the output stage needs is smaller.
+
+**Hysteresis switch kicked the base.** With the hysteresis segment in the middle of the string, its switch's gate swing coupled into the high-impedance string. At slow_cold the base rose by 6 mV each time lockout was asserted, and the loop settled into a relaxation oscillation at the falling trip. The hysteresis segment is now the top one, where its switch's kick lands on a node held by the rail and dies in nanoseconds.
+
+**Chatter at the trip.** Near balance `cmp` moves slowly, and the ripple moved it back across the output stage's 21 mV window before the hysteresis took hold. The first stage now sinks about three times more while released (MN1W, MN1E), which opens a window of a few hundred mV on `cmp`. The hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond and the core's short wrong-way swing after a fast base step cannot undo the decision.
+
+**Symmetric level-shifter latch.** With VDDC absent both latch inputs are off, so the cross-coupled pair rose with the rail in a perfectly balanced state, and the solver stopped where it resolved. The latch now has a stronger MLP1 and a keeper on `q` (MQD), so it powers up with `q` low and still has no static current.
+
+**Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter.
+
+**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
+
+**Trim straps as stiff nodes.** A strap through 1 kohm into a bare gate made a picosecond node that stopped the solver. The top level now carries 20 fF of estimated wire load on every input port.
+
+**Engine clock set the time step.** With the 10 MHz clock as an analog source through a kit buffer, the search alone ran for more than 18 CPU minutes, because every clock edge set the time step of the whole macro. The clock is now a digital oscillator inside the co-simulation, and it reaches no analog block. The engine's dac bridges also give 1 ns edges, because 200 ps edges into the kit buffers stopped the solver at a code change.
+
+**Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile now sets `PDK := ihp-sg13g2`.
+
+**Supply detector window.** A first detector (an rppd tap into an NMOS with a long PMOS load) had a rising threshold from 1.86 to 2.86 V over the corners, with slow_cold above the 2.55 V budget, because the load current grows with the square of the rail. The present detector sets its current with R1 and trips where a PMOS Vsg plus an NMOS Vgs fits the rail, from 1.98 to 2.27 V over five corners in its block bench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines).
