@@ -10,10 +10,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
 CORNER ?= tt
 
-.PHONY: all netlist engine sim block signoff pending unit rtl-test test runs clean
+.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs clean
 
 # Run the whole circuit at the typical corner
-all: netlist engine
+all: setup netlist engine
 	signoff sim $(CONFIG) system --corner tt
 
 netlist: $(NETLISTS)
@@ -68,10 +68,15 @@ rtl-test:
 	iverilog -g2012 -Wall -o build/rtl/trim_engine_tb.vvp rtl/trim_engine.sv tests/rtl/trim_engine_tb.sv
 	cd build/rtl && vvp -n trim_engine_tb.vvp
 
-unit: rtl-test
+# Install the test runner where it is missing
+setup:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
+	@mkdir -p $(HOME)/.xschem
+
+unit: setup rtl-test
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pending unit
+test: setup signoff pending unit
 
 clean:
 	rm -rf build

@@ -8,27 +8,12 @@ Vramp ramp 0 PWL(0 0 10u {vdd} 60u {vdd} 61u 2.6 80u 2.6 81u {vdd} 120u {vdd} 12
 Vripple src ramp SIN(0 10m 100k 12u)
 Rsource src VDD 1
 
-* Code 16 on the trim straps, test enable low
-Rtrim4 VDD trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
-Rscode0 scode0 0 1k
-Rscode1 scode1 0 1k
-Rscode2 scode2 0 1k
-Rscode3 scode3 0 1k
-Rscode4 scode4 0 1k
-Rtest test_en 0 1k
+* Mission pins, code 16
+.include $ROOT/benches/mission_pins.spice
 
 * Core supply absent until the end, then raised with force high
 Vcore VDDC 0 PWL(0 0 1270u 0 1271u {vcore})
 Rforce VDDC force 1k
-
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cflag flag 0 10f
 
 .control
 set num_threads=1

@@ -5,25 +5,10 @@ Ouray-Trip rail current after release
 Vramp src 0 PWL(0 0 10u {vdd})
 Rsource src VDD 1
 
-* Code 16 on the trim straps, search path idle
-Rtrim4 VDD trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
-Rscode0 scode0 0 1k
-Rscode1 scode1 0 1k
-Rscode2 scode2 0 1k
-Rscode3 scode3 0 1k
-Rscode4 scode4 0 1k
-Rforce force 0 1k
-Rtest test_en 0 1k
+* Mission pins, code 16
+.include $ROOT/benches/mission_pins.spice
 Vcore VDDC 0 {vcore}
-
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cflag flag 0 10f
+Rforce force 0 1k
 
 .control
 set num_threads=1

@@ -1,38 +1,30 @@
 Ouray-Trip output during slow and fast ramps to 2.80 V
 .include $ROOT/spice/ouray_trip.spice
 
-* Rail through 1 ohm, 0 to 2.80 V in 10 us
-Vramp src 0 PWL(0 0 10u 2.8 60u 2.8)
+* Rail through 1 ohm, 0 to 2.80 V in 10 us, held 50 us, then up to the
+* corner's rail to show that the part releases
+Vramp src 0 PWL(0 0 10u 2.8 60u 2.8 70u {vdd} 100u {vdd})
 Rsource src VDD 1
 
-* Code 16 on the trim straps, no core supply
-Rtrim4 VDD trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
-Rscode0 scode0 0 1k
-Rscode1 scode1 0 1k
-Rscode2 scode2 0 1k
-Rscode3 scode3 0 1k
-Rscode4 scode4 0 1k
-Rforce force 0 1k
-Rtest test_en 0 1k
+* Mission pins, code 16
+.include $ROOT/benches/mission_pins.spice
 Vcore VDDC 0 0
-
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cflag flag 0 10f
+Rforce force 0 1k
 
 .control
 set num_threads=1
 save v(vdd) v(rst_n)
 
 * Fast ramp
-tran 20n 60u 0 100n
-meas tran top max v(rst_n)
-meas tran bottom min v(rst_n)
+tran 20n 100u 0 100n
+meas tran top max v(rst_n) from=0 to=60u
+meas tran bottom min v(rst_n) from=0 to=60u
+meas tran released find v(rst_n) at=99u
+meas tran rail find v(vdd) at=99u
+if released < 0.9*rail
+  echo "error: rst_n is not released at $&rail V after the fast ramp"
+  quit 1
+end
 let excursion = top
 if abs(bottom) > abs(top)
   let excursion = bottom
@@ -40,10 +32,16 @@ end
 set peak_fast = $&excursion
 
 * Slow ramp
-alter @vramp[pwl] = [ 0 0 1m 2.8 1.05m 2.8 ]
-tran 1u 1.05m 0 2u
-meas tran top max v(rst_n)
-meas tran bottom min v(rst_n)
+alter @vramp[pwl] = [ 0 0 1m 2.8 1.05m 2.8 1.06m $&rail 1.09m $&rail ]
+tran 1u 1.09m 0 2u
+meas tran top max v(rst_n) from=0 to=1.05m
+meas tran bottom min v(rst_n) from=0 to=1.05m
+meas tran released find v(rst_n) at=1.089m
+meas tran rail find v(vdd) at=1.089m
+if released < 0.9*rail
+  echo "error: rst_n is not released at $&rail V after the slow ramp"
+  quit 1
+end
 let excursion = top
 if abs(bottom) > abs(top)
   let excursion = bottom

@@ -56,7 +56,7 @@ set errors = 0
 
 * Run the function test
 echo "output_stage: function transient at the corner's vdd"
-save v(vdd) v(cmp) v(core_src) v(rst_n) v(hyst_n) v(flag_hv) i(vmeter)
+save v(vdd) v(cmp) v(core_src) v(rst_n) v(hyst_n) v(xdut.lock) v(flag_hv) i(vmeter)
 tran 5n 310u 0 20n
 let vhalf = 0.5 * vecmax(v(vdd))
 
@@ -115,7 +115,7 @@ let t_hyst = -1
 let t_out = -1
 if thr_fall > 0
   meas tran t_cmp when v(cmp)=$&thr_fall fall=1 from=300u
-  meas tran t_hyst when v(hyst_n)=$&vhalf rise=1 from=300u
+  meas tran t_hyst when v(xdut.lock)=$&vhalf rise=1 from=300u
   meas tran t_out when v(rst_n)=$&vhalf fall=1 from=300u
 end
 let delay_ns = -1

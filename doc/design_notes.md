@@ -58,6 +58,12 @@ The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at
 
 **Engine clock set the time step.** With the 10 MHz clock as an analog source through a kit buffer, the search alone ran for more than 18 CPU minutes, because every clock edge set the time step of the whole macro. The clock is now a digital oscillator inside the co-simulation, and it reaches no analog block. The engine's dac bridges also give 1 ns edges, because 200 ps edges into the kit buffers stopped the solver at a code change.
 
+**Search check failed at slow_cold.** The engine re-measured the final code after a rejected code above it. Near balance the core gives about 1.7 nA per mV at the base, so `cmp` took more than 16 us to climb from its clamp level to the output stage's threshold, and the check read the final code as low and set `fail` (slow_cold process at 27 C, where the rail sat within a few mV of the code-16 search trip). The check now waits 64 us for each of its two codes, while the search keeps 16 us a bit. A faster core (more current, less capacitance on `cmp`) would shrink the window of parts that need the longer check.
+
+**Benches that ignored the corner's rail.** The `trip` and `ramp` decks first ran fixed ramps that never used `{vdd}`, which the sign-off tool refuses. The `trip` bench now powers up to the corner's rail before its slow fall and rise, and the `ramp` bench goes on to the corner's rail after each ramp and hold and checks that `rst_n` releases, so a dead output can no longer pass the ramp rows.
+
+**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. Since the default sink was cut to a few nA, that case releases `rst_n`, and it stays in the deck as a listed miss. In the whole macro the core always conducts once `valid` is high, because the base then sits above 0.7 V, and below VB* Q1 pulls `cmp` down with far more than a few nA.
+
 **Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile now sets `PDK := ihp-sg13g2`.
 
 **Supply detector window.** A first detector (an rppd tap into an NMOS with a long PMOS load) had a rising threshold from 1.86 to 2.86 V over the corners, with slow_cold above the 2.55 V budget, because the load current grows with the square of the rail. The present detector sets its current with R1 and trips where a PMOS Vsg plus an NMOS Vgs fits the rail, from 1.98 to 2.27 V over five corners in its block bench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines).

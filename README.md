@@ -1,0 +1,97 @@
+# Ouray-Trip
+
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip about 120 mV lower it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
+
+The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (about 1.03 V), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
+
+This is the first cut: every block is schematic, every figure below comes from a schematic simulation, and nothing is drawn yet.
+
+## Block diagram
+
+```
+ VDD (2.4-3.6 V) ─┬──────────────────┬───────────────────┬───────────────────┐
+                  │                  │                   │                   │
+        ┌─────────┴────────┐ ┌───────┴────────┐ ┌────────┴───────┐ ┌─────────┴───────┐
+ trim ─►│ divider          │ │ bandgap_       │ │ output_stage   │ │ supply_detector │
+ [4:0]  │ hysteresis and   ├►│ comparator     ├►│ cmp      rst_n ├─► rst_n
+ (VDD)  │ trim segments at │ │ base   out     │ │ valid ◄────────┼─┤ valid           │
+        │ the top, taps    ├►│ casc           │ │ hyst_n ───┐    │ └─────────────────┘
+        │ base and casc    │ └────────────────┘ │ flag_hv   │    │
+        └──▲──────▲────▲───┘                    └──┬────────┼────┘
+           │      │    └───────────────────────────┼────────┘ hyst_n
+   scode_hv│      │force_hv                        │ flag_hv
+  ┌────────┴──────┴──┐                       ┌─────┴──────┐
+  │ level_up x6      │◄── test_en (VDD)      │ level_down │
+  └────────▲─────────┘                       └─────┬──────┘
+           │ scode[4:0], force (VDDC)              │ flag (VDDC)
+  ┌────────┴───────────────────────────────────────▼──────┐
+  │ trim_engine (SystemVerilog, on VDDC)                   │
+  └────────────────────────────────────────────────────────┘
+```
+
+| block | what it does | view |
+|---|---|---|
+| `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 in rppd, sg13_hv_nmos cascodes with an output clamp, a mirror with 200 kohm of source degeneration; `out` rises when `base` exceeds VB* | xschem |
+| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
+| `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rises between 2.0 and 2.3 V | xschem |
+| `output_stage` | first stage with a window on `cmp`, Schmitt inverter, `rst_n` buffer with a pull-down, slow `hyst_n` driver and the rail-level `flag_hv` | xschem |
+| `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
+| `level_down` | rail to VDDC shifter for the decision | xschem |
+| `ouray_trip` | top level that wires the leaves and adds estimated wire loads | `spice/ouray_trip.spice` |
+| `trim_engine` | successive-approximation search with a check, in ngspice through `d_cosim` and Icarus behind kit buffers | `rtl/trim_engine.sv`, `spice/trim_engine.spice` |
+
+## Ports
+
+| port | domain | meaning |
+|---|---|---|
+| VDD | 2.4 to 3.6 V | monitored rail, the only supply of the lockout function |
+| VSS | 0 V | ground and substrate |
+| VDDC | 1.08 to 1.32 V | core supply, used by the search path only |
+| trim[4:0] | VDD | mission trim code from rail-level straps or fuses; code up moves the trip up by about 12 mV |
+| test_en | VDD | test enable, tied to VSS in mission; while it is low, `scode` and `force` cannot reach the macro |
+| scode[4:0] | VDDC | code under test from the engine, used only while `force` and `test_en` are high |
+| force | VDDC | search mode: `scode` selected, hysteresis held in the lockout state, half-LSB segment shorted, `rst_n` held low |
+| rst_n | VDD | low holds the power sequencer in reset; load up to 1 pF |
+| flag | VDDC | decision for the engine, high when the rail is above the trip, not gated by `force` |
+
+The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because an engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low.
+
+## Trimming
+
+The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDDC, the 10 MHz `clk` and `reset_n` to the engine. These must be supplied independently of `rst_n` for the whole search, because the search itself holds `rst_n` low and a part whose untrimmed trip lies above 2.90 V never releases it. A rising edge on `start` runs the search: each bit is set, the engine waits 16 us and keeps the bit if `flag` is high. It then checks that `flag` is high at the final code and low at the next code up, waiting 64 us for each, and sets `fail` otherwise. The tester reads `scode` and burns it into the `trim` straps. With the half-LSB segment shorted during the search, the code found is the last one whose mission trip is at most 6 mV above 2.90 V.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+
+Two commands cover the work on a fresh machine:
+
+```
+make          # netlists the cells, builds the engine and runs the whole circuit at tt
+make test     # builds everything, runs signoff on every configuration, prints the pending list, runs the tests
+```
+
+`bash .ci/run` installs what the project uses and then runs `make test`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make sim BENCH=trip CORNER=slow_cold` | one bench at one corner, mismatch samples included where the row asks for them |
+| `make block BLOCK=supply_detector` | one block deck from `benches/blocks` at tt |
+| `make runs` | the recorded design-review runs of `doc/design_notes.md` |
+| `make rtl-test` | the engine's Icarus test |
+
+## Repository
+
+| path | contents |
+|---|---|
+| `xschem/` | one schematic per leaf cell and the project's xschemrc |
+| `spice/` | the top level and the engine's co-simulation harness |
+| `rtl/` | the trim engine |
+| `benches/` | one deck per bench, the trim command bench, block decks and the design-review runs |
+| `signoff/` | the configuration, the locked limits copy and `pending` |
+| `tests/` | tests of the trim bench's measurements and the engine's Icarus test |
+| `doc/` | the design-review table and the design notes |
