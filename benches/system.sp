@@ -7,12 +7,8 @@ Ouray-Trip trim search by the engine, then a rail cycle on the code found
 Vramp src 0 PWL(0 0 10u 2.9 240u 2.9 250u 0 260u 0 270u 3.3 300u 3.3 500u 2.7 520u 2.7 720u 3.1 740u 3.1)
 Rsource src VDD 1
 
-* Tester pins on the core supply, through 1 kohm with 2 ns edges
-Vcore VDDC 0 {vcore}
-Vreset reset_source 0 PWL(0 0 15u 0 15.002u {vcore})
-Rreset reset_source reset_n 1k
-Vstart start_source 0 PWL(0 0 20u 0 20.002u {vcore} 21u {vcore} 21.002u 0)
-Rstart start_source start 1k
+* Tester pins and the macro
+.include $ROOT/benches/search_pins.spice
 
 * Test enable from the tester, high for the search only
 Vtest test_source 0 PWL(0 0 12u 0 12.002u 2.9 235u 2.9 235.002u 0)
@@ -44,11 +40,6 @@ Sup4 VDD trim4 up4 0 strap
 Sdown4 trim4 0 down4 0 strap
 .model strap sw vt=0.5 vh=0.1 ron=1k roff=1G
 
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cdone done 0 10f
-Cfail fail 0 10f
 
 .control
 set num_threads=1

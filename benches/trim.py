@@ -76,20 +76,10 @@ def search_deck(header, netlist, root, harness, stdcells):
 Vramp src 0 PWL(0 0 10u {TARGET_V} 240u {TARGET_V})
 Rsource src VDD 1
 
-* Tester pins on the core supply, through 1 kohm with 2 ns edges
-Vcore VDDC 0 {{vcore}}
-Vreset reset_source 0 PWL(0 0 15u 0 15.002u {{vcore}})
-Rreset reset_source reset_n 1k
-Vstart start_source 0 PWL(0 0 20u 0 20.002u {{vcore}} 21u {{vcore}} 21.002u 0)
-Rstart start_source start 1k
+* Tester pins and the macro, straps at code 0 and test enable high
+.include {root}/benches/search_pins.spice
 {straps(0)}
 Rtest VDD test_en 1k
-
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cdone done 0 10f
-Cfail fail 0 10f
 
 .control
 set num_threads=1

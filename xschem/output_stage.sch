@@ -9,7 +9,7 @@ T {bias and default sink} 140 -420 0 0 0.3 0.3 {}
 T {first gain stage} 540 -420 0 0 0.3 0.3 {}
 T {Schmitt inverter} 940 -420 0 0 0.3 0.3 {}
 T {force_hv inverter} 1740 -420 0 0 0.3 0.3 {}
-T {hyst_n NAND} 2140 -420 0 0 0.3 0.3 {}
+T {lock NAND} 2140 -420 0 0 0.3 0.3 {}
 T {rst_n buffer and pull-down} 2940 -420 0 0 0.3 0.3 {}
 T {flag_hv AND} 3340 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2180 0 0 0 {name=l50 sig_type=std_logic lab=decision}
 C {lab_pin.sym} 2220 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {charges the 100 fF switch gate in ns} 2140 50 0 0 0.2 0.2 {}
+T {drives the rst_n buffer and the slow hyst_n driver in ns} 2140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MP7
 l=0.45u
 w=1u
@@ -201,7 +201,7 @@ C {lab_pin.sym} 2220 330 0 1 {name=l53 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2180 300 0 0 {name=l54 sig_type=std_logic lab=valid}
 C {lab_pin.sym} 2220 270 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 300 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {same, and holds hyst_n at VDD while valid is low} 2140 350 0 0 0.2 0.2 {}
+T {same, and holds lock at VDD while valid is low} 2140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 600 0 0 {name=MP8
 l=0.45u
 w=1u
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2220 630 0 1 {name=l57 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2180 600 0 0 {name=l58 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 2220 570 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {charges the 100 fF switch gate in ns} 2140 650 0 0 0.2 0.2 {}
+T {drives the rst_n buffer and the slow hyst_n driver in ns} 2140 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MN6
 l=0.45u
 w=1.5u
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l61 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2580 0 0 0 {name=l62 sig_type=std_logic lab=decision}
 C {lab_pin.sym} 2620 30 0 1 {name=l63 sig_type=std_logic lab=nand_a}
 C {lab_pin.sym} 2620 0 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {1.5u, three in series discharge 100 fF in ns} 2540 50 0 0 0.2 0.2 {}
+T {1.5u, three in series still switch lock in ns} 2540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 300 0 0 {name=MN7
 l=0.45u
 w=1.5u
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2620 270 0 1 {name=l65 sig_type=std_logic lab=nand_a}
 C {lab_pin.sym} 2580 300 0 0 {name=l66 sig_type=std_logic lab=valid}
 C {lab_pin.sym} 2620 330 0 1 {name=l67 sig_type=std_logic lab=nand_b}
 C {lab_pin.sym} 2620 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {1.5u, three in series discharge 100 fF in ns} 2540 350 0 0 0.2 0.2 {}
+T {1.5u, three in series still switch lock in ns} 2540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 600 0 0 {name=MN8
 l=0.45u
 w=1.5u
@@ -253,7 +253,7 @@ C {lab_pin.sym} 2620 570 0 1 {name=l69 sig_type=std_logic lab=nand_b}
 C {lab_pin.sym} 2580 600 0 0 {name=l70 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 2620 630 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 600 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {1.5u, three in series discharge 100 fF in ns} 2540 650 0 0 0.2 0.2 {}
+T {1.5u, three in series still switch lock in ns} 2540 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MP9
 l=0.45u
 w=2u
@@ -383,7 +383,7 @@ C {lab_pin.sym} 3000 570 0 1 {name=l107 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3000 630 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {3.76 Mohm, 0.88 uA when released, holds rst_n low at a dead rail} 2940 650 0 0 0.2 0.2 {}
 T {slow hyst_n driver} 4140 -420 0 0 0.3 0.3 {}
-T {The hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond or more. A fast step at the base makes Q2 drop ahead of the slow mirror, and cmp then swings the wrong way and undoes the decision.} 4140 -380 0 0 0.2 0.2 {}
+T {The hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond or more. A fast step at the base makes Q2 drop ahead of the slow mirror, and cmp then swings briefly the wrong way.} 4140 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=MNQ l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l_MNQ_d lab=slow_bias}
 C {lab_pin.sym} 4180 0 0 0 {name=l_MNQ_g lab=bias}

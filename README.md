@@ -33,7 +33,7 @@ This is the first cut: every block is schematic, every figure below comes from a
 |---|---|---|
 | `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 in rppd, sg13_hv_nmos cascodes with an output clamp, a mirror with 200 kohm of source degeneration; `out` rises when `base` exceeds VB* | xschem |
 | `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
-| `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rises between 2.0 and 2.3 V | xschem |
+| `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem |
 | `output_stage` | first stage with a window on `cmp`, Schmitt inverter, `rst_n` buffer with a pull-down, slow `hyst_n` driver and the rail-level `flag_hv` | xschem |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
 | `level_down` | rail to VDDC shifter for the decision | xschem |

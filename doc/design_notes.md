@@ -38,6 +38,8 @@ The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at
 
 ## Design failures
 
+The figures in this section come from design runs of the schematic, at tt unless a corner is named, made with `signoff sim` on the bench named or with short decks of one block that were not kept. They describe the design as it stood at the time of the failure.
+
 **VB* rose with temperature.** With R2 at 250 kohm VB* rose from 1.073 V at -40 C to 1.102 V at 125 C, about 0.18 mV/K, too much PTAT. R2 was cut to 224 kohm, which leaves 2.7 mV of spread from -40 to 125 C in a DC sweep of the core alone.
 
 **Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail, and it varied from 15 to 35 nA over the corners. The sink is now five 0.5u/20u devices in series and draws a few nA.
