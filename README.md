@@ -62,7 +62,7 @@ The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDD
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the sign-off run that `bash .ci/run` made on a clean clone of commit f4524a3 on 2026-12-25. That whole run took 13 min 46 s of wall time on 8 cores and ended with `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the schematic with estimated wire loads, in the sign-off run that `bash .ci/run` made on a clean clone of commit 730f6ab on 2026-12-25. That whole run took 13 min 31 s of wall time on 8 cores and ended with `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

@@ -15,11 +15,11 @@ These notes keep the runs behind the design-review findings and every design fai
 
 A 1 % wider mirror output device lowers VB* by 1.4 mV, which is about 3.8 mV at the rail through the divider ratio of 2.8. The source degeneration of 0.2 V keeps this well under the 0.66 V per unit error that an undegenerated mirror gives at the base. Vbe2 sits at 0.57 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted, so the absolute VB* carries a model risk that the trim absorbs.
 
-The untrimmed trip over the 30 mismatch samples of the `trip` bench at tt had a sigma of 19.6 mV in the sign-off run of commit f4524a3, against the 30 mV limit and the 22 mV target.
+The untrimmed trip over the 30 mismatch samples of the `trip` bench at tt had a sigma of 19.6 mV in the sign-off run of commit 730f6ab, against the 30 mV limit and the 22 mV target.
 
 ### DR2: no core supply
 
-The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the sign-off run of commit f4524a3 (`bash .ci/run` on a clean clone) the highest `rst_n` during the 10 us and 1 ms ramps to 2.80 V was at most 0.6 mV at tt, 0.8 mV at slow_cold and 0.6 mV at fast_hot, and the `cycle` bench counted no errors at any corner.
+The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the sign-off run of commit 730f6ab (`bash .ci/run` on a clean clone) the highest `rst_n` during the 10 us and 1 ms ramps to 2.80 V was at most 0.6 mV at tt, 0.8 mV at slow_cold and 0.6 mV at fast_hot, and the `cycle` bench counted no errors at any corner.
 
 `make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us.
 
@@ -34,7 +34,7 @@ With `test_en` low, which is the mission state, `force_hv` is low whatever VDDC 
 
 ### DR4: release on slow and fast power-ups
 
-The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at 0 V. `release_us` is the longest time from the rail passing 2.94 V to `rst_n` rising through half the rail. The sign-off run of commit f4524a3 gave 0.86 us at tt, 1.19 us at slow_cold and 0.77 us at fast_hot, all against the 20 us limit, so the supply detector leaves its off state on the 1 ms ramp as well.
+The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at 0 V. `release_us` is the longest time from the rail passing 2.94 V to `rst_n` rising through half the rail. The sign-off run of commit 730f6ab gave 0.86 us at tt, 1.19 us at slow_cold and 0.77 us at fast_hot, all against the 20 us limit, so the supply detector leaves its off state on the 1 ms ramp as well.
 
 ## Design failures
 
