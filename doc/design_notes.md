@@ -64,7 +64,13 @@ The figures in this section come from design runs of the schematic, at tt unless
 
 **Benches that ignored the corner's rail.** The `trip` and `ramp` decks first ran fixed ramps that never used `{vdd}`, which the sign-off tool refuses. The `trip` bench now powers up to the corner's rail before its slow fall and rise, and the `ramp` bench goes on to the corner's rail after each ramp and hold and checks that `rst_n` releases, so a dead output can no longer pass the ramp rows.
 
-**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. Since the default sink was cut to a few nA, that case releases `rst_n`, and it stays in the deck as a listed miss. In the whole macro the core always conducts once `valid` is high, because the base then sits above 0.7 V, and below VB* Q1 pulls `cmp` down with far more than a few nA.
+**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. Since the default sink was cut to a few nA, that case releases `rst_n`, and it stays in the deck as a listed miss. In the whole macro `valid` rises at 1.98 V or more, where the divider already holds the base above 0.7 V and the core conducts, so below VB* Q1 should pull `cmp` down with far more than a few nA. That current was not measured on its own, but the `ramp` and `cycle` benches, which cover those rails, pass at every corner.
+
+**Search result read as code 0.** The first `system` deck compared the scode levels with `0.5*vcore` in its control block, where the `.param vcore` is not a vector, so every bit read low and the burned code was 0. The deck now measures VDDC itself and compares with half of it.
+
+**Co-simulation lost in a second transient.** The `system` deck first ran the search and the rail cycle as two transients with the code burned between them by `alter`. The second transient could not restart Icarus ("mismatched XSPICE/co-simulator input counts"), which the sign-off tool counts as an error. The deck is now one transient, and a tester stand-in (a flop and two switches for each strap) burns the code at 235 us.
+
+**Measures lost between plots.** The `ramp` and `lockout` decks printed figures that were measured in an earlier transient, after a later one had made a new plot current, so ngspice found no such vector. Each figure is now kept in a control variable when it is measured. In the first `lockout` deck, the two steps ran as separate transients re-armed by `alter` inside a loop, and the step from 3.6 V never asserted `rst_n`, while the same step run on its own did. The cause was not found. Both steps now run in one transient.
 
 **Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile now sets `PDK := ihp-sg13g2`.
 
