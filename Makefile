@@ -5,6 +5,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
+# The kit's layout scripts need a Python with the klayout module
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
 CELLS := bandgap_comparator divider supply_detector output_stage level_up level_down
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
@@ -15,6 +18,8 @@ CORNER ?= tt
 # Run the whole circuit at the typical corner
 all: setup netlist engine
 	signoff sim $(CONFIG) system --corner tt
+
+-include layout/layout.mk layout/rules.mk
 
 netlist: $(NETLISTS)
 

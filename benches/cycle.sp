@@ -1,4 +1,4 @@
-Ouray-Trip power cycle, brown-out and recovery without the core supply
+Ouray-Trip power cycle, brown-out, recovery and slow ramps without the core supply
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm with ripple
@@ -20,6 +20,8 @@ set num_threads=1
 save v(vdd) v(rst_n) v(ramp)
 tran 100n 1310u 0 100n
 let errors = 0
+wrdata cycle_main.txt v(vdd) v(rst_n)
+echo "edges: file=cycle_main.txt rises=4 falls=3"
 let half = v(rst_n) - 0.5*v(vdd)
 
 * Check released states
@@ -66,6 +68,33 @@ foreach start 0 140u 220u
   end
 end
 
-print errors release_us
+* Keep the figures of the first transient
+set level_errors = $&errors
+set release_us = $&release_us
+set rail = $&rail_top
+
+* Power up in 10 ms without ripple
+alter @vripple[sin] = [ 0 0 100k 0 ]
+alter @vcore[pwl] = [ 0 0 1 0 ]
+alter @vramp[pwl] = [ 0 0 10m $rail 10.05m $rail ]
+tran 500n 10.05m 0 500n
+wrdata cycle_10ms.txt v(vdd) v(rst_n)
+echo "edges: file=cycle_10ms.txt rises=1 falls=0"
+
+* Fall and rise through both trips at 0.5 mV/us
+alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 50u 2.95 550u 2.70 570u 2.70 1130u 2.98 1150u 2.98 ]
+tran 250n 1150u 0 250n
+wrdata cycle_slow.txt v(vdd) v(rst_n)
+echo "edges: file=cycle_slow.txt rises=2 falls=1"
+
+* Fall and rise at 1 mV/us with 40 mVpp of 1 MHz ripple
+alter @vripple[sin] = [ 0 20m 1meg 0 ]
+alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 50u 2.98 330u 2.70 350u 2.70 630u 2.98 650u 2.98 ]
+tran 100n 650u 0 100n
+wrdata cycle_ripple.txt v(vdd) v(rst_n)
+echo "edges: file=cycle_ripple.txt rises=2 falls=1"
+
+echo "level_errors = $level_errors"
+echo "release_us = $release_us"
 .endc
 .end

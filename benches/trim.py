@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TARGET_V = 2.90
@@ -64,20 +65,41 @@ def straps(code):
     return "\n".join(lines)
 
 
-def search_deck(header, netlist, root, harness, stdcells):
-    return f"""Ouray-Trip trim search at 27 C and 2.90 V
-.include {header}
+def macro_body(header, netlist, root, harness, stdcells):
+    """Return the devices of every deck of this bench, in one order.
+
+    A mismatch draw depends on the order of the kit's instances, so the search
+    and every trip run share this text, engine buffers included. Sources and
+    plain resistors carry no draw and go in each deck's own stimulus.
+    """
+    return f""".include {header}
 .include {netlist}
 .include {stdcells}
 .include {root}/spice/ouray_trip.spice
 .include {harness}
 
+Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
++ ouray_trip
+Cload rst_n 0 1p
+Cflag flag 0 10f
+Cdone done 0 10f
+Cfail fail 0 10f
+"""
+
+
+def search_deck(body):
+    return f"""Ouray-Trip trim search at 27 C and 2.90 V
+{body}
 * Rail through 1 ohm, held at 2.90 V
 Vramp src 0 PWL(0 0 10u {TARGET_V} 240u {TARGET_V})
 Rsource src VDD 1
 
-* Tester pins and the macro, straps at code 0 and test enable high
-.include {root}/benches/search_pins.spice
+* Tester pins, straps at code 0 and test enable high
+Vcore VDDC 0 {{vcore}}
+Vreset reset_source 0 PWL(0 0 15u 0 15.002u {{vcore}})
+Rreset reset_source reset_n 1k
+Vstart start_source 0 PWL(0 0 20u 0 20.002u {{vcore}} 21u {{vcore}} 21.002u 0)
+Rstart start_source start 1k
 {straps(0)}
 Rtest VDD test_en 1k
 
@@ -98,12 +120,30 @@ meas tran fail_level find v(fail) at=236u
 """
 
 
-def trip_deck(header, netlist, root, code, temperatures):
-    runs = []
-    for index, temperature in enumerate(temperatures):
-        runs.append(f"""
-* Trip at {temperature:g} C
+def idle_engine_pins():
+    """Hold the engine in reset with the core supply absent, as in mission."""
+    return """Vcore VDDC 0 0
+Rreset reset_n 0 1k
+Rstart start 0 1k
+Rtest test_en 0 1k"""
+
+
+def trip_deck(body, code, temperature):
+    return f"""Ouray-Trip trimmed rising trip at {temperature:g} C
+{body}
+* Rail through 1 ohm, slow rise with 20 mVpp 100 kHz ripple
+Vramp ramp 0 PWL(0 0 20u 2.75 40u 2.75 340u 3.05)
+Vripple src ramp SIN(0 10m 100k)
+Rsource src VDD 1
+
+* Code on the straps, engine idle
+{straps(code)}
+{idle_engine_pins()}
+
+.control
+set num_threads=1
 option temp={temperature:g}
+save v(vdd) v(rst_n)
 tran 100n 340u 0 100n
 let half = v(rst_n) - 0.5*v(vdd)
 let t_up = -1
@@ -112,38 +152,7 @@ if t_up < 0
   echo "error: rst_n never released at {temperature:g} C"
   quit 1
 end
-meas tran trip{index} find v(vdd) at=$&t_up
-""")
-    return f"""Ouray-Trip trimmed rising trip over temperature
-.include {header}
-.include {netlist}
-.include {root}/spice/ouray_trip.spice
-
-* Rail through 1 ohm, slow rise with 20 mVpp 100 kHz ripple
-Vramp ramp 0 PWL(0 0 20u 2.75 40u 2.75 340u 3.05)
-Vripple src ramp SIN(0 10m 100k)
-Rsource src VDD 1
-
-* Code on the straps, search path idle
-{straps(code)}
-Rscode0 scode0 0 1k
-Rscode1 scode1 0 1k
-Rscode2 scode2 0 1k
-Rscode3 scode3 0 1k
-Rscode4 scode4 0 1k
-Rforce force 0 1k
-Rtest test_en 0 1k
-Vcore VDDC 0 0
-
-Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
-Cload rst_n 0 1p
-Cflag flag 0 10f
-
-.control
-set num_threads=1
-save v(vdd) v(rst_n)
-{"".join(runs)}
+meas tran trip find v(vdd) at=$&t_up
 .endc
 .end
 """
@@ -170,6 +179,14 @@ def spice_environment(folder):
     return environment, kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def run_trips(body, code, temperatures, folder, environment):
+    """Run one deck per temperature, side by side, because the engine's co-simulation lasts one transient."""
+    with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
+        jobs = {t: pool.submit(run_ngspice, trip_deck(body, code, t), f"trip_{index}", folder, environment)
+                for index, t in enumerate(temperatures)}
+        return {t: job.result()["trip"] for t, job in jobs.items()}
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -182,10 +199,11 @@ def main():
     # Reach the compiled engine from this run folder
     harness = folder / "trim_engine.spice"
     harness.write_text((root / "spice/trim_engine.spice").read_text().replace("$ROOT", str(root)))
+    body = macro_body(header, netlist, root, harness, stdcells)
 
     # Search at 27 C and 2.90 V
     print("trim: engine search at 27 C and 2.90 V", file=sys.stderr, flush=True)
-    search = run_ngspice(search_deck(header, netlist, root, harness, stdcells), "search", folder, environment)
+    search = run_ngspice(search_deck(body), "search", folder, environment)
     levels = [search[f"level{bit}"] for bit in range(5)]
     code = decode_code(levels, vcore)
     if search["done_level"] < 0.7 * vcore or search["fail_level"] > 0.3 * vcore:
@@ -196,8 +214,7 @@ def main():
     # Trip at the corner and at each end of the range
     temperatures = list(dict.fromkeys([corner_temperature, *TEMPERATURES]))
     print("trim: trip at " + ", ".join(f"{t:g} C" for t in temperatures), file=sys.stderr, flush=True)
-    trips = run_ngspice(trip_deck(header, netlist, root, code, temperatures), "trips", folder, environment)
-    readings = {t: trips[f"trip{index}"] for index, t in enumerate(temperatures)}
+    readings = run_trips(body, code, temperatures, folder, environment)
     for temperature, value in readings.items():
         print(f"trim: {value:.4f} V at {temperature:g} C", file=sys.stderr, flush=True)
 

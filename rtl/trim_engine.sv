@@ -17,22 +17,17 @@ module trim_engine (
 
     localparam int SETTLE_CYCLES = 160;
 
-    // The check re-measures codes whose trip can lie within the search's own
-    // resolution, where the comparator slews for tens of microseconds, so it
-    // waits four times as long.
-    localparam int CHECK_CYCLES = 640;
-
     typedef enum logic [1:0] {
         IDLE,
         SEARCH,
-        CHECK_AT,
+        CHECK_BELOW,
         CHECK_ABOVE
     } state_t;
 
     state_t     state;
-    logic [9:0] count;
+    logic [7:0] count;
     logic [4:0] trial_bit;
-    logic       flag_at;
+    logic       flag_below;
     logic       settled;
     logic [4:0] kept_code;
 
@@ -61,24 +56,25 @@ module trim_engine (
     // reset runs exactly one search. An edge during a search is ignored.
     assign start_rise = start_sync && !start_last;
 
-    assign settled   = (state == CHECK_AT || state == CHECK_ABOVE)
-                     ? (count == 10'(CHECK_CYCLES - 1))
-                     : (count == 10'(SETTLE_CYCLES - 1));
+    assign settled   = (count == 8'(SETTLE_CYCLES - 1));
     assign kept_code = flag_sync ? scode : (scode & ~trial_bit);
 
     // Search and check
+    // The check skips the result c and c + 1, because one of them lies within
+    // half an LSB of the rail, where the comparator does not resolve. It
+    // measures c - 1, which must pass, and c + 2, which must not.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state      <= IDLE;
             count      <= '0;
             trial_bit  <= '0;
-            flag_at    <= 1'b0;
+            flag_below <= 1'b0;
             scode      <= '0;
             force_mode <= 1'b0;
             done       <= 1'b0;
             fail       <= 1'b0;
         end else begin
-            count <= settled ? '0 : count + 10'd1;
+            count <= settled ? '0 : count + 8'd1;
 
             case (state)
                 IDLE: begin
@@ -94,42 +90,53 @@ module trim_engine (
                 end
 
                 // Keep the trial bit while the rail is above the trip
+                // Codes 0 and 31 are the saturated ends of the search and fail
+                // without a check.
                 SEARCH: begin
                     if (settled) begin
                         trial_bit <= trial_bit >> 1;
-                        if (trial_bit == 5'b00001) begin
-                            scode <= kept_code;
-                            state <= CHECK_AT;
-                        end else begin
+                        if (trial_bit != 5'b00001) begin
                             scode <= kept_code | (trial_bit >> 1);
-                        end
-                    end
-                end
-
-                // Check the result, which must pass
-                CHECK_AT: begin
-                    if (settled) begin
-                        flag_at <= flag_sync;
-                        if (scode == 5'd31) begin
+                        end else if (kept_code == 5'd0 || kept_code == 5'd31) begin
+                            scode      <= kept_code;
                             state      <= IDLE;
                             force_mode <= 1'b0;
                             done       <= 1'b1;
                             fail       <= 1'b1;
                         end else begin
-                            scode <= scode + 5'd1;
+                            scode <= kept_code - 5'd1;
+                            state <= CHECK_BELOW;
+                        end
+                    end
+                end
+
+                // Check the code below the result, which must pass
+                // A result of 30 stops here. Its upper neighbour 31 was the
+                // last search trial and can sit within half an LSB of the rail.
+                CHECK_BELOW: begin
+                    if (settled) begin
+                        flag_below <= flag_sync;
+                        if (scode == 5'd29) begin
+                            scode      <= 5'd30;
+                            state      <= IDLE;
+                            force_mode <= 1'b0;
+                            done       <= 1'b1;
+                            fail       <= !flag_sync;
+                        end else begin
+                            scode <= scode + 5'd3;
                             state <= CHECK_ABOVE;
                         end
                     end
                 end
 
-                // Check the next code up, which must fail
+                // Check two codes above the result, which must not pass
                 CHECK_ABOVE: begin
                     if (settled) begin
-                        scode      <= scode - 5'd1;
+                        scode      <= scode - 5'd2;
                         state      <= IDLE;
                         force_mode <= 1'b0;
                         done       <= 1'b1;
-                        fail       <= !flag_at || flag_sync;
+                        fail       <= !flag_below || flag_sync;
                     end
                 end
             endcase

@@ -21,7 +21,7 @@ Xup2 VDD VDDC VSS scode2 test_en scode_hv2 level_up
 Xup3 VDD VDDC VSS scode3 test_en scode_hv3 level_up
 Xup4 VDD VDDC VSS scode4 test_en scode_hv4 level_up
 Xupforce VDD VDDC VSS force test_en force_hv level_up
-Xdown VDDC VSS flag_hv flag level_down
+Xdown VDD VDDC VSS flag_hv flag level_down
 
 * Estimated wire loads
 Cw_base base VSS 40f

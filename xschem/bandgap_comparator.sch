@@ -12,13 +12,13 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=base}
 C {ipin.sym} -300 -320 0 0 {name=p4 lab=casc}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=out}
 
-C {sg13g2_pr/rppd.sym} 100 -380 0 0 {name=RS2 w=1e-6 l=770e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -410 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 100 -350 0 0 {name=l2 lab=s2}
-T {200k: 0.2 V of degeneration at 1 uA holds mirror error under 0.4 %} 120 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -380 0 0 {name=RS1 w=1e-6 l=770e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -410 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 500 -350 0 0 {name=l4 lab=s1}
+C {sg13g2_pr/rppd.sym} 100 -380 0 0 {name=RS2[21:0] w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -410 0 0 {name=l1 lab=VDD,rs2_[20:0]}
+C {lab_pin.sym} 100 -350 0 0 {name=l2 lab=rs2_[20:0],s2}
+T {22 units, 66k: 0.2 V of degeneration at 3 uA holds mirror error under 0.4 %} 120 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -380 0 0 {name=RS1[21:0] w=1e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -410 0 0 {name=l3 lab=VDD,rs1_[20:0]}
+C {lab_pin.sym} 500 -350 0 0 {name=l4 lab=rs1_[20:0],s1}
 T {equal to RS2} 520 -400 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MP2 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -68,11 +68,11 @@ C {lab_pin.sym} 500 -10 0 0 {name=l27 lab=e1}
 C {lab_pin.sym} 500 -40 2 0 {name=l28 lab=VSS}
 T {4:1 area ratio against Q2, 128 single units} 520 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=R1 w=1e-6 l=138e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 30 0 0 {name=l29 lab=e1}
-C {lab_pin.sym} 500 90 0 0 {name=l30 lab=e}
-T {36k: VT ln4 across it sets 1 uA a branch at balance} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=R2 w=1e-6 l=866e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 130 0 0 {name=l31 lab=e}
-C {lab_pin.sym} 300 190 0 0 {name=l32 lab=VSS}
-T {224k: R2/R1 set for a flat VB* from -40 to 125 C} 320 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=R1[15:0] w=1e-6 l=2.875e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 30 0 0 {name=l29 lab=e1,r1_[14:0]}
+C {lab_pin.sym} 500 90 0 0 {name=l30 lab=r1_[14:0],e}
+T {16 units, 12k: VT ln4 across it sets 3 uA a branch at balance, fast enough to decide near balance} 520 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=R2[92:0] w=1e-6 l=2.875e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 130 0 0 {name=l31 lab=e,r2_[91:0]}
+C {lab_pin.sym} 300 190 0 0 {name=l32 lab=r2_[91:0],VSS}
+T {93 units, R2/R1 = 5.81 for the flattest trip over -40 to 125 C at the three corners, base current included} 320 140 0 0 0.2 0.2 {}

@@ -15,39 +15,39 @@ C {ipin.sym} -400 -440 0 0 {name=p6 lab=hyst_n}
 C {opin.sym} -400 -400 0 0 {name=p7 lab=base}
 C {opin.sym} -400 -360 0 0 {name=p8 lab=casc}
 
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=371.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=373.99e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -630 0 0 {name=l1 lab=nh}
 C {lab_pin.sym} 100 -570 0 0 {name=l2 lab=n4}
 T {96k, 16 LSB} 120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=185.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=186.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -530 0 0 {name=l3 lab=n4}
 C {lab_pin.sym} 100 -470 0 0 {name=l4 lab=n3}
 T {48k, 8 LSB} 120 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=92.59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=93.29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=n2}
 T {24k, 4 LSB} 120 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=46.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=46.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 100 -270 0 0 {name=l8 lab=n1}
 T {12k, 2 LSB} 120 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=22.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=23.11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 100 -170 0 0 {name=l10 lab=n0}
 T {6k, 1 LSB of 12 mV at the rail} 120 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=11.34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=11.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 100 -70 0 0 {name=l12 lab=nt}
 T {3k, half LSB: shorted during the search to centre the code found} 120 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=193.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=223.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 100 30 0 0 {name=l14 lab=nh}
-T {50k, 100 mV of static hysteresis, which the slow ramp widens to about 120 mV. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RTOP w=1e-6 l=831.61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {58k, 120 mV of hysteresis on a slow ramp. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RTOP w=1e-6 l=837.93e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 70 0 0 {name=l15 lab=nt}
 C {lab_pin.sym} 100 130 0 0 {name=l16 lab=casc}
-T {215k, sets code 16 at 2.90 V} 120 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=2151.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {218k, sets code 16 at 2.90 V} 120 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=2167.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l17 lab=casc}
 C {lab_pin.sym} 100 230 0 0 {name=l18 lab=base}
 T {puts casc near 0.74 of the rail} 120 190 0 0 0.2 0.2 {}

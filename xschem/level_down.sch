@@ -6,6 +6,7 @@ S {}
 E {}
 T {Rail to core level shifter} 0 -360 0 0 0.4 0.4 {}
 T {Two inverters on VDDC. Thick-oxide gates take the full rail, and a rail-high input keeps the first PMOS off.} 0 -320 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -280 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=VDDC}
 C {iopin.sym} -300 -200 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=in}
@@ -22,3 +23,9 @@ C {lab_pin.sym} 100 -130 0 0 {name=l5 lab=in_n,out}
 C {lab_pin.sym} 60 -100 0 0 {name=l6 lab=in,in_n}
 C {lab_pin.sym} 100 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 100 -100 2 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -100 0 0 {name=MNW[1:0] l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=in_n,out}
+C {lab_pin.sym} 460 -100 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 500 -70 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 500 -100 2 0 {name=l12 lab=VSS}
+T {weak pulls from the rail: with VDDC absent both inverters are off, and a floating in_n stopped the solver; under 1 uA of VDDC when up} 520 -120 0 0 0.2 0.2 {}

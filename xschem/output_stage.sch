@@ -93,7 +93,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 330 0 1 {name=l21 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 1020 330 0 1 {name=l21 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 980 300 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 270 0 1 {name=l23 sig_type=std_logic lab=schmitt_p}
 C {lab_pin.sym} 1020 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
@@ -107,7 +107,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 630 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l26 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 980 600 0 0 {name=l26 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 1020 570 0 1 {name=l27 sig_type=std_logic lab=schmitt_p}
 C {lab_pin.sym} 1020 600 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {near minimum, sets the window on sense} 940 650 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1420 30 0 1 {name=l31 sig_type=std_logic lab=schmitt_n}
 C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -146,7 +146,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 570 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 600 0 0 {name=l38 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 1380 600 0 0 {name=l38 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 1420 630 0 1 {name=l39 sig_type=std_logic lab=schmitt_n}
 C {lab_pin.sym} 1420 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {near minimum, sets the window on sense} 1340 650 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2180 0 0 0 {name=l50 sig_type=std_logic lab=decision}
 C {lab_pin.sym} 2220 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {drives the rst_n buffer and the slow hyst_n driver in ns} 2140 50 0 0 0.2 0.2 {}
+T {drives the rst_n buffer, the hysteresis driver and the hold timer in ns} 2140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MP7
 l=0.45u
 w=1u
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2220 630 0 1 {name=l57 sig_type=std_logic lab=lock}
 C {lab_pin.sym} 2180 600 0 0 {name=l58 sig_type=std_logic lab=force_n}
 C {lab_pin.sym} 2220 570 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {drives the rst_n buffer and the slow hyst_n driver in ns} 2140 650 0 0 0.2 0.2 {}
+T {drives the rst_n buffer, the hysteresis driver and the hold timer in ns} 2140 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=MN6
 l=0.45u
 w=1.5u
@@ -382,8 +382,8 @@ m=1
 C {lab_pin.sym} 3000 570 0 1 {name=l107 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3000 630 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {3.76 Mohm, 0.88 uA when released, holds rst_n low at a dead rail} 2940 650 0 0 0.2 0.2 {}
-T {slow hyst_n driver} 4140 -420 0 0 0.3 0.3 {}
-T {The hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond or more. A fast step at the base makes Q2 drop ahead of the slow mirror, and cmp then swings briefly the wrong way.} 4140 -380 0 0 0.2 0.2 {}
+T {hysteresis driver and decision hold} 4140 -420 0 0 0.3 0.3 {}
+T {A step of the base makes Q2 answer ahead of the mirror, so cmp swings briefly the wrong way after every change of lock. The decision latch therefore holds for about 0.5 us after each change, until the delayed copy of lock agrees, and it is cleared while valid is low.} 4140 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=MNQ l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l_MNQ_d lab=slow_bias}
 C {lab_pin.sym} 4180 0 0 0 {name=l_MNQ_g lab=bias}
@@ -413,9 +413,9 @@ C {lab_pin.sym} 5020 -30 0 1 {name=l_MPS2_s lab=VDD}
 C {lab_pin.sym} 4980 0 0 0 {name=l_MPS2_g lab=slow_bias}
 C {lab_pin.sym} 5020 30 0 1 {name=l_MPS2_d lab=starve_p}
 C {lab_pin.sym} 5020 0 0 1 {name=l_MPS2_b lab=VDD}
-T {limits the rising edge to about 0.1 uA} 4940 50 0 0 0.2 0.2 {}
+T {starves the hold timer at about 0.1 uA} 4940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 300 0 0 {name=MPL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 270 0 1 {name=l_MPL2_s lab=starve_p}
+C {lab_pin.sym} 5020 270 0 1 {name=l_MPL2_s lab=hstarve_p}
 C {lab_pin.sym} 4980 300 0 0 {name=l_MPL2_g lab=lock_n}
 C {lab_pin.sym} 5020 330 0 1 {name=l_MPL2_d lab=hyst_n}
 C {lab_pin.sym} 5020 300 0 1 {name=l_MPL2_b lab=VDD}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 5020 300 0 1 {name=l_MPL2_b lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 600 0 0 {name=MNL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 570 0 1 {name=l_MNL2_d lab=hyst_n}
 C {lab_pin.sym} 4980 600 0 0 {name=l_MNL2_g lab=lock_n}
-C {lab_pin.sym} 5020 630 0 1 {name=l_MNL2_s lab=starve_n}
+C {lab_pin.sym} 5020 630 0 1 {name=l_MNL2_s lab=hstarve_n}
 C {lab_pin.sym} 5020 600 0 1 {name=l_MNL2_b lab=VSS}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 900 0 0 {name=MNS2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -431,18 +431,211 @@ C {lab_pin.sym} 5020 870 0 1 {name=l_MNS2_d lab=starve_n}
 C {lab_pin.sym} 4980 900 0 0 {name=l_MNS2_g lab=bias}
 C {lab_pin.sym} 5020 930 0 1 {name=l_MNS2_s lab=VSS}
 C {lab_pin.sym} 5020 900 0 1 {name=l_MNS2_b lab=VSS}
-T {limits the falling edge to about 0.1 uA} 4940 950 0 0 0.2 0.2 {}
-T {cmp window} 540 700 0 0 0.3 0.3 {}
-T {While released the first stage sinks about three times more, so cmp must fall a few hundred mV further to lock. That window absorbs the ripple and the core's short wrong-way swing after each hysteresis step.} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MN1W l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 1 {name=l_MN1W_d lab=sense}
-C {lab_pin.sym} 580 900 0 0 {name=l_MN1W_g lab=bias}
-C {lab_pin.sym} 620 930 0 1 {name=l_MN1W_s lab=window}
-C {lab_pin.sym} 620 900 0 1 {name=l_MN1W_b lab=VSS}
-T {window sink, W/L about 3 of MN1} 540 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MN1E l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l_MN1E_d lab=window}
-C {lab_pin.sym} 580 1200 0 0 {name=l_MN1E_g lab=decision}
-C {lab_pin.sym} 620 1230 0 1 {name=l_MN1E_s lab=VSS}
-C {lab_pin.sym} 620 1200 0 1 {name=l_MN1E_b lab=VSS}
-T {enabled while released} 540 1250 0 0 0.2 0.2 {}
+T {starves the hold timer at about 0.1 uA} 4940 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MPS3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -30 0 1 {name=l_MPS3_s lab=VDD}
+C {lab_pin.sym} 5380 0 0 0 {name=l_MPS3_g lab=slow_bias}
+C {lab_pin.sym} 5420 30 0 1 {name=l_MPS3_d lab=hstarve_p}
+C {lab_pin.sym} 5420 0 0 1 {name=l_MPS3_b lab=VDD}
+T {four times the timer current, so the switch turns over in about 0.1 us} 5340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 300 0 0 {name=MNS3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 270 0 1 {name=l_MNS3_d lab=hstarve_n}
+C {lab_pin.sym} 5380 300 0 0 {name=l_MNS3_g lab=bias}
+C {lab_pin.sym} 5420 330 0 1 {name=l_MNS3_s lab=VSS}
+C {lab_pin.sym} 5420 300 0 1 {name=l_MNS3_b lab=VSS}
+T {four times the timer current} 5340 350 0 0 0.2 0.2 {}
+T {valid inverter} 5740 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 0 0 0 {name=MPV l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5820 -30 0 1 {name=l_MPV_s lab=VDD}
+C {lab_pin.sym} 5780 0 0 0 {name=l_MPV_g lab=valid}
+C {lab_pin.sym} 5820 30 0 1 {name=l_MPV_d lab=valid_n}
+C {lab_pin.sym} 5820 0 0 1 {name=l_MPV_b lab=VDD}
+T {minimum inverter} 5740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 300 0 0 {name=MNV l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 270 0 1 {name=l_MNV_d lab=valid_n}
+C {lab_pin.sym} 5780 300 0 0 {name=l_MNV_g lab=valid}
+C {lab_pin.sym} 5820 330 0 1 {name=l_MNV_s lab=VSS}
+C {lab_pin.sym} 5820 300 0 1 {name=l_MNV_b lab=VSS}
+T {decision latch} 6140 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6200 0 0 0 {name=MPT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6220 -30 0 1 {name=l_MPT_s lab=raw}
+C {lab_pin.sym} 6180 0 0 0 {name=l_MPT_g lab=hold}
+C {lab_pin.sym} 6220 30 0 1 {name=l_MPT_d lab=held}
+C {lab_pin.sym} 6220 0 0 1 {name=l_MPT_b lab=VDD}
+T {pass gate, open while settled and valid} 6140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 300 0 0 {name=MNT l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 270 0 1 {name=l_MNT_d lab=held}
+C {lab_pin.sym} 6180 300 0 0 {name=l_MNT_g lab=open}
+C {lab_pin.sym} 6220 330 0 1 {name=l_MNT_s lab=raw}
+C {lab_pin.sym} 6220 300 0 1 {name=l_MNT_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 0 0 0 {name=MPH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 -30 0 1 {name=l_MPH1_s lab=VDD}
+C {lab_pin.sym} 6580 0 0 0 {name=l_MPH1_g lab=held}
+C {lab_pin.sym} 6620 30 0 1 {name=l_MPH1_d lab=held_n}
+C {lab_pin.sym} 6620 0 0 1 {name=l_MPH1_b lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6600 300 0 0 {name=MNH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 270 0 1 {name=l_MNH1_d lab=held_n}
+C {lab_pin.sym} 6580 300 0 0 {name=l_MNH1_g lab=held}
+C {lab_pin.sym} 6620 330 0 1 {name=l_MNH1_s lab=VSS}
+C {lab_pin.sym} 6620 300 0 1 {name=l_MNH1_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 0 0 0 {name=MPK l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -30 0 1 {name=l_MPK_s lab=VDD}
+C {lab_pin.sym} 6980 0 0 0 {name=l_MPK_g lab=held_n}
+C {lab_pin.sym} 7020 30 0 1 {name=l_MPK_d lab=held}
+C {lab_pin.sym} 7020 0 0 1 {name=l_MPK_b lab=VDD}
+T {weak keeper, the pass gate and the clear both overdrive it} 6940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 300 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 270 0 1 {name=l_MNK_d lab=held}
+C {lab_pin.sym} 6980 300 0 0 {name=l_MNK_g lab=held_n}
+C {lab_pin.sym} 7020 330 0 1 {name=l_MNK_s lab=VSS}
+C {lab_pin.sym} 7020 300 0 1 {name=l_MNK_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 600 0 0 {name=MNC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 570 0 1 {name=l_MNC_d lab=held}
+C {lab_pin.sym} 6980 600 0 0 {name=l_MNC_g lab=valid_n}
+C {lab_pin.sym} 7020 630 0 1 {name=l_MNC_s lab=VSS}
+C {lab_pin.sym} 7020 600 0 1 {name=l_MNC_b lab=VSS}
+T {clears the decision to lockout while valid is low} 6940 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7400 0 0 0 {name=MPH2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7420 -30 0 1 {name=l_MPH2_s lab=VDD}
+C {lab_pin.sym} 7380 0 0 0 {name=l_MPH2_g lab=held_n}
+C {lab_pin.sym} 7420 30 0 1 {name=l_MPH2_d lab=decision}
+C {lab_pin.sym} 7420 0 0 1 {name=l_MPH2_b lab=VDD}
+T {drives the lock and flag gates} 7340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7400 300 0 0 {name=MNH2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7420 270 0 1 {name=l_MNH2_d lab=decision}
+C {lab_pin.sym} 7380 300 0 0 {name=l_MNH2_g lab=held_n}
+C {lab_pin.sym} 7420 330 0 1 {name=l_MNH2_s lab=VSS}
+C {lab_pin.sym} 7420 300 0 1 {name=l_MNH2_b lab=VSS}
+T {hold timer} 7740 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7800 0 0 0 {name=MPD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 -30 0 1 {name=l_MPD_s lab=starve_p}
+C {lab_pin.sym} 7780 0 0 0 {name=l_MPD_g lab=lock}
+C {lab_pin.sym} 7820 30 0 1 {name=l_MPD_d lab=late_n}
+C {lab_pin.sym} 7820 0 0 1 {name=l_MPD_b lab=VDD}
+T {starved inverter into CT} 7740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7800 300 0 0 {name=MND l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7820 270 0 1 {name=l_MND_d lab=late_n}
+C {lab_pin.sym} 7780 300 0 0 {name=l_MND_g lab=lock}
+C {lab_pin.sym} 7820 330 0 1 {name=l_MND_s lab=starve_n}
+C {lab_pin.sym} 7820 300 0 1 {name=l_MND_b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 7800 600 0 0 {name=CT model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 7800 570 0 1 {name=l_CT_p lab=late_n}
+C {lab_pin.sym} 7800 630 0 1 {name=l_CT_m lab=VSS}
+T {about 30 fF, so the timer swings past the Schmitt threshold in about 0.5 us} 7740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8200 0 0 0 {name=MP13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8220 -30 0 1 {name=l_MP13_s lab=VDD}
+C {lab_pin.sym} 8180 0 0 0 {name=l_MP13_g lab=late_n}
+C {lab_pin.sym} 8220 30 0 1 {name=l_MP13_d lab=late_p}
+C {lab_pin.sym} 8220 0 0 1 {name=l_MP13_b lab=VDD}
+T {Schmitt inverter, so the slow edge of late_n gives one clean edge} 8140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8200 300 0 0 {name=MP14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8220 270 0 1 {name=l_MP14_s lab=late_p}
+C {lab_pin.sym} 8180 300 0 0 {name=l_MP14_g lab=late_n}
+C {lab_pin.sym} 8220 330 0 1 {name=l_MP14_d lab=late}
+C {lab_pin.sym} 8220 300 0 1 {name=l_MP14_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8200 600 0 0 {name=MP15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8220 570 0 1 {name=l_MP15_s lab=late_p}
+C {lab_pin.sym} 8180 600 0 0 {name=l_MP15_g lab=late}
+C {lab_pin.sym} 8220 630 0 1 {name=l_MP15_d lab=VSS}
+C {lab_pin.sym} 8220 600 0 1 {name=l_MP15_b lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 0 0 0 {name=MN14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8620 -30 0 1 {name=l_MN14_d lab=late}
+C {lab_pin.sym} 8580 0 0 0 {name=l_MN14_g lab=late_n}
+C {lab_pin.sym} 8620 30 0 1 {name=l_MN14_s lab=late_q}
+C {lab_pin.sym} 8620 0 0 1 {name=l_MN14_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 300 0 0 {name=MN13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8620 270 0 1 {name=l_MN13_d lab=late_q}
+C {lab_pin.sym} 8580 300 0 0 {name=l_MN13_g lab=late_n}
+C {lab_pin.sym} 8620 330 0 1 {name=l_MN13_s lab=VSS}
+C {lab_pin.sym} 8620 300 0 1 {name=l_MN13_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 600 0 0 {name=MN15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8620 570 0 1 {name=l_MN15_d lab=VDD}
+C {lab_pin.sym} 8580 600 0 0 {name=l_MN15_g lab=late}
+C {lab_pin.sym} 8620 630 0 1 {name=l_MN15_s lab=late_q}
+C {lab_pin.sym} 8620 600 0 1 {name=l_MN15_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9000 0 0 0 {name=MP16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9020 -30 0 1 {name=l_MP16_s lab=VDD}
+C {lab_pin.sym} 8980 0 0 0 {name=l_MP16_g lab=late}
+C {lab_pin.sym} 9020 30 0 1 {name=l_MP16_d lab=late_b}
+C {lab_pin.sym} 9020 0 0 1 {name=l_MP16_b lab=VDD}
+T {minimum inverter} 8940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9000 300 0 0 {name=MN16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9020 270 0 1 {name=l_MN16_d lab=late_b}
+C {lab_pin.sym} 8980 300 0 0 {name=l_MN16_g lab=late}
+C {lab_pin.sym} 9020 330 0 1 {name=l_MN16_s lab=VSS}
+C {lab_pin.sym} 9020 300 0 1 {name=l_MN16_b lab=VSS}
+T {settled = lock XNOR late} 9340 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9400 0 0 0 {name=MPA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 -30 0 1 {name=l_MPA1_s lab=VDD}
+C {lab_pin.sym} 9380 0 0 0 {name=l_MPA1_g lab=lock}
+C {lab_pin.sym} 9420 30 0 1 {name=l_MPA1_d lab=aoi_p}
+C {lab_pin.sym} 9420 0 0 1 {name=l_MPA1_b lab=VDD}
+T {AOI22 of lock.late_b and lock_n.late} 9340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9400 300 0 0 {name=MPA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 270 0 1 {name=l_MPA2_s lab=VDD}
+C {lab_pin.sym} 9380 300 0 0 {name=l_MPA2_g lab=late_b}
+C {lab_pin.sym} 9420 330 0 1 {name=l_MPA2_d lab=aoi_p}
+C {lab_pin.sym} 9420 300 0 1 {name=l_MPA2_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9400 600 0 0 {name=MPA3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 570 0 1 {name=l_MPA3_s lab=aoi_p}
+C {lab_pin.sym} 9380 600 0 0 {name=l_MPA3_g lab=lock_n}
+C {lab_pin.sym} 9420 630 0 1 {name=l_MPA3_d lab=settled}
+C {lab_pin.sym} 9420 600 0 1 {name=l_MPA3_b lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9400 900 0 0 {name=MPA4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9420 870 0 1 {name=l_MPA4_s lab=aoi_p}
+C {lab_pin.sym} 9380 900 0 0 {name=l_MPA4_g lab=late}
+C {lab_pin.sym} 9420 930 0 1 {name=l_MPA4_d lab=settled}
+C {lab_pin.sym} 9420 900 0 1 {name=l_MPA4_b lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9800 0 0 0 {name=MNA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9820 -30 0 1 {name=l_MNA1_d lab=settled}
+C {lab_pin.sym} 9780 0 0 0 {name=l_MNA1_g lab=lock}
+C {lab_pin.sym} 9820 30 0 1 {name=l_MNA1_s lab=aoi_a}
+C {lab_pin.sym} 9820 0 0 1 {name=l_MNA1_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9800 300 0 0 {name=MNA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9820 270 0 1 {name=l_MNA2_d lab=aoi_a}
+C {lab_pin.sym} 9780 300 0 0 {name=l_MNA2_g lab=late_b}
+C {lab_pin.sym} 9820 330 0 1 {name=l_MNA2_s lab=VSS}
+C {lab_pin.sym} 9820 300 0 1 {name=l_MNA2_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9800 600 0 0 {name=MNA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9820 570 0 1 {name=l_MNA3_d lab=settled}
+C {lab_pin.sym} 9780 600 0 0 {name=l_MNA3_g lab=lock_n}
+C {lab_pin.sym} 9820 630 0 1 {name=l_MNA3_s lab=aoi_b}
+C {lab_pin.sym} 9820 600 0 1 {name=l_MNA3_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9800 900 0 0 {name=MNA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9820 870 0 1 {name=l_MNA4_d lab=aoi_b}
+C {lab_pin.sym} 9780 900 0 0 {name=l_MNA4_g lab=late}
+C {lab_pin.sym} 9820 930 0 1 {name=l_MNA4_s lab=VSS}
+C {lab_pin.sym} 9820 900 0 1 {name=l_MNA4_b lab=VSS}
+T {latch enable} 10140 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10200 0 0 0 {name=MPE1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10220 -30 0 1 {name=l_MPE1_s lab=VDD}
+C {lab_pin.sym} 10180 0 0 0 {name=l_MPE1_g lab=settled}
+C {lab_pin.sym} 10220 30 0 1 {name=l_MPE1_d lab=hold}
+C {lab_pin.sym} 10220 0 0 1 {name=l_MPE1_b lab=VDD}
+T {NAND of settled and valid} 10140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10200 300 0 0 {name=MPE2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10220 270 0 1 {name=l_MPE2_s lab=VDD}
+C {lab_pin.sym} 10180 300 0 0 {name=l_MPE2_g lab=valid}
+C {lab_pin.sym} 10220 330 0 1 {name=l_MPE2_d lab=hold}
+C {lab_pin.sym} 10220 300 0 1 {name=l_MPE2_b lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10200 600 0 0 {name=MNE1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10220 570 0 1 {name=l_MNE1_d lab=hold}
+C {lab_pin.sym} 10180 600 0 0 {name=l_MNE1_g lab=settled}
+C {lab_pin.sym} 10220 630 0 1 {name=l_MNE1_s lab=enable_a}
+C {lab_pin.sym} 10220 600 0 1 {name=l_MNE1_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10200 900 0 0 {name=MNE2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10220 870 0 1 {name=l_MNE2_d lab=enable_a}
+C {lab_pin.sym} 10180 900 0 0 {name=l_MNE2_g lab=valid}
+C {lab_pin.sym} 10220 930 0 1 {name=l_MNE2_s lab=VSS}
+C {lab_pin.sym} 10220 900 0 1 {name=l_MNE2_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10600 0 0 0 {name=MPE3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10620 -30 0 1 {name=l_MPE3_s lab=VDD}
+C {lab_pin.sym} 10580 0 0 0 {name=l_MPE3_g lab=hold}
+C {lab_pin.sym} 10620 30 0 1 {name=l_MPE3_d lab=open}
+C {lab_pin.sym} 10620 0 0 1 {name=l_MPE3_b lab=VDD}
+T {minimum inverter} 10540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10600 300 0 0 {name=MNE3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10620 270 0 1 {name=l_MNE3_d lab=open}
+C {lab_pin.sym} 10580 300 0 0 {name=l_MNE3_g lab=hold}
+C {lab_pin.sym} 10620 330 0 1 {name=l_MNE3_s lab=VSS}
+C {lab_pin.sym} 10620 300 0 1 {name=l_MNE3_b lab=VSS}

@@ -51,8 +51,12 @@ tran 50n 602u
 rusage trantime tranpoints
 
 * Read each search just before the next offset step
+* A full search with both checks holds force for 112 us, which leaves about
+* 5 us of the 120 us slot before the read. Codes 0 and 31 skip the check and
+* code 30 checks only code 29.
 compose expected_codes values 16 0 31 2 30
 compose expected_fails values 0 1 1 0 0
+compose expected_search_us values 112 80 80 112 96
 let threshold = 0.6
 let failures = 0
 let index = 0
@@ -84,7 +88,9 @@ while index lt 5
 
   * Reject any measure that kept its sentinel
   * Note that < and > redirect in a control block, so the tests use lt, gt and ne.
-  if s0 lt 0 | s1 lt 0 | s2 lt 0 | s3 lt 0 | s4 lt 0 | done_level lt 0 | fail_level lt 0 | force_level lt 0 | force_rise lt 0 | force_fall lt 0 | offset_level lt -1
+  * A low output buffer settles a few hundred microvolts below ground, so the
+  * levels are compared with -0.5 rather than 0.
+  if s0 lt -0.5 | s1 lt -0.5 | s2 lt -0.5 | s3 lt -0.5 | s4 lt -0.5 | done_level lt -0.5 | fail_level lt -0.5 | force_level lt -0.5 | force_rise lt 0 | force_fall lt 0 | offset_level lt -1
     echo "search $&index: a measure failed"
     let failures = failures + 1
   else
@@ -95,10 +101,11 @@ while index lt 5
     let search_us = (force_fall - force_rise) * 1e6
     let expected_code = expected_codes[index]
     let expected_fail = expected_fails[index]
+    let expected_us = expected_search_us[index]
     let offset_mv = nint(offset_level * 1000)
     echo "search $&index: offset $&offset_mv mV code $&code done $&done_bit fail $&fail_bit force $&force_bit search $&search_us us"
-    if code ne expected_code | done_bit ne 1 | fail_bit ne expected_fail | force_bit ne 0
-      echo "search $&index: expected code $&expected_code fail $&expected_fail"
+    if code ne expected_code | done_bit ne 1 | fail_bit ne expected_fail | force_bit ne 0 | abs(search_us - expected_us) gt 0.5
+      echo "search $&index: expected code $&expected_code fail $&expected_fail search $&expected_us us"
       let failures = failures + 1
     end
   end
