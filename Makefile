@@ -11,12 +11,14 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := bandgap_comparator divider supply_detector output_stage level_up level_down
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
+RUNS := benches/runs/design.toml
+JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs clean
+.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs mismatch crossings clean
 
 # Run the whole circuit at the typical corner
-all: setup netlist engine
+all: setup netlist engine layout
 	signoff sim $(CONFIG) system --corner tt
 
 -include layout/layout.mk layout/rules.mk
@@ -40,7 +42,7 @@ build/engine/trim_engine.vvp: rtl/trim_engine.sv
 	iverilog -g2012 -o $@ $<
 
 # Run one bench at one corner while designing
-sim: netlist engine
+sim: netlist engine layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run one block deck at the typical corner
@@ -57,7 +59,7 @@ block: netlist engine
 	cd build/blocks/$(BLOCK) && ngspice -b deck.sp | tee deck.log
 
 # Run every check of every configuration
-signoff: netlist engine
+signoff: netlist engine layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -78,17 +80,17 @@ setup:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	@mkdir -p $(HOME)/.xschem
 
-unit: setup rtl-test
+unit: setup netlist engine rtl-test
 	$(PYTHON) -m pytest -q tests
 
-test: setup signoff pending unit
+test: setup signoff rules pending unit
 
 clean:
 	rm -rf build
 
 # Record the design-review runs
 # The mirror run widens MP1 by 1 % in a copy of the core netlist.
-runs: netlist engine
+runs: netlist engine layout
 	@mkdir -p build/runs/nominal build/runs/mirror build/runs/vddc_loss
 	for run in nominal mirror vddc_loss; do \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/$$run/; \
@@ -108,3 +110,20 @@ runs: netlist engine
 	    echo '.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12'; } > cells.spice && \
 	  sed -i '2i .include cells.spice' deck.sp && ngspice -b deck.sp > deck.log
 	@echo "== core supply removed during a search"; grep '^at ' build/runs/vddc_loss/deck.log
+	@echo "== trips on slow ramps and the code sweep"
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(RUNS) slowramp --corner $$corner --samples 0 || exit 1; \
+	done
+	signoff sim $(RUNS) codesweep --corner tt --samples 0
+
+# Run the blocks at the crossings of the ranges
+crossings: netlist engine layout
+	signoff sim benches/runs/crossings.toml core
+	signoff sim $(RUNS) levels --samples 0
+	for corner in slow_cold_high fast_hot_low slow_res_fast fast_res_slow; do \
+	  signoff sim $(RUNS) codesweep --corner $$corner --samples 0 || exit 1; \
+	done
+
+# Trim the 30 mismatch samples at 27 C and read them at -40, 27 and 125 C
+mismatch: netlist engine layout
+	signoff sim $(RUNS) trim --corner tt --samples 30 -j $(JOBS)

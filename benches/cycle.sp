@@ -18,7 +18,7 @@ Rforce VDDC force 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(ramp)
-tran 100n 1310u 0 100n
+tran 100n 1310u 0 200n
 let errors = 0
 wrdata cycle_main.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_main.txt rises=4 falls=3"
@@ -77,20 +77,20 @@ set rail = $&rail_top
 alter @vripple[sin] = [ 0 0 100k 0 ]
 alter @vcore[pwl] = [ 0 0 1 0 ]
 alter @vramp[pwl] = [ 0 0 10m $rail 10.05m $rail ]
-tran 500n 10.05m 0 500n
+tran 1u 10.05m 0 1u
 wrdata cycle_10ms.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_10ms.txt rises=1 falls=0"
 
 * Fall and rise through both trips at 0.5 mV/us
-alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 50u 2.95 550u 2.70 570u 2.70 1130u 2.98 1150u 2.98 ]
-tran 250n 1150u 0 250n
+alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 40u 2.86 320u 2.72 330u 2.72 340u 2.80 660u 2.96 670u 2.96 ]
+tran 250n 670u 0 250n
 wrdata cycle_slow.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_slow.txt rises=2 falls=1"
 
 * Fall and rise at 1 mV/us with 40 mVpp of 1 MHz ripple
 alter @vripple[sin] = [ 0 20m 1meg 0 ]
-alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 50u 2.98 330u 2.70 350u 2.70 630u 2.98 650u 2.98 ]
-tran 100n 650u 0 100n
+alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 40u 2.86 180u 2.72 190u 2.72 200u 2.80 360u 2.96 370u 2.96 ]
+tran 100n 370u 0 100n
 wrdata cycle_ripple.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_ripple.txt rises=2 falls=1"
 

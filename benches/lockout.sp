@@ -74,16 +74,17 @@ let t_step = t_release + 0.2u
 let t_low = t_step + 0.1u
 let t_end = t_step + 20u
 let v_then = $ramp + (t_step - 45u) * 1000
+set step_at = $&t_step
 alter @vramp[pwl] = [ 0 0 10u $start 20u $start 30u $low 45u $ramp $&t_step $&v_then $&t_low $low $&t_end $low ]
 tran 20n $&t_end 0 50n
 let half = v(rst_n) - 0.5*v(vdd)
 let t_lock = -1
-meas tran t_lock when half=0 fall=1 from=$&t_step
+meas tran t_lock when half=0 fall=1 from=$step_at
 if t_lock < 0
   echo "error: rst_n never asserted after the step that follows the release"
   quit 1
 end
-let step_delay = (t_lock - t_step) * 1e6
+let step_delay = (t_lock - $step_at) * 1e6
 echo "step 0.2 us after the release: $&step_delay us"
 let delay_us = $worst
 if step_delay > delay_us

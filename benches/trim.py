@@ -91,7 +91,7 @@ def search_deck(body):
     return f"""Ouray-Trip trim search at 27 C and 2.90 V
 {body}
 * Rail through 1 ohm, held at 2.90 V
-Vramp src 0 PWL(0 0 10u {TARGET_V} 240u {TARGET_V})
+Vramp src 0 PWL(0 0 10u {TARGET_V} 150u {TARGET_V})
 Rsource src VDD 1
 
 * Tester pins, straps at code 0 and test enable high
@@ -107,14 +107,14 @@ Rtest VDD test_en 1k
 set num_threads=1
 option temp=27
 save v(scode0) v(scode1) v(scode2) v(scode3) v(scode4) v(done) v(fail)
-tran 50n 240u 0 100n
-meas tran level0 find v(scode0) at=236u
-meas tran level1 find v(scode1) at=236u
-meas tran level2 find v(scode2) at=236u
-meas tran level3 find v(scode3) at=236u
-meas tran level4 find v(scode4) at=236u
-meas tran done_level find v(done) at=236u
-meas tran fail_level find v(fail) at=236u
+tran 50n 150u 0 100n
+meas tran level0 find v(scode0) at=146u
+meas tran level1 find v(scode1) at=146u
+meas tran level2 find v(scode2) at=146u
+meas tran level3 find v(scode3) at=146u
+meas tran level4 find v(scode4) at=146u
+meas tran done_level find v(done) at=146u
+meas tran fail_level find v(fail) at=146u
 .endc
 .end
 """

@@ -4,8 +4,12 @@ Design review
 The plan was reviewed by reading before any circuit was drawn. Each row below
 is a failing case that the review showed, with the fix that the design
 carries and the test or run that covers it. Rows R1 to R4 come from a second
-reading of the plan and the specification. The status of each cover is kept
-in the README's results table and in ``signoff/pending``.
+reading of the plan and the specification. Rows F1 to F6 are faults that
+running the first cut against cases outside its benches showed, and rows C1
+to C4 come from the review of the changed plan that fixes F1, F3 and F4,
+made by reading and by short DC and transient runs of the changed core before
+it was built. The status of each cover is kept in the README's results table
+and in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +146,105 @@ in the README's results table and in ``signoff/pending``.
      - ``trim.rise_v`` is the reading farthest from 2.90 V among the
        corner's own temperature and -40, 27 and 125 C.
      - ``trip_trimmed`` row at every corner.
+   * - F1
+     - On a 10 ms power-up to 3.3 V at tt, ``rst_n`` rises at 2.8895 V, falls
+       0.34 us later and rises again. ``hyst_n`` moves the base 20 mV within
+       0.15 us, Q2 answers ahead of the mirror, and ``cmp`` swings 0.25 V the
+       wrong way through the first stage's threshold. The same happens at
+       0.5 mV/us and at 1 mV/us with 40 mVpp of 1 MHz ripple.
+     - serious
+     - A latch between the Schmitt inverter and ``decision`` opens only while
+       ``lock`` agrees with a copy of itself delayed about 0.5 us by a starved
+       inverter, a 30 fF MIM capacitor and a Schmitt inverter, and it is
+       cleared to lockout while ``valid`` is low. ``valid`` and ``force`` act
+       on ``lock`` directly. The window on ``cmp`` is removed, and ``hyst_n``
+       is driven four times harder, so the base settles inside the hold.
+     - ``cycle`` bench at every corner: the ``edges.py`` count of every
+       ``rst_n`` edge on the first sequence, a 10 ms power-up, a fall and
+       rise at 0.5 mV/us and a fall and rise at 1 mV/us with 40 mVpp of
+       1 MHz ripple (``function`` row).
+   * - F2
+     - A mismatch draw depends on the instance order. The search deck placed
+       the engine's kit buffers ahead of the macro and the trip deck did not,
+       so a mismatch run trimmed one draw and measured another (2.9475 V at
+       27 C on one sample).
+     - serious
+     - The search and every trip run share one device text, engine buffers
+       included, and differ only in sources and plain resistors. Each trip
+       temperature runs as its own deck, because the co-simulation lasts one
+       transient.
+     - ``tests/test_trim_draws.py``: one seed gives equal core nodes through
+       both decks' devices, and a reordered netlist gives other ones.
+   * - F3
+     - One of the two check codes always lies within half an LSB of the rail,
+       where the core does not resolve in 64 us, so about one good part in
+       six to eight set ``fail``.
+     - serious
+     - Codes 0 and 31 fail at once. Otherwise ``flag`` must be high at c-1 and
+       low at c+2, both at least one LSB from the rail, with c = 30 checked
+       at 29 only (see C4). Every wait is 16 us.
+     - ``make rtl-test``: a comparator that is random, late or chattering
+       within 2 mV of the search trip, swept from -170 to +170 mV, plus the
+       saturated ends, stuck flags and the DR5 cases. ``make block
+       BLOCK=trim_engine`` in ngspice.
+   * - F4
+     - The core gives 1.7 nA per mV at the base, so the rising trip read 2.887
+       V at 0.1 mV/us, 2.893 V at 1 mV/us and 2.902 V with ripple, and the
+       trimmed trip sat 8 to 21 mV above 2.90 V.
+     - serious
+     - The core current is tripled (R1 12 kohm, RS1 and RS2 66 kohm), R2/R1
+       is re-centred to 5.81 for the flattest trip over the corners (see C1,
+       C2), and the divider above the base is raised 0.8 % to put code 16
+       back at 2.90 V. The supply current rises to 13.1 uA.
+     - Ramp pairs at 0.1 and 1 mV/us in the design notes, ``trim`` bench
+       (``trip_trimmed``), ``idle`` bench (``supply_current``).
+   * - F5
+     - The hysteresis read 104 mV at 0.1 mV/us against 127 mV on the bench
+       ramp, so the 120 mV centre rested on a ramp artefact.
+     - minor
+     - R_h is raised 15 %, which centres the slow-ramp hysteresis on 120 mV.
+     - Slow-ramp hysteresis at every corner in the design notes,
+       ``hysteresis`` row.
+   * - F6
+     - At slow_cold with VDDC at 0 V, the slow fall and rise stopped with
+       "timestep too small" at ``xdown.in_n``, which floats while both
+       inverters of ``level_down`` are off.
+     - minor
+     - ``level_down`` takes the rail and holds ``in_n`` and ``out`` low with
+       two 0.5u/40u NMOS whose gates are on VDD, which draw under 1 uA of
+       VDDC when it is up.
+     - ``cycle`` bench at slow_cold, whose slow fall and rise run with VDDC
+       at 0 V.
+   * - C1
+     - With three times the core current and R2/R1 kept, VB*'s zero-slope
+       point moves and the base current grows from 5.5 to 21.8 nA over -40
+       to 125 C, so the trip drifts 47 to 52 mV at tt and the trimmed trip
+       reaches about -47 mV at slow_cold.
+     - serious
+     - R2/R1 lowered from 6.25 to 5.81, chosen with DC balance sweeps of the
+       core behind the divider at -40, 27 and 125 C at the three process
+       corners, which left -3.9, +16.9 and -16.7 mV of drift at tt, ss and
+       ff.
+     - ``trim`` bench (``trip_trimmed``, ``trip_drift``) at every corner.
+   * - C2
+     - With R1 of 4 units, one R2 unit moves R2/R1 by 4 %, about 27 mV of
+       drift at the rail, so the re-centred ratio falls between unit steps.
+     - minor
+     - R1 and R2 are 16 and 93 units of 1 um by 2.875 um, so one unit moves
+       the ratio by about 1 %.
+     - As C1.
+   * - C3
+     - A hold of up to 3 us after a release delays a lockout that comes
+       right after it: about 4.3 us at slow_cold against the 2 us row, and
+       the ``lockout`` bench stepped only from a settled release.
+     - serious
+     - The hold is about 0.5 us and ``hyst_n`` settles inside it.
+     - ``lockout`` bench: a third step 0.2 us after a release on a 1 mV/us
+       rise, at every corner (``lockout_delay``).
+   * - C4
+     - For c = 30 the upper check code 31 lies 0 to 12 mV above the rail,
+       which brings back F3 for those parts.
+     - minor
+     - c = 30 is checked at 29 only. Code 31 was compared and rejected by the
+       search's own last trial.
+     - ``make rtl-test`` at -170 mV with the undecided comparator.

@@ -15,30 +15,30 @@ C {ipin.sym} -400 -440 0 0 {name=p6 lab=hyst_n}
 C {opin.sym} -400 -400 0 0 {name=p7 lab=base}
 C {opin.sym} -400 -360 0 0 {name=p8 lab=casc}
 
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=373.99e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=374.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -630 0 0 {name=l1 lab=nh}
 C {lab_pin.sym} 100 -570 0 0 {name=l2 lab=n4}
 T {96k, 16 LSB} 120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=186.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=187.59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -530 0 0 {name=l3 lab=n4}
 C {lab_pin.sym} 100 -470 0 0 {name=l4 lab=n3}
 T {48k, 8 LSB} 120 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=93.29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=94.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=n2}
 T {24k, 4 LSB} 120 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=46.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=47.61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 100 -270 0 0 {name=l8 lab=n1}
 T {12k, 2 LSB} 120 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=23.11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=24.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 100 -170 0 0 {name=l10 lab=n0}
-T {6k, 1 LSB of 12 mV at the rail} 120 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=11.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {6.3k, 1 LSB of 12 mV at the rail. Each segment is 2^i LSB plus one closed switch (about 250 ohm), so every carry is one LSB} 120 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=12.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 100 -70 0 0 {name=l12 lab=nt}
-T {3k, half LSB: shorted during the search to centre the code found} 120 -110 0 0 0.2 0.2 {}
+T {3k, half LSB: shorted in mission and in the string during the search, so the code found sits half an LSB low and the trip read on a rippled 1 mV/us ramp centres on 2.90 V} 120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=223.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 100 30 0 0 {name=l14 lab=nh}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 500 -600 2 0 {name=l24 lab=VDD}
 T {code switches, W/L 44 keeps each under 0.3k so carries stay near one LSB} 520 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -460 0 0 {name=MSHALF l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -490 0 0 {name=l25 lab=n0}
-C {lab_pin.sym} 460 -460 0 0 {name=l26 lab=force_n}
+C {lab_pin.sym} 460 -460 0 0 {name=l26 lab=force_hv}
 C {lab_pin.sym} 500 -430 0 0 {name=l27 lab=nt}
 C {lab_pin.sym} 500 -460 2 0 {name=l28 lab=VDD}
 T {as a code switch} 520 -480 0 0 0.2 0.2 {}

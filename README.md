@@ -4,7 +4,7 @@ Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watch
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.026 V at tt in the core balance run of `make runs`), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
-This is the first cut: every block is schematic, every figure below comes from a schematic simulation, and nothing is drawn yet.
+This is the second cut. The bandgap comparator core is drawn, and every row of the macro simulates its extracted layout, while the other blocks are still schematic with estimated wire loads between them.
 
 ## Block diagram
 
@@ -31,12 +31,12 @@ This is the first cut: every block is schematic, every figure below comes from a
 
 | block | what it does | view |
 |---|---|---|
-| `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 in rppd, sg13_hv_nmos cascodes with an output clamp, a mirror with 200 kohm of source degeneration; `out` rises when `base` exceeds VB* | xschem |
+| `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn in Magic (`layout/`) |
 | `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem |
-| `output_stage` | first stage with a window on `cmp`, Schmitt inverter, `rst_n` buffer with a pull-down, slow `hyst_n` driver and the rail-level `flag_hv` | xschem |
+| `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.5 us after a release and 1.5 us after a lockout while the hysteresis moves the base, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
-| `level_down` | rail to VDDC shifter for the decision | xschem |
+| `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem |
 | `ouray_trip` | top level that wires the leaves and adds estimated wire loads | `spice/ouray_trip.spice` |
 | `trim_engine` | successive-approximation search with a check, in ngspice through `d_cosim` and Icarus behind kit buffers | `rtl/trim_engine.sv`, `spice/trim_engine.spice` |
 
@@ -50,7 +50,7 @@ This is the first cut: every block is schematic, every figure below comes from a
 | trim[4:0] | VDD | mission trim code from rail-level straps or fuses; code up moves the trip up by about 12 mV |
 | test_en | VDD | test enable, tied to VSS in mission; while it is low, `scode` and `force` cannot reach the macro |
 | scode[4:0] | VDDC | code under test from the engine, used only while `force` and `test_en` are high |
-| force | VDDC | search mode: `scode` selected, hysteresis held in the lockout state, half-LSB segment shorted, `rst_n` held low |
+| force | VDDC | search mode: `scode` selected, hysteresis held in the lockout state, half-LSB segment put into the string, `rst_n` held low |
 | rst_n | VDD | low holds the power sequencer in reset; load up to 1 pF |
 | flag | VDDC | decision for the engine, high when the rail is above the trip, not gated by `force` |
 
@@ -58,7 +58,9 @@ The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because
 
 ## Trimming
 
-The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDDC, the 10 MHz `clk` and `reset_n` to the engine. These must be supplied independently of `rst_n` for the whole search, because the search itself holds `rst_n` low and a part whose untrimmed trip lies above 2.90 V never releases it. A rising edge on `start` runs the search: each bit is set, the engine waits 16 us and keeps the bit if `flag` is high. It then checks that `flag` is high at the final code and low at the next code up, waiting 64 us for each, and sets `fail` otherwise. The tester reads `scode` and burns it into the `trim` straps. With the half-LSB segment shorted during the search, the code found is the last one whose mission trip is at most 6 mV above 2.90 V.
+The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDDC, the 10 MHz `clk` and `reset_n` to the engine. These must be supplied independently of `rst_n` for the whole search, because the search itself holds `rst_n` low and a part whose untrimmed trip lies above 2.90 V never releases it. A rising edge on `start` runs the search: each bit is set, the engine waits 16 us and keeps the bit if `flag` is high. It then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each, so that neither check code lies within half an LSB of the rail, where the comparator cannot resolve in that time. A result of 0 or 31 means that the search saturated and sets `fail` at once, and a result of 30 is checked below only, because the search has already rejected 31. The whole search takes 112 us. The tester reads `scode` and burns it into the `trim` straps.
+
+The half-LSB segment is in the string only during the search, so the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. The rising trip that a 1 mV/us ramp with 20 mVpp of 100 kHz ripple reads lies about 10 mV above the steady one, so the trim centres that reading on 2.90 V.
 
 ## Results
 
@@ -84,7 +86,7 @@ The untrimmed rising trip at code 16 was 2.902 V at tt, 2.909 V at slow_cold and
 
 ## Set-up and use
 
-You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, xschem, Icarus Verilog, Magic, Netgen, a Python with the `klayout` module (`PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Two commands cover the work on a fresh machine:
 
@@ -99,7 +101,11 @@ make test     # builds everything, runs signoff on every configuration, prints t
 |---|---|
 | `make sim BENCH=trip CORNER=slow_cold` | one bench at one corner, mismatch samples included where the row asks for them |
 | `make block BLOCK=supply_detector` | one block deck from `benches/blocks` at tt |
-| `make runs` | the recorded design-review runs of `doc/design_notes.md` |
+| `make layout` | the core's GDS in `build/layout/` from `layout/bandgap_comparator.tcl` |
+| `make rules` | the project's own check of LU.b and the wide-metal spaces on the drawn core |
+| `make runs` | the recorded design-review runs of `doc/design_notes.md`, slow-ramp trips at every corner and the code sweep |
+| `make crossings` | the core, the level shifters and the code sweep at the crossings of the ranges |
+| `make mismatch` | the trim bench over the 30 mismatch samples at tt, each trimmed at 27 C and read at -40, 27 and 125 C |
 | `make rtl-test` | the engine's Icarus test |
 
 ## Repository
@@ -109,7 +115,8 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `xschem/` | one schematic per leaf cell and the project's xschemrc |
 | `spice/` | the top level and the engine's co-simulation harness |
 | `rtl/` | the trim engine |
-| `benches/` | one deck per bench, the trim command bench, block decks and the design-review runs |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
-| `tests/` | tests of the trim bench's measurements and the engine's Icarus test |
-| `doc/` | the design-review table and the design notes |
+| `layout/` | the core's Magic script, its GDS fix-up and plot, and the rule check |
+| `benches/` | one deck per bench, the trim command bench, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
+| `signoff/` | the two configurations, the locked limits copies and `pending` |
+| `tests/` | tests of the project's own measurements, their cases, the planted faults and the engine's Icarus test |
+| `doc/` | the design-review table, the design notes and the layout plot |

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the runs behind the design-review findings and every design failure met on the way to the first working circuit. Every figure here comes from the schematic (no layout exists yet) and names the command that made it. Design runs were made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0`, which is `make sim BENCH=... CORNER=...` without the mismatch samples.
+These notes keep the runs behind the design-review findings and every design failure met on the way, first to the working circuit and then to the second cut with the drawn core. Each figure names the command that made it and says whether the core was its schematic or its extracted layout; every other block is schematic. Design runs were made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0`, which is `make sim BENCH=... CORNER=...` without the mismatch samples. The first part of these notes describes the first cut, whose core was schematic only.
 
 ## Design-review runs
 
@@ -75,3 +75,64 @@ The figures in this section come from design runs of the schematic, at tt unless
 **Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile now sets `PDK := ihp-sg13g2`.
 
 **Supply detector window.** A first detector (an rppd tap into an NMOS with a long PMOS load) had a rising threshold from 1.86 to 2.86 V over the corners, with slow_cold above the 2.55 V budget, because the load current grows with the square of the rail. The present detector sets its current with R1 and trips where a PMOS Vsg plus an NMOS Vgs fits the rail, from 1.98 to 2.27 V over five corners in its block bench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines).
+
+## Second cut
+
+Running the first cut against cases that its benches did not hold showed six faults (F1 to F6 in the design review table). Three of them changed the architecture, and the changed plan was reviewed before it was built (C1 to C4). This section keeps the runs behind the fixes. Unless a line says otherwise, the core is its extracted layout and the other blocks are schematic.
+
+### Decision hold
+
+The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is a third of its pull-up, so the hold lasts about 0.5 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.4 uA, so the base settles inside the hold.
+
+The `cycle` bench now counts every `rst_n` edge with `benches/edges.py`, which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
+
+### Trim bench draws
+
+The search and every trip run of the `trim` bench share one device text, engine buffers included. `tests/test_trim_draws.py` runs both decks' devices with seed 2 and the kit's mismatch sections at 2.90 V on code 16 and reads `cmp`, the base, the emitter node and the mirror gate: the readings agree to every printed digit. The same devices without the engine buffers gave `cmp` at 2.618 V instead of 1.403 V, because another draw put that part on the other side of its balance.
+
+### Robust check
+
+The engine now fails codes 0 and 31 at once, checks `flag` high at c-1 and low at c+2, and checks c = 30 at 29 only. Every wait is 16 us, so a search with its check takes 112 us. `make rtl-test` runs 880 searches, among them a comparator that is random, late or chattering within 2 mV of the search trip, swept from -170 to +170 mV in 1 mV steps: no check failed, and searches that ended one code away are printed. Run against the first cut's engine, the same test failed 8 of its 10 cases, and 69 of the 341 near-balance parts set `fail`.
+
+### Faster core
+
+The core current is three times the first cut's: R1 is 16 units and R2 93 units of 1 um by 2.875 um, and RS1 and RS2 are 22 units of 1 um by 11.5 um each. Three times the current with R2/R1 kept at 6.25 made the trip drift by 47 mV from -40 to 125 C at tt in a DC balance sweep of the core behind the divider, with `cmp` held 0.9 V below the rail (design runs, schematic core with single resistors, not kept), because VB*'s zero-slope point moves with the current and the base current of the 160 units grows from 5.5 to 21.8 nA over the range. The same sweeps at tt, ss and ff gave these drifts for the candidate ratios, and 93 to 16 was chosen:
+
+| R2/R1 units | tt | ss | ff |
+|---|---|---|---|
+| 93/16 (5.81) | -3.9 mV | +16.9 mV | -16.7 mV |
+| 81/14 (5.79) | -7.1 mV | +13.7 mV | -19.9 mV |
+| 47/8 (5.88) | +3.5 mV | +24.3 mV | -9.3 mV |
+| first cut, 25/4 at 1x current | +1.4 mV | +15.5 mV | -7.8 mV |
+
+On 1 mV/us and 0.1 mV/us ramps without ripple at tt, code 16, the rising trip of the three-times core read 2.9052 and 2.9017 V (3.5 mV apart), against 2.8935 and 2.8872 V (6.3 mV) for the first cut (design runs, schematic, single resistors, divider re-ratioed for the higher VB*). Twice the current gave 4.6 mV.
+
+Each trim segment is now 2^i LSB plus the resistance of one closed switch (about 250 ohm, or 0.95 um of the 1 um rppd), so a carry that closes i switches and opens one still moves the trip by one LSB. Before that change the steps at tt read 11.4 mV for the LSB and 12.0, 12.7, 13.3 and 14.1 mV at the carries into bits 1 to 4 (design run of `signoff sim benches/runs/design.toml codesweep --corner tt`, which reads the base on every code in search mode and scales it to 2.90 V at code 16). After it, the same run gave steps from 11.92 to 12.20 mV, against the 14 mV bound of DR9.
+
+### Trim centring
+
+With the half-LSB segment shorted during the search, as in the first cut, the `trim` bench read the trimmed trip at 27 C 11.5 mV above 2.90 V at tt and 12.1 mV above at slow_cold (design runs, extracted core), because the decision on the rippled 1 mV/us ramp comes about 10 mV above the steady trip. The segment is now shorted in mission and in the string during the search, which moves the code found half an LSB down. In the design run after that change (`signoff sim signoff/ouray_trip.toml trim --samples 0`, extracted core) the code found and the trimmed trips were:
+
+| corner | code | 27 C | -40 C | 125 C | drift |
+|---|---|---|---|---|---|
+| tt | 15 | 2.8919 V | 2.8917 V | 2.8922 V | 0.5 mV |
+| slow_cold | 14 | 2.9010 V | 2.9018 V | 2.9117 V | 10.7 mV |
+| fast_hot | 17 | 2.9021 V | 2.9114 V | 2.8923 V | 19.1 mV |
+
+The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move every drift by about +7 mV, which would trade it for about 18 mV at slow_cold, so the ratio stays.
+
+### Failures met in the second cut
+
+The figures in this part come from design runs at the corner named, with the circuit as it stood at the time.
+
+**Unresolved hysteresis driver stopped the solver.** With the starved `hyst_n` driver replaced by a plain inverter, the 0.5 mV/us fall at slow_cold stopped with "timestep too small" at the base at the lockout edge (schematic core). The driver is now starved again at four times the timer's current, about 0.4 uA, which completed every corner and still settles the base within the hold.
+
+**Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. The timer's pull-down is now a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stays near 0.5 us. The same fall then gave one edge at every corner.
+
+**Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
+
+**Measures lost between plots, again.** The new lockout step after a release first used `let` vectors made in an earlier transient, which a later `tran` hides. The deck now keeps every number that it carries across a `tran` in a control variable.
+
+**Power-down not counted.** The first edge count ignored every sample below 1.5 V of rail, so a power-down, where `rst_n` follows the collapsing rail, was not counted as a fall. A fall is now counted when `rst_n` drops below 30 % of 1.5 V while the rail is low.
+
+**Default goal.** The layout make rules were first included ahead of `all`, so a bare `make` built the layout only. The include now follows `all`.
