@@ -115,6 +115,8 @@ runs: netlist engine layout
 	  signoff sim $(RUNS) slowramp --corner $$corner --samples 0 || exit 1; \
 	done
 	signoff sim $(RUNS) codesweep --corner tt --samples 0
+	@echo "== trip bench ramp with and without its ripple"
+	signoff sim $(RUNS) trippair --corner tt --samples 0
 
 # Run the blocks at the crossings of the ranges
 crossings: netlist engine layout

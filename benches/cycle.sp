@@ -83,7 +83,7 @@ echo "edges: file=cycle_10ms.txt rises=1 falls=0"
 
 * Fall and rise through both trips at 0.5 mV/us
 alter @vramp[pwl] = [ 0 0 10u $rail 30u $rail 40u 2.86 320u 2.72 330u 2.72 340u 2.80 660u 2.96 670u 2.96 ]
-tran 250n 670u 0 250n
+tran 100n 670u 0 100n
 wrdata cycle_slow.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_slow.txt rises=2 falls=1"
 

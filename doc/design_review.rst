@@ -154,11 +154,11 @@ and in ``signoff/pending``.
        0.5 mV/us and at 1 mV/us with 40 mVpp of 1 MHz ripple.
      - serious
      - A latch between the Schmitt inverter and ``decision`` opens only while
-       ``lock`` agrees with a copy of itself delayed about 0.5 us by a starved
+       ``lock`` agrees with a copy of itself delayed about 0.8 us by a starved
        inverter, a 30 fF MIM capacitor and a Schmitt inverter, and it is
        cleared to lockout while ``valid`` is low. ``valid`` and ``force`` act
        on ``lock`` directly. The window on ``cmp`` is removed, and ``hyst_n``
-       is driven four times harder, so the base settles inside the hold.
+       is starved at about 0.1 uA, so the base settles inside the hold.
      - ``cycle`` bench at every corner: the ``edges.py`` count of every
        ``rst_n`` edge on the first sequence, a 10 ms power-up, a fall and
        rise at 0.5 mV/us and a fall and rise at 1 mV/us with 40 mVpp of
@@ -238,7 +238,8 @@ and in ``signoff/pending``.
        right after it: about 4.3 us at slow_cold against the 2 us row, and
        the ``lockout`` bench stepped only from a settled release.
      - serious
-     - The hold is about 0.5 us and ``hyst_n`` settles inside it.
+     - The hold is about 0.8 us after a release and ``hyst_n`` settles
+       inside it.
      - ``lockout`` bench: a third step 0.2 us after a release on a 1 mV/us
        rise, at every corner (``lockout_delay``).
    * - C4

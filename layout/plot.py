@@ -9,7 +9,7 @@ LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 LIMIT_BYTES = 300_000
 
 
-def plot(gds, png, width=900, height=1300):
+def plot(gds, png, width=1200):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LAYER_PROPERTIES)
@@ -21,6 +21,10 @@ def plot(gds, png, width=900, height=1300):
     view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
+
+    # Size the picture to the cell's own shape
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(200, round(width * box.height() / box.width()))
     view.save_image(png, width, height)
     size = os.path.getsize(png)
     print(f"plot: wrote {png} ({size // 1000} kB)")

@@ -383,7 +383,7 @@ C {lab_pin.sym} 3000 570 0 1 {name=l107 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3000 630 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {3.76 Mohm, 0.88 uA when released, holds rst_n low at a dead rail} 2940 650 0 0 0.2 0.2 {}
 T {hysteresis driver and decision hold} 4140 -420 0 0 0.3 0.3 {}
-T {A step of the base makes Q2 answer ahead of the mirror, so cmp swings briefly the wrong way after every change of lock. The decision latch therefore holds until the delayed copy of lock agrees, about 0.5 us after a release and 1.5 us after a lockout, and it is cleared while valid is low.} 4140 -380 0 0 0.2 0.2 {}
+T {A step of the base makes Q2 answer ahead of the mirror, so cmp swings briefly the wrong way after every change of lock. The decision latch therefore holds until the delayed copy of lock agrees, about 0.8 us after a release and 1.5 us after a lockout, and it is cleared while valid is low.} 4140 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=MNQ l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l_MNQ_d lab=slow_bias}
 C {lab_pin.sym} 4180 0 0 0 {name=l_MNQ_g lab=bias}
@@ -408,12 +408,12 @@ C {lab_pin.sym} 4580 300 0 0 {name=l_MNL1_g lab=lock}
 C {lab_pin.sym} 4620 330 0 1 {name=l_MNL1_s lab=VSS}
 C {lab_pin.sym} 4620 300 0 1 {name=l_MNL1_b lab=VSS}
 T {minimum inverter} 4540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPS2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPS2 l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -30 0 1 {name=l_MPS2_s lab=VDD}
 C {lab_pin.sym} 4980 0 0 0 {name=l_MPS2_g lab=slow_bias}
 C {lab_pin.sym} 5020 30 0 1 {name=l_MPS2_d lab=starve_p}
 C {lab_pin.sym} 5020 0 0 1 {name=l_MPS2_b lab=VDD}
-T {starves the hold timer at about 0.1 uA} 4940 50 0 0 0.2 0.2 {}
+T {starves the hold timer at about 60 nA, for about 0.8 us of hold after a release} 4940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 300 0 0 {name=MPL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 270 0 1 {name=l_MPL2_s lab=hstarve_p}
 C {lab_pin.sym} 4980 300 0 0 {name=l_MPL2_g lab=lock_n}
@@ -431,19 +431,19 @@ C {lab_pin.sym} 5020 870 0 1 {name=l_MNS2_d lab=starve_n}
 C {lab_pin.sym} 4980 900 0 0 {name=l_MNS2_g lab=bias}
 C {lab_pin.sym} 5020 930 0 1 {name=l_MNS2_s lab=VSS}
 C {lab_pin.sym} 5020 900 0 1 {name=l_MNS2_b lab=VSS}
-T {a third of the pull-up current, so the hold after a lockout lasts about 1.5 us: the kick of the base falling outlasts the one of it rising, and a release can wait} 4940 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MPS3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about half the pull-up current, so the hold after a lockout lasts about 1.5 us: the kick of the base falling outlasts the one of it rising, and a release can wait} 4940 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MPS3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -30 0 1 {name=l_MPS3_s lab=VDD}
 C {lab_pin.sym} 5380 0 0 0 {name=l_MPS3_g lab=slow_bias}
 C {lab_pin.sym} 5420 30 0 1 {name=l_MPS3_d lab=hstarve_p}
 C {lab_pin.sym} 5420 0 0 1 {name=l_MPS3_b lab=VDD}
-T {four times the timer current, so the switch turns over in about 0.1 us} 5340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 300 0 0 {name=MNS3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {about 0.1 uA, so the base moves over a few tenths of a microsecond inside the hold, because a faster switch edge stopped the solver at the HBTs} 5340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 300 0 0 {name=MNS3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 270 0 1 {name=l_MNS3_d lab=hstarve_n}
 C {lab_pin.sym} 5380 300 0 0 {name=l_MNS3_g lab=bias}
 C {lab_pin.sym} 5420 330 0 1 {name=l_MNS3_s lab=VSS}
 C {lab_pin.sym} 5420 300 0 1 {name=l_MNS3_b lab=VSS}
-T {four times the timer current} 5340 350 0 0 0.2 0.2 {}
+T {about 0.1 uA} 5340 350 0 0 0.2 0.2 {}
 T {valid inverter} 5740 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5800 0 0 0 {name=MPV l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 -30 0 1 {name=l_MPV_s lab=VDD}

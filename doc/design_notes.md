@@ -82,7 +82,7 @@ Running the first cut against cases that its benches did not hold showed six fau
 
 ### Decision hold
 
-The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is a third of its pull-up, so the hold lasts about 0.5 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.4 uA, so the base settles inside the hold.
+The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold.
 
 The `cycle` bench now counts every `rst_n` edge with `benches/edges.py`, which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
 
@@ -125,9 +125,11 @@ The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move ev
 
 The figures in this part come from design runs at the corner named, with the circuit as it stood at the time.
 
-**Unresolved hysteresis driver stopped the solver.** With the starved `hyst_n` driver replaced by a plain inverter, the 0.5 mV/us fall at slow_cold stopped with "timestep too small" at the base at the lockout edge (schematic core). The driver is now starved again at four times the timer's current, about 0.4 uA, which completed every corner and still settles the base within the hold.
+**Unresolved hysteresis driver stopped the solver.** With the starved `hyst_n` driver replaced by a plain inverter, the 0.5 mV/us fall at slow_cold stopped with "timestep too small" at the base at the lockout edge (schematic core). The driver was then starved again at four times the timer's current, about 0.4 uA, which completed every corner and still settled the base within the hold; the next note brought it back to about 0.1 uA.
 
-**Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. The timer's pull-down is now a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stays near 0.5 us. The same fall then gave one edge at every corner.
+**Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. The timer's pull-down was made a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stayed near 0.5 us. The same fall then gave one edge at every corner.
+
+**Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
 
 **Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
 
