@@ -54,7 +54,7 @@ The figures in this section come from design runs of the schematic, at tt unless
 
 **Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter.
 
-**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
+**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. The second cut adds `cshunt=1e-16` and the KLU solver (see the failures met in the second cut). Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
 
 **Trim straps as stiff nodes.** A strap through 1 kohm into a bare gate made a picosecond node that stopped the solver. The top level now carries 20 fF of estimated wire load on every input port.
 
@@ -130,6 +130,8 @@ The figures in this part come from design runs at the corner named, with the cir
 **Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. The timer's pull-down was made a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stayed near 0.5 us. The same fall then gave one edge at every corner.
 
 **Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
+
+**Solver stops after a release with the slower hysteresis driver.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. Every bench now runs with `cshunt=1e-16 klu`; 0.1 fF is far below the wiring capacitance of any drawn net. The stops are thus numerical, but the flip behind the closed latch that provokes them is a real extra transition of the Schmitt trigger after every release near balance; it does not reach `rst_n`, as the edge counts of the `cycle` bench show.
 
 **Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
 
