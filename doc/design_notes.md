@@ -54,7 +54,7 @@ The figures in this section come from design runs of the schematic, at tt unless
 
 **Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter.
 
-**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. The second cut adds `cshunt=1e-16` and the KLU solver (see the failures met in the second cut). Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
+**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. The second cut adds `cshunt=1e-16` (see the failures met in the second cut). Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
 
 **Trim straps as stiff nodes.** A strap through 1 kohm into a bare gate made a picosecond node that stopped the solver. The top level now carries 20 fF of estimated wire load on every input port.
 
@@ -82,7 +82,7 @@ Running the first cut against cases that its benches did not hold showed six fau
 
 ### Decision hold
 
-The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold.
+The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold. While the latch holds, two minimum-size pairs tie `sense`, the node between the first stage and the Schmitt inverter, to the held decision, so that the core's wrong-way swing cannot flip the Schmitt inverter behind the closed latch (see the solver stops below). The clamp is off whenever the latch is open, so it does not touch the decision itself.
 
 The `cycle` bench now counts every `rst_n` edge with `benches/edges.py`, which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
 
@@ -121,6 +121,31 @@ With the half-LSB segment shorted during the search, as in the first cut, the `t
 
 The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move every drift by about +7 mV, which would trade it for about 18 mV at slow_cold, so the ratio stays.
 
+### Records of the second cut
+
+These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, the core as its extracted layout unless a line says otherwise.
+
+**Core balance (DR1).** `make runs`, schematic core at tt and 27 C, base through 330 kohm, `casc` at 0.74 of the rail:
+
+| run | VB* | Vbe2 at balance | core current | current per Q2 unit |
+|---|---|---|---|---|
+| nominal core | 1.02477 V | 0.6009 V | 5.63 uA | 87.9 nA |
+| MP1 1 % wider | 1.02299 V | 0.6007 V | 5.61 uA | 87.6 nA |
+
+A 1 % wider mirror output device lowers VB* by 1.8 mV, about 5.0 mV at the rail through the divider ratio of 2.82 at code 16. Vbe2 now sits at 0.60 V, still below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted.
+
+**Crossings of the ranges.** `make crossings` runs the blocks that had no such run yet at the crossings: the core alone (`benches/runs/crossings.toml`, bench `core`, extracted core), the level shifters (bench `levels`) and the divider (bench `codesweep`). The corners are slow_cold_high (ss, 3.6 V, -40 C, resistors, capacitors and HBTs wcs), fast_hot_low (ff, 2.4 V, 125 C, bcs), slow_res_fast (ss MOS and wcs HBTs with bcs resistors and capacitors, 3.3 V, 27 C) and fast_res_slow (ff MOS and bcs HBTs with wcs resistors and capacitors, 3.3 V, 27 C).
+
+| corner | core errors | core decision, rising / falling rail | slowest level-shifter edge |
+|---|---|---|---|
+| tt | 0 | 2.9009 / 2.8834 V | 3.08 ns |
+| slow_cold_high | 0 | 2.9222 / 2.9026 V | 5.76 ns |
+| fast_hot_low | 0 | 2.8805 / 2.8624 V | 3.32 ns |
+| slow_res_fast | 0 | 2.9426 / 2.9224 V | 5.28 ns |
+| fast_res_slow | 0 | 2.8815 / 2.8662 V | 2.18 ns |
+
+The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all against the 1 us budget. The core bench runs the core alone behind the divider's string at code 16 in its lockout state, untrimmed, on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple up and then down. With no hysteresis in that string, the 15 to 20 mV between its rising and falling decisions is the core's delay on the ramp both ways. slow_res_fast decides 43 mV high, within the trim range. No case failed.
+
 ### Failures met in the second cut
 
 The figures in this part come from design runs at the corner named, with the circuit as it stood at the time.
@@ -131,7 +156,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
 
-**Solver stops after a release with the slower hysteresis driver.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. Every bench now runs with `cshunt=1e-16 klu`; 0.1 fF is far below the wiring capacitance of any drawn net. The stops are thus numerical, but the flip behind the closed latch that provokes them is a real extra transition of the Schmitt trigger after every release near balance; it does not reach `rst_n`, as the edge counts of the `cycle` bench show.
+**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made.
 
 **Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
 
