@@ -146,6 +146,39 @@ A 1 % wider mirror output device lowers VB* by 1.8 mV, about 5.0 mV at the rail 
 
 The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all against the 1 us budget. The core bench runs the core alone behind the divider's string at code 16 in its lockout state, untrimmed, on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple up and then down. With no hysteresis in that string, the 15 to 20 mV between its rising and falling decisions is the core's delay on the ramp both ways. slow_res_fast decides 43 mV high, within the trim range. No case failed.
 
+**Slow-ramp hysteresis and the ramp pair (F4, F5).** `make runs` runs `benches/runs/slowramp.sp` at tt, slow_cold and fast_hot, code 16, without ripple: a fall and rise at 0.1 mV/us, then at 1 mV/us.
+
+| corner | falling / rising trip at 0.1 mV/us | hysteresis at 0.1 mV/us | rising trip at 1 mV/us | 1 minus 0.1 mV/us rising |
+|---|---|---|---|---|
+| tt | 2.7787 / 2.8963 V | 117.6 mV | 2.8999 V | 3.7 mV |
+| slow_cold | 2.7935 / 2.9124 V | 119.0 mV | 2.9163 V | 3.9 mV |
+| fast_hot | 2.7551 / 2.8704 V | 115.3 mV | 2.8736 V | 3.2 mV |
+
+tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0`). With that setting the slow_cold run stopped at the lockout of its slow fall (see the solver stops below); its line comes from the run of the same circuit before the sense clamp and `cshunt`, with the default gmin, which read tt and fast_hot within 0.2 mV of the lines above. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
+
+**Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt (run with the default solver and gmin, before `cshunt`; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, final setting), all under the 14 mV bound.
+
+**Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
+
+**Mismatch (DR3), incomplete.** `make mismatch` trims each of the 30 mismatch samples at tt and 27 C and reads its rising trip at 27, -40 and 125 C. No run of it completed in this session: each was stopped when the circuit or the solver setting changed under it, and the last one, on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, was stopped after the nominal part so that the sign-off run could finish. The partial runs below are on the circuit before the sense clamp, which leaves the trips within 0.2 mV (see the solver stops below); they differ only in the solver setting. "stop" marks a trip run that ended with a solver stop, which the bench counts as a failure of the sample.
+
+| sample | gmin 1e-13: code, 27 / -40 / 125 C | `cshunt=1e-16`: code, 27 / -40 / 125 C |
+|---|---|---|
+| nominal | 15: 2.8920 / 2.8918 / 2.8922 V | 15: 2.8919 / 2.8916 / 2.8922 V |
+| 1 | 15: stop at -40 C | 14: stop at 27 C |
+| 2 | 18: 2.9018 / 2.8979 / 2.8824 V | 18: 2.9018 / 2.8973 / 2.8824 V |
+| 3 | 15: 2.9012 / 2.9019 / 2.9019 V | 15: 2.9010 / 2.9018 / 2.9019 V |
+| 4 | 17: 2.8895 / 2.9023 / 2.8815 V | 17: 2.8891 / 2.9022 / 2.8814 V |
+| 5 | 11: 2.9020 / 2.8760 / 2.9118 V | 11: 2.9020 / 2.8913 / 2.9117 V |
+| 6 | 14: 2.8879 / 2.8914 / 2.8850 V | 14: stop at -40 C |
+| 7 | 17: 2.9022 / 2.9015 / 2.8923 V | 17: 2.9022 / 2.9013 / 2.8923 V |
+| 8 | 16: 2.8920 / 2.8844 / 2.8820 V | not reached |
+| 9 | 14: 2.9023 / 2.9015 / 2.9024 V | not reached |
+| 10 | 14: 2.8921 / 2.8923 / 2.8919 V | not reached |
+| 11 | 13: 2.8920 / 2.8919 / 2.9015 V | not reached |
+
+Every completed sample lies between 2.876 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row, but samples 2, 4 and 5 drift by 19 to 36 mV over temperature, above the 15 mV of the stretch row. Sample 5 at -40 C reads 2.8760 V under one setting and 2.8913 V under the other: on the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, about 10 mV apart, so a small numerical difference can move a reading by that much. Sample 1 found code 15 under one setting and 14 under the other, since its rail lay near a code boundary during the search.
+
 ### Failures met in the second cut
 
 The figures in this part come from design runs at the corner named, with the circuit as it stood at the time.
@@ -156,7 +189,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
 
-**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made.
+**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made. The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750), and the `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs`). What the stops share is the step of the base while the hysteresis switch turns on or off; where they land moves with every change of solver setting or circuit. They stay open in `signoff/pending` (`solver_stops`); a base step slow enough for the core to follow, or the step moved off the base, is the next thing to try.
 
 **Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
 
