@@ -64,25 +64,27 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the sign-off run that `bash .ci/run` made on a clean clone of commit 730f6ab on 2026-12-25. That whole run took 13 min 31 s of wall time on 8 cores and ended with `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from a sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25, with the bandgap comparator core simulated as its extracted layout and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The run of commit 4752f98 was still running its `cycle`, `lockout`, `system` and fast_hot `trip` benches when this session ended, so its verdict is not known here; the trim, trip, idle, ramp and slow_cold and tt lockout figures come from it. The cycle, system and fast_hot trip and lockout figures come from the run of commit 6703750, which has the same circuit and benches and was stopped before its end, after the machine's load had made its fast_hot trim search time out; its cycle bench had not finished at fast_hot. Every figure that both runs printed agrees. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+
+The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS` in both runs: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V of the corner, -40, 27 and 125 C | 2.86 to 2.94 V | 2.919 V (code 17) | 2.928 V (code 16) | 2.912 V (code 18) | met at every corner |
-| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 19.6 mV | | | met |
-| hysteresis, slow ramp with ripple | 90 to 150 mV | 127 mV | 123 mV | 128 mV | met at every corner |
-| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 7.9 mV | 18.4 mV | 1.9 mV | missed at slow_cold, gates nothing |
-| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.24 us | 1.41 us | 1.08 us | met at every corner |
-| highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.6 mV | 0.8 mV | 0.5 mV | met at every corner |
-| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.04 mV | 0.2 mV | 0.6 mV | met at every corner |
-| supply current at 3.3 V after release | at most 20 uA | 8.0 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 | | | met |
-| power cycle and brown-out with VDDC at 0 V (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.86 us | 1.19 us | 0.77 us | met at every corner |
+| trimmed rising trip, farthest from 2.90 V of the corner, -40, 27 and 125 C | 2.86 to 2.94 V | 2.8916 V (code 15) | 2.9116 V (code 14) | 2.9115 V (code 17) | met at every corner |
+| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | - (22.5 mV over 29 samples) | | | pending: sample 8 stops the solver |
+| hysteresis, slow ramp with ripple | 90 to 150 mV | 127.1 mV | - | 129.7 mV | pending: the slow_cold run stops the solver |
+| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 0.6 mV | 10.7 mV | 19.1 mV | missed at fast_hot, gates nothing |
+| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.83 us | 0.93 us | 0.72 us | met at every corner |
+| highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
+| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.07 mV | 0.22 mV | 0.53 mV | met at every corner |
+| supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15) | | | met |
+| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | - | met at tt and slow_cold; fast_hot not finished |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.64 us | 1.11 us | - | met at tt and slow_cold; fast_hot not finished |
 | model rising trip against the transistors | within 10 mV | | | | not built, pending |
 | engine bench, reset test, route, setup and hold slack | | | | | not built, pending |
 
-The untrimmed rising trip at code 16 was 2.902 V at tt, 2.909 V at slow_cold and 2.891 V at fast_hot, and the falling trip 2.775, 2.787 and 2.763 V, all from the `trip` bench of the same run. The trimmed trips sit 10 to 28 mV above 2.90 V because the search decides on a steady 2.90 V, while the rows read the rail at the `rst_n` crossing on a slow ramp with ripple, which the comparator follows with a delay near balance. In the `system` bench the engine found code 17 at tt and the part then released at 2.909 V.
+A dash marks a corner at which the run gave no value. Rows that miss or have no value stand in `signoff/pending` with their reasons: ngspice stops with "timestep too small" in some runs where the hysteresis switch steps the core's base (`solver_stops` in the design notes). The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings and the partial mismatch runs are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
 
 ## Set-up and use
 
