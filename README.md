@@ -64,7 +64,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from a sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25, with the bandgap comparator core simulated as its extracted layout and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The run of commit 4752f98 was still running its `cycle`, `lockout`, `system` and fast_hot `trip` benches when this session ended, so its verdict is not known here; the trim, trip, idle, ramp and slow_cold and tt lockout figures come from it. The cycle, system and fast_hot trip and lockout figures come from the run of commit 6703750, which has the same circuit and benches and was stopped before its end, after the machine's load had made its fast_hot trim search time out; its cycle bench had not finished at fast_hot. Every figure that both runs printed agrees. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from a sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25, with the bandgap comparator core simulated as its extracted layout and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). Every figure comes from the run of commit 4752f98 (same circuit and benches as this commit, which changes only documents and the pending list). That run was still in its fast_hot `cycle` bench when this session ended, so its verdict is not known here, and `function` and the release time have no value at fast_hot. Its `trip` bench reproduced the two solver stops that the pending list holds. An earlier run of commit 6703750, with the same circuit, printed the same figures where both finished. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS` in both runs: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught.
 
@@ -79,8 +79,8 @@ The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS` in bo
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.07 mV | 0.22 mV | 0.53 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
 | search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15) | | | met |
-| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | - | met at tt and slow_cold; fast_hot not finished |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.64 us | 1.11 us | - | met at tt and slow_cold; fast_hot not finished |
+| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | - | met at tt and slow_cold; fast_hot not finished in the run |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.64 us | 1.11 us | - | met at tt and slow_cold; fast_hot not finished in the run |
 | model rising trip against the transistors | within 10 mV | | | | not built, pending |
 | engine bench, reset test, route, setup and hold slack | | | | | not built, pending |
 
