@@ -151,10 +151,10 @@ The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all a
 | corner | falling / rising trip at 0.1 mV/us | hysteresis at 0.1 mV/us | rising trip at 1 mV/us | 1 minus 0.1 mV/us rising |
 |---|---|---|---|---|
 | tt | 2.7787 / 2.8963 V | 117.6 mV | 2.8999 V | 3.7 mV |
-| slow_cold | 2.7935 / 2.9124 V | 119.0 mV | 2.9163 V | 3.9 mV |
+| slow_cold | 2.7935 / 2.9125 V | 119.0 mV | 2.9164 V | 3.9 mV |
 | fast_hot | 2.7551 / 2.8704 V | 115.3 mV | 2.8736 V | 3.2 mV |
 
-tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0`). With that setting the slow_cold run stopped at the lockout of its slow fall (see the solver stops below); its line comes from the run of the same circuit before the sense clamp and `cshunt`, with the default gmin, which read tt and fast_hot within 0.2 mV of the lines above. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
+tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0`). With that setting the slow_cold run first stopped at the lockout of its slow fall (see the solver stops below); its line comes from the same run on commit da218a6, where the drawn core is simulated with self-heating off (`signoff sim benches/runs/design.toml slowramp --corner slow_cold --samples 0`), and it agrees within 0.1 mV with a run before the sense clamp and `cshunt`. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
 
 **Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt (run with the default solver and gmin, before `cshunt`; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, final setting), all under the 14 mV bound. The fast_res_slow sweep of that run was stopped unfinished to free the machine for the sign-off run; an earlier run of the same divider with gmin 1e-13 gave 11.81 to 12.19 mV there.
 
@@ -189,7 +189,9 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
 
-**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made. The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750), and the `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs`). What the stops share is the step of the base while the hysteresis switch turns on or off; where they land moves with every change of solver setting or circuit. They stay open in `signoff/pending` (`solver_stops`); a base step slow enough for the core to follow, or the step moved off the base, is the next thing to try.
+**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made. The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750), and the `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs`). What the stops share is the step of the base while the hysteresis switch turns on or off; where they land moves with every change of solver setting or circuit. That reading was wrong; the next note gives the cause.
+
+**Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not. Copies of the failing decks' netlists then settled it: with `selft=0` added to the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV; the `trip` bench's mismatch sample 8 at tt (the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV). Neither printed the NaN line. Every sign-off and design configuration now simulates the project's netlist of the drawn core (`extracted` in the configurations): Magic's extraction from `signoff extract layout/extract.toml`, with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in the stops, so the hysteresis driver, the hold and the sense clamp stay as they are. `cshunt=1e-16` did not survive the cause being found. With it and the self-heating off, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and rerun alone the same deck stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver; that change is not made, because it would move the step past the decision hold. Every configuration and deck now runs `method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12` again, without `cshunt`, and the records below that name `cshunt` were made with it.
 
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
