@@ -15,7 +15,7 @@ RUNS := benches/runs/design.toml
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs mismatch crossings clean
+.PHONY: all setup netlist engine flow sim block signoff pending unit rtl-test test runs mismatch crossings clean
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -40,6 +40,10 @@ engine: build/engine/trim_engine.vvp
 build/engine/trim_engine.vvp: rtl/trim_engine.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Take the trim engine through the stock flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Run one bench at one corner while designing
 sim: netlist engine layout
