@@ -14,6 +14,8 @@ export SDC_FILE = $(FLOW_DIR)/trim_engine.sdc
 
 # Repair hold at both corners
 export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
