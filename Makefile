@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 
 # The kit's layout scripts need a Python with the klayout module
