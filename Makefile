@@ -15,7 +15,7 @@ RUNS := benches/runs/design.toml
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs mismatch crossings clean
+.PHONY: all setup netlist engine model sim block signoff pending unit rtl-test test runs mismatch crossings clean
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -41,8 +41,16 @@ build/engine/trim_engine.vvp: rtl/trim_engine.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# Compile the Verilog-A model for ngspice
+# Build for a generic CPU, because OpenVAF targets the host by default.
+model: build/model/ouray_trip.osdi
+
+build/model/ouray_trip.osdi: model/ouray_trip.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
+
 # Run one bench at one corner while designing
-sim: netlist engine layout
+sim: netlist engine layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run one block deck at the typical corner
@@ -59,7 +67,7 @@ block: netlist engine
 	cd build/blocks/$(BLOCK) && ngspice -b deck.sp | tee deck.log
 
 # Run every check of every configuration
-signoff: netlist engine layout
+signoff: netlist engine layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -1,0 +1,113 @@
+// Ouray-Trip behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Smooth logic level between 0 and 1
+`define level(x, width) (0.5 * (1.0 + tanh((x) / (width))))
+
+module ouray_trip(VDD, VSS, VDDC, trim0, trim1, trim2, trim3, trim4,
+                  scode0, scode1, scode2, scode3, scode4, \force , test_en, rst_n, flag);
+
+inout VDD, VSS, VDDC, trim0, trim1, trim2, trim3, trim4;
+inout scode0, scode1, scode2, scode3, scode4, \force , test_en, rst_n, flag;
+electrical VDD, VSS, VDDC, trim0, trim1, trim2, trim3, trim4;
+electrical scode0, scode1, scode2, scode3, scode4, \force , test_en, rst_n, flag;
+
+// State nodes, each a level between 0 and 1
+electrical decision, valid, output_lag;
+
+// Placement of one part, added to both trips
+(* type="instance", units="V" *) parameter real trip_offset = 0.0;
+
+// Defaults are the tt figures of the model bench, from
+// signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 (run TT_RUN)
+
+// Core balance on a 1 mV/us rail ramp, behind the divider's source resistance
+(* units="V" *) parameter real vb_star = 1.0306 from (0:inf);
+
+// Rail over base at code 0 in lockout, and what each segment adds
+parameter real ratio_code0 = 2.70 from (1:inf);
+parameter real ratio_bit0 = 0.0042 from [0:inf);
+parameter real ratio_bit1 = 0.0083 from [0:inf);
+parameter real ratio_bit2 = 0.0165 from [0:inf);
+parameter real ratio_bit3 = 0.033 from [0:inf);
+parameter real ratio_bit4 = 0.066 from [0:inf);
+parameter real ratio_half = 0.0021 from [0:inf);
+parameter real ratio_hyst = 0.119 from [0:inf);
+
+// Supply detector
+(* units="V" *) parameter real valid_rise = 2.37 from (0:inf);
+(* units="V" *) parameter real valid_fall = 2.30 from (0:inf);
+
+// Output stage into 1 pF, to half the rail
+(* units="s" *) parameter real release_delay = 0.1e-6 from (0:inf);
+(* units="s" *) parameter real lockout_delay = 0.8e-6 from (0:inf);
+
+// Rail current
+(* units="S" *) parameter real divider_conductance = 0.6e-6 from [0:inf);
+(* units="A" *) parameter real bias_current = 11e-6 from [0:inf);
+
+// Numerical shape, not fitted
+(* units="V" *) parameter real trip_width = 0.1e-3 from (0:inf);
+(* units="V" *) parameter real logic_width = 0.05 from (0:inf);
+(* units="s" *) parameter real decision_time = 20e-9 from (0:inf);
+(* units="Ohm" *) parameter real output_resistance = 1e3 from (0:inf);
+
+real rail, core_rail, bit0, bit1, bit2, bit3, bit4, search;
+real ratio, shorted, trip, released, tau, toward;
+real node_capacitance;
+
+analog begin
+    rail = V(VDD, VSS);
+    core_rail = V(VDDC, VSS);
+    node_capacitance = 1e-12;
+
+    // Read the pins, search when force and test_en are both high
+    search = `level(V(\force , VSS) - 0.5 * core_rail, logic_width)
+             * `level(core_rail - 0.5, logic_width)
+             * `level(V(test_en, VSS) - 0.5 * rail, logic_width);
+    bit0 = (1.0 - search) * `level(V(trim0, VSS) - 0.5 * rail, logic_width)
+           + search * `level(V(scode0, VSS) - 0.5 * core_rail, logic_width);
+    bit1 = (1.0 - search) * `level(V(trim1, VSS) - 0.5 * rail, logic_width)
+           + search * `level(V(scode1, VSS) - 0.5 * core_rail, logic_width);
+    bit2 = (1.0 - search) * `level(V(trim2, VSS) - 0.5 * rail, logic_width)
+           + search * `level(V(scode2, VSS) - 0.5 * core_rail, logic_width);
+    bit3 = (1.0 - search) * `level(V(trim3, VSS) - 0.5 * rail, logic_width)
+           + search * `level(V(scode3, VSS) - 0.5 * core_rail, logic_width);
+    bit4 = (1.0 - search) * `level(V(trim4, VSS) - 0.5 * rail, logic_width)
+           + search * `level(V(scode4, VSS) - 0.5 * core_rail, logic_width);
+
+    // Divider ratio of the active code, half-LSB segment in the string while searching
+    ratio = ratio_code0 + bit0 * ratio_bit0 + bit1 * ratio_bit1 + bit2 * ratio_bit2
+            + bit3 * ratio_bit3 + bit4 * ratio_bit4 + search * ratio_half;
+
+    // Supply detector, bistable between its two levels
+    I(valid) <+ node_capacitance * ddt(V(valid));
+    I(valid) <+ node_capacitance / decision_time
+                * (V(valid) - `level(rail - valid_rise + (valid_rise - valid_fall) * V(valid), trip_width));
+
+    // Comparator with the hysteresis segment shorted once released
+    // The segment's share feeds the decision back into its own trip, which
+    // makes this node bistable between the two trips without any event.
+    shorted = V(decision) * V(valid) * (1.0 - search);
+    trip = vb_star * (ratio - ratio_hyst * shorted) + trip_offset;
+    I(decision) <+ node_capacitance * ddt(V(decision));
+    I(decision) <+ node_capacitance / decision_time * (V(decision) - `level(rail - trip, trip_width));
+
+    // Output delay, lockout and release each with its own time constant
+    released = V(decision) * V(valid) * (1.0 - search);
+    toward = `level(released - V(output_lag), 0.01);
+    tau = (toward * release_delay + (1.0 - toward) * lockout_delay) / ln(2.0);
+    I(output_lag) <+ node_capacitance * ddt(V(output_lag));
+    I(output_lag) <+ node_capacitance / tau * (V(output_lag) - released);
+
+    // Outputs, rst_n on the rail and flag on the core supply
+    I(rst_n, VSS) <+ (V(rst_n, VSS) - rail * V(output_lag)) / output_resistance;
+    I(flag, VSS) <+ (V(flag, VSS) - core_rail * V(decision) * V(valid)) / output_resistance;
+
+    // Rail current of the divider and the bias
+    I(VDD, VSS) <+ divider_conductance * rail + bias_current * `level(rail - 1.0, 0.2);
+end
+
+endmodule
