@@ -220,8 +220,8 @@ def balance_timeline(balance, ratio, released, source_ohm, casc_share, corner_vd
     finish = rail_step + 15e-6
     low = balance - STEP / released
     high = balance + STEP / ratio
-    rail_points = [(0, 0), (5e-6, rail), (rail_step, rail), (rail_step + 1e-6, corner_vdd), (finish, corner_vdd)]
-    base_points = [(0, 0), (5e-6, start), (ramp_start, start), (ramp_end, end), (lockout_step, end),
+    rail_points = [(0, 0), (10e-6, rail), (rail_step, rail), (rail_step + 1e-6, corner_vdd), (finish, corner_vdd)]
+    base_points = [(0, 0), (10e-6, start), (ramp_start, start), (ramp_end, end), (lockout_step, end),
                    (lockout_step + 0.1e-6, low), (release_step, low), (release_step + 0.1e-6, high),
                    (rail_step, high), (rail_step + 1e-6, corner_vdd / released), (finish, corner_vdd / released)]
     casc_points = [(time, value * casc_share) for time, value in rail_points]
@@ -247,7 +247,8 @@ Vdd VDD 0 {pwl(rail_points)}
 Vcasc casc 0 {pwl(casc_points)}
 Vbase base_source 0 {pwl(base_points)}
 Rbase base_source base {source_ohm:.6g}
-Bvalid valid 0 V = v(vdd) * min(max((time - 6u) / 10n, 0), 1)
+* valid rises after the rail, as the detector's does
+Bvalid valid 0 V = v(vdd) * min(max((time - 11u) / 100n, 0), 1)
 Xcore VDD 0 base casc cmp bandgap_comparator
 Xoutput VDD 0 cmp valid 0 hyst_n rst_n flag_hv output_stage
 Cw_base base 0 40f

@@ -6,6 +6,7 @@
 // Smooth logic level between 0 and 1
 `define level(x, width) (0.5 * (1.0 + tanh((x) / (width))))
 
+// Escape force, which is a Verilog-A keyword
 module ouray_trip(VDD, VSS, VDDC, trim0, trim1, trim2, trim3, trim4,
                   scode0, scode1, scode2, scode3, scode4, \force , test_en, rst_n, flag);
 
@@ -64,6 +65,8 @@ analog begin
     node_capacitance = 1e-12;
 
     // Read the pins, search when force and test_en are both high
+    // A lost VDDC ends the search here, while the circuit keeps its last
+    // force level for as long as test_en stays high.
     search = `level(V(\force , VSS) - 0.5 * core_rail, logic_width)
              * `level(core_rail - 0.5, logic_width)
              * `level(V(test_en, VSS) - 0.5 * rail, logic_width);

@@ -88,7 +88,7 @@ A dash marks a corner at which the run gave no value. Rows that miss or have no 
 
 ## Set-up and use
 
-You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, xschem, Icarus Verilog, Magic, Netgen, a Python with the `klayout` module (`PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, OpenVAF, xschem, Icarus Verilog, Magic, Netgen, a Python with the `klayout` module (`PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Two commands cover the work on a fresh machine:
 
@@ -103,6 +103,7 @@ make test     # builds everything, runs signoff on every configuration, prints t
 |---|---|
 | `make sim BENCH=trip CORNER=slow_cold` | one bench at one corner, mismatch samples included where the row asks for them |
 | `make block BLOCK=supply_detector` | one block deck from `benches/blocks` at tt |
+| `make model` | the Verilog-A model compiled for ngspice in `build/model/` |
 | `make layout` | the core's GDS in `build/layout/` from `layout/bandgap_comparator.tcl` |
 | `make rules` | the project's own check of LU.b and the wide-metal spaces on the drawn core |
 | `make runs` | the recorded design-review runs of `doc/design_notes.md`, slow-ramp trips at every corner and the code sweep |
@@ -117,8 +118,9 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `xschem/` | one schematic per leaf cell and the project's xschemrc |
 | `spice/` | the top level and the engine's co-simulation harness |
 | `rtl/` | the trim engine |
+| `model/` | the Verilog-A model of the macro |
 | `layout/` | the core's Magic script, its GDS fix-up and plot, and the rule check |
-| `benches/` | one deck per bench, the trim command bench, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
+| `benches/` | one deck per bench, the trim and model command benches, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
 | `signoff/` | the two configurations, the locked limits copies and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, the planted faults and the engine's Icarus test |
 | `doc/` | the design-review table, the design notes and the layout plot |
