@@ -21,33 +21,33 @@ electrical decision, valid, output_lag;
 // Placement of one part, added to both trips
 (* type="instance", units="V" *) parameter real trip_offset = 0.0;
 
-// Defaults are the tt figures of the model bench, from
-// signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 (run TT_RUN)
+// Defaults are the tt figures that the model bench wrote in
+// signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 on commit d3d6b0b
 
-// Core balance on a 1 mV/us rail ramp, behind the divider's source resistance
-(* units="V" *) parameter real vb_star = 1.0306 from (0:inf);
+// Core balance on a 1 mV/us rail ramp behind the divider's source resistance, less the release delay
+(* units="V" *) parameter real vb_star = 1.03365 from (0:inf);
 
 // Rail over base at code 0 in lockout, and what each segment adds
-parameter real ratio_code0 = 2.70 from (1:inf);
-parameter real ratio_bit0 = 0.0042 from [0:inf);
-parameter real ratio_bit1 = 0.0083 from [0:inf);
-parameter real ratio_bit2 = 0.0165 from [0:inf);
-parameter real ratio_bit3 = 0.033 from [0:inf);
-parameter real ratio_bit4 = 0.066 from [0:inf);
-parameter real ratio_half = 0.0021 from [0:inf);
-parameter real ratio_hyst = 0.119 from [0:inf);
+parameter real ratio_code0 = 2.618232 from (1:inf);
+parameter real ratio_bit0 = 0.01169589 from [0:inf);
+parameter real ratio_bit1 = 0.02335555 from [0:inf);
+parameter real ratio_bit2 = 0.04670323 from [0:inf);
+parameter real ratio_bit3 = 0.09342721 from [0:inf);
+parameter real ratio_bit4 = 0.1869207 from [0:inf);
+parameter real ratio_half = 0.005832174 from [0:inf);
+parameter real ratio_hyst = 0.111666 from [0:inf);
 
 // Supply detector
-(* units="V" *) parameter real valid_rise = 2.37 from (0:inf);
-(* units="V" *) parameter real valid_fall = 2.30 from (0:inf);
+(* units="V" *) parameter real valid_rise = 2.171724 from (0:inf);
+(* units="V" *) parameter real valid_fall = 1.90038 from (0:inf);
 
-// Output stage into 1 pF, to half the rail
-(* units="s" *) parameter real release_delay = 0.1e-6 from (0:inf);
-(* units="s" *) parameter real lockout_delay = 0.8e-6 from (0:inf);
+// Core and output stage into 1 pF, 100 mV past a trip, to half the rail
+(* units="s" *) parameter real release_delay = 6.292e-07 from (0:inf);
+(* units="s" *) parameter real lockout_delay = 4.967e-07 from (0:inf);
 
-// Rail current
-(* units="S" *) parameter real divider_conductance = 0.6e-6 from [0:inf);
-(* units="A" *) parameter real bias_current = 11e-6 from [0:inf);
+// Rail current, the bias taken at 3.3 V
+(* units="S" *) parameter real divider_conductance = 7.22708e-07 from [0:inf);
+(* units="A" *) parameter real bias_current = 1.075855e-05 from [0:inf);
 
 // Numerical shape, not fitted
 (* units="V" *) parameter real trip_width = 0.1e-3 from (0:inf);
