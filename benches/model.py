@@ -12,13 +12,13 @@ DIVIDER_RAIL = 2.90
 RAMP_RATE = 1e3
 BELOW_TRIP = 0.040
 ABOVE_TRIP = 0.080
-STEP = 0.1
+OVERDRIVE = 0.1
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag"
 
 # The output stage's first stage is a PMOS with its gate on cmp, so the
 # decision falls about one Vsg below the rail, not at half of it.
 FIRST_STAGE_VSG = 0.75
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag"
 
 
 def progress(message):
@@ -90,6 +90,7 @@ Vdd VDD 0 {DIVIDER_RAIL}
 Vforce force_hv 0 0
 Vhyst hyst_n 0 {DIVIDER_RAIL}
 Iprobe base 0 0
+Icasc casc 0 0
 Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force_hv hyst_n base casc
 + divider
 """]
@@ -109,7 +110,10 @@ Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 
     lines += ["op", "let casc_share = v(casc) / v(vdd)", "let base_open = v(base)", "print casc_share",
               "set base_open = $&base_open",
               "alter iprobe dc = 100n", "op", "let source_ohm = ($base_open - v(base)) / 100n",
-              "print source_ohm", "alter iprobe dc = 0"]
+              "print source_ohm", "alter iprobe dc = 0",
+              "let casc_open = v(casc)", "set casc_open = $&casc_open",
+              "alter icasc dc = 100n", "op", "let casc_ohm = ($casc_open - v(casc)) / 100n",
+              "print casc_ohm", "alter icasc dc = 0"]
 
     # Hysteresis segment shorted
     lines += ["alter vhyst dc = 0", "op", "let released = v(vdd) / v(base)", "print released",
@@ -139,11 +143,12 @@ def detector_deck(header, netlist, corner_vdd):
 .include {netlist}
 
 * Output stage on its own supply, so that only the detector's current is read
-Vdd VDD 0 {rail}
+Vdd rail 0 {rail}
+Rsource rail VDD 1
 Vload load 0 {rail}
 Xdetector VDD 0 valid supply_detector
 Xoutput load 0 low valid 0 hyst_n rst_n flag_hv output_stage
-Vlow low 0 0
+Rlow low 0 100k
 Cw_valid valid 0 10f
 Cw_hyst hyst_n 0 20f
 Cw_flag flag_hv 0 10f
@@ -206,7 +211,7 @@ print balance_dc
 """
 
 
-def balance_timeline(balance, ratio, released, source_ohm, casc_share, corner_vdd):
+def balance_timeline(balance, ratio, released, casc_share, corner_vdd):
     """Return the rail, casc and base source corners of the core deck and its event times."""
     rail = balance * ratio
     start = balance - BELOW_TRIP / ratio
@@ -218,16 +223,15 @@ def balance_timeline(balance, ratio, released, source_ohm, casc_share, corner_vd
     release_step = lockout_step + 10e-6
     rail_step = release_step + 10e-6
     finish = rail_step + 15e-6
-    low = balance - STEP / released
-    high = balance + STEP / ratio
+    low = balance - OVERDRIVE / released
+    high = balance + OVERDRIVE / ratio
     rail_points = [(0, 0), (10e-6, rail), (rail_step, rail), (rail_step + 1e-6, corner_vdd), (finish, corner_vdd)]
     base_points = [(0, 0), (10e-6, start), (ramp_start, start), (ramp_end, end), (lockout_step, end),
                    (lockout_step + 0.1e-6, low), (release_step, low), (release_step + 0.1e-6, high),
                    (rail_step, high), (rail_step + 1e-6, corner_vdd / released), (finish, corner_vdd / released)]
     casc_points = [(time, value * casc_share) for time, value in rail_points]
     times = {"ramp_start": ramp_start, "ramp_end": ramp_end, "lockout_step": lockout_step,
-             "release_step": release_step, "rail_step": rail_step, "finish": finish,
-             "base_rate": base_rate, "start": start, "source_ohm": source_ohm}
+             "release_step": release_step, "finish": finish}
     return rail_points, casc_points, base_points, times
 
 
@@ -236,19 +240,23 @@ def pwl(points):
 
 
 # Core behind the divider's source resistance into the output stage
-def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, corner_vdd):
-    rail_points, casc_points, base_points, at = balance_timeline(
-        balance, ratio, released, source_ohm, casc_share, corner_vdd)
+def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd):
+    rail_points, casc_points, base_points, at = balance_timeline(balance, ratio, released, casc_share, corner_vdd)
     return f"""Core balance on a ramp and output delay
 .include {header}
 .include {netlist}
 
-Vdd VDD 0 {pwl(rail_points)}
-Vcasc casc 0 {pwl(casc_points)}
+* Rail through 1 ohm, taps through the divider's source resistances
+Vdd rail 0 {pwl(rail_points)}
+Rsource rail VDD 1
+Vcasc casc_source 0 {pwl(casc_points)}
+Rcasc casc_source casc {casc_ohm:.6g}
 Vbase base_source 0 {pwl(base_points)}
 Rbase base_source base {source_ohm:.6g}
+
 * valid rises after the rail, as the detector's does
-Bvalid valid 0 V = v(vdd) * min(max((time - 11u) / 100n, 0), 1)
+Bvalid valid_source 0 V = v(vdd) * min(max((time - 11u) / 100n, 0), 1)
+Rvalid valid_source valid 10k
 Xcore VDD 0 base casc cmp bandgap_comparator
 Xoutput VDD 0 cmp valid 0 hyst_n rst_n flag_hv output_stage
 Cw_base base 0 40f
@@ -283,7 +291,7 @@ if t_step_release < {at['release_step']:.9g}
   echo "error: rst_n never released after the step up"
   quit 1
 end
-if t_release > {at['lockout_step']:.9g}
+if t_release > {at['ramp_end']:.9g}
   echo "error: rst_n released only after the ramp"
   quit 1
 end
@@ -401,12 +409,13 @@ def main():
     progress(f"divider ratios of codes 0 to 31 at {DIVIDER_RAIL} V")
     figures = run_ngspice(divider_deck(header, netlist, corner_vdd), "divider", folder, environment)
     lockout = dict(zip(range(32), need(figures, [f"lockout_{code}" for code in range(32)], "divider")))
-    released, search, casc_share, source_ohm, divider_ua = need(
-        figures, ["released", "search", "casc_share", "source_ohm", "divider_ua"], "divider")
+    released, search, casc_share, source_ohm, casc_ohm, divider_ua = need(
+        figures, ["released", "search", "casc_share", "source_ohm", "casc_ohm", "divider_ua"], "divider")
     ratio_code0, steps, worst = divider_ratios(lockout)
     ratio = lockout[CODE]
-    progress(f"code {CODE} ratio {ratio:.5f} in lockout and {released:.5f} released, "
-             f"source {source_ohm / 1e3:.1f} kohm, largest miss of the bit steps {worst * 1e6:.0f} ppm")
+    progress(f"code {CODE} ratio {ratio:.5f} in lockout and {released:.5f} released, base source "
+             f"{source_ohm / 1e3:.1f} kohm, casc source {casc_ohm / 1e3:.1f} kohm, "
+             f"largest miss of the bit steps {worst * 1e6:.0f} ppm")
 
     # Supply detector
     progress("supply detector on a slow rise and fall")
@@ -418,8 +427,8 @@ def main():
     figures = run_ngspice(balance_deck(header, netlist, source_ohm, casc_share), "balance", folder, environment)
     (estimate,) = need(figures, ["balance_dc"], "balance")
     progress(f"core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us around {estimate:.4f} V")
-    figures = run_ngspice(core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, corner_vdd),
-                          "core", folder, environment)
+    deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd)
+    figures = run_ngspice(deck, "core", folder, environment)
     base_at_release, lockout_us, release_us, core_output_ua = need(
         figures, ["base_at_release", "lockout_us", "release_us", "core_output_ua"], "core")
 
