@@ -15,7 +15,7 @@ RUNS := benches/runs/design.toml
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine sim block signoff pending unit rtl-test test runs mismatch crossings clean
+.PHONY: all setup netlist engine sim block signoff pending unit rtl-test reset-test test runs mismatch crossings clean
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -74,6 +74,12 @@ rtl-test:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/trim_engine_tb.vvp rtl/trim_engine.sv tests/rtl/trim_engine_tb.sv
 	cd build/rtl && vvp -n trim_engine_tb.vvp
+
+# Hold the engine in reset with every input unknown
+reset-test:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_engine_reset_tb.vvp rtl/trim_engine.sv tests/rtl/trim_engine_reset_tb.sv
+	cd build/rtl && vvp -n trim_engine_reset_tb.vvp
 
 # Install the test runner where it is missing
 setup:
