@@ -15,7 +15,7 @@ RUNS := benches/runs/design.toml
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine sim block signoff pending unit rtl-test reset-test test runs mismatch crossings clean
+.PHONY: all setup netlist engine sim block signoff pending unit rtl-test reset-test engine-bench test runs mismatch crossings clean
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -80,6 +80,15 @@ reset-test:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/trim_engine_reset_tb.vvp rtl/trim_engine.sv tests/rtl/trim_engine_reset_tb.sv
 	cd build/rtl && vvp -n trim_engine_reset_tb.vvp
+
+# Compile a Verilog-A model
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Run the engine's searches on the macro model
+engine-bench: engine build/model/ouray_trip.osdi
+	signoff sim $(CONFIG) engine --corner tt -j 1
 
 # Install the test runner where it is missing
 setup:

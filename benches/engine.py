@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+# Trim engine bench on the macro model
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from trim import parse_figures
+
+RAIL_V = 2.90
+CODES = 32
+
+# A rail within this much of a code's trip may read either way, or late
+BALANCE_V = 2e-3
+
+# A shift of the offset parameter must move the trip by as much, within this
+SHIFT_V = 0.05
+SHIFT_TOLERANCE_V = 0.5e-3
+
+# Parts of fixed offset, in volts
+FIXED_OFFSETS = (-0.200, -0.170, -0.061, 0.0, 0.095, 0.170, 0.200)
+
+# Parts near balance, as (code, rail minus that code's trip) in volts
+BALANCED_PARTS = ((1, -1.0e-3), (9, -1.5e-3), (16, 0.2e-3), (23, -0.1e-3), (31, 0.5e-3))
+
+SEARCH_END_S = 150e-6
+READ_AT_S = 146e-6
+
+PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en"
+
+
+def exact_code(trips, offset):
+    """Return the last code whose trip lies below the rail, or 0 where none does."""
+    if len(trips) != CODES:
+        raise ValueError(f"expected {CODES} trips, got {len(trips)}")
+    found = 0
+    for code, trip in enumerate(trips):
+        if trip + offset < RAIL_V:
+            found = code
+    return found
+
+
+def allowed_results(trips, offset):
+    """Return the (code, fail) pairs that a sound search may end with.
+
+    A code whose trip lies within BALANCE_V of the rail may read either way,
+    so the search may end on it or on the code below. Codes 0 and 31 always
+    fail, and no other code may.
+    """
+    codes = {exact_code(trips, offset)}
+    for code, trip in enumerate(trips):
+        if abs(trip + offset - RAIL_V) <= BALANCE_V:
+            codes |= {code, max(code - 1, 0)}
+    return {(code, code in (0, CODES - 1)) for code in codes}
+
+
+def check_trips(trips, shifted, shift_code):
+    """Reject a trip table that does not rise with the code, or an offset parameter that does not act."""
+    if len(trips) != CODES:
+        raise ValueError(f"expected {CODES} trips, got {len(trips)}")
+    for code in range(1, CODES):
+        if trips[code] <= trips[code - 1]:
+            raise ValueError(f"the trip falls from code {code - 1} to code {code}")
+    moved = shifted - trips[shift_code]
+    if abs(moved - SHIFT_V) > SHIFT_TOLERANCE_V:
+        raise ValueError(f"trip_offset = {SHIFT_V} V moved the trip by {moved:.5f} V")
+
+
+def parts(trips):
+    """Return every part's offset, the fixed ones first."""
+    offsets = list(FIXED_OFFSETS)
+    for code, margin in BALANCED_PARTS:
+        offsets.append(RAIL_V - margin - trips[code])
+    return offsets
+
+
+def trips_deck(header, module, vcore):
+    """Sweep the rail at every search code, with force high and the straps at code 0."""
+    lines = [f"""Ouray-Trip model search trips
+.include {header}
+
+Vrail VDD 0 {RAIL_V}
+Vcore VDDC 0 {vcore}
+Vforce force 0 {vcore}
+Rtest VDD test_en 1k
+{straps_to_ground()}
+"""]
+    for bit in range(5):
+        lines.append(f"Vscode{bit} scode{bit} 0 0")
+    lines.append(f"Ndut {PINS} rst_n flag {module}_model trip_offset=0")
+    lines.append(f"Nshifted {PINS} rst_shifted flag_shifted {module}_model trip_offset={SHIFT_V}")
+    lines.append(f".model {module}_model {module}")
+    lines.append("\n.control\nset num_threads=1")
+    for code in range(CODES):
+        for bit in range(5):
+            lines.append(f"alter vscode{bit} dc = {vcore if (code >> bit) & 1 else 0}")
+        lines.append("dc vrail 2.4 3.4 0.1m")
+        lines.append(f"meas dc trip{code} when v(flag)={vcore / 2} rise=1")
+        if code == 16:
+            lines.append(f"meas dc shifted when v(flag_shifted)={vcore / 2} rise=1")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def straps_to_ground():
+    return "\n".join(f"Rtrim{bit} trim{bit} 0 1k" for bit in range(5))
+
+
+def search_deck(header, stdcells, harness, module, vcore, offset):
+    return f"""Ouray-Trip engine search, trip offset {offset * 1000:.2f} mV
+.include {header}
+.include {stdcells}
+.include {harness}
+
+* Raise the integration order from the project's maxord=1, under which
+* ngspice-45 crashed at the first step of this co-simulation
+.option maxord=2
+
+* Rail through 1 ohm, held at 2.90 V
+Vramp src 0 PWL(0 0 10u {RAIL_V} {SEARCH_END_S} {RAIL_V})
+Rsource src VDD 1
+
+* Tester pins, straps at code 0 and test enable high
+Vcore VDDC 0 {vcore}
+Vreset reset_source 0 PWL(0 0 15u 0 15.002u {vcore})
+Rreset reset_source reset_n 1k
+Vstart start_source 0 PWL(0 0 20u 0 20.002u {vcore} 21u {vcore} 21.002u 0)
+Rstart start_source start 1k
+{straps_to_ground()}
+Rtest VDD test_en 1k
+
+Ndut {PINS} rst_n flag {module}_model trip_offset={offset:.6f}
+.model {module}_model {module}
+Cload rst_n 0 1p
+Cdone done 0 10f
+Cfail fail 0 10f
+
+.control
+set num_threads=1
+save v(scode0) v(scode1) v(scode2) v(scode3) v(scode4) v(force) v(done) v(fail)
+* Hold steps to 20 ns. Icarus cannot step back, so a longer step that is
+* rejected after it ran reports a time reversal, which voids the search.
+tran 20n {SEARCH_END_S} 0 20n
+meas tran level0 find v(scode0) at={READ_AT_S}
+meas tran level1 find v(scode1) at={READ_AT_S}
+meas tran level2 find v(scode2) at={READ_AT_S}
+meas tran level3 find v(scode3) at={READ_AT_S}
+meas tran level4 find v(scode4) at={READ_AT_S}
+meas tran force_level find v(force) at={READ_AT_S}
+meas tran done_level find v(done) at={READ_AT_S}
+meas tran fail_level find v(fail) at={READ_AT_S}
+.endc
+.end
+"""
+
+
+def run_ngspice(text, name, folder, environment):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                stdout=out, stderr=subprocess.STDOUT, timeout=1500)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^error|time reversal|failed!", text, re.M | re.I):
+        raise RuntimeError(f"{name} simulation failed, see {log}")
+    return parse_figures(text)
+
+
+def read_level(figures, name, vcore):
+    """Read a logic output as 0 or 1; a level between 30 % and 70 % of vcore is undecided."""
+    if name not in figures:
+        raise RuntimeError(f"{name} was not measured")
+    level = figures[name]
+    if 0.3 * vcore < level < 0.7 * vcore:
+        raise ValueError(f"{name} is undecided at {level:.3f} V")
+    return int(level >= 0.7 * vcore)
+
+
+def module_name(source):
+    match = re.search(r"^\s*module\s+(\w+)", source.read_text(), re.M)
+    if not match:
+        raise RuntimeError(f"no module in {source}")
+    return match[1]
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    vcore = float(os.environ["SIGNOFF_VCORE"])
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    stdcells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    source = root / "model/ouray_trip.va"
+    osdi = root / "build/model/ouray_trip.osdi"
+    engine = root / "build/engine/trim_engine.vvp"
+    for path in (source, osdi, engine, stdcells):
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing; run make engine build/model/ouray_trip.osdi")
+    module = module_name(source)
+
+    # Load the kit's devices and the model
+    lines = ["set num_threads=1"] + [f"osdi {path}" for path in sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    lines.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+
+    # Link the engine here, because ngspice lowers the case of sim_args
+    (folder / "trim_engine.vvp").unlink(missing_ok=True)
+    (folder / "trim_engine.vvp").symlink_to(engine)
+    text = (root / "spice/trim_engine.spice").read_text()
+    if "$ROOT/build/engine/trim_engine.vvp" not in text:
+        raise RuntimeError("the engine harness no longer names $ROOT/build/engine/trim_engine.vvp")
+    harness = folder / "trim_engine.spice"
+    harness.write_text(text.replace("$ROOT/build/engine/trim_engine.vvp", "./trim_engine.vvp"))
+
+    # Measure the model's search trips
+    print("engine: model trips at every search code", file=sys.stderr, flush=True)
+    figures = run_ngspice(trips_deck(header, module, vcore), "trips", folder, environment)
+    try:
+        trips = [figures[f"trip{code}"] for code in range(CODES)]
+        shifted = figures["shifted"]
+    except KeyError as missing:
+        raise RuntimeError(f"trip {missing} was not measured") from None
+    check_trips(trips, shifted, 16)
+    print(f"engine: trips {trips[0]:.4f} V at code 0 to {trips[-1]:.4f} V at code 31", file=sys.stderr, flush=True)
+
+    # Search each part
+    failures = 0
+    offsets = parts(trips)
+    print(f"{'offset mV':>10} {'code':>5} {'fail':>5}  allowed", file=sys.stderr, flush=True)
+    for index, offset in enumerate(offsets):
+        allowed = allowed_results(trips, offset)
+        figures = run_ngspice(search_deck(header, stdcells, harness, module, vcore, offset),
+                              f"search{index}", folder, environment)
+        try:
+            code = sum(read_level(figures, f"level{bit}", vcore) << bit for bit in range(5))
+            done = read_level(figures, "done_level", vcore)
+            force = read_level(figures, "force_level", vcore)
+            fail = read_level(figures, "fail_level", vcore)
+        except ValueError as undecided:
+            failures += 1
+            print(f"{offset * 1000:10.2f}  MISS: {undecided}", file=sys.stderr, flush=True)
+            continue
+        good = done and not force and (code, bool(fail)) in allowed
+        failures += not good
+        choices = " or ".join(f"{c}{' fail' if f else ''}" for c, f in sorted(allowed))
+        print(f"{offset * 1000:10.2f} {code:5d} {fail:5d}  {choices}{'' if good else '  MISS'}"
+              f"{'' if done else ', not done'}{', force still high' if force else ''}",
+              file=sys.stderr, flush=True)
+
+    print(f"searches = {len(offsets)}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
