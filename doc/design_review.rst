@@ -159,9 +159,8 @@ and in ``signoff/pending``.
        cleared to lockout while ``valid`` is low. ``valid`` and ``force`` act
        on ``lock`` directly. The window on ``cmp`` is removed, and ``hyst_n``
        is starved at about 0.1 uA, so the base settles inside the hold.
-       While the latch holds, ``sense`` is clamped to the held decision, so
-       the wrong-way swing no longer flips the Schmitt inverter behind it,
-       which had stopped the solver in some runs.
+       The wrong-way swing may still flip the Schmitt inverter behind the
+       closed latch, which ``rst_n`` never sees.
      - ``cycle`` bench at every corner: the ``edges.py`` count of every
        ``rst_n`` edge on the first sequence, a 10 ms power-up, a fall and
        rise at 0.5 mV/us and a fall and rise at 1 mV/us with 40 mVpp of

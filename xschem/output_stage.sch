@@ -639,29 +639,3 @@ C {lab_pin.sym} 10620 270 0 1 {name=l_MNE3_d lab=open}
 C {lab_pin.sym} 10580 300 0 0 {name=l_MNE3_g lab=hold}
 C {lab_pin.sym} 10620 330 0 1 {name=l_MNE3_s lab=VSS}
 C {lab_pin.sym} 10620 300 0 1 {name=l_MNE3_b lab=VSS}
-T {sense clamp during the hold} 11000 -420 0 0 0.3 0.3 {}
-T {While the latch holds, sense is tied to the held decision, so the wrong-way swing of cmp cannot flip the Schmitt inverter behind the closed latch. The clamp is off whenever the latch is open.} 11000 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11000 0 0 0 {name=MCN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 11020 -30 0 1 {name=l_MCN1_d lab=sense}
-C {lab_pin.sym} 10980 0 0 0 {name=l_MCN1_g lab=hold}
-C {lab_pin.sym} 11020 30 0 1 {name=l_MCN1_s lab=clamp_n}
-C {lab_pin.sym} 11020 0 0 1 {name=l_MCN1_b lab=VSS}
-T {minimum, outpulls MP1, which carries well under 1 uA} 10940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11000 300 0 0 {name=MCN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 11020 270 0 1 {name=l_MCN2_d lab=clamp_n}
-C {lab_pin.sym} 10980 300 0 0 {name=l_MCN2_g lab=held}
-C {lab_pin.sym} 11020 330 0 1 {name=l_MCN2_s lab=VSS}
-C {lab_pin.sym} 11020 300 0 1 {name=l_MCN2_b lab=VSS}
-T {minimum, on while the held decision is a release} 10940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11400 0 0 0 {name=MCP1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11420 -30 0 1 {name=l_MCP1_s lab=VDD}
-C {lab_pin.sym} 11380 0 0 0 {name=l_MCP1_g lab=open}
-C {lab_pin.sym} 11420 30 0 1 {name=l_MCP1_d lab=clamp_p}
-C {lab_pin.sym} 11420 0 0 1 {name=l_MCP1_b lab=VDD}
-T {minimum, outpulls MN1's 0.4 uA} 11340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11400 300 0 0 {name=MCP2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11420 270 0 1 {name=l_MCP2_s lab=clamp_p}
-C {lab_pin.sym} 11380 300 0 0 {name=l_MCP2_g lab=held}
-C {lab_pin.sym} 11420 330 0 1 {name=l_MCP2_d lab=sense}
-C {lab_pin.sym} 11420 300 0 1 {name=l_MCP2_b lab=VDD}
-T {minimum, on while the held decision is a lockout} 11340 350 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ This is the second cut. The bandgap comparator core is drawn, and every row of t
 | `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn in Magic (`layout/`) |
 | `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem |
-| `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.8 us after a release and 1.5 us after a lockout while the hysteresis moves the base, with the first stage clamped to the held decision meanwhile, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem |
+| `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.8 us after a release and 1.5 us after a lockout while the hysteresis moves the base, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
 | `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem |
 | `ouray_trip` | top level that wires the leaves and adds estimated wire loads | `spice/ouray_trip.spice` |

@@ -193,6 +193,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not. Copies of the failing decks' netlists then settled it: with `selft=0` added to the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV; the `trip` bench's mismatch sample 8 at tt (the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV). Neither printed the NaN line. Every sign-off and design configuration now simulates the project's netlist of the drawn core (`extracted` in the configurations): Magic's extraction from `signoff extract layout/extract.toml`, with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in the stops, so the hysteresis driver, the hold and the sense clamp stay as they are. `cshunt=1e-16` did not survive the cause being found. With it and the self-heating off, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and rerun alone the same deck stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver; that change is not made, because it would move the step past the decision hold. Every configuration and deck now runs `method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12` again, without `cshunt`, and the records below that name `cshunt` were made with it.
 
+**Sense clamp removed.** Without `cshunt`, the next `make mismatch` (commit 12bd8d4) stopped in the search runs of samples 5 and 6 (at `xdut.xcore.x235` and at `vcore#branch`), and the core deck of the `model` bench stopped at tt 1.15 us after its release step, at `xcore.x235`; with `cshunt` the same core deck completed. That deck has no divider, so no base step from the hysteresis switch, and its stop falls where the decision hold ends and the sense clamp lets go of `sense`. In copies of the four decks (the -40 C trip run and the search runs of samples 5 and 6, and the model's core deck) with the clamp's two devices on `sense` removed, all completed, with `cshunt` and without it, eight runs of eight; the -40 C trip of sample 6 read 2.8913 V, within 0.1 mV of the run with the clamp, and the core deck's release delay 0.615 us against 0.628 us. The clamp had been added against stops that the dummies' NaN most likely caused, and its own switching of `sense` kicks `cmp` through MP1 while the core sits near balance. It is removed. The latch still holds the decision through the hold, so a flip of the Schmitt inverter behind it never reaches `rst_n`, which the `cycle` bench's edge count checks at every corner.
+
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
 **Review of the second cut's last changes.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points. The solver option string is now written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind; one shared place would serve. The clamp's comments say that its minimum devices outpull MP1 and MN1's 0.4 uA; no run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. `cshunt=1e-16` is a fix at the solver's depth for a stop whose cause lies in the circuit (the base step), which is why the stops only moved; it stays until the base step is reworked. The core balance figures above were printed by a `make runs` with the KLU solver; a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
