@@ -370,13 +370,18 @@ def run_ngspice(deck_text, name, folder, environment):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    with open(log, "w") as out:
+    errors = folder / f"{name}.err"
+
+    # Keep ngspice's notes on stderr out of the figures
+    # Merged into one stream, a note can land inside a printed figure.
+    with open(log, "w") as out, open(errors, "w") as err:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdout=out, stderr=subprocess.STDOUT, timeout=1500)
-    text = log.read_text()
+                                stdout=out, stderr=err, timeout=1500)
+    figures_text = log.read_text()
+    text = figures_text + errors.read_text()
     if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^error:", text, re.M):
-        raise RuntimeError(f"{name} simulation failed, see {log}")
-    return parse_figures(text)
+        raise RuntimeError(f"{name} simulation failed, see {log} and {errors}")
+    return parse_figures(figures_text)
 
 
 def spice_environment(folder, model):
