@@ -179,6 +179,19 @@ def read_level(figures, name, vcore):
     return int(level >= 0.7 * vcore)
 
 
+def link_harness(root, folder, engine):
+    """Write the engine harness into the run folder, with the compiled engine linked beside it."""
+    # Link the engine here, because ngspice lowers the case of sim_args
+    (folder / "trim_engine.vvp").unlink(missing_ok=True)
+    (folder / "trim_engine.vvp").symlink_to(engine)
+    text = (root / "spice/trim_engine.spice").read_text()
+    if "$ROOT/build/engine/trim_engine.vvp" not in text:
+        raise RuntimeError("the engine harness no longer names $ROOT/build/engine/trim_engine.vvp")
+    harness = folder / "trim_engine.spice"
+    harness.write_text(text.replace("$ROOT/build/engine/trim_engine.vvp", "./trim_engine.vvp"))
+    return harness
+
+
 def module_name(source):
     match = re.search(r"^\s*module\s+(\w+)", source.read_text(), re.M)
     if not match:
@@ -207,14 +220,7 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
 
-    # Link the engine here, because ngspice lowers the case of sim_args
-    (folder / "trim_engine.vvp").unlink(missing_ok=True)
-    (folder / "trim_engine.vvp").symlink_to(engine)
-    text = (root / "spice/trim_engine.spice").read_text()
-    if "$ROOT/build/engine/trim_engine.vvp" not in text:
-        raise RuntimeError("the engine harness no longer names $ROOT/build/engine/trim_engine.vvp")
-    harness = folder / "trim_engine.spice"
-    harness.write_text(text.replace("$ROOT/build/engine/trim_engine.vvp", "./trim_engine.vvp"))
+    harness = link_harness(root, folder, engine)
 
     # Measure the model's search trips
     print("engine: model trips at every search code", file=sys.stderr, flush=True)

@@ -397,14 +397,8 @@ def compiled_model(root):
     return model
 
 
-def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    environment = spice_environment(folder, compiled_model(root))
-
+def block_parameters(header, netlist, corner_vdd, folder, environment):
+    """Return the model's parameters from the block simulations, and the lockout ratio of the measured code."""
     # Divider ratios per code
     progress(f"divider ratios of codes 0 to 31 at {DIVIDER_RAIL} V")
     figures = run_ngspice(divider_deck(header, netlist, corner_vdd), "divider", folder, environment)
@@ -449,6 +443,18 @@ def main():
         "divider_conductance": divider_ua * 1e-6 / corner_vdd,
         "bias_current": (detector_ua + core_output_ua) * 1e-6,
     }
+    return parameters, ratio
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    environment = spice_environment(folder, compiled_model(root))
+    parameters, ratio = block_parameters(header, netlist, corner_vdd, folder, environment)
+    vb_star = parameters["vb_star"]
     card = model_card(parameters)
     (folder / "model_parameters.spice").write_text(card)
     for name, value in parameters.items():
