@@ -14,9 +14,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
 RUNS := benches/runs/design.toml
 JOBS ?= 4
+RECORDS ?= build/records
+RECORDS_CONFIG ?= $(RUNS)
 CORNER ?= tt
 
-.PHONY: all setup netlist engine model flow sim block signoff pending unit rtl-test reset-test engine-bench test runs mismatch crossings clean
+.PHONY: all setup netlist engine model flow sim block signoff pending unit rtl-test reset-test engine-bench test runs mismatch crossings clean model-codes model-search
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -152,3 +154,24 @@ crossings: netlist engine layout
 # Trim the 30 mismatch samples at 27 C and read them at -40, 27 and 125 C
 mismatch: netlist engine layout
 	signoff sim $(RUNS) trim --corner tt --samples 30 -j $(JOBS)
+
+# Record the model's trips over every code at three corners
+# The model's parameters come from the model bench's block runs at each corner.
+# Those runs stop at tt under the sign-off solver setting, and
+# RECORDS_CONFIG=benches/runs/maxord2.toml reruns them under maxord=2.
+model-codes: netlist engine layout model
+	@status=0; signoff sim $(RECORDS_CONFIG) modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1 \
+	  --out $(RECORDS)/model-codes || status=1; \
+	for corner in tt slow_cold fast_hot; do \
+	  run=$(RECORDS)/model-codes/spec/modelcodes/$$corner; \
+	  if test -s $$run/model_codes.txt; then cat $$run/model_codes.txt; \
+	  else echo "corner $$corner: no trip table, see $$run/command.log"; status=1; fi; \
+	done; exit $$status
+
+# Record the engine's search on the model while the rail drifts, at tt
+model-search: netlist engine layout model
+	@status=0; signoff sim $(RECORDS_CONFIG) modelsearch --corner tt --samples 0 -j 1 \
+	  --out $(RECORDS)/model-search || status=1; \
+	run=$(RECORDS)/model-search/spec/modelsearch/tt; \
+	if test -s $$run/model_search.txt; then cat $$run/model_search.txt; \
+	else echo "no search table, see $$run/command.log"; status=1; fi; exit $$status

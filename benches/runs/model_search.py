@@ -137,6 +137,7 @@ def main():
 
     # Search once on each rail
     results = {}
+    trace = []
     for name, start_v, end_v in RAILS:
         progress(f"search {name}, rail {start_v:.3f} to {end_v:.3f} V")
         deck = search_deck(header, stdcells, harness, card, vcore, start_v, end_v)
@@ -145,15 +146,24 @@ def main():
         if not done or force:
             raise RuntimeError(f"search {name} did not finish: done {done}, force {force}")
         results[name] = (code, fail)
+        trace.append(f"search {name}, rail {start_v:.3f} to {end_v:.3f} V")
         for label, (rail, trial, flag) in zip(PHASES, phases):
-            progress(f"  {label:<12} rail {rail:.4f} V  code {trial:2d}  flag {flag}")
-        progress(f"  code {code}, fail {fail}")
+            trace.append(f"  {label:<12} rail {rail:.4f} V  code {trial:2d}  flag {flag}")
+        trace.append(f"  found code {code}, fail {fail}")
+        progress(f"found code {code}, fail {fail}")
 
+    # Tabulate against the held rail
     held, _ = results["held"]
-    progress(f"{'rail':<8} {'start V':>8} {'end V':>8} {'code':>5} {'fail':>5} {'held 2.90 V':>12}")
+    lines = trace + [f"{'rail':<8} {'start V':>8} {'end V':>8} {'code':>5} {'fail':>5} {'held 2.90 V':>12}"]
     for name, start_v, end_v in RAILS:
         code, fail = results[name]
-        progress(f"{name:<8} {start_v:8.3f} {end_v:8.3f} {code:5d} {fail:5d} {held:12d}")
+        lines.append(f"{name:<8} {start_v:8.3f} {end_v:8.3f} {code:5d} {fail:5d} {held:12d}")
+    text = "\n".join(lines) + "\n"
+    (folder / "model_search.txt").write_text(text)
+    print(text, file=sys.stderr, flush=True)
+
+    for name, _, _ in RAILS:
+        code, fail = results[name]
         print(f"code_{name} = {code}")
         print(f"fail_{name} = {fail}")
     return 0
