@@ -204,3 +204,74 @@ The figures in this part come from design runs at the corner named, with the cir
 **Power-down not counted.** The first edge count ignored every sample below 1.5 V of rail, so a power-down, where `rst_n` follows the collapsing rail, was not counted as a fall. A fall is now counted when `rst_n` drops below 30 % of 1.5 V while the rail is low.
 
 **Default goal.** The layout make rules were first included ahead of `all`, so a bare `make` built the layout only. The include now follows `all`.
+
+## Model records
+
+These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. The runs were made on commit 54dc0b2 with `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`.
+
+### Failures
+
+Under the sign-off solver setting (`maxord=1`) the core deck of the block runs stopped at tt with "timestep too small" at the Q1 unit `xcore.x235`, 161.25 us into the deck, 0.6 us after the release step, so neither record has a tt figure from that setting. The same deck completed under `maxord=2` and under `reltol=2e-4`, with the base at release within 0.01 mV of the stopped run. `benches/runs/maxord2.toml` holds the two records under `maxord=2` (`make model-codes RECORDS_CONFIG=benches/runs/maxord2.toml`). Under `maxord=2` the same deck then stopped at slow_cold, at the same unit, 0.6 us after its lockout step, so each corner below names its setting. fast_hot completed under both, and its trips agree within 0.05 mV.
+
+Three of the eight tt runs of these benches and the `model` bench failed in the divider deck with "divider printed no lockout_13": the bench merges ngspice's standard error into its log, and a "Starting dynamic gmin stepping" note landed in the middle of that figure's line, so the figure could not be read. The failure is random, and the `model` bench shares it.
+
+### Trips over every code
+
+Each code is a separate model instance with its straps on the rail or ground, `force` and `test_en` low, on one rail that rises from 2.45 to 3.30 V at 0.2 mV/us and falls back. A trip is the rail at which `flag` crosses half of VDDC, which carries the decision without the output delays. The model's 0.1 mV trip width puts each flip about 0.4 mV inside the ideal trips VB* times the ratio. tt comes from the `maxord=2` run, slow_cold and fast_hot from the sign-off setting.
+
+| code | tt rising / falling | tt step | slow_cold rising / falling | slow_cold step | fast_hot rising / falling | fast_hot step |
+|---|---|---|---|---|---|---|
+| 0 | 2.70593 / 2.59136 V | - | 2.72124 / 2.60607 V | - | 2.68144 / 2.56791 V | - |
+| 1 | 2.71803 / 2.60346 V | 12.10 mV | 2.73339 / 2.61821 V | 12.15 mV | 2.69335 / 2.57983 V | 11.92 mV |
+| 2 | 2.73006 / 2.61550 V | 12.03 mV | 2.74550 / 2.63033 V | 12.12 mV | 2.70529 / 2.59177 V | 11.94 mV |
+| 3 | 2.74215 / 2.62758 V | 12.09 mV | 2.75765 / 2.64248 V | 12.15 mV | 2.71721 / 2.60368 V | 11.92 mV |
+| 4 | 2.75421 / 2.63964 V | 12.06 mV | 2.76977 / 2.65459 V | 12.12 mV | 2.72920 / 2.61568 V | 12.00 mV |
+| 5 | 2.76628 / 2.65172 V | 12.07 mV | 2.78191 / 2.66673 V | 12.15 mV | 2.74112 / 2.62759 V | 11.92 mV |
+| 6 | 2.77834 / 2.66379 V | 12.06 mV | 2.79403 / 2.67886 V | 12.12 mV | 2.75306 / 2.63953 V | 11.94 mV |
+| 7 | 2.79045 / 2.67586 V | 12.11 mV | 2.80618 / 2.69100 V | 12.15 mV | 2.76498 / 2.65145 V | 11.92 mV |
+| 8 | 2.80249 / 2.68792 V | 12.04 mV | 2.81832 / 2.70314 V | 12.14 mV | 2.77706 / 2.66353 V | 12.09 mV |
+| 9 | 2.81460 / 2.70003 V | 12.11 mV | 2.83046 / 2.71529 V | 12.15 mV | 2.78898 / 2.67546 V | 11.92 mV |
+| 10 | 2.82665 / 2.71207 V | 12.05 mV | 2.84258 / 2.72740 V | 12.12 mV | 2.80092 / 2.68740 V | 11.94 mV |
+| 11 | 2.83874 / 2.72417 V | 12.09 mV | 2.85473 / 2.73955 V | 12.15 mV | 2.81283 / 2.69931 V | 11.92 mV |
+| 12 | 2.85076 / 2.73621 V | 12.02 mV | 2.86684 / 2.75166 V | 12.12 mV | 2.82483 / 2.71132 V | 12.00 mV |
+| 13 | 2.86285 / 2.74831 V | 12.09 mV | 2.87899 / 2.76381 V | 12.15 mV | 2.83675 / 2.72323 V | 11.92 mV |
+| 14 | 2.87493 / 2.76034 V | 12.07 mV | 2.89111 / 2.77593 V | 12.12 mV | 2.84869 / 2.73516 V | 11.94 mV |
+| 15 | 2.88702 / 2.77245 V | 12.09 mV | 2.90325 / 2.78807 V | 12.15 mV | 2.86060 / 2.74708 V | 11.92 mV |
+| 16 | 2.89915 / 2.78458 V | 12.13 mV | 2.91546 / 2.80028 V | 12.20 mV | 2.87283 / 2.75931 V | 12.22 mV |
+| 17 | 2.91122 / 2.79667 V | 12.07 mV | 2.92760 / 2.81243 V | 12.15 mV | 2.88474 / 2.77121 V | 11.92 mV |
+| 18 | 2.92329 / 2.80871 V | 12.07 mV | 2.93972 / 2.82454 V | 12.12 mV | 2.89668 / 2.78315 V | 11.94 mV |
+| 19 | 2.93536 / 2.82080 V | 12.07 mV | 2.95187 / 2.83670 V | 12.15 mV | 2.90860 / 2.79508 V | 11.92 mV |
+| 20 | 2.94743 / 2.83286 V | 12.07 mV | 2.96398 / 2.84880 V | 12.12 mV | 2.92059 / 2.80707 V | 12.00 mV |
+| 21 | 2.95949 / 2.84494 V | 12.07 mV | 2.97613 / 2.86095 V | 12.15 mV | 2.93251 / 2.81900 V | 11.92 mV |
+| 22 | 2.97157 / 2.85698 V | 12.07 mV | 2.98825 / 2.87306 V | 12.12 mV | 2.94445 / 2.83095 V | 11.94 mV |
+| 23 | 2.98365 / 2.86909 V | 12.08 mV | 3.00039 / 2.88524 V | 12.15 mV | 2.95637 / 2.84285 V | 11.92 mV |
+| 24 | 2.99573 / 2.88114 V | 12.08 mV | 3.01253 / 2.89735 V | 12.14 mV | 2.96845 / 2.85493 V | 12.09 mV |
+| 25 | 3.00781 / 2.89323 V | 12.09 mV | 3.02468 / 2.90950 V | 12.15 mV | 2.98037 / 2.86684 V | 11.92 mV |
+| 26 | 3.01984 / 2.90529 V | 12.03 mV | 3.03679 / 2.92162 V | 12.12 mV | 2.99231 / 2.87879 V | 11.94 mV |
+| 27 | 3.03194 / 2.91736 V | 12.10 mV | 3.04894 / 2.93376 V | 12.15 mV | 3.00422 / 2.89070 V | 11.92 mV |
+| 28 | 3.04398 / 2.92941 V | 12.03 mV | 3.06106 / 2.94588 V | 12.12 mV | 3.01622 / 2.90270 V | 12.00 mV |
+| 29 | 3.05608 / 2.94151 V | 12.10 mV | 3.07320 / 2.95804 V | 12.15 mV | 3.02814 / 2.91461 V | 11.92 mV |
+| 30 | 3.06814 / 2.95357 V | 12.06 mV | 3.08532 / 2.97014 V | 12.12 mV | 3.04008 / 2.92655 V | 11.94 mV |
+| 31 | 3.08023 / 2.96565 V | 12.09 mV | 3.09747 / 2.98229 V | 12.15 mV | 3.05199 / 2.93848 V | 11.92 mV |
+
+| corner | setting | largest step | smallest step | code nearest 2.90 V |
+|---|---|---|---|---|
+| tt | `maxord=2` | 12.13 mV at code 16 | 12.02 mV at code 12 | 16, rising at 2.89915 V |
+| slow_cold | sign-off | 12.20 mV at code 16 | 12.12 mV at code 4 | 15, rising at 2.90325 V |
+| fast_hot | sign-off | 12.22 mV at code 16 | 11.92 mV at code 1 | 18, rising at 2.89668 V |
+
+Every step lies between 11.9 and 12.3 mV, and the hysteresis is 114.5 to 114.6 mV at tt, 115.1 to 115.2 mV at slow_cold and 113.5 mV at fast_hot.
+
+### Search on a drifting rail
+
+The engine runs in `d_cosim` as in the `engine` bench, with the straps at code 0 and the model at tt (parameters from the `maxord=2` block runs, VB* 1.03366 V). The rail is held for power-up and reset and then moves in a straight line from its start to its end value between the start edge at 20 us and 132 us, the end of the search and its check. This record comes from a run of `signoff sim benches/runs/maxord2.toml modelsearch --corner tt --samples 0 -j 1` on commit 2f3acd7 with the tabulation of commit 54dc0b2 not yet committed; the decks are the same. The rerun on commit 54dc0b2 failed in the divider deck as above.
+
+| rail | start | end | code found | `fail` | code on a held 2.90 V rail |
+|---|---|---|---|---|---|
+| held | 2.900 V | 2.900 V | 15 | 0 | 15 |
+| rising 40 mV | 2.880 V | 2.920 V | 15 | 1 | 15 |
+| falling 40 mV | 2.920 V | 2.880 V | 16 | 1 | 15 |
+| rising 10 mV | 2.895 V | 2.905 V | 15 | 0 | 15 |
+| falling 10 mV | 2.905 V | 2.895 V | 15 | 0 | 15 |
+
+A drift of 10 mV over the search leaves the code unchanged. With 40 mV the check catches the drift both ways. On the rising rail the code found is right, but code 17 reads high in the last check, at 2.9196 V. On the falling rail the search keeps bit 4 at 2.9146 V, rejects every lower bit and ends on 16, and code 15 then reads low in the first check, at 2.8861 V. Neither part is burned with a wrong code without `fail`.
