@@ -157,8 +157,6 @@ mismatch: netlist engine layout
 
 # Record the model's trips over every code at three corners
 # The model's parameters come from the model bench's block runs at each corner.
-# Those runs stop at tt under the sign-off solver setting, and
-# RECORDS_CONFIG=benches/runs/maxord2.toml reruns them under maxord=2.
 model-codes: netlist engine layout model
 	@status=0; signoff sim $(RECORDS_CONFIG) modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1 \
 	  --out $(RECORDS)/model-codes || status=1; \

@@ -110,7 +110,7 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make crossings` | the core, the level shifters and the code sweep at the crossings of the ranges |
 | `make mismatch` | the trim bench over the 30 mismatch samples at tt, each trimmed at 27 C and read at -40, 27 and 125 C |
 | `make model-codes` | the model's rising and falling trips over every code at tt, slow_cold and fast_hot, with parameters from the model bench's block runs at each corner |
-| `make model-search` | the engine's search on the model at tt while the rail drifts through 2.90 V; `RECORDS_CONFIG=benches/runs/maxord2.toml` runs either record under maxord=2 |
+| `make model-search` | the engine's search on the model at tt while the rail drifts through 2.90 V |
 | `make rtl-test` | the engine's Icarus test |
 
 ## Repository

@@ -209,7 +209,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 ## Model records
 
-These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. The runs were made on commit 54dc0b2 with `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`.
+The records below were made on the circuit before the sense clamp was removed (commits 2f3acd7 and 54dc0b2, with the clamp and with `cshunt`), and have not been repeated on the present circuit; the configuration `benches/runs/maxord2.toml` named below was a copy of the design configuration with `maxord=2` and is not kept. These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. The runs were made on commit 54dc0b2 with `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`.
 
 ### Failures
 
