@@ -3,11 +3,18 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from trim import parse_figures
+import simulate
+
+# Also void a search on a rejected co-simulation step or a failed measure
+FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^error|time reversal|failed!", re.M | re.I)
+
+
+def run_ngspice(text, name, folder, environment):
+    return simulate.run_ngspice(text, name, folder, environment, FAILURE)
+
 
 RAIL_V = 2.90
 CODES = 32
@@ -154,24 +161,6 @@ meas tran fail_level find v(fail) at={READ_AT_S}
 .endc
 .end
 """
-
-
-def run_ngspice(text, name, folder, environment):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    errors = folder / f"{name}.err"
-
-    # Keep ngspice's notes on stderr out of the figures
-    # Merged into one stream, a note can land inside a printed figure.
-    with open(log, "w") as out, open(errors, "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdout=out, stderr=err, timeout=1500)
-    figures_text = log.read_text()
-    text = figures_text + errors.read_text()
-    if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^error|time reversal|failed!", text, re.M | re.I):
-        raise RuntimeError(f"{name} simulation failed, see {log} and {errors}")
-    return parse_figures(figures_text)
 
 
 def read_level(figures, name, vcore):

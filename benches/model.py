@@ -2,10 +2,10 @@
 # Model parameters and model against transistors
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from simulate import parse_figures, run_ngspice  # noqa: F401
 
 CODE = 16
 DIVIDER_RAIL = 2.90
@@ -13,7 +13,6 @@ RAMP_RATE = 1e3
 BELOW_TRIP = 0.040
 ABOVE_TRIP = 0.080
 OVERDRIVE = 0.1
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag"
 
 # The output stage's first stage is a PMOS with its gate on cmp, so the
@@ -23,21 +22,6 @@ FIRST_STAGE_VSG = 0.75
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
-
-
-def parse_figures(text):
-    """Return every 'name = number' line of an ngspice log as a dict."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"unreadable value for {name}: {value!r}") from None
-    return figures
 
 
 def need(figures, names, deck):
@@ -364,24 +348,6 @@ print rise_v
 def model_card(parameters):
     values = " ".join(f"{name}={value:.7g}" for name, value in parameters.items())
     return f".model ouray_trip_model ouray_trip {values}\n"
-
-
-def run_ngspice(deck_text, name, folder, environment):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    errors = folder / f"{name}.err"
-
-    # Keep ngspice's notes on stderr out of the figures
-    # Merged into one stream, a note can land inside a printed figure.
-    with open(log, "w") as out, open(errors, "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdout=out, stderr=err, timeout=1500)
-    figures_text = log.read_text()
-    text = figures_text + errors.read_text()
-    if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^error:", text, re.M):
-        raise RuntimeError(f"{name} simulation failed, see {log} and {errors}")
-    return parse_figures(figures_text)
 
 
 def spice_environment(folder, model):

@@ -2,30 +2,14 @@
 # Trim search and trimmed trip
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from simulate import parse_figures, run_ngspice  # noqa: F401
+
 TARGET_V = 2.90
 TEMPERATURES = (-40.0, 27.0, 125.0)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def parse_figures(text):
-    """Return every 'name = number' line of an ngspice log as a dict."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"unreadable value for {name}: {value!r}") from None
-    return figures
 
 
 def decode_code(levels, vcore):
@@ -156,24 +140,6 @@ meas tran trip find v(vdd) at=$&t_up
 .endc
 .end
 """
-
-
-def run_ngspice(deck_text, name, folder, environment):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    errors = folder / f"{name}.err"
-
-    # Keep ngspice's notes on stderr out of the figures
-    # Merged into one stream, a note can land inside a printed figure.
-    with open(log, "w") as out, open(errors, "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdout=out, stderr=err, timeout=1500)
-    figures_text = log.read_text()
-    text = figures_text + errors.read_text()
-    if result.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^error:", text, re.M):
-        raise RuntimeError(f"{name} simulation failed, see {log} and {errors}")
-    return parse_figures(figures_text)
 
 
 def spice_environment(folder):
