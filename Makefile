@@ -16,7 +16,7 @@ RUNS := benches/runs/design.toml
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all setup netlist engine flow sim block signoff pending unit rtl-test test runs mismatch crossings clean
+.PHONY: all setup netlist engine flow sim block signoff pending unit rtl-test test runs mismatch crossings plots clean
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -134,3 +134,8 @@ crossings: netlist engine layout
 # Trim the 30 mismatch samples at 27 C and read them at -40, 27 and 125 C
 mismatch: netlist engine layout
 	signoff sim $(RUNS) trim --corner tt --samples 30 -j $(JOBS)
+
+# Simulate the datasheet plots at tt and draw them into doc/
+plots: netlist layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py
