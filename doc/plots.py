@@ -13,12 +13,13 @@ CONFIG = "benches/plots/plots.toml"
 WAVES = ROOT / "build/plots"
 DOC = ROOT / "doc"
 CORNER = "tt"
-BENCHES = ("temperature", "hysteresis", "power", "lockout")
-WAVEFORMS = {"hysteresis": "hysteresis.txt", "power": "power.txt", "lockout": "lockout.txt"}
+BENCHES = ("untrimmed", "trimmed", "hysteresis", "power", "step")
+WAVEFORMS = {"hysteresis": "hysteresis.txt", "power": "power.txt", "step": "lockout.txt"}
 INPUTS = [f"build/netlist/{cell}.spice" for cell in
           ("bandgap_comparator", "divider", "supply_detector", "output_stage", "level_up", "level_down")]
 INPUTS += ["build/layout/bandgap_comparator.spice", "doc/core_layout.png"]
 TRIP = re.compile(r"^code (\d+) at (-?\d+) C: (\S+) V", re.M)
+CURRENT = re.compile(r"^current at (-?\d+) C: (\S+) uA", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 STAMP = {"Software": "doc/plots.py (make plots)"}
 
@@ -105,12 +106,19 @@ def save(fig, name):
 
 
 def plot_temperature():
-    text = (WAVES / "temperature.log").read_text() if (WAVES / "temperature.log").is_file() else ""
     readings = {}
-    for code, temperature, value in TRIP.findall(text):
-        readings.setdefault(int(code), {})[float(temperature)] = float(value)
+    for bench in ("untrimmed", "trimmed"):
+        path = WAVES / f"{bench}.log"
+        if not path.is_file():
+            fail(f"missing {path}, run without --no-sim first")
+        text = path.read_text()
+        for code, temperature, value in TRIP.findall(text):
+            readings.setdefault(int(code), {})[float(temperature)] = float(value)
+        currents = {float(t): float(value) for t, value in CURRENT.findall(text)}
+        if len(currents) != 3 or len(set(currents.values())) != 3:
+            fail(f"the {bench} deck did not run at three distinct temperatures: {currents}")
     if sorted(readings) != [15, 16] or any(len(points) != 3 for points in readings.values()):
-        fail("the temperature log lacks a trip at code 15 or 16")
+        fail("the temperature logs lack a trip at code 15 or 16")
 
     fig, axes = figure()
     axes.axhspan(2.86, 2.94, color="tab:green", alpha=0.08, label="2.86 to 2.94 V")
@@ -151,7 +159,7 @@ def plot_power(name, start, stop):
     time, rail, reset = waveform("power")
     window = (time >= start) & (time <= stop)
     fig, axes = figure(4.6, 2.6)
-    axes.plot(time[window], rail[window], label="VDD")
+    axes.plot(time[window], rail[window], linewidth=2.4, alpha=0.5, label="VDD")
     axes.plot(time[window], reset[window], label="rst_n")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
@@ -161,11 +169,11 @@ def plot_power(name, start, stop):
 
 
 def plot_lockout():
-    time, rail, reset = waveform("lockout")
-    values = figures("lockout")
+    time, rail, reset = waveform("step")
+    values = figures("step")
     window = (time >= 38) & (time <= 44)
     fig, axes = figure(4.6, 2.6)
-    axes.plot(time[window] - 40, rail[window], label="VDD")
+    axes.plot(time[window] - 40, rail[window], linewidth=2.4, alpha=0.5, label="VDD")
     axes.plot(time[window] - 40, reset[window], label="rst_n (1 pF)")
     axes.axvline(values["delay_us"], color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time from the step (us)")

@@ -1,4 +1,4 @@
-Ouray-Trip rising trip against temperature, untrimmed and trimmed
+Ouray-Trip untrimmed rising trip against temperature
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm, the trim bench's 1 mV/us rise with 20 mVpp 100 kHz ripple
@@ -33,9 +33,9 @@ Cflag flag 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n)
+save v(vdd) v(rst_n) i(vramp)
 
-* Read the trip at each temperature, untrimmed at code 16
+* Read the trip at each temperature
 foreach temperature -40 27 125
   option temp=$temperature
   tran 100n 220u 0 100n
@@ -48,33 +48,11 @@ foreach temperature -40 27 125
   end
   meas tran trip find v(vdd) at=$&t_up
   echo "code 16 at $temperature C: $&trip V"
-end
 
-* Move the straps to code 15, the code found at tt
-alter rtrim4_up = 1G
-alter rtrim4_down = 1k
-alter rtrim0_up = 1k
-alter rtrim0_down = 1G
-alter rtrim1_up = 1k
-alter rtrim1_down = 1G
-alter rtrim2_up = 1k
-alter rtrim2_down = 1G
-alter rtrim3_up = 1k
-alter rtrim3_down = 1G
-
-* Read the trimmed trip at each temperature
-foreach temperature -40 27 125
-  option temp=$temperature
-  tran 100n 220u 0 100n
-  let half = v(rst_n) - 0.5*v(vdd)
-  let t_up = -1
-  meas tran t_up when half=0 rise=1 from=40u
-  if t_up < 0
-    echo "error: rst_n never released at code 15, $temperature C"
-    quit 1
-  end
-  meas tran trip find v(vdd) at=$&t_up
-  echo "code 15 at $temperature C: $&trip V"
+  * Show the temperature took effect through the rail current
+  meas tran current avg i(vramp) from=200u to=220u
+  let current_ua = -current * 1e6
+  echo "current at $temperature C: $&current_ua uA"
 end
 .endc
 .end
