@@ -1,0 +1,141 @@
+# Ouray-Trip datasheet
+
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail (VDD), which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. When the rail falls about 125 mV below that rising trip, `rst_n` is asserted again. You connect `rst_n` to the reset input of the power sequencer.
+
+The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and the two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage, so the rising trip is that voltage times the divider ratio. A 5-bit code in steps of about 12 mV centres the rising trip. An on-die search engine finds the code on the tester, and the code is then held on rail-level straps for the life of the part. A MOS supply detector holds `rst_n` low while the rail is too low for the comparator to decide, and a push-pull buffer with a pull-down drives `rst_n`.
+
+The bandgap comparator core (the npn13G2 pair, its two resistors, the cascodes and the mirror) is drawn. The divider, the supply detector, the output stage and the level shifters are still schematic, with estimated wire loads between the blocks.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | 2.4 to 3.6 V | monitored rail and the only supply of the lockout function |
+| VSS | supply | 0 V | ground and substrate |
+| VDDC | supply | 1.08 to 1.32 V | core supply of the search path, needed only while trimming |
+| trim[4:0] | input | VDD | mission trim code from rail-level straps or fuses, a higher code moves the trip up by about 12 mV |
+| test_en | input | VDD | test enable, tie to VSS in mission |
+| scode[4:0] | input | VDDC | code under test from the search engine, used only while `force` and `test_en` are high |
+| force | input | VDDC | search mode, selects `scode`, holds the hysteresis in its lockout state and holds `rst_n` low |
+| rst_n | output | VDD | low while the rail is below the trip, up to 1 pF of load |
+| flag | output | VDDC | decision for the search engine, high when the rail is above the trip, not gated by `force` |
+
+The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because a search engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low. While `test_en` is low, `scode` and `force` cannot reach the macro whatever VDDC and the engine do.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, accuracy range | 2.4 | 3.3 | 3.6 | V |
+| VDDC, search only | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 125 | C |
+| load on `rst_n` | | | 1 | pF |
+| `trim`, `test_en` high level | | VDD | | V |
+| `scode`, `force` high level | | VDDC | | V |
+
+The figures below are simulated at these corners:
+
+| corner | process | VDD | temperature | resistors, capacitors, HBTs | VDDC |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical | 1.2 V |
+| slow_cold | ss | 3.0 V | -40 C | wcs | 1.08 V |
+| fast_hot | ff | 3.6 V | 125 C | bcs | 1.32 V |
+
+## Electrical characteristics
+
+Each figure names the run that made it and the view that was simulated. "Extracted" means that the bandgap comparator core was simulated as its extracted layout (Magic's capacitance-only extraction) and every other block as its schematic with estimated wire loads. "Schematic" means that the core was simulated as its schematic as well. No figure here comes from the macro's model, which is not built yet.
+
+The runs are these:
+
+| run | what it is |
+|---|---|
+| sign-off run | `bash .ci/run` on a clean clone of commit 4752f98, 2026-12-25, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). It had not finished its fast_hot `cycle` bench when these figures were taken, so its verdict is not known. |
+| slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
+| slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
+| ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
+| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` |
+
+A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
+
+| figure | tt | slow_cold | fast_hot | limit | source |
+|---|---|---|---|---|---|
+| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8916 V | 2.9116 V | 2.9115 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
+| trim code found at 2.90 V and 27 C | 15 | 14 | 17 | | sign-off run, `trim` bench, extracted |
+| trimmed drift over -40 to 125 C | 0.6 mV | 10.7 mV | 19.1 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
+| untrimmed rising trip sigma, 30 mismatch samples | not yet measured | | | at most 30 mV | sign-off run, `trip` bench, extracted (22.5 mV over 29 samples, sample 8 stopped the solver) |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.8997 V | 2.9221 V | not yet measured | | tt: ripple pair design run, slow_cold: slow_cold trip design run, extracted |
+| untrimmed falling trip, same ramp | 2.7725 V | 2.7824 V | not yet measured | | as the row above |
+| hysteresis, same ramp | 127.1 mV | 139.7 mV | 129.7 mV | 90 to 150 mV | tt and fast_hot: sign-off run, `trip` bench, slow_cold: slow_cold trip design run, extracted |
+| hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs, extracted |
+| largest trim step | 12.20 mV | | | at most 14 mV | code sweep design run, extracted |
+| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 0.83 us | 0.93 us | 0.72 us | at most 2 us | sign-off run, `lockout` bench, extracted |
+| highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 0.70 mV | 0.82 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
+| highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.07 mV | 0.22 mV | 0.53 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
+| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.64 us | 1.11 us | - | at most 20 us | sign-off run, `cycle` bench, extracted |
+| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | - | 0 | sign-off run, `cycle` bench, extracted |
+| supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15) | | | 0 | sign-off run, `system` bench, extracted |
+| model rising trip against the transistors | not yet measured | not yet measured | not yet measured | within 10 mV | model not built |
+
+The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).
+
+The supply detector releases between 1.98 and 2.27 V over five corners in its block testbench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines, schematic). Below that rail `rst_n` is held low by the detector, and above it the comparator holds it low until the rising trip.
+
+## Trimming
+
+The code is found on the tester with the rail held at 2.90 V and the die at 27 C. These conditions must hold for the whole search:
+
+| condition | value |
+|---|---|
+| VDD | 2.90 V |
+| temperature | 27 C |
+| `test_en` | high (VDD) |
+| VDDC | 1.08 to 1.32 V |
+| engine clock `clk` | 10 MHz |
+| engine reset `reset_n` | released before `start` |
+| `trim[4:0]` | any code, ignored while `force` is high |
+
+You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, because the search holds `rst_n` low, and a part whose untrimmed trip lies above 2.90 V never releases it. The search runs as follows:
+
+1. A rising edge on `start` starts a successive-approximation search from the MSB. The engine raises `force`, which selects `scode`, holds the hysteresis in its lockout state and puts a half-LSB segment into the divider.
+2. Each bit is set, the engine waits 16 us and keeps the bit if `flag` is high.
+3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
+4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
+
+Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8916 to 2.8922 V from -40 to 125 C, while code 16 reads 2.8992 to 2.9022 V (plot runs of `make plots`, extracted, see the first plot below).
+
+## Plots
+
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures.
+
+![Rising trip against temperature](plot_trip_temperature.png)
+
+Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 15, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.8992, 2.8996 and 2.9022 V and code 15 read 2.8916, 2.8919 and 2.8922 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
+
+![Hysteresis loop](plot_hysteresis.png)
+
+`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7756 V and the rising trip of 2.9000 V, 124.4 mV apart.
+
+![Power-up](plot_power_up.png)
+
+Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 89.5 us, with the rail at 2.942 V.
+
+![Brown-out](plot_brown_out.png)
+
+Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.49 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.4 us before the pull-down takes it to 0 V. After each dip `rst_n` is released 0.51 to 0.57 us after the rail passes 2.94 V.
+
+![Lockout step](plot_lockout.png)
+
+Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7698 V on a 4 mV/us fall, and `rst_n` crossed half the rail 0.75 us after the step.
+
+![Core layout](core_layout.png)
+
+Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layout` and plotted by `make layout-png`. This is the drawn layout, not a simulation.
+
+## Limitations
+
+The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
+
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.1 mV). In the partial mismatch runs of `make mismatch` (extracted, the nominal part and the first 11 of 30 samples, on the circuit before the output stage's sense clamp), every completed sample stayed between 2.876 and 2.912 V after trim, but samples 2, 4 and 5 drifted by 19 to 36 mV over temperature. A full trimmed mismatch record is not yet made.
+
+ngspice stops with "timestep too small" in some runs where the hysteresis switch steps the core's base. The untrimmed sigma at tt and the fast_hot `cycle` figures above are missing for that reason or because the run had not finished.
