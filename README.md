@@ -109,6 +109,7 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make crossings` | the core, the level shifters and the code sweep at the crossings of the ranges |
 | `make mismatch` | the trim bench over the 30 mismatch samples at tt, each trimmed at 27 C and read at -40, 27 and 125 C |
 | `make rtl-test` | the engine's Icarus test |
+| `make plots` | the datasheet's plots, simulated at tt from the decks in `benches/plots/` and drawn into `doc/` |
 
 ## Repository
 
@@ -121,4 +122,4 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `benches/` | one deck per bench, the trim command bench, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
 | `signoff/` | the two configurations, the locked limits copies and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, the planted faults and the engine's Icarus test |
-| `doc/` | the design-review table, the design notes and the layout plot |
+| `doc/` | the datasheet (`doc/datasheet.md`) with its plots and their script, the design-review table, the design notes and the layout plot |
