@@ -138,4 +138,4 @@ The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0
 
 The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.1 mV). In the partial mismatch runs of `make mismatch` (extracted, the nominal part and the first 11 of 30 samples, on the circuit before the output stage's sense clamp), every completed sample stayed between 2.876 and 2.912 V after trim, but samples 2, 4 and 5 drifted by 19 to 36 mV over temperature. A full trimmed mismatch record is not yet made.
 
-ngspice stops with "timestep too small" in some runs where the hysteresis switch steps the core's base. The untrimmed sigma at tt and the fast_hot `cycle` figures above are missing for that reason or because the run had not finished.
+The untrimmed sigma at tt is missing because mismatch sample 8 stopped ngspice with "timestep too small" in the sign-off run. The cause, the self-heating network of the extracted core's npn13G2 units, was removed after that run, and the same sample then completed. The fast_hot `cycle` figures are missing because the sign-off run had not finished that bench.
