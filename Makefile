@@ -18,7 +18,7 @@ RECORDS ?= build/records
 RECORDS_CONFIG ?= $(RUNS)
 CORNER ?= tt
 
-.PHONY: all setup netlist engine model flow sim block signoff pending unit rtl-test reset-test engine-bench test runs mismatch crossings clean model-codes model-search
+.PHONY: all setup netlist engine model flow sim block signoff pending unit rtl-test reset-test engine-bench test runs mismatch crossings plots clean model-codes model-search
 
 # Run the whole circuit at the typical corner
 all: setup netlist engine layout
@@ -173,3 +173,8 @@ model-search: netlist engine layout model
 	run=$(RECORDS)/model-search/spec/modelsearch/tt; \
 	if test -s $$run/model_search.txt; then cat $$run/model_search.txt; \
 	else echo "no search table, see $$run/command.log"; status=1; fi; exit $$status
+
+# Simulate the datasheet plots at tt and draw them into doc/
+plots: netlist layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py

@@ -112,6 +112,7 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make model-codes` | the model's rising and falling trips over every code at tt, slow_cold and fast_hot, with parameters from the model bench's block runs at each corner |
 | `make model-search` | the engine's search on the model at tt while the rail drifts through 2.90 V |
 | `make rtl-test` | the engine's Icarus test |
+| `make plots` | the datasheet's plots, simulated at tt from the decks in `benches/plots/` and drawn into `doc/` |
 
 ## Repository
 
@@ -125,4 +126,4 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `benches/` | one deck per bench, the trim and model command benches, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
 | `signoff/` | the two configurations, the locked limits copies and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, the planted faults and the engine's Icarus test |
-| `doc/` | the design-review table, the design notes and the layout plot |
+| `doc/` | the datasheet (`doc/datasheet.md`) with its plots and their script, the design-review table, the design notes and the layout plot |
