@@ -132,7 +132,7 @@ runs: netlist engine layout
 	cd build/runs/vddc_loss && sed -e 's|\$$ROOT|$(CURDIR)|g' $(CURDIR)/benches/runs/vddc_loss.sp > deck.sp && \
 	  { cat $(CURDIR)/build/netlist/*.spice; echo '.lib cornerMOShv.lib mos_tt'; echo '.lib cornerMOSlv.lib mos_tt'; \
 	    echo '.lib cornerRES.lib res_typ'; echo '.lib cornerHBT.lib hbt_typ'; echo '.lib cornerCAP.lib cap_typ'; echo '.param vcore=1.2'; \
-	    echo '.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12'; } > cells.spice && \
+	    echo '.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-16'; } > cells.spice && \
 	  sed -i '2i .include cells.spice' deck.sp && ngspice -b deck.sp > deck.log
 	@echo "== core supply removed during a search"; grep '^at ' build/runs/vddc_loss/deck.log
 	@echo "== trips on slow ramps and the code sweep"
