@@ -191,9 +191,11 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made. The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750), and the `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs`). What the stops share is the step of the base while the hysteresis switch turns on or off; where they land moves with every change of solver setting or circuit. That reading was wrong; the next note gives the cause.
 
-**Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not. Copies of the failing decks' netlists then settled it: with `selft=0` added to the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV; the `trip` bench's mismatch sample 8 at tt (the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV). Neither printed the NaN line. Every sign-off and design configuration now simulates the project's netlist of the drawn core (`extracted` in the configurations): Magic's extraction from `signoff extract layout/extract.toml`, with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in the stops, so the hysteresis driver, the hold and the sense clamp stay as they are. `cshunt=1e-16` did not survive the cause being found. With it and the self-heating off, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and rerun alone the same deck stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver; that change is not made, because it would move the step past the decision hold. Every configuration and deck now runs `method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12` again, without `cshunt`, and the records below that name `cshunt` were made with it.
+**Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not. Copies of the failing decks' netlists then settled it: with `selft=0` added to the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV; the `trip` bench's mismatch sample 8 at tt (the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV). Neither printed the NaN line. Every sign-off and design configuration now simulates the project's netlist of the drawn core (`extracted` in the configurations): Magic's extraction from `signoff extract layout/extract.toml`, with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in the stops, so the hysteresis driver, the hold and the sense clamp stay as they are. `cshunt=1e-16` did not survive the cause being found. With it and the self-heating off, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and rerun alone the same deck stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver; that change is not made, because it would move the step past the decision hold. Every configuration and deck was then run without `cshunt` (commit 12bd8d4), which the next two notes undo.
 
 **Sense clamp removed.** Without `cshunt`, the next `make mismatch` (commit 12bd8d4) stopped in the search runs of samples 5 and 6 (at `xdut.xcore.x235` and at `vcore#branch`), and the core deck of the `model` bench stopped at tt 1.15 us after its release step, at `xcore.x235`; with `cshunt` the same core deck completed. That deck has no divider, so no base step from the hysteresis switch, and its stop falls where the decision hold ends and the sense clamp lets go of `sense`. In copies of the four decks (the -40 C trip run and the search runs of samples 5 and 6, and the model's core deck) with the clamp's two devices on `sense` removed, all completed, with `cshunt` and without it, eight runs of eight; the -40 C trip of sample 6 read 2.8913 V, within 0.1 mV of the run with the clamp, and the core deck's release delay 0.615 us against 0.628 us. The clamp had been added against stops that the dummies' NaN most likely caused, and its own switching of `sense` kicks `cmp` through MP1 while the core sits near balance. It is removed. The latch still holds the decision through the hold, so a flip of the Schmitt inverter behind it never reaches `rst_n`, which the `cycle` bench's edge count checks at every corner.
+
+**Shunt restored, and what the remaining stops are.** With the clamp removed and without `cshunt`, the first clean-clone CI run (commit f99c853) stopped in the -40 C trip run of the `trim` bench at tt, 173.6 us in, at `xdut.xdivider.sel[4]`, and the model records' core deck at slow_cold stopped 3.7 us after its lockout step, at `vdd` (`make model-codes`). Rerun alone, each stop repeated; each deck completed with `cshunt=1e-16` (2.8916 V, and 0.606 us of lockout delay) and with `gmin=1e-11` instead (2.8900 V), while `gmin=1e-11` with `cshunt` stopped the trip deck again at 174.2 us. With `cshunt` and without the clamp, every deck that has stopped in this cut now completes (the two above, the four of the previous note, the slow_cold `trip` deck and sample 8 of the `trip` bench), so `cshunt=1e-16` is back in every configuration (commit 2a13c45). The waveform of the stopped trip deck shows what the remaining stops share: 0.27 us after the release `hyst_n` reaches MSH's threshold, the base rises 16 mV in about 0.1 us, `cmp` swings 190 mV the wrong way, `sense` rises through the Schmitt inverter's threshold, and ngspice stops just as `raw` starts to flip behind the closed latch (`held` and `rst_n` stay high). The flip never reaches `rst_n`, but it is a real transition inside the output stage on every release near balance, and the solver fails on it only under some settings. The wrong-way swing of the core on a base step is the circuit cause, and a base step slow or shaped enough that `cmp` stays on the right side of the first stage's threshold is the fix that this cut leaves open (`solver_stops`).
 
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
