@@ -51,6 +51,10 @@ C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=2167.37e-6 model=rppd bod
 C {lab_pin.sym} 100 170 0 0 {name=l17 lab=casc}
 C {lab_pin.sym} 100 230 0 0 {name=l18 lab=base}
 T {puts casc near 0.74 of the rail} 120 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 120 0 1 {name=l_CC_p lab=casc}
+C {lab_pin.sym} 400 180 0 1 {name=l_CC_m lab=VSS}
+T {about 1 pF, so casc follows the hysteresis step over about 0.3 us. A fast casc step charges the collectors of Q1's 128 units through MC1 and pulls cmp the wrong way.} 440 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBOT w=1e-6 l=2000.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l19 lab=base}
 C {lab_pin.sym} 100 330 0 0 {name=l20 lab=VSS}

@@ -32,7 +32,7 @@ This is the second cut. The bandgap comparator core is drawn, and every row of t
 | block | what it does | view |
 |---|---|---|
 | `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn in Magic (`layout/`) |
-| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
+| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by a 1 pF MIM capacitor) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem |
 | `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.8 us after a release and 1.5 us after a lockout while the hysteresis moves the base, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
@@ -88,7 +88,7 @@ A dash marks a corner at which the run gave no value. Rows that miss or have no 
 
 ## Set-up and use
 
-You need the `signoff` command (the project's sign-off tool, installed on this machine kind under /opt/signoff), ngspice 45 with `d_cosim`, OpenVAF, xschem, Icarus Verilog, Magic, Netgen, a Python with the `klayout` module (`PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+You need the `signoff` command (the project's sign-off tool, installed under /opt/signoff), ngspice 45 with `d_cosim`, OpenVAF, xschem, Icarus Verilog, Magic, Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the `klayout` module (`PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs matplotlib, which it installs with pip where it is missing. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Two commands cover the work on a fresh machine:
 
@@ -112,6 +112,9 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make model-codes` | the model's rising and falling trips over every code at tt, slow_cold and fast_hot, with parameters from the model bench's block runs at each corner |
 | `make model-search` | the engine's search on the model at tt while the rail drifts through 2.90 V |
 | `make rtl-test` | the engine's Icarus test |
+| `make reset-test` | the engine held in reset with every input unknown, counting unknown outputs |
+| `make engine-bench` | the engine's searches on the model, as the `engine` bench runs them |
+| `make flow` | the engine through the stock OpenROAD flow, with its route violations and derated slack |
 | `make plots` | the datasheet's plots, simulated at tt from the decks in `benches/plots/` and drawn into `doc/` |
 
 ## Repository
@@ -121,6 +124,7 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `xschem/` | one schematic per leaf cell and the project's xschemrc |
 | `spice/` | the top level and the engine's co-simulation harness |
 | `rtl/` | the trim engine |
+| `flow/` | the engine's stock-flow configuration, SDC, slack script and run script |
 | `model/` | the Verilog-A model of the macro |
 | `layout/` | the core's Magic script, its GDS fix-up and plot, and the rule check |
 | `benches/` | one deck per bench, the trim and model command benches, the edge count, block decks and the design runs with their configurations in `benches/runs/` |

@@ -197,6 +197,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Shunt restored, and what the remaining stops are.** With the clamp removed and without `cshunt`, the first clean-clone CI run (commit f99c853) stopped in the -40 C trip run of the `trim` bench at tt, 173.6 us in, at `xdut.xdivider.sel[4]`, and the model records' core deck at slow_cold stopped 3.7 us after its lockout step, at `vdd` (`make model-codes`). Rerun alone, each stop repeated; each deck completed with `cshunt=1e-16` (2.8916 V, and 0.606 us of lockout delay) and with `gmin=1e-11` instead (2.8900 V), while `gmin=1e-11` with `cshunt` stopped the trip deck again at 174.2 us. With `cshunt` and without the clamp, every deck that has stopped in this cut now completes (the two above, the four of the previous note, the slow_cold `trip` deck and sample 8 of the `trip` bench), so `cshunt=1e-16` is back in every configuration (commit 2a13c45). The waveform of the stopped trip deck shows what the remaining stops share: 0.27 us after the release `hyst_n` reaches MSH's threshold, the base rises 16 mV in about 0.1 us, `cmp` swings 190 mV the wrong way, `sense` rises through the Schmitt inverter's threshold, and ngspice stops just as `raw` starts to flip behind the closed latch (`held` and `rst_n` stay high). The flip never reaches `rst_n`, but it is a real transition inside the output stage on every release near balance, and the solver fails on it only under some settings. The wrong-way swing of the core on a base step is the circuit cause, and a base step slow or shaped enough that `cmp` stays on the right side of the first stage's threshold is the fix that this cut leaves open (`solver_stops`).
 
+**Wrong-way swing traced to the casc tap, and filtered.** The second clean-clone CI run, with `cshunt` and without the clamp (commit 2a13c45), stopped in the 27 C trip run of the `trim` bench at tt, 173.5 us in, at the Q1 unit `xdut.xcore.x235`, so the shunt only moved the stops once more. Copies of that deck located the swing. With 0.5 pF or 1 pF added on `base` the base rose four to ten times more slowly, yet `cmp` still fell 0.17 V, to 1.97 V, and the Schmitt inverter flipped behind the latch, because the dip came while `hyst_n` crossed MSH's threshold and before the base had moved. MSH's edge steps `nh`, and with it the `casc` tap as well as the base. The cascodes' sources follow `casc` at once, so MC1 draws the charge for the collectors of Q1's 128 units from `cmp`, while MC2 charges only Q2's 32, and `cmp` dips. With 1 pF added on `casc` (an ideal capacitor in the copy) `cmp` stayed at or above its level at the release for the 3 us that followed (2.149 V), `sense` stayed below 0.75 V, `raw` never flipped and the deck completed, with a rising trip of 2.8912 V against 2.8919 V read before the stop; 3 pF gave 2.8884 V. The divider now holds a 1.02 pF MIM capacitor (CC, 26 um square) from `casc` to VSS, about 0.33 us behind the tap's 330 kohm. `casc` only biases the cascodes, so a slow tap costs little in the trip, but it slows the lockout from a high rail: on the `lockout` bench at slow_cold the step from 3.6 V now takes 1.66 us against 0.93 us before, because `casc` stays near the fallen rail for a few tenths of a microsecond and the cascodes lose their headroom (the step from 3.0 V took 1.21 us, the step after a release 0.62 us). The same capacitor in the divider gave, at tt, a trimmed trip of 2.8907 V at code 15 with 1.67 mV of drift and no stop (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0`), and at slow_cold a `trip` bench reading of 2.9213 V rising and 138.9 mV of hysteresis.
+
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
 **Review of the second cut's last changes.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points. The solver option string is now written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind; one shared place would serve. The clamp's comments say that its minimum devices outpull MP1 and MN1's 0.4 uA; no run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. `cshunt=1e-16` is a fix at the solver's depth for a stop whose cause lies in the circuit (the base step), which is why the stops only moved; it stays until the base step is reworked. The core balance figures above were printed by a `make runs` with the KLU solver; a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
