@@ -159,8 +159,9 @@ and in ``signoff/pending``.
        cleared to lockout while ``valid`` is low. ``valid`` and ``force`` act
        on ``lock`` directly. The window on ``cmp`` is removed, and ``hyst_n``
        is starved at about 0.1 uA, so the base settles inside the hold.
-       The wrong-way swing may still flip the Schmitt inverter behind the
-       closed latch, which ``rst_n`` never sees.
+       The swing came from ``casc``, which MSH's edge stepped along with the
+       base, so the cascodes drew the charge for Q1's collectors from
+       ``cmp``. The divider now filters ``casc`` with 1 pF.
      - ``cycle`` bench at every corner: the ``edges.py`` count of every
        ``rst_n`` edge on the first sequence, a 10 ms power-up, a fall and
        rise at 0.5 mV/us and a fall and rise at 1 mV/us with 40 mVpp of
