@@ -160,7 +160,30 @@ tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`
 
 **Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
 
-**Mismatch (DR3), incomplete.** `make mismatch` trims each of the 30 mismatch samples at tt and 27 C and reads its rising trip at 27, -40 and 125 C. No run of it completed in this session: each was stopped when the circuit or the solver setting changed under it, and the last one, on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, was stopped after the nominal part so that the sign-off run could finish. The partial runs below are on the circuit before the sense clamp, which leaves the trips within 0.2 mV (see the solver stops below); they differ only in the solver setting. "stop" marks a trip run that ended with a solver stop, which the bench counts as a failure of the sample.
+**Mismatch (DR3), incomplete.** `make mismatch` trims each of the 30 mismatch samples at tt and 27 C and reads its rising trip at 27, -40 and 125 C. No run of it has completed on the present circuit. Two more runs were made in this cut and stopped when the circuit changed under them. The first (commit da218a6, self-heating off, sense clamp, `cshunt`) finished samples 1 to 17 but 6; the second (commit 12bd8d4, without `cshunt`) finished samples 1 to 4 and 7 before it was stopped. Both agree within 0.2 mV wherever both finished, and both show the wrong-way swing's stops that the casc filter has since removed. "stop" marks a run that ended with a solver stop, which the bench counts as a failure of the sample.
+
+| sample | commit da218a6: code, 27 / -40 / 125 C, drift | commit 12bd8d4: code, 27 / -40 / 125 C |
+|---|---|---|
+| nominal | 15: 2.8919 / 2.8916 / 2.8922 V, 0.66 mV | 15: 2.8919 / 2.8916 / 2.8922 V |
+| 1 | 14: 2.8920 / 2.8923 / 2.8922 V, 0.30 mV | 14: 2.8920 / 2.8923 / 2.8922 V |
+| 2 | 18: 2.9019 / 2.8970 / 2.8824 V, 19.52 mV | 18: 2.9019 / 2.8971 / 2.8824 V |
+| 3 | 15: 2.9009 / 2.9017 / 2.9018 V, 0.91 mV | 15: 2.9009 / 2.9017 / 2.9018 V |
+| 4 | 17: 2.8890 / 2.9022 / 2.8813 V, 20.89 mV | 17: 2.8890 / 2.9022 / 2.8814 V |
+| 5 | 11: 2.9021 / 2.8914 / 2.9117 V, 20.25 mV | stop in the search |
+| 6 | 14: stop at -40 C | stop in the search |
+| 7 | 17: 2.9023 / 2.9012 / 2.8924 V, 9.92 mV | 17: 2.9023 / 2.9013 / 2.8923 V |
+| 8 | 16: 2.8919 / 2.9016 / 2.8818 V, 19.81 mV | not reached |
+| 9 | 14: 2.9023 / 2.9016 / 2.9024 V, 0.73 mV | not reached |
+| 10 | 14: 2.8920 / 2.8923 / 2.8918 V, 0.48 mV | not reached |
+| 11 | 13: 2.8919 / 2.8920 / 2.9017 V, 9.80 mV | not reached |
+| 12 | 18: 2.8856 / 2.9012 / 2.8819 V, 19.32 mV | not reached |
+| 13 | 14: 2.8913 / 2.8922 / 2.8910 V, 1.23 mV | not reached |
+| 14 | 13: 2.8902 / 2.8922 / 2.9024 V, 12.21 mV | not reached |
+| 15 | 16: 2.9020 / 2.9012 / 2.9018 V, 0.81 mV | not reached |
+| 16 | 16: 2.9007 / 2.9006 / 2.9023 V, 1.71 mV | not reached |
+| 17 | 15: 2.9022 / 2.9023 / 2.9024 V, 0.17 mV | not reached |
+
+Every finished sample lies between 2.881 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row. The drifts cluster near 0 to 2, 10 and 20 mV: on the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the stretch row's 15 mV is missed by samples whose three readings land on different cycles. The runs of the earlier cut, on the circuit before the sense clamp, follow.
 
 | sample | gmin 1e-13: code, 27 / -40 / 125 C | `cshunt=1e-16`: code, 27 / -40 / 125 C |
 |---|---|---|
