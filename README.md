@@ -1,10 +1,10 @@
 # Ouray-Trip
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip about 125 mV lower (127 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip about 125 mV lower (125.0 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
 
-The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.026 V at tt in the core balance run of `make runs`), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
+The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
-This is the second cut. The bandgap comparator core is drawn, and every row of the macro simulates its extracted layout, while the other blocks are still schematic with estimated wire loads between them.
+The bandgap comparator core is drawn, and every row of the macro simulates its extracted layout, while the other blocks are still schematic with estimated wire loads between them. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -64,27 +64,29 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from a sign-off run that `bash .ci/run` made on a clean clone on 2026-12-25, with the bandgap comparator core simulated as its extracted layout and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). Every figure comes from the run of commit 4752f98 (same circuit and benches as this commit, which changes only documents and the pending list). That run was still in its fast_hot `cycle` bench when this session ended, so its verdict is not known here, and `function` and the release time have no value at fast_hot. Its `trip` bench reproduced the two solver stops that the pending list holds. An earlier run of commit 6703750, with the same circuit, printed the same figures where both finished. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 0e439dd on 2026-12-25, the circuit and benches of this commit (the later commits change only documents and the pending list). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS` in both runs: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught.
+The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro's configuration ended with three rows that have no value at one corner, because ngspice stopped with "timestep too small", and with one planted fault that errs instead of failing; all four stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V of the corner, -40, 27 and 125 C | 2.86 to 2.94 V | 2.8916 V (code 15) | 2.9116 V (code 14) | 2.9115 V (code 17) | met at every corner |
-| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | - (22.5 mV over 29 samples) | | | pending: sample 8 stops the solver |
-| hysteresis, slow ramp with ripple | 90 to 150 mV | 127.1 mV | - | 129.7 mV | pending: the slow_cold run stops the solver |
-| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 0.6 mV | 10.7 mV | 19.1 mV | missed at fast_hot, gates nothing |
-| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.83 us | 0.93 us | 0.72 us | met at every corner |
+| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8907 V (code 15) | 2.9104 V (code 14) | 2.9119 V (code 17) | met at every corner |
+| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 18.6 mV | | | met |
+| hysteresis, slow ramp with ripple | 90 to 150 mV | 125.0 mV | 138.9 mV | 129.7 mV | met at every corner |
+| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 1.7 mV | 11.0 mV | 19.7 mV | missed at fast_hot, gates nothing |
+| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.41 us | 1.66 us | 1.18 us | met at every corner |
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
-| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.07 mV | 0.22 mV | 0.53 mV | met at every corner |
+| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15) | | | met |
-| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | - | met at tt and slow_cold; fast_hot not finished in the run |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.64 us | 1.11 us | - | met at tt and slow_cold; fast_hot not finished in the run |
-| model rising trip against the transistors | within 10 mV | | | | not built, pending |
-| engine bench, reset test, route, setup and hold slack | | | | | not built, pending |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | - | | | pending: solver stop at 235 us |
+| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | - | 0 | pending: solver stop at slow_cold |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | - | 0.76 us | pending: solver stop at slow_cold |
+| model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.50 mV | -0.58 mV | -0.46 mV | met at every corner |
+| engine searches on the model, offsets from -200 to +200 mV | 0 failures | 0 | | | met |
+| engine outputs unknown after reset | 0 | 0 | | | met |
+| engine route violations, worst setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 77.97 ns, 0.148 ns | | | met |
 
-A dash marks a corner at which the run gave no value. Rows that miss or have no value stand in `signoff/pending` with their reasons: ngspice stops with "timestep too small" in some runs where the hysteresis switch steps the core's base (`solver_stops` in the design notes). The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings and the partial mismatch runs are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
+A dash marks a corner at which the run gave no value. The solver stops fall on releases and mode switches near balance, and the design notes ("Solver stops after a release" and the notes that follow it) keep every attempt: the dummy ring's self-heating nodes and the wrong-way swing of `cmp` through the `casc` tap were found and removed, but stops remain at other events, and the solver setting moves them. The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings, the partial mismatch runs and the model records are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
 
 ## Set-up and use
 

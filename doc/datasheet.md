@@ -43,13 +43,13 @@ The figures below are simulated at these corners:
 
 ## Electrical characteristics
 
-Each figure names the run that made it and the view that was simulated. "Extracted" means that the bandgap comparator core was simulated as its extracted layout (Magic's capacitance-only extraction) and every other block as its schematic with estimated wire loads. "Schematic" means that the core was simulated as its schematic as well. No figure here comes from the macro's model, which is not built yet.
+Each figure names the run that made it and the view that was simulated. "Extracted" means that the bandgap comparator core was simulated as its extracted layout (Magic's capacitance-only extraction) and every other block as its schematic with estimated wire loads. "Schematic" means that the core was simulated as its schematic as well. "Model" means the macro's Verilog-A model, with parameters from block simulations at the same corner.
 
 The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 4752f98, 2026-12-25, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). It had not finished its fast_hot `cycle` bench when these figures were taken, so its verdict is not known. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 0e439dd, 2026-12-25, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Three of its runs stopped with "timestep too small" (the `system` bench at tt and the `cycle` bench at slow_cold), so those cells are dashes. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -59,23 +59,23 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8916 V | 2.9116 V | 2.9115 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
+| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8907 V | 2.9104 V | 2.9119 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
 | trim code found at 2.90 V and 27 C | 15 | 14 | 17 | | sign-off run, `trim` bench, extracted |
-| trimmed drift over -40 to 125 C | 0.6 mV | 10.7 mV | 19.1 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
-| untrimmed rising trip sigma, 30 mismatch samples | not yet measured | | | at most 30 mV | sign-off run, `trip` bench, extracted (22.5 mV over 29 samples, sample 8 stopped the solver) |
-| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.8997 V | 2.9221 V | not yet measured | | tt: ripple pair design run, slow_cold: slow_cold trip design run, extracted |
-| untrimmed falling trip, same ramp | 2.7725 V | 2.7824 V | not yet measured | | as the row above |
-| hysteresis, same ramp | 127.1 mV | 139.7 mV | 129.7 mV | 90 to 150 mV | tt and fast_hot: sign-off run, `trip` bench, slow_cold: slow_cold trip design run, extracted |
+| trimmed drift over -40 to 125 C | 1.7 mV | 11.0 mV | 19.7 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
+| untrimmed rising trip sigma, 30 mismatch samples | 18.6 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.8980 V | 2.9213 V | 2.8823 V | | sign-off run, `trip` bench, extracted |
+| untrimmed falling trip, same ramp | 2.7730 V | 2.7825 V | 2.7526 V | | as the row above |
+| hysteresis, same ramp | 125.0 mV | 138.9 mV | 129.7 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
 | hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs, extracted |
 | largest trim step | 12.20 mV | | | at most 14 mV | code sweep design run, extracted |
-| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 0.83 us | 0.93 us | 0.72 us | at most 2 us | sign-off run, `lockout` bench, extracted |
+| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.41 us | 1.66 us | 1.18 us | at most 2 us | sign-off run, `lockout` bench, extracted |
 | highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 0.70 mV | 0.82 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.07 mV | 0.22 mV | 0.53 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.64 us | 1.11 us | - | at most 20 us | sign-off run, `cycle` bench, extracted |
-| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | - | 0 | sign-off run, `cycle` bench, extracted |
+| highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.08 mV | 0.22 mV | 0.53 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
+| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | - | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
+| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | - | 0 | 0 | sign-off run, `cycle` bench, extracted |
 | supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15) | | | 0 | sign-off run, `system` bench, extracted |
-| model rising trip against the transistors | not yet measured | not yet measured | not yet measured | within 10 mV | model not built |
+| errors in a search, burn and rail cycle with the engine in the loop | - | | | 0 | sign-off run, `system` bench, extracted (0 errors at code 15 in the clean-clone run of commit 4752f98, before the later circuit changes) |
+| model rising trip minus transistor rising trip, code 16 ramp | -0.50 mV | -0.58 mV | -0.46 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).
 
@@ -102,11 +102,11 @@ You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, b
 3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
 4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
 
-Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8916 to 2.8922 V from -40 to 125 C, while code 16 reads 2.8992 to 2.9022 V (plot runs of `make plots`, extracted, see the first plot below).
+Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8916 to 2.8922 V from -40 to 125 C, while code 16 reads 2.8992 to 2.9022 V (plot runs of `make plots` on an earlier circuit, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8907 V at worst.
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit 936739a, which still had the output stage's sense clamp and no filter on the `casc` tap, and they have not been redrawn since; the lockout step of the present circuit is slower (1.41 us at tt in the sign-off run against 0.75 us in the plot).
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
@@ -136,6 +136,6 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.1 mV). In the partial mismatch runs of `make mismatch` (extracted, the nominal part and the first 11 of 30 samples, on the circuit before the output stage's sense clamp), every completed sample stayed between 2.876 and 2.912 V after trim, but samples 2, 4 and 5 drifted by 19 to 36 mV over temperature. A full trimmed mismatch record is not yet made.
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.7 mV in the sign-off run). On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In the partial mismatch runs of `make mismatch` (extracted, samples 1 to 17 on an earlier circuit of this cut), every completed sample stayed between 2.881 and 2.912 V after trim. A full trimmed mismatch record on the present circuit is not yet made.
 
-The untrimmed sigma at tt is missing because mismatch sample 8 stopped ngspice with "timestep too small" in the sign-off run. The cause, the self-heating network of the extracted core's npn13G2 units, was removed after that run, and the same sample then completed. The fast_hot `cycle` figures are missing because the sign-off run had not finished that bench.
+ngspice stops with "timestep too small" in some runs at a release or a mode switch near balance, which leaves the `system` bench at tt and the `cycle` bench at slow_cold without a figure in the sign-off run. The causes found so far (the self-heating nodes of the core's dummy units and the step of the `casc` tap) are removed; the remaining stops move with the solver setting.

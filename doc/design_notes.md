@@ -222,6 +222,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Wrong-way swing traced to the casc tap, and filtered.** The second clean-clone CI run, with `cshunt` and without the clamp (commit 2a13c45), stopped in the 27 C trip run of the `trim` bench at tt, 173.5 us in, at the Q1 unit `xdut.xcore.x235`, so the shunt only moved the stops once more. Copies of that deck located the swing. With 0.5 pF or 1 pF added on `base` the base rose four to ten times more slowly, yet `cmp` still fell 0.17 V, to 1.97 V, and the Schmitt inverter flipped behind the latch, because the dip came while `hyst_n` crossed MSH's threshold and before the base had moved. MSH's edge steps `nh`, and with it the `casc` tap as well as the base. The cascodes' sources follow `casc` at once, so MC1 draws the charge for the collectors of Q1's 128 units from `cmp`, while MC2 charges only Q2's 32, and `cmp` dips. With 1 pF added on `casc` (an ideal capacitor in the copy) `cmp` stayed at or above its level at the release for the 3 us that followed (2.149 V), `sense` stayed below 0.75 V, `raw` never flipped and the deck completed, with a rising trip of 2.8912 V against 2.8919 V read before the stop; 3 pF gave 2.8884 V. The divider now holds a 1.02 pF MIM capacitor (CC, 26 um square) from `casc` to VSS, about 0.33 us behind the tap's 330 kohm. `casc` only biases the cascodes, so a slow tap costs little in the trip, but it slows the lockout from a high rail: on the `lockout` bench at slow_cold the step from 3.6 V now takes 1.66 us against 0.93 us before, because `casc` stays near the fallen rail for a few tenths of a microsecond and the cascodes lose their headroom (the step from 3.0 V took 1.21 us, the step after a release 0.62 us). The same capacitor in the divider gave, at tt, a trimmed trip of 2.8907 V at code 15 with 1.67 mV of drift and no stop (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0`), and at slow_cold a `trip` bench reading of 2.9213 V rising and 138.9 mV of hysteresis.
 
+**Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
+
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
 **Review of the second cut's last changes.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points. The solver option string is now written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind; one shared place would serve. The clamp's comments say that its minimum devices outpull MP1 and MN1's 0.4 uA; no run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. `cshunt=1e-16` is a fix at the solver's depth for a stop whose cause lies in the circuit (the base step), which is why the stops only moved; it stays until the base step is reworked. The core balance figures above were printed by a `make runs` with the KLU solver; a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
