@@ -66,7 +66,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 0e439dd on 2026-12-25, the circuit and benches of this commit (the later commits change only documents and the pending list). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro's configuration ended with three rows that have no value at one corner, because ngspice stopped with "timestep too small", and with one planted fault that errs instead of failing; all four stand in `signoff/pending`.
+The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro's configuration ended with three rows that have no value at one corner, because ngspice stopped with "timestep too small", and with one planted fault that errs instead of failing; all four stand in `signoff/pending`. A second clean-clone run, of commit f2143df (the same circuit with these four in the pending list), ended with `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core, stopped at the same three places, and passed the project's 146 tests, so `bash .ci/run` exited 0.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
