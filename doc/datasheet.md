@@ -53,7 +53,7 @@ The runs are these:
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
-| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` |
+| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0`, on the circuit before the sense clamp and the `casc` filter (design notes, Records of the second cut) |
 
 A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
 

@@ -224,6 +224,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
 
+**Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
+
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
 
 **Review of the second cut's last changes.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points. The solver option string is now written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind; one shared place would serve. The clamp's comments say that its minimum devices outpull MP1 and MN1's 0.4 uA; no run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. `cshunt=1e-16` is a fix at the solver's depth for a stop whose cause lies in the circuit (the base step), which is why the stops only moved; it stays until the base step is reworked. The core balance figures above were printed by a `make runs` with the KLU solver; a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
