@@ -28,17 +28,19 @@ aread4 code4 burn_d NULL NULL fuse4 fuse4_n tester_flop
 abridge_fuse [fuse0 fuse0_n fuse1 fuse1_n fuse2 fuse2_n fuse3 fuse3_n fuse4 fuse4_n]
 + [up0 down0 up1 down1 up2 down2 up3 down3 up4 down4] tester_out
 .model tester_out dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
-Sup0 VDD trim0 up0 0 strap
-Sdown0 trim0 0 down0 0 strap
-Sup1 VDD trim1 up1 0 strap
-Sdown1 trim1 0 down1 0 strap
-Sup2 VDD trim2 up2 0 strap
-Sdown2 trim2 0 down2 0 strap
-Sup3 VDD trim3 up3 0 strap
-Sdown3 trim3 0 down3 0 strap
-Sup4 VDD trim4 up4 0 strap
-Sdown4 trim4 0 down4 0 strap
-.model strap sw vt=0.5 vh=0.1 ron=1k roff=1G
+* Each strap is a conductance that follows its bridge output smoothly,
+* 1 nS open and 1 mS (1 kohm) closed, so the 2 ns closing edge is a ramp
+* the solver can follow rather than a switch's step
+Bup0 VDD trim0 I=(V(VDD)-V(trim0))*(1n+1m*V(up0))
+Bdown0 trim0 0 I=V(trim0)*(1n+1m*V(down0))
+Bup1 VDD trim1 I=(V(VDD)-V(trim1))*(1n+1m*V(up1))
+Bdown1 trim1 0 I=V(trim1)*(1n+1m*V(down1))
+Bup2 VDD trim2 I=(V(VDD)-V(trim2))*(1n+1m*V(up2))
+Bdown2 trim2 0 I=V(trim2)*(1n+1m*V(down2))
+Bup3 VDD trim3 I=(V(VDD)-V(trim3))*(1n+1m*V(up3))
+Bdown3 trim3 0 I=V(trim3)*(1n+1m*V(down3))
+Bup4 VDD trim4 I=(V(VDD)-V(trim4))*(1n+1m*V(up4))
+Bdown4 trim4 0 I=V(trim4)*(1n+1m*V(down4))
 
 
 .control

@@ -78,7 +78,7 @@ The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC 
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | - | | | pending: solver stop at 235 us |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | - | | | solver stop at 235 us in that run; a design run of the next bench gave 0 errors (see below) |
 | power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | - | 0 | pending: solver stop at slow_cold |
 | worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | - | 0.76 us | pending: solver stop at slow_cold |
 | model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.50 mV | -0.58 mV | -0.46 mV | met at every corner |

@@ -224,6 +224,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
 
+**Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Each strap is now a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors: code 15 found and burned, and a trimmed rising trip of 2.8911 V on the final rise. Its log holds no "time reversal" from the engine's shim. The deck judges `rst_n` by its level at fixed times and does not count its edges; the edges are counted in the `cycle` bench.
+
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
@@ -240,64 +242,64 @@ The figures in this part come from design runs at the corner named, with the cir
 
 ## Model records
 
-The records below were made on the circuit before the sense clamp was removed (commits 2f3acd7 and 54dc0b2, with the clamp and with `cshunt`), and have not been repeated on the present circuit; the configuration `benches/runs/maxord2.toml` named below was a copy of the design configuration with `maxord=2` and is not kept. These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. The runs were made on commit 54dc0b2 with `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`.
+These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs), with the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed; neither met a solver stop or the unreadable line below.
 
-### Failures
+### Failures of earlier runs
 
-Under the sign-off solver setting (`maxord=1`) the core deck of the block runs stopped at tt with "timestep too small" at the Q1 unit `xcore.x235`, 161.25 us into the deck, 0.6 us after the release step, so neither record has a tt figure from that setting. The same deck completed under `maxord=2` and under `reltol=2e-4`, with the base at release within 0.01 mV of the stopped run. `benches/runs/maxord2.toml` holds the two records under `maxord=2` (`make model-codes RECORDS_CONFIG=benches/runs/maxord2.toml`). Under `maxord=2` the same deck then stopped at slow_cold, at the same unit, 0.6 us after its lockout step, so each corner below names its setting. fast_hot completed under both, and its trips agree within 0.05 mV.
+These were met on the circuit before the sense clamp was removed (commits 2f3acd7 and 54dc0b2), whose records the tables below replace. Under the sign-off solver setting (`maxord=1`) the core deck of the block runs stopped at tt with "timestep too small" at the Q1 unit `xcore.x235`, 161.25 us into the deck, 0.6 us after the release step; the records of that circuit were therefore made partly under `maxord=2`, where the same deck then stopped at slow_cold.
 
 Three of the eight tt runs of these benches and the `model` bench failed in the divider deck with "divider printed no lockout_13": the bench merges ngspice's standard error into its log, and a "Starting dynamic gmin stepping" note landed in the middle of that figure's line, so the figure could not be read. The failure is random, and the `model` bench shares it.
 
 ### Trips over every code
 
-Each code is a separate model instance with its straps on the rail or ground, `force` and `test_en` low, on one rail that rises from 2.45 to 3.30 V at 0.2 mV/us and falls back. A trip is the rail at which `flag` crosses half of VDDC, which carries the decision without the output delays. The model's 0.1 mV trip width puts each flip about 0.4 mV inside the ideal trips VB* times the ratio. tt comes from the `maxord=2` run, slow_cold and fast_hot from the sign-off setting.
+Each code is a separate model instance with its straps on the rail or ground, `force` and `test_en` low, on one rail that rises from 2.45 to 3.30 V at 0.2 mV/us and falls back. A trip is the rail at which `flag` crosses half of VDDC, which carries the decision without the output delays. The model's 0.1 mV trip width puts each flip about 0.4 mV inside the ideal trips VB* times the ratio.
 
 | code | tt rising / falling | tt step | slow_cold rising / falling | slow_cold step | fast_hot rising / falling | fast_hot step |
 |---|---|---|---|---|---|---|
-| 0 | 2.70593 / 2.59136 V | - | 2.72124 / 2.60607 V | - | 2.68144 / 2.56791 V | - |
-| 1 | 2.71803 / 2.60346 V | 12.10 mV | 2.73339 / 2.61821 V | 12.15 mV | 2.69335 / 2.57983 V | 11.92 mV |
-| 2 | 2.73006 / 2.61550 V | 12.03 mV | 2.74550 / 2.63033 V | 12.12 mV | 2.70529 / 2.59177 V | 11.94 mV |
-| 3 | 2.74215 / 2.62758 V | 12.09 mV | 2.75765 / 2.64248 V | 12.15 mV | 2.71721 / 2.60368 V | 11.92 mV |
-| 4 | 2.75421 / 2.63964 V | 12.06 mV | 2.76977 / 2.65459 V | 12.12 mV | 2.72920 / 2.61568 V | 12.00 mV |
-| 5 | 2.76628 / 2.65172 V | 12.07 mV | 2.78191 / 2.66673 V | 12.15 mV | 2.74112 / 2.62759 V | 11.92 mV |
-| 6 | 2.77834 / 2.66379 V | 12.06 mV | 2.79403 / 2.67886 V | 12.12 mV | 2.75306 / 2.63953 V | 11.94 mV |
-| 7 | 2.79045 / 2.67586 V | 12.11 mV | 2.80618 / 2.69100 V | 12.15 mV | 2.76498 / 2.65145 V | 11.92 mV |
-| 8 | 2.80249 / 2.68792 V | 12.04 mV | 2.81832 / 2.70314 V | 12.14 mV | 2.77706 / 2.66353 V | 12.09 mV |
-| 9 | 2.81460 / 2.70003 V | 12.11 mV | 2.83046 / 2.71529 V | 12.15 mV | 2.78898 / 2.67546 V | 11.92 mV |
-| 10 | 2.82665 / 2.71207 V | 12.05 mV | 2.84258 / 2.72740 V | 12.12 mV | 2.80092 / 2.68740 V | 11.94 mV |
-| 11 | 2.83874 / 2.72417 V | 12.09 mV | 2.85473 / 2.73955 V | 12.15 mV | 2.81283 / 2.69931 V | 11.92 mV |
-| 12 | 2.85076 / 2.73621 V | 12.02 mV | 2.86684 / 2.75166 V | 12.12 mV | 2.82483 / 2.71132 V | 12.00 mV |
-| 13 | 2.86285 / 2.74831 V | 12.09 mV | 2.87899 / 2.76381 V | 12.15 mV | 2.83675 / 2.72323 V | 11.92 mV |
-| 14 | 2.87493 / 2.76034 V | 12.07 mV | 2.89111 / 2.77593 V | 12.12 mV | 2.84869 / 2.73516 V | 11.94 mV |
-| 15 | 2.88702 / 2.77245 V | 12.09 mV | 2.90325 / 2.78807 V | 12.15 mV | 2.86060 / 2.74708 V | 11.92 mV |
-| 16 | 2.89915 / 2.78458 V | 12.13 mV | 2.91546 / 2.80028 V | 12.20 mV | 2.87283 / 2.75931 V | 12.22 mV |
-| 17 | 2.91122 / 2.79667 V | 12.07 mV | 2.92760 / 2.81243 V | 12.15 mV | 2.88474 / 2.77121 V | 11.92 mV |
-| 18 | 2.92329 / 2.80871 V | 12.07 mV | 2.93972 / 2.82454 V | 12.12 mV | 2.89668 / 2.78315 V | 11.94 mV |
-| 19 | 2.93536 / 2.82080 V | 12.07 mV | 2.95187 / 2.83670 V | 12.15 mV | 2.90860 / 2.79508 V | 11.92 mV |
-| 20 | 2.94743 / 2.83286 V | 12.07 mV | 2.96398 / 2.84880 V | 12.12 mV | 2.92059 / 2.80707 V | 12.00 mV |
-| 21 | 2.95949 / 2.84494 V | 12.07 mV | 2.97613 / 2.86095 V | 12.15 mV | 2.93251 / 2.81900 V | 11.92 mV |
-| 22 | 2.97157 / 2.85698 V | 12.07 mV | 2.98825 / 2.87306 V | 12.12 mV | 2.94445 / 2.83095 V | 11.94 mV |
-| 23 | 2.98365 / 2.86909 V | 12.08 mV | 3.00039 / 2.88524 V | 12.15 mV | 2.95637 / 2.84285 V | 11.92 mV |
-| 24 | 2.99573 / 2.88114 V | 12.08 mV | 3.01253 / 2.89735 V | 12.14 mV | 2.96845 / 2.85493 V | 12.09 mV |
-| 25 | 3.00781 / 2.89323 V | 12.09 mV | 3.02468 / 2.90950 V | 12.15 mV | 2.98037 / 2.86684 V | 11.92 mV |
-| 26 | 3.01984 / 2.90529 V | 12.03 mV | 3.03679 / 2.92162 V | 12.12 mV | 2.99231 / 2.87879 V | 11.94 mV |
-| 27 | 3.03194 / 2.91736 V | 12.10 mV | 3.04894 / 2.93376 V | 12.15 mV | 3.00422 / 2.89070 V | 11.92 mV |
-| 28 | 3.04398 / 2.92941 V | 12.03 mV | 3.06106 / 2.94588 V | 12.12 mV | 3.01622 / 2.90270 V | 12.00 mV |
-| 29 | 3.05608 / 2.94151 V | 12.10 mV | 3.07320 / 2.95804 V | 12.15 mV | 3.02814 / 2.91461 V | 11.92 mV |
-| 30 | 3.06814 / 2.95357 V | 12.06 mV | 3.08532 / 2.97014 V | 12.12 mV | 3.04008 / 2.92655 V | 11.94 mV |
-| 31 | 3.08023 / 2.96565 V | 12.09 mV | 3.09747 / 2.98229 V | 12.15 mV | 3.05199 / 2.93848 V | 11.92 mV |
+| 0 | 2.70591 / 2.59132 V | - | 2.72124 / 2.60606 V | - | 2.68142 / 2.56789 V | - |
+| 1 | 2.71800 / 2.60340 V | 12.09 mV | 2.73339 / 2.61821 V | 12.15 mV | 2.69334 / 2.57981 V | 11.92 mV |
+| 2 | 2.73005 / 2.61546 V | 12.05 mV | 2.74550 / 2.63032 V | 12.12 mV | 2.70528 / 2.59175 V | 11.94 mV |
+| 3 | 2.74214 / 2.62754 V | 12.09 mV | 2.75765 / 2.64247 V | 12.15 mV | 2.71719 / 2.60367 V | 11.92 mV |
+| 4 | 2.75418 / 2.63960 V | 12.04 mV | 2.76976 / 2.65458 V | 12.12 mV | 2.72919 / 2.61566 V | 12.00 mV |
+| 5 | 2.76627 / 2.65168 V | 12.09 mV | 2.78191 / 2.66673 V | 12.15 mV | 2.74111 / 2.62758 V | 11.92 mV |
+| 6 | 2.77832 / 2.66374 V | 12.05 mV | 2.79403 / 2.67888 V | 12.12 mV | 2.75304 / 2.63952 V | 11.94 mV |
+| 7 | 2.79041 / 2.67582 V | 12.09 mV | 2.80618 / 2.69099 V | 12.15 mV | 2.76496 / 2.65143 V | 11.92 mV |
+| 8 | 2.80248 / 2.68789 V | 12.06 mV | 2.81831 / 2.70314 V | 12.14 mV | 2.77705 / 2.66352 V | 12.08 mV |
+| 9 | 2.81457 / 2.69997 V | 12.09 mV | 2.83046 / 2.71528 V | 12.15 mV | 2.78896 / 2.67544 V | 11.92 mV |
+| 10 | 2.82662 / 2.71203 V | 12.05 mV | 2.84258 / 2.72740 V | 12.12 mV | 2.80090 / 2.68738 V | 11.94 mV |
+| 11 | 2.83871 / 2.72412 V | 12.09 mV | 2.85472 / 2.73954 V | 12.15 mV | 2.81282 / 2.69930 V | 11.92 mV |
+| 12 | 2.85075 / 2.73617 V | 12.04 mV | 2.86684 / 2.75166 V | 12.12 mV | 2.82482 / 2.71129 V | 12.00 mV |
+| 13 | 2.86284 / 2.74825 V | 12.09 mV | 2.87899 / 2.76381 V | 12.15 mV | 2.83673 / 2.72320 V | 11.92 mV |
+| 14 | 2.87489 / 2.76030 V | 12.05 mV | 2.89110 / 2.77593 V | 12.12 mV | 2.84867 / 2.73515 V | 11.94 mV |
+| 15 | 2.88698 / 2.77239 V | 12.09 mV | 2.90325 / 2.78807 V | 12.15 mV | 2.86059 / 2.74706 V | 11.92 mV |
+| 16 | 2.89912 / 2.78452 V | 12.13 mV | 2.91545 / 2.80028 V | 12.20 mV | 2.87281 / 2.75929 V | 12.22 mV |
+| 17 | 2.91121 / 2.79661 V | 12.09 mV | 2.92760 / 2.81242 V | 12.15 mV | 2.88473 / 2.77120 V | 11.92 mV |
+| 18 | 2.92326 / 2.80866 V | 12.05 mV | 2.93972 / 2.82454 V | 12.12 mV | 2.89667 / 2.78314 V | 11.94 mV |
+| 19 | 2.93535 / 2.82076 V | 12.09 mV | 2.95186 / 2.83669 V | 12.15 mV | 2.90858 / 2.79505 V | 11.92 mV |
+| 20 | 2.94739 / 2.83280 V | 12.04 mV | 2.96398 / 2.84880 V | 12.12 mV | 2.92058 / 2.80705 V | 12.00 mV |
+| 21 | 2.95948 / 2.84489 V | 12.09 mV | 2.97613 / 2.86095 V | 12.15 mV | 2.93249 / 2.81897 V | 11.92 mV |
+| 22 | 2.97153 / 2.85694 V | 12.05 mV | 2.98824 / 2.87306 V | 12.12 mV | 2.94443 / 2.83091 V | 11.94 mV |
+| 23 | 2.98362 / 2.86903 V | 12.09 mV | 3.00039 / 2.88521 V | 12.15 mV | 2.95635 / 2.84282 V | 11.92 mV |
+| 24 | 2.99569 / 2.88109 V | 12.06 mV | 3.01253 / 2.89735 V | 12.14 mV | 2.96844 / 2.85491 V | 12.09 mV |
+| 25 | 3.00778 / 2.89318 V | 12.09 mV | 3.02468 / 2.90950 V | 12.15 mV | 2.98035 / 2.86684 V | 11.92 mV |
+| 26 | 3.01983 / 2.90526 V | 12.05 mV | 3.03679 / 2.92163 V | 12.12 mV | 2.99229 / 2.87877 V | 11.94 mV |
+| 27 | 3.03192 / 2.91733 V | 12.09 mV | 3.04894 / 2.93376 V | 12.15 mV | 3.00421 / 2.89068 V | 11.92 mV |
+| 28 | 3.04396 / 2.92937 V | 12.04 mV | 3.06106 / 2.94588 V | 12.12 mV | 3.01620 / 2.90268 V | 12.00 mV |
+| 29 | 3.05605 / 2.94146 V | 12.09 mV | 3.07320 / 2.95802 V | 12.15 mV | 3.02812 / 2.91460 V | 11.92 mV |
+| 30 | 3.06810 / 2.95351 V | 12.05 mV | 3.08532 / 2.97016 V | 12.12 mV | 3.04006 / 2.92653 V | 11.94 mV |
+| 31 | 3.08019 / 2.96560 V | 12.09 mV | 3.09747 / 2.98230 V | 12.15 mV | 3.05198 / 2.93845 V | 11.92 mV |
 
-| corner | setting | largest step | smallest step | code nearest 2.90 V |
-|---|---|---|---|---|
-| tt | `maxord=2` | 12.13 mV at code 16 | 12.02 mV at code 12 | 16, rising at 2.89915 V |
-| slow_cold | sign-off | 12.20 mV at code 16 | 12.12 mV at code 4 | 15, rising at 2.90325 V |
-| fast_hot | sign-off | 12.22 mV at code 16 | 11.92 mV at code 1 | 18, rising at 2.89668 V |
+| corner | largest step | smallest step | code nearest 2.90 V |
+|---|---|---|---|
+| tt | 12.13 mV at code 16 | 12.04 mV at code 28 | 16, rising at 2.89912 V |
+| slow_cold | 12.20 mV at code 16 | 12.12 mV at code 4 | 15, rising at 2.90325 V |
+| fast_hot | 12.22 mV at code 16 | 11.92 mV at code 1 | 18, rising at 2.89667 V |
 
-Every step lies between 11.9 and 12.3 mV, and the hysteresis is 114.5 to 114.6 mV at tt, 115.1 to 115.2 mV at slow_cold and 113.5 mV at fast_hot.
+Every step lies between 11.9 and 12.3 mV, under the 14 mV bound of DR9, and the model's hysteresis is 114.6 mV at tt, 115.1 to 115.2 mV at slow_cold and 113.5 mV at fast_hot. Every trip lies within 0.06 mV of the record of the earlier circuit (tt there under `maxord=2`).
 
 ### Search on a drifting rail
 
-The engine runs in `d_cosim` as in the `engine` bench, with the straps at code 0 and the model at tt (parameters from the `maxord=2` block runs, VB* 1.03366 V). The rail is held for power-up and reset and then moves in a straight line from its start to its end value between the start edge at 20 us and 132 us, the end of the search and its check. This record comes from a run of `signoff sim benches/runs/maxord2.toml modelsearch --corner tt --samples 0 -j 1` on commit 2f3acd7 with the tabulation of commit 54dc0b2 not yet committed; the decks are the same. The rerun on commit 54dc0b2 failed in the divider deck as above.
+The engine runs in `d_cosim` as in the `engine` bench, with the straps at code 0 and the model at tt. The rail is held for power-up and reset and then moves in a straight line from its start to its end value between the start edge at 20 us and 132 us, the end of the search and its check.
 
 | rail | start | end | code found | `fail` | code on a held 2.90 V rail |
 |---|---|---|---|---|---|
