@@ -18,7 +18,7 @@ Rforce VDDC force 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(ramp)
-tran 100n 1310u 0 200n
+tran 100n 1310u 0 100n
 let errors = 0
 wrdata cycle_main.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_main.txt rises=4 falls=3"

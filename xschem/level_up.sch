@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Core to rail level shifter} 0 -560 0 0 0.4 0.4 {}
-T {out = in AND en. en is the rail-level test enable, tied low in mission, so VDDC and the engine can never reach the divider or rst_n then.} 0 -520 0 0 0.25 0.25 {}
+T {out = in AND en AND VDDC present. en is the rail-level test enable, tied low in mission, so VDDC and the engine can never reach the divider or rst_n then. In test mode a lost VDDC turns out low.} 0 -520 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -440 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -400 0 0 {name=p2 lab=VDDC}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=VSS}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 400 -190 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 360 -160 0 0 {name=l34 lab=q,en}
 C {lab_pin.sym} 400 -130 0 0 {name=l35 lab=gate_n}
 C {lab_pin.sym} 400 -160 2 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -60 0 0 {name=MGN[1:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -90 0 0 {name=l37 lab=gate_n,stack}
-C {lab_pin.sym} 360 -60 0 0 {name=l38 lab=q,en}
-C {lab_pin.sym} 400 -30 0 0 {name=l39 lab=stack,VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -60 0 0 {name=MGN[2:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -90 0 0 {name=l37 lab=gate_n,stack,stack_c}
+C {lab_pin.sym} 360 -60 0 0 {name=l38 lab=q,en,VDDC}
+C {lab_pin.sym} 400 -30 0 0 {name=l39 lab=stack,stack_c,VSS}
 C {lab_pin.sym} 400 -60 2 0 {name=l40 lab=VSS}
-T {NAND of q and en} 420 -180 0 0 0.2 0.2 {}
+T {NAND of q and en, with VDDC itself as a third series gate: the VDDC device sits at the bottom, where its 1.08 V gate sees the most drive} 420 -180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -160 0 0 {name=MOP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -190 0 0 {name=l41 lab=VDD}
@@ -77,3 +77,9 @@ C {lab_pin.sym} 60 -60 0 0 {name=l30 lab=q_n}
 C {lab_pin.sym} 100 -30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 100 -60 2 0 {name=l32 lab=VSS}
 T {holds q low while q_n is high, so the latch has one state with both inputs off and no static current in either state} 120 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 60 0 0 {name=MGW l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 30 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 360 60 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 400 90 0 0 {name=l51 lab=gate_n}
+C {lab_pin.sym} 400 60 2 0 {name=l52 lab=VDD}
+T {weak pull-up: with VDDC lost while en and q are high, no branch of the NAND conducts, and this pull turns gate_n high so out falls. Long so that its current, drawn only in test mode while out is high, stays well under a microamp, and the stack wins it at a 1.08 V VDDC} 420 40 0 0 0.2 0.2 {}

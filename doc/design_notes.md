@@ -21,16 +21,16 @@ The untrimmed trip over the 30 mismatch samples of the `trip` bench at tt had a 
 
 The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the sign-off run of commit 730f6ab (`bash .ci/run` on a clean clone) the highest `rst_n` during the 10 us and 1 ms ramps to 2.80 V was at most 0.6 mV at tt, 0.8 mV at slow_cold and 0.6 mV at fast_hot, and the `cycle` bench counted no errors at any corner.
 
-`make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us.
+`make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us. The figures below come from that deck run by hand on the circuit of this note's commit (schematic, the core as its schematic as `make runs` builds it).
 
 | time | condition | `rst_n` | `force_hv` |
 |---|---|---|---|
 | 28 us | VDDC up, `force` low | 3.30 V | 0 V |
 | 58 us | `force` high | 0 V | 3.30 V |
-| 88 us | VDDC removed, `test_en` still high | 0 V | 3.30 V |
+| 88 us | VDDC removed, `test_en` still high | 3.30 V | 0 V |
 | 118 us | `test_en` low | 3.30 V | 0 V |
 
-With `test_en` low, which is the mission state, `force_hv` is low whatever VDDC and the engine do. With `test_en` high and VDDC lost, the shifter latch keeps its last state, so `force_hv` stays high until `test_en` falls. The plan wanted `force_hv` to read low whenever VDDC is lost. A rail-side pull strong enough to flip the latch draws microamps while VDDC is up, so the first cut relies on `test_en` instead, and a test-mode-only detector is listed in `signoff/pending`.
+With `test_en` low, which is the mission state, `force_hv` is low whatever VDDC and the engine do. In test mode the shifter's latch keeps its last state once VDDC is lost, so each level shifter now also takes VDDC itself as a third series gate of its output NAND, under a weak pull-up on the NAND's output. A lost VDDC opens the stack and the pull-up turns the output low: in the run above `force_hv` fell 7 ns after VDDC had fallen and `rst_n` rose 8 ns later, with one edge of `rst_n` for each change of state over the whole run (two rises and one fall after power-up, counted from the saved waveform). The pull-up draws 0.24 to 0.63 uA while a shifter's output is high in test mode, and nothing in mission, where `test_en` holds the NAND's output high already (the shifter alone at tt 3.3 V, slow_cold 2.4 and 3.6 V with VDDC at 1.08 V, and fast_hot 3.6 V with VDDC at 1.32 V; at each, the output stayed high with VDDC up and fell with VDDC lost).
 
 ### DR4: release on slow and fast power-ups
 
@@ -52,7 +52,7 @@ The figures in this section come from design runs of the schematic, at tt unless
 
 **Symmetric level-shifter latch.** With VDDC absent both latch inputs are off, so the cross-coupled pair rose with the rail in a perfectly balanced state, and the solver stopped where it resolved. The latch now has a stronger MLP1 and a keeper on `q` (MQD), so it powers up with `q` low and still has no static current.
 
-**Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter.
+**Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter. A later fix puts VDDC itself into each shifter's output gate under a pull-up that draws current only in test mode (see DR2).
 
 **Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. The second cut adds `cshunt=1e-16` (see the failures met in the second cut). Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
 
@@ -225,6 +225,8 @@ The figures in this part come from design runs at the corner named, with the cir
 **Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
 
 **Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Each strap is now a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors: code 15 found and burned, and a trimmed rising trip of 2.8911 V on the final rise. Its log holds no "time reversal" from the engine's shim. The deck judges `rst_n` by its level at fixed times and does not count its edges; the edges are counted in the `cycle` bench.
+
+**Cycle bench stop at slow_cold.** The stop of the `cycle` bench at slow_cold (82.91 us, at the Q1 unit `xdut.xcore.x235`) repeated in a design run of commit 5be34fd. The saved nodes show nothing abrupt there: the release came at 82.23 us with the rail at 3.0 V, `hyst_n` was falling through 1.2 V at the starved driver's pace, the base rising 30 mV over 0.7 us, and that unit sat at 0.68 V of base-emitter voltage with its collector 0.23 V above its base, far from saturation. Four changes were tried on copies of the deck: `gmin=1e-11` completed the whole deck (0 level errors, 2.06 us of release); `reltol=2e-4` written after `reltol=1e-4` on the same option line stopped at the same instant (whether ngspice took the second value was not checked), while `reltol=2e-4` in place of `reltol=1e-4` and a maximum step of 100 ns in the first transient each carried that transient past the stop (decks cut at 85 us). The first transient now steps at most 100 ns again, a setting of this bench alone, which leaves the solver setting of every bench unchanged. With it, `signoff sim signoff/ouray_trip.toml cycle --corner C --samples 0 -j 1` completed at tt, slow_cold and fast_hot (extracted core): 0 errors, the expected `rst_n` edges in each of the four waveforms, and a longest release of 0.99, 2.05 and 0.76 us. The 200 ns step had been chosen to shorten the bench after a stop at tt with the resistor unit chains of the schematic core (a note below).
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
