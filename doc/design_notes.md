@@ -144,7 +144,7 @@ A 1 % wider mirror output device lowers VB* by 1.8 mV, about 5.0 mV at the rail 
 | slow_res_fast | 0 | 2.9426 / 2.9224 V | 5.28 ns |
 | fast_res_slow | 0 | 2.8815 / 2.8662 V | 2.18 ns |
 
-The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all against the 1 us budget. The core bench runs the core alone behind the divider's string at code 16 in its lockout state, untrimmed, on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple up and then down. With no hysteresis in that string, the 15 to 20 mV between its rising and falling decisions is the core's delay on the ramp both ways. slow_res_fast decides 43 mV high, within the trim range. No case failed.
+The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all against the 1 us budget. With VDDC added as a third series gate of each shifter's output NAND (DR2), `signoff sim benches/runs/design.toml levels --samples 0` on commit 31155af gave slowest edges of 5.05 ns at tt, 6.64 ns at slow_cold, 4.71 ns at fast_hot, 7.34 ns at slow_cold_high, 5.21 ns at fast_hot_low, 8.31 ns at slow_res_fast and 3.64 ns at fast_res_slow, with no error. The core bench runs the core alone behind the divider's string at code 16 in its lockout state, untrimmed, on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple up and then down. With no hysteresis in that string, the 15 to 20 mV between its rising and falling decisions is the core's delay on the ramp both ways. slow_res_fast decides 43 mV high, within the trim range. No case failed.
 
 **Slow-ramp hysteresis and the ramp pair (F4, F5).** `make runs` runs `benches/runs/slowramp.sp` at tt, slow_cold and fast_hot, code 16, without ripple: a fall and rise at 0.1 mV/us, then at 1 mV/us.
 
