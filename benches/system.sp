@@ -43,11 +43,18 @@ Bup4 VDD trim4 I=(V(VDD)-V(trim4))*(1n+1m*V(up4))
 Bdown4 trim4 0 I=V(trim4)*(1n+1m*V(down4))
 
 
+* Raise the integration order from the project's maxord=1: under maxord=1
+* ngspice 45 writes past a state vector for every XSPICE bridge (see
+* tests/cases/ngspice_bridge_maxord1.sp), and in this deck that crashed it at
+* the first step. Under maxord=2 a 100 ns step stopped the solver at 241 us,
+* in the power-down, and a 50 ns step carries it through.
+.option maxord=2
+
 .control
 set num_threads=1
 save v(vdd) v(vddc) v(rst_n) v(scode0) v(scode1) v(scode2) v(scode3) v(scode4) v(force) v(done) v(fail)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 50n 740u 0 100n
+tran 50n 740u 0 50n
 let errors = 0
 
 * Read the search result at 232 us
