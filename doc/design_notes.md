@@ -228,7 +228,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Cycle bench stop at slow_cold.** The stop of the `cycle` bench at slow_cold (82.91 us, at the Q1 unit `xdut.xcore.x235`) repeated in a design run of commit 5be34fd. The saved nodes show nothing abrupt there: the release came at 82.23 us with the rail at 3.0 V, `hyst_n` was falling through 1.2 V at the starved driver's pace, the base rising 30 mV over 0.7 us, and that unit sat at 0.68 V of base-emitter voltage with its collector 0.23 V above its base, far from saturation. Four changes were tried on copies of the deck: `gmin=1e-11` completed the whole deck (0 level errors, 2.06 us of release); `reltol=2e-4` written after `reltol=1e-4` on the same option line stopped at the same instant (whether ngspice took the second value was not checked), while `reltol=2e-4` in place of `reltol=1e-4` and a maximum step of 100 ns in the first transient each carried that transient past the stop (decks cut at 85 us). The first transient now steps at most 100 ns again, a setting of this bench alone, which leaves the solver setting of every bench unchanged. With it, `signoff sim signoff/ouray_trip.toml cycle --corner C --samples 0 -j 1` completed at tt, slow_cold and fast_hot (extracted core): 0 errors, the expected `rst_n` edges in each of the four waveforms, and a longest release of 0.99, 2.05 and 0.76 us. The 200 ns step had been chosen to shorten the bench after a stop at tt with the resistor unit chains of the schematic core (a note below).
 
-**Heap overflow under `maxord=1` with the engine's bridges.** With the VDDC gate in the level shifters, the `system` deck crashed ngspice with signal 11 at its first transient step, every time, under any first or maximum step and with `method=trap`. Under valgrind the same deck before the change, which had completed, showed the cause: four writes of 8 bytes just past the end of a state vector at the first step. A deck of one `adc_bridge` and a source (`tests/cases/ngspice_bridge_maxord1.sp`) shows an invalid write past a block of 8 bytes under `gear maxord=1` and none under `maxord=2`, and the `cycle` deck, which has no XSPICE model, showed none. So ngspice 45 overruns the heap for each bridge under `maxord=1`, and whether that crashes depends on what lies beyond the block; the engine bench's crash under `maxord=1` (pending item `cosim_maxord_crash`) was the same fault. The `system` deck now sets `maxord=2` for itself, as the engine bench does. With a 100 ns maximum step it then stopped with "timestep too small" at 241.3 us, in the power-down (Q1 unit `xdut.xcore.x235`); with `gmin=1e-11` added it stopped at 617.2 us; with `reltol=2e-4` or a 50 ns maximum step it completed with 0 errors, code 15 and a trimmed trip of 2.8912 V (copies of the deck, extracted core, tt). The deck keeps the project's `reltol` and steps at most 50 ns. The `trim` bench's search deck shows the same invalid writes under valgrind and still runs under `maxord=1`; its nominal part at tt gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C both before and after the VDDC gate (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0 -j 1` on commit 31155af, and the nominal part of `make mismatch` on commit 5be34fd).
+**Heap overflow under `maxord=1` with the engine's bridges.** With the VDDC gate in the level shifters, the `system` deck crashed ngspice with signal 11 at its first transient step, in each of three runs with other first and maximum steps and in one with `method=trap`. Under valgrind the same deck before the change, which had completed, showed the cause: four writes of 8 bytes just past the end of a state vector at the first step. A deck of one `adc_bridge` and a source (`tests/cases/ngspice_bridge_maxord1.sp`) shows an invalid write past a block of 8 bytes under `gear maxord=1` and none under `maxord=2`, and the `cycle` deck, which has no XSPICE model, showed none. So ngspice 45 overruns the heap for each bridge under `maxord=1`, and whether that crashes depends on what lies beyond the block; the engine bench's crash under `maxord=1` (pending item `cosim_maxord_crash`) was most likely the same fault, though that deck was not run under valgrind. The `system` deck now sets `maxord=2` for itself, as the engine bench does. With a 100 ns maximum step it then stopped with "timestep too small" at 241.3 us, in the power-down (Q1 unit `xdut.xcore.x235`); with `gmin=1e-11` added it stopped at 617.2 us; with `reltol=2e-4` or a 50 ns maximum step it completed with 0 errors, code 15 and a trimmed trip of 2.8912 V (copies of the deck, extracted core, tt). The deck keeps the project's `reltol` and steps at most 50 ns. The `trim` bench's search deck shows the same invalid writes under valgrind and still runs under `maxord=1`; its nominal part at tt gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C both before and after the VDDC gate (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0 -j 1` on commit 31155af, and the nominal part of `make mismatch` on commit 5be34fd).
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
