@@ -52,8 +52,10 @@ and in ``signoff/pending``.
        leaves a 3 sigma residual near 22 mV, which the trimmed-trip budget
        carries.
      - ``trip_trimmed`` and ``trip_drift`` rows on nominal devices. The
-       trimmed trip over the 30 mismatch seeds is a recorded make target,
-       not built yet and listed in ``signoff/pending``.
+       trimmed trip over the 30 mismatch seeds is the recorded make target
+       ``make mismatch``, in the design notes (Mismatch (DR3)): every sample
+       trimmed, every reading between 2.875 and 2.913 V, and 8 samples above
+       the 15 mV stretch drift.
    * - DR4
      - A detector that leaves its off state through displacement current
        gets 0.33 nA on a 1 ms ramp, so ``rst_n`` may stay low for good on a

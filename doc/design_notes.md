@@ -160,7 +160,45 @@ tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`
 
 **Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
 
-**Mismatch (DR3), incomplete.** `make mismatch` trims each of the 30 mismatch samples at tt and 27 C and reads its rising trip at 27, -40 and 125 C. No run of it has completed on the present circuit. Two more runs were made in this cut and stopped when the circuit changed under them. The first (commit da218a6, self-heating off, sense clamp, `cshunt`) finished samples 1 to 17 but 6; the second (commit 12bd8d4, without `cshunt`) finished samples 1 to 4 and 7 before it was stopped. Both agree within 0.2 mV wherever both finished, and both show the wrong-way swing's stops that the casc filter has since removed. "stop" marks a run that ended with a solver stop, which the bench counts as a failure of the sample.
+**Mismatch (DR3).** `make mismatch JOBS=4` on a clean clone of commit 5be34fd (started 2026-12-25 22:58, finished 2026-12-26 01:31; it calls `signoff sim benches/runs/design.toml trim --corner tt --samples 30 -j 4`, extracted core, the sign-off solver setting) trimmed each of the 30 mismatch samples with the engine at tt, 27 C and 2.90 V, and read its rising trip on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple at 27, -40 and 125 C. Every sample completed: no search set `fail`, no run stopped, and no search log holds a "time reversal". The commits after 5be34fd change the level shifters (the VDDC gate of DR2) and the `system` and `cycle` benches; the nominal part at tt read the same code and the same three trips on commit 31155af.
+
+| sample | code: 27 / -40 / 125 C, drift |
+|---|---|
+| nominal | 15: 2.8911 / 2.8907 / 2.8924 V, 1.67 mV |
+| 1 | 13: 2.8894 / 2.8923 / 2.9022 V, 12.85 mV |
+| 2 | 18: 2.9023 / 2.9122 / 2.8801 V, 32.07 mV |
+| 3 | 15: 2.8913 / 2.8908 / 2.8924 V, 1.54 mV |
+| 4 | 17: 2.9023 / 2.9016 / 2.8924 V, 9.91 mV |
+| 5 | 11: 2.8881 / 2.8805 / 2.9123 V, 31.84 mV |
+| 6 | 14: 2.9021 / 2.8907 / 2.9024 V, 11.63 mV |
+| 7 | 16: 2.8915 / 2.8870 / 2.8804 V, 11.12 mV |
+| 8 | 17: 2.8889 / 2.9020 / 2.8811 V, 20.90 mV |
+| 9 | 13: 2.9021 / 2.8916 / 2.9022 V, 10.56 mV |
+| 10 | 14: 2.8892 / 2.8915 / 2.8880 V, 3.50 mV |
+| 11 | 13: 2.9021 / 2.8919 / 2.9017 V, 10.12 mV |
+| 12 | 17: 2.8913 / 2.9023 / 2.8822 V, 20.05 mV |
+| 13 | 15: 2.9023 / 2.9023 / 2.9022 V, 0.08 mV |
+| 14 | 13: 2.9022 / 2.8920 / 2.9005 V, 10.23 mV |
+| 15 | 16: 2.9022 / 2.9014 / 2.8899 V, 12.25 mV |
+| 16 | 14: 2.8863 / 2.8904 / 2.8855 V, 4.87 mV |
+| 17 | 14: 2.9021 / 2.8915 / 2.9022 V, 10.74 mV |
+| 18 | 15: 2.9022 / 2.9022 / 2.8908 V, 11.40 mV |
+| 19 | 17: 2.9011 / 2.9123 / 2.8917 V, 20.54 mV |
+| 20 | 17: 2.9023 / 2.9013 / 2.8924 V, 9.93 mV |
+| 21 | 17: 2.9023 / 2.9005 / 2.8923 V, 10.01 mV |
+| 22 | 16: 2.8885 / 2.9023 / 2.8751 V, 27.24 mV |
+| 23 | 14: 2.8870 / 2.8911 / 2.9021 V, 15.08 mV |
+| 24 | 16: 2.8886 / 2.9021 / 2.8924 V, 13.55 mV |
+| 25 | 15: 2.9014 / 2.9021 / 2.9016 V, 0.71 mV |
+| 26 | 17: 2.9023 / 2.9000 / 2.8923 V, 10.05 mV |
+| 27 | 18: 2.9012 / 2.9122 / 2.8923 V, 19.81 mV |
+| 28 | 16: 2.9023 / 2.9020 / 2.8923 V, 9.99 mV |
+| 29 | 15: 2.9023 / 2.9021 / 2.9021 V, 0.21 mV |
+| 30 | 15: 2.9021 / 2.9022 / 2.8913 V, 10.86 mV |
+
+The codes found run from 11 to 18. Every reading lies between 2.8751 V (sample 22 at 125 C) and 2.9123 V (sample 5 at 125 C and sample 19 at -40 C), inside the 2.86 to 2.94 V of the trimmed-trip row, as the run's `trimmed_mismatch` row printed. At 27 C the readings lie between 2.8863 and 2.9023 V, with a mean of 2.8973 V: 22 of the 30 lie within 10 mV of 2.90 V and the other 8 lie 10.6 to 13.7 mV below it. They cluster near 2.889 to 2.892 V and near 2.901 to 2.902 V, because on this ramp the decision falls on a crest of the ripple, which comes once for every 10 mV of rail. The drift over -40 to 125 C runs from 0.08 to 32.07 mV; 8 of the 30 samples exceed the stretch goal's 15 mV, the largest being samples 2 (32.07 mV) and 5 (31.84 mV), which is the PTAT residual that DR3 foresaw, read through the same 10 mV steps of the ripple.
+
+**Earlier partial mismatch runs.** Before the run above, no run of `make mismatch` had completed. Two more runs were made in this cut and stopped when the circuit changed under them. The first (commit da218a6, self-heating off, sense clamp, `cshunt`) finished samples 1 to 17 but 6; the second (commit 12bd8d4, without `cshunt`) finished samples 1 to 4 and 7 before it was stopped. Both agree within 0.2 mV wherever both finished, and both show the wrong-way swing's stops that the casc filter has since removed. "stop" marks a run that ended with a solver stop, which the bench counts as a failure of the sample.
 
 | sample | commit da218a6: code, 27 / -40 / 125 C, drift | commit 12bd8d4: code, 27 / -40 / 125 C |
 |---|---|---|
