@@ -60,7 +60,7 @@ The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because
 
 The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDDC, the 10 MHz `clk` and `reset_n` to the engine. These must be supplied independently of `rst_n` for the whole search, because the search itself holds `rst_n` low and a part whose untrimmed trip lies above 2.90 V never releases it. A rising edge on `start` runs the search: each bit is set, the engine waits 16 us and keeps the bit if `flag` is high. It then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each, so that neither check code lies within half an LSB of the rail, where the comparator cannot resolve in that time. A result of 0 or 31 means that the search saturated and sets `fail` at once, and a result of 30 is checked below only, because the search has already rejected 31. The whole search takes 112 us. The tester reads `scode` and burns it into the `trim` straps.
 
-The half-LSB segment is in the string only during the search, so the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. The rising trip that a 1 mV/us ramp with 20 mVpp of 100 kHz ripple reads lies about 10 mV above the steady one, so the trim centres that reading on 2.90 V.
+The half-LSB segment is in the string only during the search, so the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. The rising trip that the `trim` bench reads on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple lies above the steady trip by the core's delay on the ramp (3.2 to 3.9 mV between 1 and 0.1 mV/us in the slow-ramp records of `doc/design_notes.md`), and falls on a ripple crest, which comes once for every 10 mV of rail. Trimmed in this way, the 30 mismatch samples of `make mismatch` (commit 5be34fd, extracted core) read 2.8863 to 2.9023 V at 27 C, with a mean of 2.8973 V.
 
 ## Results
 

@@ -111,7 +111,7 @@ Each trim segment is now 2^i LSB plus the resistance of one closed switch (about
 
 ### Trim centring
 
-With the half-LSB segment shorted during the search, as in the first cut, the `trim` bench read the trimmed trip at 27 C 11.5 mV above 2.90 V at tt and 12.1 mV above at slow_cold (design runs, extracted core), because the decision on the rippled 1 mV/us ramp comes about 10 mV above the steady trip. The segment is now shorted in mission and in the string during the search, which moves the code found half an LSB down. In the design run after that change (`signoff sim signoff/ouray_trip.toml trim --samples 0`, extracted core) the code found and the trimmed trips were:
+With the half-LSB segment shorted during the search, as in the first cut, the `trim` bench read the trimmed trip at 27 C 11.5 mV above 2.90 V at tt and 12.1 mV above at slow_cold (design runs, extracted core). The cause given at the time, a decision on the rippled 1 mV/us ramp about 10 mV above the steady trip, was not backed by a recorded run; the slow-ramp records give 3.2 to 3.9 mV between 1 and 0.1 mV/us, and the ripple puts the decision on a crest, once for every 10 mV of rail. The segment is now shorted in mission and in the string during the search, which moves the code found half an LSB down. In the design run after that change (`signoff sim signoff/ouray_trip.toml trim --samples 0`, extracted core) the code found and the trimmed trips were:
 
 | corner | code | 27 C | -40 C | 125 C | drift |
 |---|---|---|---|---|---|
