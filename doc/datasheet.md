@@ -102,31 +102,31 @@ You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, b
 3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
 4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
 
-Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8916 to 2.8922 V from -40 to 125 C, while code 16 reads 2.8992 to 2.9022 V (plot runs of `make plots` on an earlier circuit, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8907 V at worst.
+Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8907 to 2.8924 V from -40 to 125 C, while code 16 reads 2.8973 to 2.9017 V (plot runs of `make plots` on commit 2261f3a, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8907 V at worst.
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit 936739a, which still had the output stage's sense clamp and no filter on the `casc` tap, and they have not been redrawn since; the lockout step of the present circuit is slower (1.41 us at tt in the sign-off run against 0.75 us in the plot).
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on commit 2261f3a, the circuit of this datasheet.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
-Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 15, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.8992, 2.8996 and 2.9022 V and code 15 read 2.8916, 2.8919 and 2.8922 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
+Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 15, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.8973, 2.8980 and 2.9017 V and code 15 read 2.8907, 2.8912 and 2.8924 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
 
 ![Hysteresis loop](plot_hysteresis.png)
 
-`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7756 V and the rising trip of 2.9000 V, 124.4 mV apart.
+`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7753 V and the rising trip of 2.9003 V, 125.0 mV apart.
 
 ![Power-up](plot_power_up.png)
 
-Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 89.5 us, with the rail at 2.942 V.
+Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 89.7 us, with the rail at 2.951 V.
 
 ![Brown-out](plot_brown_out.png)
 
-Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.49 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.4 us before the pull-down takes it to 0 V. After each dip `rst_n` is released 0.51 to 0.57 us after the rail passes 2.94 V.
+Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.84 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.4 us before the pull-down takes it to 0 V. After each dip `rst_n` is released 0.82 and 0.99 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
 
 ![Lockout step](plot_lockout.png)
 
-Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7698 V on a 4 mV/us fall, and `rst_n` crossed half the rail 0.75 us after the step.
+Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7688 V on a 4 mV/us fall, and `rst_n` crossed half the rail 1.26 us after the step.
 
 ![Core layout](core_layout.png)
 
