@@ -64,9 +64,9 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 0e439dd on 2026-12-25, the circuit and benches of this commit (the later commits change only documents and the pending list). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 2b3f1fb on 2026-12-26, the circuit and benches of this commit (the later commits change only documents, the datasheet's plots and the project's own items of the pending list, which no check reads). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro's configuration ended with three rows that have no value at one corner, because ngspice stopped with "timestep too small", and with one planted fault that errs instead of failing; all four stand in `signoff/pending`. A second clean-clone run, of commit f2143df (the same circuit with these four in the pending list), ended with `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core, stopped at the same three places, and passed the project's 146 tests, so `bash .ci/run` exited 0.
+Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 146 tests passed, so `bash .ci/run` ran to its end.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -78,15 +78,15 @@ The drawn core alone (`signoff/ouray_core.toml`) ended with `SIGNOFF PASS`: DRC 
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | - | | | solver stop at 235 us in that run; a design run of the next bench gave 0 errors (see below) |
-| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | - | 0 | pending: solver stop at slow_cold |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | - | 0.76 us | pending: solver stop at slow_cold |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15, trimmed trip 2.8912 V) | | | met |
+| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | 2.05 us | 0.76 us | met at every corner |
 | model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.50 mV | -0.58 mV | -0.46 mV | met at every corner |
 | engine searches on the model, offsets from -200 to +200 mV | 0 failures | 0 | | | met |
 | engine outputs unknown after reset | 0 | 0 | | | met |
 | engine route violations, worst setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 77.97 ns, 0.148 ns | | | met |
 
-A dash marks a corner at which the run gave no value. The solver stops fall on releases and mode switches near balance, and the design notes ("Solver stops after a release" and the notes that follow it) keep every attempt: the dummy ring's self-heating nodes and the wrong-way swing of `cmp` through the `casc` tap were found and removed, but stops remain at other events, and the solver setting moves them. The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings, the partial mismatch runs and the model records are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
+The stops of the earlier sign-off runs ("timestep too small" at releases and mode switches near balance) are recorded with every attempt in the design notes ("Solver stops after a release" and the notes that follow it). Of the three stops in the run of commit 0e439dd, two went with changes to their benches, not to the solver setting of every bench: the `system` bench's tester straps close as smooth conductances and the bench runs under `maxord=2`, because ngspice 45 overruns the heap for each XSPICE bridge under `maxord=1`, and the `cycle` bench's first transient steps at most 100 ns. The third, in the planted base-load fault's transistor ramp at slow_cold, did not recur on the present circuit. The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings, `make mismatch` (all 30 samples trimmed, every reading between 2.875 and 2.913 V) and the model records are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
 
 ## Set-up and use
 

@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 0e439dd, 2026-12-25, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Three of its runs stopped with "timestep too small" (the `system` bench at tt and the `cycle` bench at slow_cold), so those cells are dashes. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 2b3f1fb, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -71,10 +71,10 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.41 us | 1.66 us | 1.18 us | at most 2 us | sign-off run, `lockout` bench, extracted |
 | highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 0.70 mV | 0.82 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
 | highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.08 mV | 0.22 mV | 0.53 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | - | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
-| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | - | 0 | 0 | sign-off run, `cycle` bench, extracted |
+| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | 2.05 us | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
+| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle` bench, extracted |
 | supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | - | | | 0 | sign-off run, `system` bench, extracted (0 errors at code 15 in the clean-clone run of commit 4752f98, before the later circuit changes) |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted |
 | model rising trip minus transistor rising trip, code 16 ramp | -0.50 mV | -0.58 mV | -0.46 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).
@@ -136,6 +136,6 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.7 mV in the sign-off run). On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In the partial mismatch runs of `make mismatch` (extracted, samples 1 to 17 on an earlier circuit of this cut), every completed sample stayed between 2.881 and 2.912 V after trim. A full trimmed mismatch record on the present circuit is not yet made.
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.7 mV in the sign-off run). On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice stops with "timestep too small" in some runs at a release or a mode switch near balance, which leaves the `system` bench at tt and the `cycle` bench at slow_cold without a figure in the sign-off run. The causes found so far (the self-heating nodes of the core's dummy units and the step of the `casc` tap) are removed; the remaining stops move with the solver setting.
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). The two benches whose co-simulation of the search engine crashed under it, `engine` and `system`, run under `maxord=2`; the `trim` bench's search still runs under `maxord=1` and completed in every run recorded here. Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; none occurred in the sign-off run.
