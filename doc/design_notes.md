@@ -270,7 +270,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Base-load fault at slow_cold.** On commit 31155af with the planted base-load typo applied to a copy, `signoff sim signoff/ouray_trip.toml model --corner slow_cold --samples 0 -j 1` completed and missed the `model_trip` row as the fault intends: the model read 2.9162 V and the transistors 2.9442 V, -28.01 mV against the 10 mV row. Its stop in the clean-clone run of commit 0e439dd is not repeated there, so the pending row for the fault and the `solver_stops` item are removed, and the clean-clone run decides.
 
-**Clean-clone run of commit 2b3f1fb.** `bash .ci/run` on a clean clone of commit 2b3f1fb (started 2026-12-26 01:21, about 85 minutes, partly beside the end of `make mismatch` and `make plots`) ended with `SIGNOFF PASS` for both configurations: the macro's 16 rows met at every corner that they name with no solver stop, its three planted faults caught (the base-load fault among them), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. The figures match the run of commit 0e439dd to the digit where both gave one, and add those that it lacked: the `system` bench at tt gave 0 errors (code 15, trimmed trip 2.8912 V), and the `cycle` bench at slow_cold 0 errors and a longest release of 2.05 us. The trimmed drift at fast_hot read 19.71 mV, the stretch row's only miss.
+**Clean-clone run of commit 2b3f1fb.** `bash .ci/run` on a clean clone of commit 2b3f1fb (started 2026-12-26 01:21, about 85 minutes, partly beside the end of `make mismatch` and `make plots`) ended with `SIGNOFF PASS` for both configurations: the macro's 16 rows met at every corner that they name with no solver stop, its three planted faults caught (the base-load fault among them), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. The figures match the run of commit 0e439dd wherever both gave one, to the last printed digit except the fast_hot drift (19.71 against 19.70 mV), and add those that it lacked: the `system` bench at tt gave 0 errors (code 15, trimmed trip 2.8912 V), and the `cycle` bench at slow_cold 0 errors and a longest release of 2.05 us. The trimmed drift at fast_hot is the stretch row's only miss.
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
