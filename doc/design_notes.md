@@ -156,7 +156,7 @@ The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all a
 
 tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0`). With that setting the slow_cold run first stopped at the lockout of its slow fall (see the solver stops below); its line comes from the same run on commit da218a6, where the drawn core is simulated with self-heating off (`signoff sim benches/runs/design.toml slowramp --corner slow_cold --samples 0`), and it agrees within 0.1 mV with a run before the sense clamp and `cshunt`. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
 
-**Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt (run with the default solver and gmin, before `cshunt`; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, final setting), all under the 14 mV bound. The fast_res_slow sweep of that run was stopped unfinished to free the machine for the sign-off run; an earlier run of the same divider with gmin 1e-13 gave 11.81 to 12.19 mV there, and `signoff sim benches/runs/design.toml codesweep --corner fast_res_slow --samples 0 -j 1` on commit acdd2ab, with the final setting, gave 11.81 to 12.19 mV (largest 12.19 mV), so every crossing of the code sweep is now recorded.
+**Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt (run with the default solver and gmin, before `cshunt`; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, final setting), all under the 14 mV bound. The fast_res_slow sweep of that run was stopped unfinished to free the machine for the sign-off run; an earlier run of the same divider with gmin 1e-13 gave 11.81 to 12.19 mV there, and `signoff sim benches/runs/design.toml codesweep --corner fast_res_slow --samples 0 -j 1` on commit 194ad5f, with the final setting, gave 11.81 to 12.19 mV (largest 12.19 mV), so every crossing of the code sweep is now recorded.
 
 **Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
 
