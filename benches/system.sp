@@ -31,16 +31,15 @@ abridge_fuse [fuse0 fuse0_n fuse1 fuse1_n fuse2 fuse2_n fuse3 fuse3_n fuse4 fuse
 * Each strap is a conductance that follows its bridge output smoothly,
 * 1 nS open and 1 mS (1 kohm) closed, so the 2 ns closing edge is a ramp
 * the solver can follow rather than a switch's step
-Bup0 VDD trim0 I=(V(VDD)-V(trim0))*(1n+1m*V(up0))
-Bdown0 trim0 0 I=V(trim0)*(1n+1m*V(down0))
-Bup1 VDD trim1 I=(V(VDD)-V(trim1))*(1n+1m*V(up1))
-Bdown1 trim1 0 I=V(trim1)*(1n+1m*V(down1))
-Bup2 VDD trim2 I=(V(VDD)-V(trim2))*(1n+1m*V(up2))
-Bdown2 trim2 0 I=V(trim2)*(1n+1m*V(down2))
-Bup3 VDD trim3 I=(V(VDD)-V(trim3))*(1n+1m*V(up3))
-Bdown3 trim3 0 I=V(trim3)*(1n+1m*V(down3))
-Bup4 VDD trim4 I=(V(VDD)-V(trim4))*(1n+1m*V(up4))
-Bdown4 trim4 0 I=V(trim4)*(1n+1m*V(down4))
+.subckt strap rail pin up down
+Bup rail pin I=(V(rail)-V(pin))*(1n+1m*V(up))
+Bdown pin 0 I=V(pin)*(1n+1m*V(down))
+.ends strap
+Xstrap0 VDD trim0 up0 down0 strap
+Xstrap1 VDD trim1 up1 down1 strap
+Xstrap2 VDD trim2 up2 down2 strap
+Xstrap3 VDD trim3 up3 down3 strap
+Xstrap4 VDD trim4 up4 down4 strap
 
 
 * Raise the integration order from the project's maxord=1: under maxord=1
@@ -56,6 +55,19 @@ save v(vdd) v(vddc) v(rst_n) v(scode0) v(scode1) v(scode2) v(scode3) v(scode4) v
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 50n 740u 0 50n
 let errors = 0
+wrdata system_wave.txt v(vdd) v(rst_n)
+* rst_n rises at power-up on the strapped code 0, falls when the search
+* raises force, rises when it ends, stays high through the burn, then falls
+* and rises with the power cycle and with the slow fall and rise
+echo "edges: file=system_wave.txt rises=4 falls=3"
+
+* Every level below is read with find at a fixed time, which fails and keeps
+* an old value if the transient ended early, so the end is checked first
+let t_end = time[length(time) - 1]
+if t_end < 739.9u
+  echo "error: the transient ended at $&t_end s"
+  let errors = errors + 1
+end
 
 * Read the search result at 232 us
 meas tran core find v(vddc) at=232u
@@ -135,6 +147,7 @@ else
   end
 end
 
-print code errors
+print code
+echo "level_errors = $&errors"
 .endc
 .end

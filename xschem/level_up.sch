@@ -82,4 +82,4 @@ C {lab_pin.sym} 400 30 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 360 60 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 400 90 0 0 {name=l51 lab=gate_n}
 C {lab_pin.sym} 400 60 2 0 {name=l52 lab=VDD}
-T {weak pull-up: with VDDC lost while en and q are high, no branch of the NAND conducts, and this pull turns gate_n high so out falls. Long so that its current, drawn only in test mode while out is high, stays well under a microamp, and the stack wins it at a 1.08 V VDDC} 420 40 0 0 0.2 0.2 {}
+T {weak pull-up: with VDDC lost while en and q are high, no branch of the NAND conducts, and this pull turns gate_n high so out falls. Long (100 um) so that its current, drawn only in test mode while out is high, stays under a microamp (0.24 to 0.63 uA from 2.4 to 3.6 V, ss to ff), and the stack wins it at a 1.08 V VDDC} 420 40 0 0 0.2 0.2 {}

@@ -74,7 +74,7 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | 2.05 us | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
 | wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle` bench, extracted |
 | supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted; the bench's later edge count gave 0 extra edges in a design run at tt (design notes) |
 | model rising trip minus transistor rising trip, code 16 ramp | -0.50 mV | -0.58 mV | -0.46 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).

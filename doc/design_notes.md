@@ -21,7 +21,7 @@ The untrimmed trip over the 30 mismatch samples of the `trip` bench at tt had a 
 
 The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the sign-off run of commit 730f6ab (`bash .ci/run` on a clean clone) the highest `rst_n` during the 10 us and 1 ms ramps to 2.80 V was at most 0.6 mV at tt, 0.8 mV at slow_cold and 0.6 mV at fast_hot, and the `cycle` bench counted no errors at any corner.
 
-`make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us. The figures below come from that deck run by hand on the circuit of this note's commit (schematic, the core as its schematic as `make runs` builds it).
+`make runs` also runs `benches/runs/vddc_loss.sp` at tt: test mode with `force` high from 30 us, VDDC removed at 60 us, `test_en` dropped at 90 us. The figures below come from that deck run by hand on the circuit of commit 31155af (every block as its schematic, as `make runs` builds it).
 
 | time | condition | `rst_n` | `force_hv` |
 |---|---|---|---|
@@ -160,7 +160,7 @@ tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`
 
 **Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
 
-**Mismatch (DR3).** `make mismatch JOBS=4` on a clean clone of commit 5be34fd (started 2026-12-25 22:58, finished 2026-12-26 01:31; it calls `signoff sim benches/runs/design.toml trim --corner tt --samples 30 -j 4`, extracted core, the sign-off solver setting) trimmed each of the 30 mismatch samples with the engine at tt, 27 C and 2.90 V, and read its rising trip on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple at 27, -40 and 125 C. Every sample completed: no search set `fail`, no run stopped, and no search log holds a "time reversal". The commits after 5be34fd change the level shifters (the VDDC gate of DR2) and the `system` and `cycle` benches; the nominal part at tt read the same code and the same three trips on commit 31155af.
+**Mismatch (DR3).** `make mismatch JOBS=4` on a clean clone of commit 5be34fd (started 2026-12-25 22:58, finished 2026-12-26 01:31; it calls `signoff sim benches/runs/design.toml trim --corner tt --samples 30 -j 4`, extracted core, the sign-off solver setting) trimmed each of the 30 mismatch samples with the engine at tt, 27 C and 2.90 V, and read its rising trip on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple at 27, -40 and 125 C. Every sample completed: no search set `fail`, no run stopped, and no search log holds a "time reversal". The commits after 5be34fd change the level shifters (the VDDC gate of DR2) and the `system` and `cycle` benches; the nominal part at tt read the same code and the same three trips on commit 31155af. The VDDC gate adds devices to every level shifter, and a mismatch draw depends on the order of the instances (F2), so the 30 samples of the present circuit need not be the draws recorded here; the untrimmed sigma over the same 30 seeds read 18.6 mV in the clean-clone runs both before (commit 0e439dd) and after the change (commit 2b3f1fb), which suggests that the core's draws did not move but does not show it, and `make mismatch` was not repeated.
 
 | sample | code: 27 / -40 / 125 C, drift |
 |---|---|
@@ -262,7 +262,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
 
-**Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Each strap is now a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors: code 15 found and burned, and a trimmed rising trip of 2.8911 V on the final rise. Its log holds no "time reversal" from the engine's shim. The deck judges `rst_n` by its level at fixed times and does not count its edges; the edges are counted in the `cycle` bench.
+**Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Each strap is now a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors: code 15 found and burned, and a trimmed rising trip of 2.8911 V on the final rise. Its log holds no "time reversal" from the engine's shim. At that time the deck judged `rst_n` only by its level at fixed times (see the review note below).
 
 **Cycle bench stop at slow_cold.** The stop of the `cycle` bench at slow_cold (82.91 us, at the Q1 unit `xdut.xcore.x235`) repeated in a design run of commit 5be34fd. The saved nodes show nothing abrupt there: the release came at 82.23 us with the rail at 3.0 V, `hyst_n` was falling through 1.2 V at the starved driver's pace, the base rising 30 mV over 0.7 us, and that unit sat at 0.68 V of base-emitter voltage with its collector 0.23 V above its base, far from saturation. Four changes were tried on copies of the deck: `gmin=1e-11` completed the whole deck (0 level errors, 2.06 us of release); `reltol=2e-4` written after `reltol=1e-4` on the same option line stopped at the same instant (whether ngspice took the second value was not checked), while `reltol=2e-4` in place of `reltol=1e-4` and a maximum step of 100 ns in the first transient each carried that transient past the stop (decks cut at 85 us). The first transient now steps at most 100 ns again, a setting of this bench alone, which leaves the solver setting of every bench unchanged. With it, `signoff sim signoff/ouray_trip.toml cycle --corner C --samples 0 -j 1` completed at tt, slow_cold and fast_hot (extracted core): 0 errors, the expected `rst_n` edges in each of the four waveforms, and a longest release of 0.99, 2.05 and 0.76 us. The 200 ns step had been chosen to shorten the bench after a stop at tt with the resistor unit chains of the schematic core (a note below).
 
@@ -271,6 +271,8 @@ The figures in this part come from design runs at the corner named, with the cir
 **Base-load fault at slow_cold.** On commit 31155af with the planted base-load typo applied to a copy, `signoff sim signoff/ouray_trip.toml model --corner slow_cold --samples 0 -j 1` completed and missed the `model_trip` row as the fault intends: the model read 2.9162 V and the transistors 2.9442 V, -28.01 mV against the 10 mV row. Its stop in the clean-clone run of commit 0e439dd is not repeated there, so the pending row for the fault and the `solver_stops` item are removed, and the clean-clone run decides.
 
 **Clean-clone run of commit 2b3f1fb.** `bash .ci/run` on a clean clone of commit 2b3f1fb (started 2026-12-26 01:21, about 85 minutes, partly beside the end of `make mismatch` and `make plots`) ended with `SIGNOFF PASS` for both configurations: the macro's 16 rows met at every corner that they name with no solver stop, its three planted faults caught (the base-load fault among them), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. The figures match the run of commit 0e439dd wherever both gave one, to the last printed digit except the fast_hot drift (19.71 against 19.70 mV), and add those that it lacked: the `system` bench at tt gave 0 errors (code 15, trimmed trip 2.8912 V), and the `cycle` bench at slow_cold 0 errors and a longest release of 2.05 us. The trimmed drift at fast_hot is the stretch row's only miss.
+
+**Review of this session's diff: `system` bench judged by levels and by silent measures.** Reading the diff from commit 5be34fd found two faults in the `system` bench. It judged `rst_n` by its level at four chosen times, so an extra pulse between them would pass; and each level was read with `meas ... find at=`, which fails and keeps the variable's old value if the transient ends early, so a short run could pass its level checks on stale values. The deck now writes `rst_n` and the rail, announces the edges that it expects (four rises and three falls: the release at power-up on the strapped code 0, the fall when the search raises `force`, the release when it ends, then the power cycle and the slow fall and rise), and `benches/edges.py`, which the `cycle` bench already uses, adds every missing or extra edge to its errors. It also checks first that the transient reached its end. The five straps are now one subcircuit, written once. `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` on the working tree after commit 977d4b6 (extracted core) gave 0 level errors, 4 rises and 3 falls as expected, code 15 and a trimmed trip of 2.8912 V, the same as before; the run with the five straps written out gave the same figures. This change came after the clean-clone run of commit 2b3f1fb, and no clean-clone run has covered it.
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
