@@ -64,7 +64,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 2b3f1fb on 2026-12-26, the circuit and benches of this commit (the later commits change documents, the datasheet's plots and the project's own items of the pending list, which no check reads, and then the `system` bench, which now counts `rst_n` edges and checks that its transient ran to the end; that last change was run as a design run only). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 8127434 on 2026-12-26 (started 04:34 UTC, 76 minutes on 8 cores, partly beside design runs of one to four ngspice processes), the circuit and benches of that commit. It repeats to the last printed digit every figure of the earlier clean-clone run of commit 2b3f1fb, and adds the `system` bench's count of `rst_n` edges (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 146 tests passed, so `bash .ci/run` ran to its end.
 
@@ -78,7 +78,7 @@ Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ou
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15, trimmed trip 2.8912 V) | | | met; the bench now also counts `rst_n` edges, which only a design run has covered (design notes) |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15, trimmed trip 2.8912 V; every `rst_n` edge counted) | | | met |
 | power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
 | worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | 2.05 us | 0.76 us | met at every corner |
 | model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.50 mV | -0.58 mV | -0.46 mV | met at every corner |

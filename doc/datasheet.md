@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 2b3f1fb, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 8127434, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -74,7 +74,7 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | 2.05 us | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
 | wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle` bench, extracted |
 | supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted; the bench's later edge count gave 0 extra edges in a design run at tt (design notes) |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted; every `rst_n` edge counted (4 rises and 3 falls, as expected) |
 | model rising trip minus transistor rising trip, code 16 ramp | -0.50 mV | -0.58 mV | -0.46 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).

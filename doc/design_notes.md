@@ -274,6 +274,8 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Review of this session's diff: `system` bench judged by levels and by silent measures.** Reading the diff from commit 5be34fd found two faults in the `system` bench. It judged `rst_n` by its level at four chosen times, so an extra pulse between them would pass; and each level was read with `meas ... find at=`, which fails and keeps the variable's old value if the transient ends early, so a short run could pass its level checks on stale values. The deck now writes `rst_n` and the rail, announces the edges that it expects (four rises and three falls: the release at power-up on the strapped code 0, the fall when the search raises `force`, the release when it ends, then the power cycle and the slow fall and rise), and `benches/edges.py`, which the `cycle` bench already uses, adds every missing or extra edge to its errors. It also checks first that the transient reached its end. The five straps are now one subcircuit, written once. `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` on the working tree after commit 977d4b6 (extracted core) gave 0 level errors, 4 rises and 3 falls as expected, code 15 and a trimmed trip of 2.8912 V, the same as before; the run with the five straps written out gave the same figures. This change came after the clean-clone run of commit 2b3f1fb, and no clean-clone run has covered it.
 
+**Clean-clone run of commit 8127434.** `bash .ci/run` on a clean clone of commit 8127434 (started 2026-12-26 04:34 UTC, ended 05:50, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: the macro's 16 rows met at every corner that they name with no solver stop (the `spec` check took 3909 s), its three planted faults caught (505 s), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Every figure equals that of the run of commit 2b3f1fb to the last printed digit. The `system` bench counted 4 rises and 3 falls of `rst_n`, as it expects, and 0 errors, with code 15 and a trimmed trip of 2.8912 V, so the edge count now stands in a clean-clone run.
+
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
 **Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
