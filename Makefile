@@ -61,13 +61,15 @@ sim: netlist engine layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run one block deck at the typical corner
-# Block decks name the project and the kit as $ROOT and $PDK_ROOT.
+# Block decks name the project and the kit as $ROOT and $PDK_ROOT. The engine
+# is linked into the run folder, because ngspice lowers the case of sim_args.
 block: netlist engine
 	@test -n "$(BLOCK)" || { echo "usage: make block BLOCK=name"; exit 1; }
 	@mkdir -p build/blocks/$(BLOCK)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$(BLOCK)/
 	echo 'set num_threads=1' >> build/blocks/$(BLOCK)/.spiceinit
-	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' spice/trim_engine.spice \
+	ln -sf $(CURDIR)/build/engine/trim_engine.vvp build/blocks/$(BLOCK)/trim_engine.vvp
+	sed -e 's|\$$ROOT/build/engine/trim_engine.vvp|./trim_engine.vvp|g' spice/trim_engine.spice \
 	  > build/blocks/$(BLOCK)/trim_engine.spice
 	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' benches/blocks/$(BLOCK).sp \
 	  > build/blocks/$(BLOCK)/deck.sp

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# rst_n edge count of the cycle bench
+# rst_n edge count of the cycle and system benches
 
 import os
 import re
@@ -13,6 +13,9 @@ LOW_SHARE = 0.3
 MIN_RAIL = 1.5
 EXPECT = re.compile(r"^edges:\s+file=(\S+)\s+rises=(\d+)\s+falls=(\d+)\s*$")
 FIGURE = re.compile(r"^\s*level_errors\s*=\s*(\S+)\s*$")
+# Icarus's shim in d_cosim reports a time reversal when ngspice rejects a step
+# that the engine has already passed, which voids a run with the engine in it.
+REVERSAL = re.compile(r"time reversal", re.I)
 
 
 def read_waveform(path):
@@ -72,6 +75,8 @@ def edge_errors(rises, falls, expected_rises, expected_falls):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (folder / "run.log").read_text()
+    if REVERSAL.search(log):
+        raise RuntimeError("the co-simulation reported a time reversal, which voids the run")
     expectations = [EXPECT.match(line) for line in log.splitlines()]
     expectations = [match.groups() for match in expectations if match]
     levels = [FIGURE.match(line) for line in log.splitlines()]

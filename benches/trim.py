@@ -2,14 +2,20 @@
 # Trim search and trimmed trip
 
 import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simulate import parse_figures, run_ngspice  # noqa: F401
+from engine import link_harness
+from simulate import FAILURE, parse_figures, run_ngspice  # noqa: F401
 
 TARGET_V = 2.90
 TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# Icarus's shim in d_cosim reports a time reversal when ngspice rejects a step
+# that the logic has already passed; the engine then saw a past that the macro
+# did not, so the search is void.
+SEARCH_FAILURE = re.compile(FAILURE.pattern + r"|(?i:time reversal)", FAILURE.flags)
 
 
 def decode_code(levels, vcore):
@@ -61,6 +67,12 @@ def macro_body(header, netlist, root, harness, stdcells):
 .include {stdcells}
 .include {root}/spice/ouray_trip.spice
 .include {harness}
+
+* Raise the integration order from the project's maxord=1 in every deck of this
+* bench: under maxord=1 ngspice 45 writes past a state vector for every XSPICE
+* bridge (tests/cases/ngspice_bridge_maxord1.sp), and the engine's bridges are
+* in the trip decks too. An option places no instance, so the draw order holds.
+.option maxord=2
 
 Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
 + ouray_trip
@@ -151,11 +163,14 @@ def spice_environment(folder):
 
 
 def run_trips(body, code, temperatures, folder, environment):
-    """Run one deck per temperature, side by side, because the engine's co-simulation lasts one transient."""
-    with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
-        jobs = {t: pool.submit(run_ngspice, trip_deck(body, code, t), f"trip_{index}", folder, environment)
-                for index, t in enumerate(temperatures)}
-        return {t: job.result()["trip"] for t, job in jobs.items()}
+    """Run one deck per temperature, one after the other.
+
+    Each temperature is its own ngspice run, because the engine's co-simulation
+    lasts one transient. They run in turn, so that the bench holds one core like
+    every other bench of the sign-off run.
+    """
+    return {t: run_ngspice(trip_deck(body, code, t), f"trip_{index}", folder, environment)["trip"]
+            for index, t in enumerate(temperatures)}
 
 
 def main():
@@ -167,14 +182,14 @@ def main():
     vcore = float(os.environ["SIGNOFF_VCORE"])
     environment, stdcells = spice_environment(folder)
 
-    # Reach the compiled engine from this run folder
-    harness = folder / "trim_engine.spice"
-    harness.write_text((root / "spice/trim_engine.spice").read_text().replace("$ROOT", str(root)))
+    # Reach the compiled engine through a link in this run folder, because
+    # ngspice lowers the case of sim_args and a path with capitals is lost
+    harness = link_harness(root, folder, root / "build/engine/trim_engine.vvp")
     body = macro_body(header, netlist, root, harness, stdcells)
 
     # Search at 27 C and 2.90 V
     print("trim: engine search at 27 C and 2.90 V", file=sys.stderr, flush=True)
-    search = run_ngspice(search_deck(body), "search", folder, environment)
+    search = run_ngspice(search_deck(body), "search", folder, environment, SEARCH_FAILURE)
     levels = [search[f"level{bit}"] for bit in range(5)]
     code = decode_code(levels, vcore)
     if search["done_level"] < 0.7 * vcore or search["fail_level"] > 0.3 * vcore:

@@ -95,3 +95,14 @@ def test_main_without_expectation_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(RuntimeError):
         edges.main()
+
+
+def test_main_fails_on_a_time_reversal(tmp_path, monkeypatch):
+    wave = tmp_path / "wave.txt"
+    rows = ramp_with_pulses([])
+    wave.write_text("".join(f" {t:e} {r:e} {t:e} {o:e}\n" for t, r, o in rows))
+    (tmp_path / "run.log").write_text("ivlng: Time reversal at 1.2e-05\n"
+                                      "edges: file=wave.txt rises=0 falls=0\nlevel_errors = 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(RuntimeError):
+        edges.main()

@@ -69,3 +69,13 @@ def test_straps_follow_the_code():
     assert "Rtrim4_up VDD trim4 1k" in text
     assert "Rtrim1_down trim1 0 1k" in text
     assert "Rtrim1_up VDD trim1 1G" in text
+
+
+def test_search_failure_takes_a_time_reversal_in_any_case():
+    assert trim.SEARCH_FAILURE.search("ivlng: Time reversal: 1.2e-05 < 1.3e-05")
+    assert trim.SEARCH_FAILURE.search("warning: time reversal")
+    assert trim.SEARCH_FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-05")
+
+
+def test_search_failure_passes_a_clean_search_log():
+    assert not trim.SEARCH_FAILURE.search("level0 = 1.2\nNo. of Data Rows : 3001\n")

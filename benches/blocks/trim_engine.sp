@@ -4,7 +4,7 @@
 .lib cornerMOSlv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Take the harness with $ROOT replaced, which make block writes beside this deck
+* Take the harness that make block writes beside this deck, engine linked there
 .include trim_engine.spice
 
 .param vcore=1.2 rail=2.90

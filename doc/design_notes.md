@@ -121,6 +121,18 @@ With the half-LSB segment shorted during the search, as in the first cut, the `t
 
 The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move every drift by about +7 mV, which would trade it for about 18 mV at slow_cold, so the ratio stays.
 
+### Trimmed drift (stretch row)
+
+The trim sets a divider ratio at 27 C, which moves the trip's level but not its slope (DR3), so the drift over -40 to 125 C is the slope that the core and the divider leave at each corner. The stretch row asks for at most 15 mV at every corner; the clean-clone run of commit 8127434 read 1.67 mV at tt, 11.02 mV at slow_cold (rising towards 125 C) and 19.71 mV at fast_hot (falling towards 125 C). The trip is read on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple, where the decision falls on a ripple crest, once for every 10 mV of rail, so a reading moves in steps of about 10 mV and a drift reads near 0, 10 or 20 mV (the fast_hot readings 2.9119, 2.9017 and 2.8922 V lie one crest apart).
+
+Three attempts, each a design run of a copy, extracted core unless stated:
+
+1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table above). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
+2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, that lifts the trip by 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
+3. That divider with R2 at 95 units (R2/R1 5.94; the layout script draws R2 only with an odd count, so 94 was not drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
+
+The two extra R2 units moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV. R2 at 94 units would put the slopes near +10 mV at slow_cold, -10 mV at fast_hot and -12 mV at tt, each under 15 mV but each within reach of one ripple step; that count needs a common-centroid arrangement with an even R2, and neither it nor the solver stops of attempt 3 were taken further in this cut. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its best worst-corner figure, 19.71 mV.
+
 ### Records of the second cut
 
 These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, the core as its extracted layout unless a line says otherwise.
@@ -275,6 +287,12 @@ The figures in this part come from design runs at the corner named, with the cir
 **Review of this session's diff: `system` bench judged by levels and by silent measures.** Reading the diff from commit 5be34fd found two faults in the `system` bench. It judged `rst_n` by its level at four chosen times, so an extra pulse between them would pass; and each level was read with `meas ... find at=`, which fails and keeps the variable's old value if the transient ends early, so a short run could pass its level checks on stale values. The deck now writes `rst_n` and the rail, announces the edges that it expects (four rises and three falls: the release at power-up on the strapped code 0, the fall when the search raises `force`, the release when it ends, then the power cycle and the slow fall and rise), and `benches/edges.py`, which the `cycle` bench already uses, adds every missing or extra edge to its errors. It also checks first that the transient reached its end. The five straps are now one subcircuit, written once. `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` on the working tree after commit 977d4b6 (extracted core) gave 0 level errors, 4 rises and 3 falls as expected, code 15 and a trimmed trip of 2.8912 V, the same as before; the run with the five straps written out gave the same figures. This change came after the clean-clone run of commit 2b3f1fb, and no clean-clone run has covered it.
 
 **Clean-clone run of commit 8127434.** `bash .ci/run` on a clean clone of commit 8127434 (started 2026-12-26 04:34 UTC, ended 05:50, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: the macro's 16 rows met at every corner that they name with no solver stop (the `spec` check took 3909 s), its three planted faults caught (505 s), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Every figure equals that of the run of commit 2b3f1fb to the last printed digit. The `system` bench counted 4 rises and 3 falls of `rst_n`, as it expects, and 0 errors, with code 15 and a trimmed trip of 2.8912 V, so the edge count now stands in a clean-clone run.
+
+**Trim bench under `maxord=2`, its trips in turn.** The `trim` bench's decks hold the engine's XSPICE bridges (the trip decks too, since every deck of the bench shares one netlist for the mismatch draws), and ran under the project's `maxord=1`, where ngspice 45 writes past a state vector for every bridge (`tests/cases/ngspice_bridge_maxord1.sp`). They now set `maxord=2` themselves, as the engine and `system` benches do; an option places no instance, so the draw order of F2 holds. The three trip temperatures now run one after the other, so that the bench holds one core like every other bench of the sign-off run (before, `make mismatch JOBS=4` started up to twelve ngspice processes). A "time reversal" from Icarus's shim now voids the search, as it voids an engine bench search, and the `system` bench's edge count fails on one in its log. With these changes `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C at tt; code 14 and 2.8994, 2.9023 and 2.9104 V at slow_cold; code 17 and 2.9016, 2.9120 and 2.8922 V at fast_hot: within 0.1 mV of the clean-clone run of commit 8127434 at every reading, with no stop and no time reversal. At tt the search took 2.3 minutes and each trip deck about 1.2 minutes, against about 12 and 4 minutes under `maxord=1` in a design run of the previous session, which ran beside other work.
+
+**Engine path lowered by ngspice.** A design run in a copy of the project under `/tmp/w/attA` failed its search with "Unable to open input file": ngspice lowers the case of a model's `sim_args`, so the harness's absolute path to the compiled engine named `/tmp/w/atta`. The engine bench already linked the engine into its run folder; the `trim` bench and `make block` now do the same, so a project path with capitals works. The sign-off tool links the engine for the `system` deck itself.
+
+**CI time.** The clean-clone run of commit 8127434 took 76 minutes, 65 of them in the `spec` check and 8 in the planted faults. The sign-off tool starts the benches roughly in the order of the rows that read them: the 31 `trip` runs, the `trim` bench and then `lockout` (19 minutes a corner), `ramp`, `idle`, `system` and `model` all finished by 05:26, while the `cycle` bench, which the `function` and `startup` rows read, started at 05:11 and ran 29 minutes a corner, alone at the end. It simulates 1.31 ms with 100 ns steps, a 10 ms power-up with 1 us steps, and 670 us and 370 us of slow ramps with 100 ns steps, of the whole macro with the extracted core. A copy of its tt deck from a design run of the previous session, under `maxord=2`, which made the `trim` bench three to five times faster, stopped with "timestep too small" 61.6 us in, at the Q1 unit `xdut.xcore.x235` as the dip to 2.6 V began, so that setting was not taken; the 200 ns step tried in the previous cut stopped at slow_cold (the note on the cycle bench stop above). The 30-minute aim is listed as `ci_time`.
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
