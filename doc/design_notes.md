@@ -125,13 +125,15 @@ The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move ev
 
 The trim sets a divider ratio at 27 C, which moves the trip's level but not its slope (DR3), so the drift over -40 to 125 C is the slope that the core and the divider leave at each corner. The stretch row asks for at most 15 mV at every corner; the clean-clone run of commit 8127434 read 1.67 mV at tt, 11.02 mV at slow_cold (rising towards 125 C) and 19.71 mV at fast_hot (falling towards 125 C). The trip is read on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple, where the decision falls on a ripple crest, once for every 10 mV of rail, so a reading moves in steps of about 10 mV and a drift reads near 0, 10 or 20 mV (the fast_hot readings 2.9119, 2.9017 and 2.8922 V lie one crest apart).
 
-Three attempts, each a design run of a copy, extracted core unless stated:
+Four attempts, each a design run of a copy, extracted core unless stated:
 
 1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table above). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
 2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, that lifts the trip by 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
 3. That divider with R2 at 95 units (R2/R1 5.94; the layout script draws R2 only with an odd count, so 94 was not drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
 
-The two extra R2 units moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV. R2 at 94 units would put the slopes near +10 mV at slow_cold, -10 mV at fast_hot and -12 mV at tt, each under 15 mV but each within reach of one ripple step; that count needs a common-centroid arrangement with an even R2, and neither it nor the solver stops of attempt 3 were taken further in this cut. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its best worst-corner figure, 19.71 mV.
+4. That divider with R2 at 94 units (R2/R1 5.875), which the layout script does not draw, so the core was simulated as its schematic (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). Codes 14, 13 and 15 at tt, slow_cold and fast_hot; trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release; rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
+
+The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV, so attempt 4 centres them: it meets the stretch row at every corner, on the schematic core and on nominal devices. It is not built in this cut, for three reasons: the core's layout script draws R2 only with an odd count, so an even R2 needs a new common-centroid arrangement, with DRC, LVS and the extracted core's figures after it; the divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), which a whole sign-off run has to show; and the searches and trips of attempts 3 and 4 stopped the solver under `maxord=2` where the present circuit does not, which the `trim` bench now uses for its bridges. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
 
 ### Records of the second cut
 
