@@ -366,7 +366,7 @@ set x0 0.0
 
 # Check the counts the patterns need
 if {$mirror_fingers % 2 || $cascode_fingers % 2} { error "mirror and cascode need an even finger count" }
-if {$r1_units % 2 || $r2_units % 2 == 0} { error "R1 needs an even and R2 an odd unit count" }
+if {$r1_units % 2} { error "R1 needs an even unit count to sit in two halves" }
 if {$rs_units % 2} { error "RS1 and RS2 need an even unit count to end beside the mirror" }
 if {$q1_units + $q2_units != $hbt_columns * $hbt_rows} { error "HBT units do not fill the array" }
 
@@ -514,13 +514,14 @@ tie_column psd psc $ring_left [expr {$ring_bottom + 0.4}] [expr {$ring_top - 0.4
 tie_column psd psc $ring_right [expr {$ring_bottom + 0.4}] [expr {$ring_top - 0.4}]
 set y_cursor [expr {$ring_bottom - 1.5}]
 
-# Place R1 and R2 with R1 around a central R2 unit
+# Place R1 and R2 with R1 around one central R2 unit, or two for an even R2
 puts "Placing R1 and R2"
-set side [expr {($r2_units - 1) / 2}]
+set centre [expr {$r2_units % 2 ? 1 : 2}]
+set side [expr {($r2_units - $centre) / 2}]
 set r_slots [list dummy]
 for {set k 0} {$k < $side} {incr k} { lappend r_slots r2 }
 for {set k 0} {$k < $r1_units / 2} {incr k} { lappend r_slots r1 }
-lappend r_slots r2
+for {set k 0} {$k < $centre} {incr k} { lappend r_slots r2 }
 for {set k 0} {$k < $r1_units / 2} {incr k} { lappend r_slots r1 }
 for {set k 0} {$k < $side} {incr k} { lappend r_slots r2 }
 lappend r_slots dummy

@@ -135,6 +135,8 @@ Four attempts, each a design run of a copy, extracted core unless stated:
 
 The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV, so attempt 4 centres them: it meets the stretch row at every corner, on the schematic core and on nominal devices. It is not built in this cut, for three reasons: the core's layout script draws R2 only with an odd count, so an even R2 needs a new common-centroid arrangement, with DRC, LVS and the extracted core's figures after it; the divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), which a whole sign-off run has to show; and the searches and trips of attempts 3 and 4 stopped the solver under `maxord=2` where the present circuit does not, which the `trim` bench now uses for its bridges. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
 
+Towards attempt 4, the layout script now draws an even R2 count as well, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the present 93 units it draws the same core: KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) met the stretch row at fast_hot, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C), while the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. The half-resistance divider thus leaves a solver stop at the switches' gates to be found before attempt 4 can be built.
+
 ### Records of the second cut
 
 These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, the core as its extracted layout unless a line says otherwise.
