@@ -64,16 +64,16 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 8127434 on 2026-12-26 (started 04:34 UTC, 76 minutes on 8 cores, partly beside design runs of one to four ngspice processes), the circuit and benches of that commit. It repeats to the last printed digit every figure of the earlier clean-clone run of commit 2b3f1fb, and adds the `system` bench's count of `rst_n` edges (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 537c303 on 2026-12-26 (started 06:16 UTC, 71 minutes on 8 cores, partly beside design runs of one to four ngspice processes), the circuit and benches of that commit; the later commits change documents and the project's own items of the pending list only. Against the clean-clone run of commit 8127434 the `trim` bench, which now runs under `maxord=2`, moved the fast_hot trip by 0.1 mV and the drifts by at most 0.05 mV; every other figure is the same to the last printed digit, and the `system` bench counted every `rst_n` edge (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 146 tests passed, so `bash .ci/run` ran to its end.
+Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 149 tests passed, so `bash .ci/run` ran to its end.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8907 V (code 15) | 2.9104 V (code 14) | 2.9119 V (code 17) | met at every corner |
+| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8907 V (code 15) | 2.9104 V (code 14) | 2.9120 V (code 17) | met at every corner |
 | untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 18.6 mV | | | met |
 | hysteresis, slow ramp with ripple | 90 to 150 mV | 125.0 mV | 138.9 mV | 129.7 mV | met at every corner |
-| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 1.7 mV | 11.0 mV | 19.7 mV | missed at fast_hot, gates nothing |
+| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 1.7 mV | 11.0 mV | 19.8 mV | missed at fast_hot, gates nothing |
 | lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.41 us | 1.66 us | 1.18 us | met at every corner |
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |

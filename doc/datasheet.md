@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 8127434, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 537c303, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -59,9 +59,9 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8907 V | 2.9104 V | 2.9119 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
+| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8907 V | 2.9104 V | 2.9120 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
 | trim code found at 2.90 V and 27 C | 15 | 14 | 17 | | sign-off run, `trim` bench, extracted |
-| trimmed drift over -40 to 125 C | 1.7 mV | 11.0 mV | 19.7 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
+| trimmed drift over -40 to 125 C | 1.7 mV | 11.0 mV | 19.8 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
 | untrimmed rising trip sigma, 30 mismatch samples | 18.6 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
 | untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.8980 V | 2.9213 V | 2.8823 V | | sign-off run, `trip` bench, extracted |
 | untrimmed falling trip, same ramp | 2.7730 V | 2.7825 V | 2.7526 V | | as the row above |
@@ -136,6 +136,6 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.7 mV in the sign-off run); of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met it at every corner on the schematic core (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot) and is not yet drawn or signed off, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.8 mV in the sign-off run); of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met it at every corner on the schematic core (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot) and is not yet drawn or signed off, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it after the sign-off run, and its design runs at tt, slow_cold and fast_hot read the same codes and trips within 0.1 mV (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; none occurred in the sign-off run.
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; none occurred in the sign-off run.

@@ -129,13 +129,13 @@ Four attempts, each a design run of a copy, extracted core unless stated:
 
 1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table above). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
 2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, that lifts the trip by 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
-3. That divider with R2 at 95 units (R2/R1 5.94; the layout script draws R2 only with an odd count, so 94 was not drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
+3. That divider with R2 at 95 units (R2/R1 5.94; the layout script then drew R2 only with an odd count, so 94 could not be drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
 
-4. That divider with R2 at 94 units (R2/R1 5.875), which the layout script does not draw, so the core was simulated as its schematic (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). Codes 14, 13 and 15 at tt, slow_cold and fast_hot; trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release; rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
+4. That divider with R2 at 94 units (R2/R1 5.875), which the layout script did not yet draw, so the core was first simulated as its schematic (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). Codes 14, 13 and 15 at tt, slow_cold and fast_hot; trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release; rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
 
-The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV, so attempt 4 centres them: it meets the stretch row at every corner, on the schematic core and on nominal devices. It is not built in this cut, for three reasons: the core's layout script draws R2 only with an odd count, so an even R2 needs a new common-centroid arrangement, with DRC, LVS and the extracted core's figures after it; the divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), which a whole sign-off run has to show; and the searches and trips of attempts 3 and 4 stopped the solver under `maxord=2` where the present circuit does not, which the `trim` bench now uses for its bridges. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
+The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV, so attempt 4 centres them: it meets the stretch row at every corner, on the schematic core and on nominal devices. It is not built in this cut, for two reasons: the divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), and the design records of the divider (code sweep, slow-ramp hysteresis, crossings, mismatch), which a whole sign-off run and new records have to show; and the searches and trips of attempts 3 and 4 stopped the solver under `maxord=2` where the present circuit does not, which the `trim` bench now uses for its bridges. The drawn core of attempt 4 follows. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
 
-Towards attempt 4, the layout script now draws an even R2 count as well, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the present 93 units it draws the same core: KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) met the stretch row at fast_hot, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C), while the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. The half-resistance divider thus leaves a solver stop at the switches' gates to be found before attempt 4 can be built.
+Towards attempt 4, the layout script now draws an even R2 count as well, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the present 93 units it draws the same core: KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) met the stretch row at fast_hot, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C), while the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. The half-resistance divider thus leaves a solver stop at the switches' gates to be found before attempt 4 can be built. Two copies of the stopped tt search deck were run alone: with a 50 ns maximum step, as the `system` bench uses, it completed (code 14, `done` high, `fail` low); under `maxord=1` ngspice ended with a segmentation fault (exit 139) at its first step, twice, as the heap overflow under that setting would explain, which bears out the `trim` bench's move to `maxord=2`. The slow_cold search completed with a 50 ns step as well (code 13). The trip decks of both codes were then run alone with the drawn core (`maxord=2`, the bench's 100 ns step): at tt 2.8914 V at -40 C and 2.8924 V at 125 C, while the 27 C deck stopped at 174.1 us, just after its release, at the Q1 unit `xdut.xcore.x236` and read 2.8913 V with a 50 ns step; at slow_cold 2.8881 V at -40 C and 2.9021 V at 27 C, while the 125 C deck stopped 4.7 us into its power-up at the same unit and read 2.8941 V with a 50 ns step. Drawn, attempt 4 thus drifts by 1.1 mV at tt, 14.0 mV at slow_cold and 10.11 mV at fast_hot, under the stretch row at every corner, but four of its nine decks needed a 50 ns step that the present circuit does not.
 
 ### Records of the second cut
 
@@ -297,6 +297,8 @@ The figures in this part come from design runs at the corner named, with the cir
 **Engine path lowered by ngspice.** A design run in a copy of the project under `/tmp/w/attA` failed its search with "Unable to open input file": ngspice lowers the case of a model's `sim_args`, so the harness's absolute path to the compiled engine named `/tmp/w/atta`. The engine bench already linked the engine into its run folder; the `trim` bench and `make block` now do the same, so a project path with capitals works. The sign-off tool links the engine for the `system` deck itself.
 
 **CI time.** The clean-clone run of commit 8127434 took 76 minutes, 65 of them in the `spec` check and 8 in the planted faults. The sign-off tool starts the benches roughly in the order of the rows that read them: the 31 `trip` runs, the `trim` bench and then `lockout` (19 minutes a corner), `ramp`, `idle`, `system` and `model` all finished by 05:26, while the `cycle` bench, which the `function` and `startup` rows read, started at 05:11 and ran 29 minutes a corner, alone at the end. It simulates 1.31 ms with 100 ns steps, a 10 ms power-up with 1 us steps, and 670 us and 370 us of slow ramps with 100 ns steps, of the whole macro with the extracted core. A copy of its tt deck from a design run of the previous session, under `maxord=2`, which made the `trim` bench three to five times faster, stopped with "timestep too small" 61.6 us in, at the Q1 unit `xdut.xcore.x235` as the dip to 2.6 V began, so that setting was not taken; the 200 ns step tried in the previous cut stopped at slow_cold (the note on the cycle bench stop above). The 30-minute aim is listed as `ci_time`.
+
+**Clean-clone run of commit 537c303.** `bash .ci/run` on a clean clone of commit 537c303 (started 2026-12-26 06:16 UTC, ended 07:27, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: 16 of 16 rows met with no solver stop (`spec` 3584 s), 3 of 3 planted faults caught (522 s), the core clean, and 149 tests passed. With the `trim` bench under `maxord=2` it read the same codes as before and 2.8907, 2.9104 and 2.9120 V, with drifts of 1.69, 11.01 and 19.76 mV, at tt, slow_cold and fast_hot; every other figure equals the run of commit 8127434. The `system` bench counted 4 rises and 3 falls, and the `cycle` bench the expected edges in each of its four waveforms at every corner. The `cycle` bench started about 30 minutes into the `spec` check this time and ended it, so the run took 71 minutes.
 
 **Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
 
