@@ -136,6 +136,6 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.8 mV in the sign-off run); of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met it at every corner on the schematic core (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot) and is not yet drawn or signed off, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.8 mV in the sign-off run); of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met it at every corner on the schematic core (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot) and is not yet built into the macro or signed off, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
 ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; none occurred in the sign-off run.
