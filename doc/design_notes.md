@@ -137,7 +137,7 @@ The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot b
 
 Towards attempt 4, the layout script now draws an even R2 count as well, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the present 93 units it draws the same core: KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) met the stretch row at fast_hot, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C), while the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. The half-resistance divider thus leaves a solver stop at the switches' gates to be found before attempt 4 can be built. Two copies of the stopped tt search deck were run alone: with a 50 ns maximum step, as the `system` bench uses, it completed (code 14, `done` high, `fail` low); under `maxord=1` ngspice ended with a segmentation fault (exit 139) at its first step, twice, as the heap overflow under that setting would explain, which bears out the `trim` bench's move to `maxord=2`. The slow_cold search completed with a 50 ns step as well (code 13). The trip decks of both codes were then run alone with the drawn core (`maxord=2`, the bench's 100 ns step): at tt 2.8914 V at -40 C and 2.8924 V at 125 C, while the 27 C deck stopped at 174.1 us, just after its release, at the Q1 unit `xdut.xcore.x236` and read 2.8913 V with a 50 ns step; at slow_cold 2.8881 V at -40 C and 2.9021 V at 27 C, while the 125 C deck stopped 4.7 us into its power-up at the same unit and read 2.8941 V with a 50 ns step. Drawn, attempt 4 thus drifts by 1.1 mV at tt, 14.0 mV at slow_cold and 10.11 mV at fast_hot, under the stretch row at every corner, but four of its nine decks needed a 50 ns step that the present circuit does not.
 
-The other rows of attempt 4 were run at tt only, in the same copy with the drawn core (`signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1`, and `signoff sim benches/runs/design.toml BENCH` for the records): supply current 15.46 uA against 13.15 uA now (limit 20 uA); lockout delay 1.17 us (1.41 us now); the `trip` bench at code 16 rising at 2.9222 V and falling at 2.7823 V, a hysteresis of 139.8 mV against 125.0 mV now (limit 90 to 150 mV); the slow-ramp record 117.6 mV of hysteresis at 0.1 mV/us and 4.01 mV between the two ramp rates (F4 bound 5 mV); the code sweep steps of 11.89 to 12.26 mV (DR9 bound 14 mV). The hysteresis on the bench ramp rose by 15 mV at tt while the slow-ramp hysteresis stayed where it was, and slow_cold read 138.9 mV on the present circuit, so the hysteresis row at slow_cold is the first to check when attempt 4 is built. No other corner of these rows, no mismatch sample and no crossing was run.
+The other rows of attempt 4 were run at tt only, in the same copy with the drawn core (`signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1`, and `signoff sim benches/runs/design.toml BENCH` for the records): supply current 15.46 uA against 13.15 uA now (limit 20 uA); lockout delay 1.17 us (1.41 us now); the `trip` bench at code 16 rising at 2.9222 V and falling at 2.7823 V, a hysteresis of 139.8 mV against 125.0 mV now (limit 90 to 150 mV); the slow-ramp record 117.6 mV of hysteresis at 0.1 mV/us and 4.01 mV between the two ramp rates (F4 bound 5 mV); the code sweep steps of 11.89 to 12.26 mV (DR9 bound 14 mV). The hysteresis on the bench ramp rose by 15 mV at tt while the slow-ramp hysteresis stayed where it was, so the `trip` bench was also run at the other corners: 139.0 mV at slow_cold (rising 2.9314 V, falling 2.7924 V) and 123.9 mV at fast_hot (2.8883 and 2.7644 V), against 138.9 and 129.7 mV now, inside the 90 to 150 mV row. No other corner of the other rows, no mismatch sample and no crossing was run.
 
 ### Records of the second cut
 
