@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import simulate
+
 # rst_n is high above 70 % and low below 30 % of the rail, and is judged only
 # while the rail is above 1.5 V, where the output stage holds a defined level.
 HIGH_SHARE = 0.7
@@ -13,9 +15,8 @@ LOW_SHARE = 0.3
 MIN_RAIL = 1.5
 EXPECT = re.compile(r"^edges:\s+file=(\S+)\s+rises=(\d+)\s+falls=(\d+)\s*$")
 FIGURE = re.compile(r"^\s*level_errors\s*=\s*(\S+)\s*$")
-# Icarus's shim in d_cosim reports a time reversal when ngspice rejects a step
-# that the engine has already passed, which voids a run with the engine in it.
-REVERSAL = re.compile(r"time reversal", re.I)
+# A time reversal of the engine's co-simulation voids the run
+REVERSAL = re.compile(simulate.REVERSAL, re.I)
 
 
 def read_waveform(path):

@@ -9,7 +9,7 @@ from pathlib import Path
 import simulate
 
 # Also void a search on a rejected co-simulation step or a failed measure
-FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^error|time reversal|failed!", re.M | re.I)
+FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^error|" + simulate.REVERSAL + "|failed!", re.M | re.I)
 
 
 def run_ngspice(text, name, folder, environment):

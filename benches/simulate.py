@@ -5,6 +5,9 @@ import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^error:", re.M)
+# Icarus's shim in d_cosim reports a time reversal when ngspice rejects a step
+# that the engine has already passed, which voids any run with the engine in it
+REVERSAL = r"time reversal"
 
 
 def parse_figures(text):

@@ -2,20 +2,18 @@
 # Trim search and trimmed trip
 
 import os
-import re
 import sys
 from pathlib import Path
 
+from engine import FAILURE as SEARCH_FAILURE
 from engine import link_harness
-from simulate import FAILURE, parse_figures, run_ngspice  # noqa: F401
+from simulate import parse_figures, run_ngspice  # noqa: F401
 
 TARGET_V = 2.90
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# Icarus's shim in d_cosim reports a time reversal when ngspice rejects a step
-# that the logic has already passed; the engine then saw a past that the macro
-# did not, so the search is void.
-SEARCH_FAILURE = re.compile(FAILURE.pattern + r"|(?i:time reversal)", FAILURE.flags)
+# The search is judged as the engine bench judges its searches: a time reversal
+# of the co-simulation or a failed measure voids it, as a solver stop does.
 
 
 def decode_code(levels, vcore):

@@ -128,7 +128,7 @@ The trim sets a divider ratio at 27 C, which moves the trip's level but not its 
 Four attempts, each a design run of a copy, extracted core unless stated:
 
 1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table above). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
-2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, that lifts the trip by 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
+2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded, design run not kept) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, a hand estimate puts the lift of the trip at 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
 3. That divider with R2 at 95 units (R2/R1 5.94; the layout script then drew R2 only with an odd count, so 94 could not be drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
 
 4. That divider with R2 at 94 units (R2/R1 5.875), which the layout script did not yet draw, so the core was first simulated as its schematic (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). Codes 14, 13 and 15 at tt, slow_cold and fast_hot; trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release; rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
@@ -295,6 +295,10 @@ The figures in this part come from design runs at the corner named, with the cir
 **Clean-clone run of commit 8127434.** `bash .ci/run` on a clean clone of commit 8127434 (started 2026-12-26 04:34 UTC, ended 05:50, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: the macro's 16 rows met at every corner that they name with no solver stop (the `spec` check took 3909 s), its three planted faults caught (505 s), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Every figure equals that of the run of commit 2b3f1fb to the last printed digit. The `system` bench counted 4 rises and 3 falls of `rst_n`, as it expects, and 0 errors, with code 15 and a trimmed trip of 2.8912 V, so the edge count now stands in a clean-clone run.
 
 **Trim bench under `maxord=2`, its trips in turn.** The `trim` bench's decks hold the engine's XSPICE bridges (the trip decks too, since every deck of the bench shares one netlist for the mismatch draws), and ran under the project's `maxord=1`, where ngspice 45 writes past a state vector for every bridge (`tests/cases/ngspice_bridge_maxord1.sp`). They now set `maxord=2` themselves, as the engine and `system` benches do; an option places no instance, so the draw order of F2 holds. The three trip temperatures now run one after the other, so that the bench holds one core like every other bench of the sign-off run (before, `make mismatch JOBS=4` started up to twelve ngspice processes). A "time reversal" from Icarus's shim now voids the search, as it voids an engine bench search, and the `system` bench's edge count fails on one in its log. With these changes `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C at tt; code 14 and 2.8994, 2.9023 and 2.9104 V at slow_cold; code 17 and 2.9016, 2.9120 and 2.8922 V at fast_hot: within 0.1 mV of the clean-clone run of commit 8127434 at every reading, with no stop and no time reversal. At tt the search took 2.3 minutes and each trip deck about 1.2 minutes, against about 12 and 4 minutes under `maxord=1` in a design run of the previous session, which ran beside other work.
+
+**Two drift measures that failed.** Before the attempts above, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff: with nothing on `cmp` the crossing is not the output stage's decision, so the sweep measured the core's output at the wrong level. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench itself, which takes a few minutes a corner under `maxord=2`.
+
+**One pattern for a void co-simulation.** The time-reversal check was first written three times, in the engine bench's failure pattern, in a pattern of the `trim` bench's own and in the edge count. The words now stand once in `benches/simulate.py`; the engine bench builds its failure pattern from them, the `trim` bench judges its search with the engine bench's pattern, and the edge count reads them too. The engine bench's pattern is unchanged; the `trim` search now also fails on a line that starts with "error" in any case or holds "failed!", and none of the six clean search logs of this session's runs at tt, slow_cold and fast_hot holds either.
 
 **Engine path lowered by ngspice.** A design run in a copy of the project under `/tmp/w/attA` failed its search with "Unable to open input file": ngspice lowers the case of a model's `sim_args`, so the harness's absolute path to the compiled engine named `/tmp/w/atta`. The engine bench already linked the engine into its run folder; the `trim` bench and `make block` now do the same, so a project path with capitals works. The sign-off tool links the engine for the `system` deck itself.
 
