@@ -64,7 +64,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 537c303 on 2026-12-26 (started 06:16 UTC, 71 minutes on 8 cores, partly beside design runs of one to four ngspice processes), the circuit and benches of that commit; the later commits change documents and the project's own items of the pending list only. Against the clean-clone run of commit 8127434 the `trim` bench, which now runs under `maxord=2`, moved the fast_hot trip by 0.1 mV and the drifts by at most 0.05 mV; every other figure is the same to the last printed digit, and the `system` bench counted every `rst_n` edge (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 46f9f40 on 2026-12-26 (08:08 to 09:16 UTC, 67 minutes on 8 cores with no design run beside it), the circuit and benches of that commit, which gave the same figures as the clean-clone run of commit 537c303 (71 minutes on 8 cores); the later commits change documents only. Against the clean-clone run of commit 8127434 the `trim` bench, which now runs under `maxord=2`, moved the fast_hot trip by 0.1 mV and the drifts by at most 0.05 mV; every other figure is the same to the last printed digit, and the `system` bench counted every `rst_n` edge (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 149 tests passed, so `bash .ci/run` ran to its end.
 

@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 537c303, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 46f9f40, 2026-12-26 (the same figures as the run of commit 537c303), which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |

@@ -296,7 +296,7 @@ The figures in this part come from design runs at the corner named, with the cir
 
 **Trim bench under `maxord=2`, its trips in turn.** The `trim` bench's decks hold the engine's XSPICE bridges (the trip decks too, since every deck of the bench shares one netlist for the mismatch draws), and ran under the project's `maxord=1`, where ngspice 45 writes past a state vector for every bridge (`tests/cases/ngspice_bridge_maxord1.sp`). They now set `maxord=2` themselves, as the engine and `system` benches do; an option places no instance, so the draw order of F2 holds. The three trip temperatures now run one after the other, so that the bench holds one core like every other bench of the sign-off run (before, `make mismatch JOBS=4` started up to twelve ngspice processes). A "time reversal" from Icarus's shim now voids the search, as it voids an engine bench search, and the `system` bench's edge count fails on one in its log. With these changes `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C at tt; code 14 and 2.8994, 2.9023 and 2.9104 V at slow_cold; code 17 and 2.9016, 2.9120 and 2.8922 V at fast_hot: within 0.1 mV of the clean-clone run of commit 8127434 at every reading, with no stop and no time reversal. At tt the search took 2.3 minutes and each trip deck about 1.2 minutes, against about 12 and 4 minutes under `maxord=1` in a design run of the previous session, which ran beside other work.
 
-**Two drift measures that failed.** Before the attempts above, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff: with nothing on `cmp` the crossing is not the output stage's decision, so the sweep measured the core's output at the wrong level. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench itself, which takes a few minutes a corner under `maxord=2`.
+**Two drift measures that failed.** Before the attempts above, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff: most likely because with nothing on `cmp` the crossing of half the rail is not the output stage's decision, which was not checked further. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench itself, which takes a few minutes a corner under `maxord=2`.
 
 **One pattern for a void co-simulation.** The time-reversal check was first written three times, in the engine bench's failure pattern, in a pattern of the `trim` bench's own and in the edge count. The words now stand once in `benches/simulate.py`; the engine bench builds its failure pattern from them, the `trim` bench judges its search with the engine bench's pattern, and the edge count reads them too. The engine bench's pattern is unchanged; the `trim` search now also fails on a line that starts with "error" in any case or holds "failed!", and none of the six clean search logs of this session's runs at tt, slow_cold and fast_hot holds either.
 
