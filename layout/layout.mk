@@ -10,7 +10,7 @@ CORE_SPICE := build/layout/bandgap_comparator.spice
 layout: $(CORE_GDS) $(CORE_SPICE)
 
 # Draw the core in Magic, then add the rppd EXTBlock that Magic leaves out
-$(CORE_GDS): layout/bandgap_comparator.tcl layout/fix_gds.py
+$(CORE_GDS): layout/bandgap_comparator.tcl layout/draw.tcl layout/fix_gds.py
 	@mkdir -p $(@D)
 	@echo "== magic layout/bandgap_comparator.tcl"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_comparator.tcl \
