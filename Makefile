@@ -24,7 +24,7 @@ CORNER ?= tt
 all: setup netlist engine layout
 	signoff sim $(CONFIG) system --corner tt
 
--include layout/layout.mk layout/rules.mk
+-include $(wildcard layout/*.mk)
 
 netlist: $(NETLISTS)
 
