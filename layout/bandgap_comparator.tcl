@@ -295,9 +295,5 @@ port_label casc m1 [expr {($bar_left + $bar_right) / 2.0}] $bar_y
 port_label out m2 [expr {$x0 - 1.0}] $out_y
 
 # Write the GDS
-select top cell
-set bounds [box values]
-puts "Core size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
-gds write [file join $out_dir bandgap_comparator_magic.gds]
-puts "Wrote [file join $out_dir bandgap_comparator_magic.gds]"
+write_cell bandgap_comparator
 quit -noprompt

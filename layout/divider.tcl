@@ -566,15 +566,5 @@ port_label base m1 [expr {([lindex $base_pins 0] + [lindex $base_pins end]) / 2.
 port_label casc m3 $casc_x [expr {$edge(top) + 0.5}]
 
 # Write the GDS
-select top cell
-set bounds [box values]
-puts "Divider size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
-gds write [file join $out_dir divider_magic.gds]
-puts "Wrote [file join $out_dir divider_magic.gds]"
-if {[feedback count] > 0} {
-    for {set k 1} {$k <= [feedback count]} {incr k} {
-        feedback find $k
-        puts "feedback at [box values]: [feedback why]"
-    }
-}
+write_cell divider
 quit -noprompt

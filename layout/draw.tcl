@@ -332,3 +332,19 @@ proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
+
+# Write the top cell's GDS for the make rule
+# Magic leaves a failed contact or via out of the GDS and logs it only as a
+# feedback entry, so every entry is printed for the make rule to refuse.
+proc write_cell {name} {
+    select top cell
+    set bounds [box values]
+    puts "Cell size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
+    set path [file join $::out_dir ${name}_magic.gds]
+    gds write $path
+    for {set k 1} {$k <= [feedback count]} {incr k} {
+        feedback find $k
+        puts "feedback at [box values]: [feedback why]"
+    }
+    puts "Wrote $path"
+}

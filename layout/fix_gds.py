@@ -18,7 +18,9 @@ def add_extblock(source, target, top):
     dbu = layout.dbu
     marks = db.Region(cell.begin_shapes_rec(layout.layer(*RES_MARK)))
     if marks.is_empty():
-        sys.exit(f"fix_gds: no rppd marker in {source}")
+        layout.write(target)
+        print(f"fix_gds: no rppd unit in {top}, wrote {target} unchanged")
+        return
 
     # Cover each resistor body, its heads and the implant margin around them
     # The kit's own rppd cell draws EXTBlock over its pSD and SalBlock, which

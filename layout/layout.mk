@@ -1,24 +1,28 @@
-# Core layout
+# Leaf layouts
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+DRAWN := bandgap_comparator divider supply_detector level_up level_down
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 CORE_GDS := build/layout/bandgap_comparator.gds
 CORE_SPICE := build/layout/bandgap_comparator.spice
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png rules
 
-layout: $(CORE_GDS) $(CORE_SPICE)
+layout: $(DRAWN_GDS) $(CORE_SPICE)
 
-# Draw the core in Magic, then add the rppd EXTBlock that Magic leaves out
-$(CORE_GDS): layout/bandgap_comparator.tcl layout/draw.tcl layout/fix_gds.py
+# Draw a leaf in Magic, then add the rppd EXTBlock that Magic leaves out
+# A feedback entry is a contact or via that Magic dropped from the GDS.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/islands.tcl layout/fix_gds.py
 	@mkdir -p $(@D)
-	@echo "== magic layout/bandgap_comparator.tcl"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_comparator.tcl \
-	  < /dev/null > $(@D)/magic.log 2>&1; \
-	  grep -E '^(Placing|Painting|Core size|Wrote)' $(@D)/magic.log; \
-	  grep -q '^Wrote ' $(@D)/magic.log || { echo "magic stopped early, see $(@D)/magic.log"; \
-	    grep -iE 'error' $(@D)/magic.log | head -5; exit 1; }
-	$(PYTHON_EXE) layout/fix_gds.py $(@D)/bandgap_comparator_magic.gds $@ bandgap_comparator
+	@echo "== magic layout/$*.tcl"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > $(@D)/$*_magic.log 2>&1; \
+	  grep -E '^(Placing|Painting|Cell size|Wrote|feedback)' $(@D)/$*_magic.log; \
+	  grep -q '^Wrote ' $(@D)/$*_magic.log && ! grep -q '^feedback' $(@D)/$*_magic.log || \
+	  { echo "magic stopped early or dropped a contact, see $(@D)/$*_magic.log"; \
+	    grep -iE 'error' $(@D)/$*_magic.log | head -5; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $(@D)/$*_magic.gds $@ $*
 
 # The netlist that the benches simulate: Magic's extraction of the drawn core,
 # with self-heating off in every npn13G2 as in the schematic. Extraction cannot
@@ -33,6 +37,13 @@ $(CORE_SPICE): $(CORE_GDS) build/netlist/bandgap_comparator.spice
 	  test "$$(grep -ci '^X.* npn13g2 ' $@.tmp)" = "$$(grep -c '^X.* selft=0$$' $@.tmp)" || \
 	  { echo "not every npn13G2 of the extracted core got selft=0"; exit 1; }
 	mv $@.tmp $@
+
+# Measure LU.b and the wide-metal spaces on every leaf, and the divider's centroids
+rules: $(DRAWN_GDS)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds --cell $$cell || exit 1; \
+	done
+	$(PYTHON_EXE) layout/centroids.py build/layout/divider.gds --cell divider
 
 layout-png: doc/core_layout.png
 

@@ -105,9 +105,5 @@ port_label in m2 [expr {[dict get $spine in] + 0.5}] [dict get $tracks(ngate) in
 port_label out m2 [expr {[dict get $spine out] + 0.5}] [dict get $tracks(nsd) out]
 
 # Write the GDS
-select top cell
-set bounds [box values]
-puts "Cell size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
-gds write [file join $out_dir level_down.gds]
-puts "Wrote [file join $out_dir level_down.gds]"
+write_cell level_down
 quit -noprompt

@@ -127,9 +127,5 @@ port_label en m2 [expr {[dict get $spine en] - 0.5}] [dict get $tracks(ngate) en
 port_label out m2 [expr {[dict get $spine out] - 0.5}] [dict get $tracks(nsd) out]
 
 # Write the GDS
-select top cell
-set bounds [box values]
-puts "Cell size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
-gds write [file join $out_dir level_up.gds]
-puts "Wrote [file join $out_dir level_up.gds]"
+write_cell level_up
 quit -noprompt

@@ -247,9 +247,5 @@ lassign $line(valid) valid_min valid_max
 port_label valid m2 [expr {($valid_min + $valid_max) / 2.0}] $line_y(valid)
 
 # Write the GDS
-select top cell
-set bounds [box values]
-puts "Cell size [expr {[lindex $bounds 2] - [lindex $bounds 0]}] x [expr {[lindex $bounds 3] - [lindex $bounds 1]}] um"
-gds write [file join $out_dir supply_detector_magic.gds]
-puts "Wrote [file join $out_dir supply_detector_magic.gds]"
+write_cell supply_detector
 quit -noprompt
