@@ -34,7 +34,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {diode for 0.70 uA, L = 1u so that its copies track} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MNS[4:0]
-l=20u
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l5 sig_type=std_logic lab=cmp,sink1,sink2,sink
 C {lab_pin.sym} 180 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 220 330 0 1 {name=l7 sig_type=std_logic lab=sink1,sink2,sink3,sink4,VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {five in series, 0.5u/100u in all: a few nA, because the core gives only 1.7 nA per mV of base} 140 350 0 0 0.2 0.2 {}
+T {five in series, 0.5u/10u in all: 13 to 35 nA over the corners, ten times the 3.2 nA that a dead core's mirror leaks into cmp at fast_hot} 140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MN1
 l=1.5u
 w=1u
@@ -72,6 +72,19 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {2 fF on cmp, trips 0.6 to 0.9 V below VDD} 540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MPU
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 330 0 1 {name=l200 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 580 300 0 0 {name=l201 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 620 270 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 300 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {holds sense at the rail while valid is low, so that the Schmitt inverter does not flip slowly in subthreshold during a power-up} 540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP2
 l=0.45u
 w=0.5u
