@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := bandgap_comparator divider supply_detector level_up level_down
+DRAWN := bandgap_comparator divider supply_detector level_up level_down output_stage
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 CORE_GDS := build/layout/bandgap_comparator.gds
 CORE_SPICE := build/layout/bandgap_comparator.spice
