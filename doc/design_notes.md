@@ -1,12 +1,12 @@
 # Design notes
 
-These notes keep the runs behind the design-review findings and every design failure met on the way, first to the working circuit and then to the second cut with the drawn core. Each figure names the command that made it and says whether the core was its schematic or its extracted layout; every other block is schematic. Design runs were made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0`, which is `make sim BENCH=... CORNER=...` without the mismatch samples. The first part of these notes describes the first cut, whose core was schematic only.
+These notes keep the runs behind the design-review findings and every design failure met, first on the first cut (commits 0b95d41 to 0e4e41b, schematic core only) and then on the second cut with the drawn core (from commit 8cbdb0f). Each figure names the command that made it and whether the core was its schematic or its extracted layout, and every other block is schematic. Design runs were made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0`, which is `make sim BENCH=... CORNER=...` without the mismatch samples.
 
 ## Design-review runs
 
 ### DR1: core balance and mirror error
 
-`make runs` sweeps the core's base through 330 kohm (the divider's source resistance) with the rail at 3.3 V and `casc` at 0.74 of it, at tt and 27 C, and reports the balance point.
+`make runs` sweeps the core's base through 330 kohm (the divider's source resistance) with the rail at 3.3 V and `casc` at 0.74 of it, at tt and 27 C, and reports the balance point. The table is the first cut's, and the second cut's is under Core balance (DR1).
 
 | run | VB* | Vbe2 at balance | core current | current per Q2 unit |
 |---|---|---|---|---|
@@ -30,7 +30,9 @@ The `ramp` and `cycle` benches hold VDDC at 0 V at every corner. In the sign-off
 | 88 us | VDDC removed, `test_en` still high | 3.30 V | 0 V |
 | 118 us | `test_en` low | 3.30 V | 0 V |
 
-With `test_en` low, which is the mission state, `force_hv` is low whatever VDDC and the engine do. In test mode the shifter's latch keeps its last state once VDDC is lost, so each level shifter now also takes VDDC itself as a third series gate of its output NAND, under a weak pull-up on the NAND's output. A lost VDDC opens the stack and the pull-up turns the output low: in the run above `force_hv` fell 7 ns after VDDC had fallen and `rst_n` rose 8 ns later, with one edge of `rst_n` for each change of state over the whole run (two rises and one fall after power-up, counted from the saved waveform). The pull-up draws 0.24 to 0.63 uA while a shifter's output is high in test mode, and nothing in mission, where `test_en` holds the NAND's output high already (the shifter alone at tt 3.3 V, slow_cold 2.4 and 3.6 V with VDDC at 1.08 V, and fast_hot 3.6 V with VDDC at 1.32 V; at each, the output stayed high with VDDC up and fell with VDDC lost).
+With `test_en` low, the mission state, `force_hv` is low whatever VDDC and the engine do. In test mode the shifter's latch keeps its last state once VDDC is lost, so since commit 31155af each level shifter also takes VDDC as a third series gate of its output NAND, under a weak pull-up that turns the output low when a lost VDDC opens the stack. In the run above `force_hv` fell 7 ns after VDDC and `rst_n` rose 8 ns later, with one `rst_n` edge for each change of state (two rises and one fall after power-up, counted from the saved waveform).
+
+The pull-up draws 0.24 to 0.63 uA while a shifter's output is high in test mode, and nothing in mission, where `test_en` already holds the NAND's output high. This was read on the shifter alone at tt 3.3 V, slow_cold 2.4 and 3.6 V with VDDC at 1.08 V, and fast_hot 3.6 V with VDDC at 1.32 V, and at each the output stayed high with VDDC up and fell with VDDC lost.
 
 ### DR4: release on slow and fast power-ups
 
@@ -38,65 +40,69 @@ The `cycle` bench powers up in 10 us and in 1 ms and dips to 1.0 V, with VDDC at
 
 ## Design failures
 
-The figures in this section come from design runs of the schematic, at tt unless a corner is named, made with `signoff sim` on the bench named or with short decks of one block that were not kept. They describe the design as it stood at the time of the failure.
+These failures were met while the first cut was built, in design runs of the schematic (at tt unless a corner is named) with `signoff sim` on the bench named or with short decks of one block that were not kept. The runs' commits were not recorded. Every fix is in commit 0b95d41 unless the note names a later one.
 
 **VB* rose with temperature.** With R2 at 250 kohm VB* rose from 1.073 V at -40 C to 1.102 V at 125 C, about 0.18 mV/K, too much PTAT. R2 was cut to 224 kohm, which leaves 2.7 mV of spread from -40 to 125 C in a DC sweep of the core alone.
 
-**Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail, and it varied from 15 to 35 nA over the corners. The sink is now five 0.5u/20u devices in series and draws a few nA.
+**Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA, varying from 15 to 35 nA over the corners. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail. The sink of commit 0b95d41 is five 0.5u/20u devices in series and draws a few nA. Commit d38dd66 shortens each device to 2u, which its schematic comment puts at 13 to 35 nA over the corners, and these notes hold no run of that change.
 
-**Solver stopped with Q1 saturated.** In lockout `cmp` fell to 0.46 V, Q1 saturated deeply and the transient stopped with "timestep too small" at each flip. A clamp NMOS (MCL, gate on `casc`, a quarter of MC1's W/L) now holds `cmp` just under Q1's collector, so Q1 never saturates, and the swing that the output stage needs is smaller.
+**Solver stopped with Q1 saturated.** In lockout `cmp` fell to 0.46 V, Q1 saturated deeply and the transient stopped with "timestep too small" at each flip. A clamp NMOS (MCL, gate on `casc`, a quarter of MC1's W/L) holds `cmp` just under Q1's collector, so Q1 never saturates, and the swing that the output stage needs is smaller.
 
-**Hysteresis switch kicked the base.** With the hysteresis segment in the middle of the string, its switch's gate swing coupled into the high-impedance string. At slow_cold the base rose by 6 mV each time lockout was asserted, and the loop settled into a relaxation oscillation at the falling trip. The hysteresis segment is now the top one, where its switch's kick lands on a node held by the rail and dies in nanoseconds.
+**Hysteresis switch kicked the base.** With the hysteresis segment in the middle of the string, its switch's gate swing coupled into the high-impedance string. At slow_cold the base rose by 6 mV each time lockout was asserted, and the loop settled into a relaxation oscillation at the falling trip. The hysteresis segment is the top one, where its switch's kick lands on a node held by the rail and dies in nanoseconds.
 
-**Chatter at the trip.** Near balance `cmp` moves slowly, and the ripple moved it back across the output stage's 21 mV window before the hysteresis took hold. The first stage now sinks about three times more while released (MN1W, MN1E), which opens a window of a few hundred mV on `cmp`. The hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond and the core's short wrong-way swing after a fast base step cannot undo the decision.
+**Chatter at the trip.** Near balance `cmp` moves slowly, and the ripple moved it back across the output stage's 21 mV window before the hysteresis took hold. In commit 0b95d41 the first stage sinks about three times more while released (MN1W, MN1E), which opens a window of a few hundred mV on `cmp`, and the hysteresis switch is driven at about 0.1 uA, so the base moves over a microsecond and the core's short wrong-way swing after a fast base step cannot undo the decision. Commit 8cbdb0f replaced the window with the decision hold.
 
-**Symmetric level-shifter latch.** With VDDC absent both latch inputs are off, so the cross-coupled pair rose with the rail in a perfectly balanced state, and the solver stopped where it resolved. The latch now has a stronger MLP1 and a keeper on `q` (MQD), so it powers up with `q` low and still has no static current.
+**Symmetric level-shifter latch.** With VDDC absent both latch inputs are off, so the cross-coupled pair rose with the rail in a perfectly balanced state, and the solver stopped where it resolved. The latch has a stronger MLP1 and a keeper on `q` (MQD), so it powers up with `q` low and still has no static current.
 
-**Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` now gates every shifter. A later fix puts VDDC itself into each shifter's output gate under a pull-up that draws current only in test mode (see DR2).
+**Weak pull for a lost VDDC.** A long NMOS pull on the latch output, meant to define it when VDDC is lost, drew 7.4 uA while the output was high and could not flip the latch once VDDC was gone. It was removed, and `test_en` gates every shifter. Commit 31155af puts VDDC itself into each shifter's output gate under a pull-up that draws current only in test mode (see DR2).
 
-**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. The second cut adds `cshunt=1e-16` (see the failures met in the second cut). Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current.
+**Remaining solver stops at regenerative edges.** Even with the circuit fixes above, some runs stopped with "timestep too small" at a flip, seemingly at random between corners and mismatch seeds (5 of the first 30 mismatch samples). Raising gmin to 1e-10 made them pass but moved the trip by 22 mV, because it loads every junction of the 160 HBTs, so it was rejected. Backward Euler integration (`maxord=1`) with `reltol=1e-4` and `trtol=1` completed every failing case with results within 0.1 mV of each other, and is the setting of every bench. Each node also carries `rshunt=1e12`. The npn13G2 units run with self-heating off (`selft=0`), because at 30 nA a unit warms by far under 1 mK and the thermal node stalls the solver at low current. In the second cut `cshunt=1e-16` was added by commit 414d21c, dropped by commit 12bd8d4 and restored by commit 2a13c45, and the benches that co-simulate the engine run under `maxord=2`.
 
-**Trim straps as stiff nodes.** A strap through 1 kohm into a bare gate made a picosecond node that stopped the solver. The top level now carries 20 fF of estimated wire load on every input port.
+**Trim straps as stiff nodes.** A strap through 1 kohm into a bare gate made a picosecond node that stopped the solver. The top level carries 20 fF of estimated wire load on every input port.
 
-**Engine clock set the time step.** With the 10 MHz clock as an analog source through a kit buffer, the search alone ran for more than 18 CPU minutes, because every clock edge set the time step of the whole macro. The clock is now a digital oscillator inside the co-simulation, and it reaches no analog block. The engine's dac bridges also give 1 ns edges, because 200 ps edges into the kit buffers stopped the solver at a code change.
+**Engine clock set the time step.** With the 10 MHz clock as an analog source through a kit buffer, the search alone ran for more than 18 CPU minutes, because every clock edge set the time step of the whole macro. The clock is a digital oscillator inside the co-simulation, and it reaches no analog block. The engine's dac bridges give 1 ns edges, because 200 ps edges into the kit buffers stopped the solver at a code change.
 
-**Search check failed at slow_cold.** The engine re-measured the final code after a rejected code above it. Near balance the core gives about 1.7 nA per mV at the base, so `cmp` took more than 16 us to climb from its clamp level to the output stage's threshold, and the check read the final code as low and set `fail` (slow_cold process at 27 C, where the rail sat within a few mV of the code-16 search trip). The check now waits 64 us for each of its two codes, while the search keeps 16 us a bit. A faster core (more current, less capacitance on `cmp`) would shrink the window of parts that need the longer check.
+**Search check failed at slow_cold.** The engine re-measured the final code after a rejected code above it. Near balance the core gives about 1.7 nA per mV at the base, so `cmp` took more than 16 us to climb from its clamp level to the output stage's threshold, and the check read the final code as low and set `fail` (slow_cold process at 27 C, where the rail sat within a few mV of the code-16 search trip). The check of commit 0b95d41 waits 64 us for each of its two codes, while the search keeps 16 us a bit. A faster core (more current, less capacitance on `cmp`) would shrink the window of parts that need the longer check, and commit 8cbdb0f made the core faster and replaced the check (see Faster core and Robust check).
 
-**Benches that ignored the corner's rail.** The `trip` and `ramp` decks first ran fixed ramps that never used `{vdd}`, which the sign-off tool refuses. The `trip` bench now powers up to the corner's rail before its slow fall and rise, and the `ramp` bench goes on to the corner's rail after each ramp and hold and checks that `rst_n` releases, so a dead output can no longer pass the ramp rows.
+**Benches that ignored the corner's rail.** The `trip` and `ramp` decks first ran fixed ramps that never used `{vdd}`, which the sign-off tool refuses. Since commit f4524a3 the `trip` bench powers up to the corner's rail before its slow fall and rise, and the `ramp` bench goes on to the corner's rail after each ramp and hold and checks that `rst_n` releases, so a dead output can no longer pass the ramp rows.
 
-**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. Since the default sink was cut to a few nA, that case releases `rst_n`, and it stays in the deck as a listed miss. In the whole macro `valid` rises at 1.98 V or more, where the divider already holds the base above 0.7 V and the core conducts, so below VB* Q1 should pull `cmp` down with far more than a few nA. That current was not measured on its own, but the `ramp` and `cycle` benches, which cover those rails, pass at every corner.
+**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. With the default sink at a few nA that case releases `rst_n`, and since commit f4524a3 it stays in the deck as a listed miss (`output_stage_dead_core`). In the whole macro `valid` rises at 1.98 V or more, where the divider already holds the base above 0.7 V and the core conducts, so below VB* Q1 should pull `cmp` down with far more than a few nA. That current was not measured on its own, but the `ramp` and `cycle` benches, which cover those rails, pass at every corner. Commit d38dd66 sizes the sink at ten times the 3.2 nA that a dead core's mirror leaks into `cmp` at fast_hot, by its schematic comment. No run of that change is recorded here, and the listed miss stays in `signoff/pending`.
 
-**Search result read as code 0.** The first `system` deck compared the scode levels with `0.5*vcore` in its control block, where the `.param vcore` is not a vector, so every bit read low and the burned code was 0. The deck now measures VDDC itself and compares with half of it.
+**Search result read as code 0.** The first `system` deck compared the scode levels with `0.5*vcore` in its control block, where the `.param vcore` is not a vector, so every bit read low and the burned code was 0. The deck measures VDDC itself and compares with half of it.
 
-**Co-simulation lost in a second transient.** The `system` deck first ran the search and the rail cycle as two transients with the code burned between them by `alter`. The second transient could not restart Icarus ("mismatched XSPICE/co-simulator input counts"), which the sign-off tool counts as an error. The deck is now one transient, and a tester stand-in (a flop and two switches for each strap) burns the code at 235 us.
+**Co-simulation lost in a second transient.** The `system` deck first ran the search and the rail cycle as two transients with the code burned between them by `alter`. The second transient could not restart Icarus ("mismatched XSPICE/co-simulator input counts"), which the sign-off tool counts as an error. The deck is one transient, and a tester stand-in (a flop and two switches for each strap) burns the code at 235 us.
 
-**Measures lost between plots.** The `ramp` and `lockout` decks printed figures that were measured in an earlier transient, after a later one had made a new plot current, so ngspice found no such vector. Each figure is now kept in a control variable when it is measured. In the first `lockout` deck, the two steps ran as separate transients re-armed by `alter` inside a loop, and the step from 3.6 V never asserted `rst_n`, while the same step run on its own did. The cause was not found. Both steps now run in one transient.
+**Measures lost between plots.** The `ramp` and `lockout` decks printed figures that were measured in an earlier transient, after a later one had made a new plot current, so ngspice found no such vector. Each figure is kept in a control variable when it is measured. In the first `lockout` deck the two steps ran as separate transients re-armed by `alter` inside a loop, and the step from 3.6 V never asserted `rst_n`, while the same step run on its own did. The cause was not found. Both steps run in one transient.
 
-**Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile now sets `PDK := ihp-sg13g2`.
+**Wrong kit in the environment.** The machine's shell sets `PDK=sky130A`, which the Makefile's `PDK ?=` did not override, so the kit's `.spiceinit` loaded sky130 OSDI paths. The Makefile sets `PDK := ihp-sg13g2`.
 
-**Supply detector window.** A first detector (an rppd tap into an NMOS with a long PMOS load) had a rising threshold from 1.86 to 2.86 V over the corners, with slow_cold above the 2.55 V budget, because the load current grows with the square of the rail. The present detector sets its current with R1 and trips where a PMOS Vsg plus an NMOS Vgs fits the rail, from 1.98 to 2.27 V over five corners in its block bench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines).
+**Supply detector window.** A first detector (an rppd tap into an NMOS with a long PMOS load) had a rising threshold from 1.86 to 2.86 V over the corners, with slow_cold above the 2.55 V budget, because the load current grows with the square of the rail. The detector of commit 0b95d41 sets its current with R1 and trips where a PMOS Vsg plus an NMOS Vgs fits the rail, from 1.98 to 2.27 V over five corners in its block bench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines).
 
 ## Second cut
 
-Running the first cut against cases that its benches did not hold showed six faults (F1 to F6 in the design review table). Three of them changed the architecture, and the changed plan was reviewed before it was built (C1 to C4). This section keeps the runs behind the fixes. Unless a line says otherwise, the core is its extracted layout and the other blocks are schematic.
+Running the first cut against cases that its benches did not hold showed six faults (F1 to F6 in the design review table). Three of them changed the architecture, and the changed plan was reviewed before it was built (C1 to C4). This section keeps the runs behind the fixes, which start with commit 8cbdb0f. Unless a line says otherwise, the core is its extracted layout and the other blocks are schematic.
 
 ### Decision hold
 
-The output stage now holds its decision in a latch after every change of `lock`. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. The pull-down of that inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The latch is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it. The window on `cmp` is gone, and the hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold. While the latch holds, two minimum-size pairs tie `sense`, the node between the first stage and the Schmitt inverter, to the held decision, so that the core's wrong-way swing cannot flip the Schmitt inverter behind the closed latch (see the solver stops below). The clamp is off whenever the latch is open, so it does not touch the decision itself.
+Since commit 8cbdb0f the output stage holds its decision in a latch after every change of `lock`, and the window on `cmp` is gone. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. It is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it.
 
-The `cycle` bench now counts every `rst_n` edge with `benches/edges.py`, which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
+Since commit cdaab34 the pull-down of the delay inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold.
+
+Commit fb0971e added a clamp that tied `sense`, the node between the first stage and the Schmitt inverter, to the held decision through two minimum-size pairs while the latch held, so that the core's wrong-way swing could not flip the Schmitt inverter behind the closed latch. Commit 736cb06 removed it (see Sense clamp removed), and the latch alone keeps such a flip from `rst_n`. Commit d38dd66 adds a PMOS (MPU) that holds `sense` at the rail while `valid` is low, so that the Schmitt inverter does not flip slowly in subthreshold during a power-up, and no run of it is recorded here.
+
+The `cycle` bench counts every `rst_n` edge with `benches/edges.py` (commit 8cbdb0f), which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
 
 ### Trim bench draws
 
-The search and every trip run of the `trim` bench share one device text, engine buffers included. `tests/test_trim_draws.py` runs both decks' devices with seed 2 and the kit's mismatch sections at 2.90 V on code 16 and reads `cmp`, the base, the emitter node and the mirror gate: the readings agree to every printed digit. The same devices without the engine buffers gave `cmp` at 2.618 V instead of 1.403 V, because another draw put that part on the other side of its balance.
+Since commit 8cbdb0f the search and every trip run of the `trim` bench share one device text, engine buffers included. `tests/test_trim_draws.py` runs both decks' devices with seed 2 and the kit's mismatch sections at 2.90 V on code 16 and reads `cmp`, the base, the emitter node and the mirror gate: the readings agree to every printed digit. The same devices without the engine buffers gave `cmp` at 2.618 V instead of 1.403 V, because another draw put that part on the other side of its balance.
 
 ### Robust check
 
-The engine now fails codes 0 and 31 at once, checks `flag` high at c-1 and low at c+2, and checks c = 30 at 29 only. Every wait is 16 us, so a search with its check takes 112 us. `make rtl-test` runs 880 searches, among them a comparator that is random, late or chattering within 2 mV of the search trip, swept from -170 to +170 mV in 1 mV steps: no check failed, and searches that ended one code away are printed. Run against the first cut's engine, the same test failed 8 of its 10 cases, and 69 of the 341 near-balance parts set `fail`.
+The engine of commit 8cbdb0f fails codes 0 and 31 at once, checks `flag` high at c-1 and low at c+2, and checks c = 30 at 29 only. Every wait is 16 us, so a search with its check takes 112 us. `make rtl-test` runs 880 searches, among them a comparator that is random, late or chattering within 2 mV of the search trip, swept from -170 to +170 mV in 1 mV steps. No check failed, and searches that ended one code away are printed. Run against the first cut's engine (commit 0e4e41b), the same test failed 8 of its 10 cases, and 69 of the 341 near-balance parts set `fail`.
 
 ### Faster core
 
-The core current is three times the first cut's: R1 is 16 units and R2 93 units of 1 um by 2.875 um, and RS1 and RS2 are 22 units of 1 um by 11.5 um each. Three times the current with R2/R1 kept at 6.25 made the trip drift by 47 mV from -40 to 125 C at tt in a DC balance sweep of the core behind the divider, with `cmp` held 0.9 V below the rail (design runs, schematic core with single resistors, not kept), because VB*'s zero-slope point moves with the current and the base current of the 160 units grows from 5.5 to 21.8 nA over the range. The same sweeps at tt, ss and ff gave these drifts for the candidate ratios, and 93 to 16 was chosen:
+Since commit 8cbdb0f the core current is three times the first cut's: R1 is 16 units and R2 93 units of 1 um by 2.875 um, and RS1 and RS2 are 22 units of 1 um by 11.5 um each. Three times the current with R2/R1 kept at 6.25 made the trip drift by 47 mV from -40 to 125 C at tt in a DC balance sweep of the core behind the divider, with `cmp` held 0.9 V below the rail (design runs, schematic core with single resistors, not kept), because VB*'s zero-slope point moves with the current and the base current of the 160 units grows from 5.5 to 21.8 nA over the range. The same sweeps at tt, ss and ff gave these drifts for the candidate ratios, and 93 to 16 was chosen:
 
 | R2/R1 units | tt | ss | ff |
 |---|---|---|---|
@@ -107,11 +113,11 @@ The core current is three times the first cut's: R1 is 16 units and R2 93 units 
 
 On 1 mV/us and 0.1 mV/us ramps without ripple at tt, code 16, the rising trip of the three-times core read 2.9052 and 2.9017 V (3.5 mV apart), against 2.8935 and 2.8872 V (6.3 mV) for the first cut (design runs, schematic, single resistors, divider re-ratioed for the higher VB*). Twice the current gave 4.6 mV.
 
-Each trim segment is now 2^i LSB plus the resistance of one closed switch (about 250 ohm, or 0.95 um of the 1 um rppd), so a carry that closes i switches and opens one still moves the trip by one LSB. Before that change the steps at tt read 11.4 mV for the LSB and 12.0, 12.7, 13.3 and 14.1 mV at the carries into bits 1 to 4 (design run of `signoff sim benches/runs/design.toml codesweep --corner tt`, which reads the base on every code in search mode and scales it to 2.90 V at code 16). After it, the same run gave steps from 11.92 to 12.20 mV, against the 14 mV bound of DR9.
+Since commit affb4d5 each trim segment is 2^i LSB plus the resistance of one closed switch (about 250 ohm, or 0.95 um of the 1 um rppd), so a carry that closes i switches and opens one still moves the trip by one LSB. Before that commit the steps at tt read 11.4 mV for the LSB and 12.0, 12.7, 13.3 and 14.1 mV at the carries into bits 1 to 4 (design run of `signoff sim benches/runs/design.toml codesweep --corner tt`, which reads the base on every code in search mode and scales it to 2.90 V at code 16). With it the same run gave steps from 11.92 to 12.20 mV, against the 14 mV bound of DR9.
 
 ### Trim centring
 
-With the half-LSB segment shorted during the search, as in the first cut, the `trim` bench read the trimmed trip at 27 C 11.5 mV above 2.90 V at tt and 12.1 mV above at slow_cold (design runs, extracted core). The cause given at the time, a decision on the rippled 1 mV/us ramp about 10 mV above the steady trip, was not backed by a recorded run; the slow-ramp records give 3.2 to 3.9 mV between 1 and 0.1 mV/us, and the ripple puts the decision on a crest, once for every 10 mV of rail. The segment is now shorted in mission and in the string during the search, which moves the code found half an LSB down. In the design run after that change (`signoff sim signoff/ouray_trip.toml trim --samples 0`, extracted core) the code found and the trimmed trips were:
+Before commit affb4d5 the half-LSB segment was shorted during the search, as in the first cut, and the `trim` bench read the trimmed trip at 27 C 11.5 mV above 2.90 V at tt and 12.1 mV above at slow_cold (design runs, extracted core). The cause given in commit affb4d5, a decision on the rippled 1 mV/us ramp about 10 mV above the steady trip, is backed by no recorded run. The slow-ramp records give 3.2 to 3.9 mV between 1 and 0.1 mV/us, and the ripple puts the decision on a crest, once for every 10 mV of rail (see Trimmed drift). Since commit affb4d5 the segment is shorted in mission and in the string during the search, which moves the code found half an LSB down. The design run recorded in that commit (`signoff sim signoff/ouray_trip.toml trim --samples 0`, extracted core) gave these codes and trimmed trips:
 
 | corner | code | 27 C | -40 C | 125 C | drift |
 |---|---|---|---|---|---|
@@ -119,29 +125,44 @@ With the half-LSB segment shorted during the search, as in the first cut, the `t
 | slow_cold | 14 | 2.9010 V | 2.9018 V | 2.9117 V | 10.7 mV |
 | fast_hot | 17 | 2.9021 V | 2.9114 V | 2.8923 V | 19.1 mV |
 
-The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move every drift by about +7 mV, which would trade it for about 18 mV at slow_cold, so the ratio stays.
+The stretch drift row misses at fast_hot by 4 mV. One R2 unit more would move every drift by about +7 mV, which would trade it for about 18 mV at slow_cold, so the ratio stayed (see Trimmed drift).
 
 ### Trimmed drift (stretch row)
 
-The trim sets a divider ratio at 27 C, which moves the trip's level but not its slope (DR3), so the drift over -40 to 125 C is the slope that the core and the divider leave at each corner. The stretch row asks for at most 15 mV at every corner; the clean-clone run of commit 8127434 read 1.67 mV at tt, 11.02 mV at slow_cold (rising towards 125 C) and 19.71 mV at fast_hot (falling towards 125 C). The trip is read on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple, where the decision falls on a ripple crest, once for every 10 mV of rail, so a reading moves in steps of about 10 mV and a drift reads near 0, 10 or 20 mV (the fast_hot readings 2.9119, 2.9017 and 2.8922 V lie one crest apart).
+The trim sets a divider ratio at 27 C, which moves the trip's level but not its slope (DR3), so the drift over -40 to 125 C is the slope that the core and the divider leave at each corner. The stretch row asks for at most 15 mV at every corner, and the clean-clone run of commit 8127434 read 1.67 mV at tt, 11.02 mV at slow_cold (rising towards 125 C) and 19.71 mV at fast_hot (falling towards 125 C). The trip is read on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple, where the decision falls on a ripple crest, once for every 10 mV of rail. A reading therefore moves in steps of about 10 mV and a drift reads near 0, 10 or 20 mV (the fast_hot readings 2.9119, 2.9017 and 2.8922 V lie one crest apart).
 
-Four attempts, each a design run of a copy, extracted core unless stated:
+Four attempts were made, each a design run in a copy of the project, extracted core unless stated. Commit 242d834 records attempts 1 to 3, commit 0a67ccb attempt 4 on the schematic core, and commits 537c303, 59a02da and 11ec7d9 attempt 4 drawn.
 
-1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table above). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
-2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded, design run not kept) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C; through the tap's source resistance, about 335 kohm at the nominal sheet resistance, a hand estimate puts the lift of the trip at 14, 21 and 8 mV over the range, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (with the `trim` bench under `maxord=2` of the note below) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
-3. That divider with R2 at 95 units (R2/R1 5.94; the layout script then drew R2 only with an odd count, so 94 could not be drawn). The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold and the 125 C trip run at fast_hot stopped with "timestep too small" (at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]` 2.7 and 2.6 us after the search started at tt and slow_cold, and at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release, at fast_hot), so each deck was rerun alone under `maxord=1`: codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
+1. Other R2/R1 ratios (47/8, 81/14 and 93/16, DC balance sweeps of the schematic core, the table under Faster core). The slopes at ss and ff lie about 34 mV apart for every ratio, so a ratio only trades one corner against the other, and 93/16 was kept.
+2. The divider at half its resistance: every rppd segment of the string at half its length (the switch's share of each trim segment kept at 0.95 um), and the `casc` capacitor at twice its area (36.8 um square) to keep its time constant. A DC sweep of the core and the divider at code 16 (core output unloaded, design run not kept) put the core's base current at 5 to 20 nA (tt), 8 to 32 nA (ss) and 3 to 13 nA (ff) over -40 to 125 C. Through the tap's source resistance, about 335 kohm at the nominal sheet resistance, a hand estimate puts the lift of the trip at 14, 21 and 8 mV, so the base current accounts for about 13 mV of the spread between ss and ff, and half the tap's resistance halves it. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` in the copy (`trim` bench under `maxord=2`) read 0.36 mV at slow_cold (code 14; 2.9022, 2.9022 and 2.9019 V at -40, 27 and 125 C) and 19.75 mV at fast_hot (code 16; 2.9019, 2.8921 and 2.8821 V). tt was not run. The divider would draw about 2 uA more.
+3. That divider with R2 at 95 units (R2/R1 5.94), since the layout script drew R2 only with an odd count until commit 537c303. The layout was redrawn and extracted in the copy, LVS not run. Under `maxord=2` the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.nh` and `xdut.xdivider.sel[3]`, 2.7 and 2.6 us after the search started, and the 125 C trip run at fast_hot at the Q1 unit `xdut.xcore.x365` at 173.0 us, 0.6 us after the release. Each deck rerun alone under `maxord=1` gave codes 13, 12 and 14 at tt, slow_cold and fast_hot, and trips of 2.8922, 2.8909 and 2.8899 V at tt (2.4 mV), 2.8911, 2.9019 and 2.9117 V at slow_cold (20.6 mV), and 2.8913, 2.8915 and 2.8921 V at fast_hot (0.8 mV), at -40, 27 and 125 C.
+4. That divider with R2 at 94 units (R2/R1 5.875), with the core as its schematic, because the layout script could not yet draw it (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). It found codes 14, 13 and 15 at tt, slow_cold and fast_hot, with trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release. Rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
 
-4. That divider with R2 at 94 units (R2/R1 5.875), which the layout script did not yet draw, so the core was first simulated as its schematic (`signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1 --schematic` in the copy, `trim` bench under `maxord=2`). Codes 14, 13 and 15 at tt, slow_cold and fast_hot; trips of 2.8923, 2.8923 and 2.8916 V at tt (0.7 mV), 2.8916, 2.9022 and 2.9008 V at slow_cold (10.6 mV), and 2.8915, 2.8922 and 2.8823 V at fast_hot (9.9 mV), at -40, 27 and 125 C. The 125 C trip run at tt stopped with "timestep too small" under `maxord=2` at the Q2 unit `xdut.xcore.xq2[31]`, 172.8 us in, after its release; rerun alone under `maxord=1` it completed, and so did the -40 and 27 C decks, within 0.05 mV of their `maxord=2` readings.
+The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV. Attempt 4 centres them and meets the stretch row at every corner on the schematic core and nominal devices.
 
-The two extra R2 units of attempt 3 moved the slopes at slow_cold and fast_hot by about +10 mV a unit, and the half-resistance divider shrank the spread between those two slopes from about 28 to about 20 mV, so attempt 4 centres them: it meets the stretch row at every corner, on the schematic core and on nominal devices. It is not built in this cut, for two reasons: the divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), and the design records of the divider (code sweep, slow-ramp hysteresis, crossings, mismatch), which a whole sign-off run and new records have to show; and the searches and trips of attempts 3 and 4 stopped the solver under `maxord=2` where the present circuit does not, which the `trim` bench now uses for its bridges. The drawn core of attempt 4 follows. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
+**Attempt 4 drawn.** Commit 537c303 lets the layout script draw an even R2 count, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the 93 units of commit 8127434 it draws the same core, and KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) gave these results:
 
-Towards attempt 4, the layout script now draws an even R2 count as well, with two central R2 units between the halves of R1 in place of one, which keeps both centroids at the middle of the row. With the present 93 units it draws the same core: KLayout's layout comparison of the GDS before and after the change found identical geometry. In a copy with attempt 4's sizes (R2 at 94 units, the divider at half its resistance) the drawn core passed DRC, LVS, extraction and the `core` bench at every corner (`signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`, which leaves out the lock, which the copy cannot reach, and the planted fault), and the project's LU.b and wide-metal script passed. With that extracted core the `trim` bench (`maxord=2`) met the stretch row at fast_hot, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C), while the searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. The half-resistance divider thus leaves a solver stop at the switches' gates to be found before attempt 4 can be built. Two copies of the stopped tt search deck were run alone: with a 50 ns maximum step, as the `system` bench uses, it completed (code 14, `done` high, `fail` low); under `maxord=1` ngspice ended with a segmentation fault (exit 139) at its first step, twice, as the heap overflow under that setting would explain, which bears out the `trim` bench's move to `maxord=2`. The slow_cold search completed with a 50 ns step as well (code 13). The trip decks of both codes were then run alone with the drawn core (`maxord=2`, the bench's 100 ns step): at tt 2.8914 V at -40 C and 2.8924 V at 125 C, while the 27 C deck stopped at 174.1 us, just after its release, at the Q1 unit `xdut.xcore.x236` and read 2.8913 V with a 50 ns step; at slow_cold 2.8881 V at -40 C and 2.9021 V at 27 C, while the 125 C deck stopped 4.7 us into its power-up at the same unit and read 2.8941 V with a 50 ns step. Drawn, attempt 4 thus drifts by 1.1 mV at tt, 14.0 mV at slow_cold and 10.11 mV at fast_hot, under the stretch row at every corner, but four of its nine decks needed a 50 ns step that the present circuit does not.
+- fast_hot met the stretch row, 10.11 mV (code 15; 2.8875, 2.8918 and 2.8817 V at -40, 27 and 125 C).
+- The searches at tt and slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]` and `sel[4]`, 117.7 and 118.1 us in, where the check changes the code. Run alone with a 50 ns maximum step, as the `system` bench uses, a copy of the tt search deck completed (code 14, `done` high, `fail` low), and so did the slow_cold search (code 13). Under `maxord=1` the tt copy ended with a segmentation fault (exit 139) at its first step, twice, as the heap overflow under that setting would explain.
+- The trip decks of both codes were run alone (`maxord=2`, the bench's 100 ns step). At tt they read 2.8914 V at -40 C and 2.8924 V at 125 C, and the 27 C deck stopped at 174.1 us, just after its release, at the Q1 unit `xdut.xcore.x236`, and read 2.8913 V with a 50 ns step. At slow_cold they read 2.8881 V at -40 C and 2.9021 V at 27 C, and the 125 C deck stopped 4.7 us into its power-up at the same unit and read 2.8941 V with a 50 ns step.
 
-The other rows of attempt 4 were run at tt only, in the same copy with the drawn core (`signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1`, and `signoff sim benches/runs/design.toml BENCH` for the records): supply current 15.46 uA against 13.15 uA now (limit 20 uA); lockout delay 1.17 us (1.41 us now); the `trip` bench at code 16 rising at 2.9222 V and falling at 2.7823 V, a hysteresis of 139.8 mV against 125.0 mV now (limit 90 to 150 mV); the slow-ramp record 117.6 mV of hysteresis at 0.1 mV/us and 4.01 mV between the two ramp rates (F4 bound 5 mV); the code sweep steps of 11.89 to 12.26 mV (DR9 bound 14 mV). The hysteresis on the bench ramp rose by 15 mV at tt while the slow-ramp hysteresis stayed where it was, so the `trip` bench was also run at the other corners: 139.0 mV at slow_cold (rising 2.9314 V, falling 2.7924 V) and 123.9 mV at fast_hot (2.8883 and 2.7644 V), against 138.9 and 129.7 mV now, inside the 90 to 150 mV row. No other corner of the other rows, no mismatch sample and no crossing was run.
+Drawn, attempt 4 drifts by 1.1 mV at tt, 14.0 mV at slow_cold and 10.11 mV at fast_hot, under the stretch row at every corner, but four of its nine decks needed a 50 ns step that the circuit of commit 8127434 does not. The solver stop at the switches' gates of the half-resistance divider has to be found before attempt 4 can be built.
+
+**Attempt 4's other rows.** These were run at tt only, in the same copy with the drawn core (`signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1`, and `signoff sim benches/runs/design.toml BENCH` for the records). The figures of the circuit of commit 8127434 are in brackets.
+
+- Supply current 15.46 uA (13.15 uA), limit 20 uA.
+- Lockout delay 1.17 us (1.41 us).
+- `trip` bench at code 16 rising at 2.9222 V and falling at 2.7823 V, a hysteresis of 139.8 mV (125.0 mV), limit 90 to 150 mV.
+- Slow-ramp record 117.6 mV of hysteresis at 0.1 mV/us and 4.01 mV between the two ramp rates (F4 bound 5 mV).
+- Code sweep steps of 11.89 to 12.26 mV (DR9 bound 14 mV).
+
+The bench-ramp hysteresis rose by 15 mV at tt while the slow-ramp hysteresis stayed where it was, so the `trip` bench was also run at the other corners. It read 139.0 mV at slow_cold (rising 2.9314 V, falling 2.7924 V) and 123.9 mV at fast_hot (2.8883 and 2.7644 V), against 138.9 and 129.7 mV on the circuit of commit 8127434, inside the 90 to 150 mV row. No other corner of the other rows, no mismatch sample and no crossing was run.
+
+**Why attempt 4 is not built.** The divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), and the divider's design records (code sweep, slow-ramp hysteresis, crossings, mismatch), which a whole sign-off run and new records have to show. The searches and trips of attempts 3 and 4 also stopped the solver under `maxord=2`, the `trim` bench's setting, where the circuit of commit 8127434 does not. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
 
 ### Records of the second cut
 
-These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16`, the core as its extracted layout unless a line says otherwise.
+These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16` (the setting of commit 6703750), the core as its extracted layout unless a line says otherwise.
 
 **Core balance (DR1).** `make runs`, schematic core at tt and 27 C, base through 330 kohm, `casc` at 0.74 of the rail:
 
@@ -150,9 +171,9 @@ These runs were made on the circuit of commit fb0971e with the default solver an
 | nominal core | 1.02477 V | 0.6009 V | 5.63 uA | 87.9 nA |
 | MP1 1 % wider | 1.02299 V | 0.6007 V | 5.61 uA | 87.6 nA |
 
-A 1 % wider mirror output device lowers VB* by 1.8 mV, about 5.0 mV at the rail through the divider ratio of 2.82 at code 16. Vbe2 now sits at 0.60 V, still below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted.
+A 1 % wider mirror output device lowers VB* by 1.8 mV, about 5.0 mV at the rail through the divider ratio of 2.82 at code 16. Vbe2 sits at 0.60 V, still below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted. The table was printed by `make runs` with the KLU solver of commit 414d21c, and a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
 
-**Crossings of the ranges.** `make crossings` runs the blocks that had no such run yet at the crossings: the core alone (`benches/runs/crossings.toml`, bench `core`, extracted core), the level shifters (bench `levels`) and the divider (bench `codesweep`). The corners are slow_cold_high (ss, 3.6 V, -40 C, resistors, capacitors and HBTs wcs), fast_hot_low (ff, 2.4 V, 125 C, bcs), slow_res_fast (ss MOS and wcs HBTs with bcs resistors and capacitors, 3.3 V, 27 C) and fast_res_slow (ff MOS and bcs HBTs with wcs resistors and capacitors, 3.3 V, 27 C).
+**Crossings of the ranges.** `make crossings` runs three blocks at the crossings: the core alone (`benches/runs/crossings.toml`, bench `core`, extracted core), the level shifters (bench `levels`) and the divider (bench `codesweep`). The corners are slow_cold_high (ss, 3.6 V, -40 C, resistors, capacitors and HBTs wcs), fast_hot_low (ff, 2.4 V, 125 C, bcs), slow_res_fast (ss MOS and wcs HBTs with bcs resistors and capacitors, 3.3 V, 27 C) and fast_res_slow (ff MOS and bcs HBTs with wcs resistors and capacitors, 3.3 V, 27 C).
 
 | corner | core errors | core decision, rising / falling rail | slowest level-shifter edge |
 |---|---|---|---|
@@ -172,13 +193,15 @@ The level shifters also gave 5.60 ns at slow_cold and 2.36 ns at fast_hot, all a
 | slow_cold | 2.7935 / 2.9125 V | 119.0 mV | 2.9164 V | 3.9 mV |
 | fast_hot | 2.7551 / 2.8704 V | 115.3 mV | 2.8736 V | 3.2 mV |
 
-tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0`). With that setting the slow_cold run first stopped at the lockout of its slow fall (see the solver stops below); its line comes from the same run on commit da218a6, where the drawn core is simulated with self-heating off (`signoff sim benches/runs/design.toml slowramp --corner slow_cold --samples 0`), and it agrees within 0.1 mV with a run before the sense clamp and `cshunt`. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
+tt and fast_hot come from `make runs` and `signoff sim benches/runs/design.toml slowramp --corner fast_hot --samples 0` with the default solver and `cshunt=1e-16`. With that setting the slow_cold run stopped at the lockout of its slow fall (see Sense clamp, and heap corruption under KLU). Its line comes from the same run on commit da218a6, which simulates the drawn core with self-heating off (`signoff sim benches/runs/design.toml slowramp --corner slow_cold --samples 0`), and agrees within 0.1 mV with a run on the circuit of commit cdaab34, before the sense clamp and `cshunt`. The hysteresis is centred on the specification's 120 mV within 5 mV at every corner, and the two ramp rates differ by at most 3.9 mV, within the 5 mV of F4.
 
-**Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt (run with the default solver and gmin, before `cshunt`; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, final setting), all under the 14 mV bound. The fast_res_slow sweep of that run was stopped unfinished to free the machine for the sign-off run; an earlier run of the same divider with gmin 1e-13 gave 11.81 to 12.19 mV there, and `signoff sim benches/runs/design.toml codesweep --corner fast_res_slow --samples 0 -j 1` on commit 194ad5f, with the final setting, gave 11.81 to 12.19 mV (largest 12.19 mV), so every crossing of the code sweep is now recorded.
+**Code sweep (DR9).** `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0` reads the base on every code in search mode and scales it to 2.90 V at code 16. Its steps ran from 11.92 to 12.20 mV at tt with the default solver and gmin and without `cshunt` (the steps that commit affb4d5 records; the sweep settles each code before it reads it). At the crossings the same sweep gave 11.40 to 12.77 mV at slow_cold_high, 11.86 to 12.47 mV at fast_hot_low and 11.69 to 12.83 mV at slow_res_fast (`make crossings`, default solver with `cshunt`), all under the 14 mV bound. The fast_res_slow sweep of that run was stopped unfinished to free the machine for a sign-off run. There a run of the same divider with gmin 1e-13, whose commit was not recorded, gave 11.81 to 12.19 mV, and `signoff sim benches/runs/design.toml codesweep --corner fast_res_slow --samples 0 -j 1` on commit 194ad5f, default solver with `cshunt`, gave 11.81 to 12.19 mV (largest 12.19 mV), so every crossing of the code sweep is recorded.
 
-**Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). The run before the sense clamp and `cshunt` had read -0.14 and -3.0 mV.
+**Ripple pair (DR6).** `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` runs the `trip` bench's ramp with its 20 mVpp of 100 kHz ripple and then without it. It read a rising trip of 2.8997 V with the ripple and 2.9000 V without, a shift of -0.32 mV against the 10 mV ripple term of the trip budget, and a falling trip of 2.7725 V against 2.7755 V (-3.0 mV). A run on the circuit of commit cdaab34, before the sense clamp and `cshunt`, had read -0.14 and -3.0 mV.
 
-**Mismatch (DR3).** `make mismatch JOBS=4` on a clean clone of commit 5be34fd (started 2026-12-25 22:58, finished 2026-12-26 01:31; it calls `signoff sim benches/runs/design.toml trim --corner tt --samples 30 -j 4`, extracted core, the sign-off solver setting) trimmed each of the 30 mismatch samples with the engine at tt, 27 C and 2.90 V, and read its rising trip on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple at 27, -40 and 125 C. Every sample completed: no search set `fail`, no run stopped, and no search log holds a "time reversal". The commits after 5be34fd change the level shifters (the VDDC gate of DR2) and the `system` and `cycle` benches; the nominal part at tt read the same code and the same three trips on commit 31155af. The VDDC gate adds devices to every level shifter, and a mismatch draw depends on the order of the instances (F2), so the 30 samples of the present circuit need not be the draws recorded here; the untrimmed sigma over the same 30 seeds read 18.6 mV in the clean-clone runs both before (commit 0e439dd) and after the change (commit 2b3f1fb), which suggests that the core's draws did not move but does not show it, and `make mismatch` was not repeated.
+**Mismatch (DR3).** `make mismatch JOBS=4` on a clean clone of commit 5be34fd (started 2026-12-25 22:58, finished 2026-12-26 01:31) calls `signoff sim benches/runs/design.toml trim --corner tt --samples 30 -j 4` (extracted core, the sign-off solver setting). It trimmed each of the 30 mismatch samples with the engine at tt, 27 C and 2.90 V, and read its rising trip on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple at 27, -40 and 125 C. Every sample completed: no search set `fail`, no run stopped, and no search log holds a "time reversal".
+
+The commits after 5be34fd change the level shifters (the VDDC gate of commit 31155af, DR2) and the `system` and `cycle` benches, and the nominal part at tt read the same code and the same three trips on commit 31155af. The VDDC gate adds devices to every level shifter, and a mismatch draw depends on the order of the instances (F2), so the 30 samples of a circuit with the gate need not be the draws recorded here. The untrimmed sigma over the same 30 seeds read 18.6 mV in the clean-clone runs both before (commit 0e439dd) and after the change (commit 2b3f1fb), which suggests that the core's draws did not move but does not show it. `make mismatch` was not repeated.
 
 | sample | code: 27 / -40 / 125 C, drift |
 |---|---|
@@ -214,9 +237,9 @@ tt and fast_hot come from the runs with the default solver and `cshunt=1e-16` (`
 | 29 | 15: 2.9023 / 2.9021 / 2.9021 V, 0.21 mV |
 | 30 | 15: 2.9021 / 2.9022 / 2.8913 V, 10.86 mV |
 
-The codes found run from 11 to 18. Every reading lies between 2.8751 V (sample 22 at 125 C) and 2.9123 V (sample 5 at 125 C and sample 19 at -40 C), inside the 2.86 to 2.94 V of the trimmed-trip row, as the run's `trimmed_mismatch` row printed. At 27 C the readings lie between 2.8863 and 2.9023 V, with a mean of 2.8973 V: 22 of the 30 lie within 10 mV of 2.90 V and the other 8 lie 10.6 to 13.7 mV below it. They cluster near 2.889 to 2.892 V and near 2.901 to 2.902 V, because on this ramp the decision falls on a crest of the ripple, which comes once for every 10 mV of rail. The drift over -40 to 125 C runs from 0.08 to 32.07 mV; 8 of the 30 samples exceed the stretch goal's 15 mV, the largest being samples 2 (32.07 mV) and 5 (31.84 mV), which is the PTAT residual that DR3 foresaw, read through the same 10 mV steps of the ripple.
+The codes found run from 11 to 18. Every reading lies between 2.8751 V (sample 22 at 125 C) and 2.9123 V (sample 5 at 125 C and sample 19 at -40 C), inside the 2.86 to 2.94 V of the trimmed-trip row, as the run's `trimmed_mismatch` row printed. At 27 C the readings lie between 2.8863 and 2.9023 V, with a mean of 2.8973 V. 22 of the 30 lie within 10 mV of 2.90 V and the other 8 lie 10.6 to 13.7 mV below it, clustered near 2.889 to 2.892 V and near 2.901 to 2.902 V by the ripple crests. The drift over -40 to 125 C runs from 0.08 to 32.07 mV, and 8 of the 30 samples exceed the stretch goal's 15 mV, the largest being samples 2 (32.07 mV) and 5 (31.84 mV). This is the PTAT residual that DR3 foresaw, read through the same 10 mV steps.
 
-**Earlier partial mismatch runs.** Before the run above, no run of `make mismatch` had completed. Two more runs were made in this cut and stopped when the circuit changed under them. The first (commit da218a6, self-heating off, sense clamp, `cshunt`) finished samples 1 to 17 but 6; the second (commit 12bd8d4, without `cshunt`) finished samples 1 to 4 and 7 before it was stopped. Both agree within 0.2 mV wherever both finished, and both show the wrong-way swing's stops that the casc filter has since removed. "stop" marks a run that ended with a solver stop, which the bench counts as a failure of the sample.
+**Partial mismatch runs of commits da218a6 and 12bd8d4.** Before the run above no `make mismatch` had completed. The run on commit da218a6 (self-heating off, sense clamp, `cshunt`) finished samples 1 to 17 but 6, and the run on commit 12bd8d4 (without `cshunt`) finished samples 1 to 4 and 7, and both were stopped when the circuit changed under them. They agree within 0.2 mV wherever both finished, and both show the wrong-way swing's stops that the casc filter of commit 0e439dd removed. "stop" marks a run that ended with a solver stop, which the bench counts as a failure of the sample.
 
 | sample | commit da218a6: code, 27 / -40 / 125 C, drift | commit 12bd8d4: code, 27 / -40 / 125 C |
 |---|---|---|
@@ -239,7 +262,9 @@ The codes found run from 11 to 18. Every reading lies between 2.8751 V (sample 2
 | 16 | 16: 2.9007 / 2.9006 / 2.9023 V, 1.71 mV | not reached |
 | 17 | 15: 2.9022 / 2.9023 / 2.9024 V, 0.17 mV | not reached |
 
-Every finished sample lies between 2.881 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row. The drifts cluster near 0 to 2, 10 and 20 mV: on the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the stretch row's 15 mV is missed by samples whose three readings land on different cycles. The runs of the earlier cut, on the circuit before the sense clamp, follow.
+Every finished sample lies between 2.881 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row. The drifts cluster near 0 to 2, 10 and 20 mV, and the stretch row's 15 mV is missed by samples whose three readings land on different ripple cycles.
+
+**Partial mismatch runs on the circuit of commit cdaab34.** These two runs, recorded in commit 4752f98, were made before the sense clamp of commit fb0971e and differ only in the solver setting: gmin 1e-13, or `cshunt=1e-16` under the default solver.
 
 | sample | gmin 1e-13: code, 27 / -40 / 125 C | `cshunt=1e-16`: code, 27 / -40 / 125 C |
 |---|---|---|
@@ -256,79 +281,123 @@ Every finished sample lies between 2.881 and 2.912 V, inside the 2.86 to 2.94 V 
 | 10 | 14: 2.8921 / 2.8923 / 2.8919 V | not reached |
 | 11 | 13: 2.8920 / 2.8919 / 2.9015 V | not reached |
 
-Every completed sample lies between 2.876 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row, but samples 2, 4 and 5 drift by 19 to 36 mV over temperature, above the 15 mV of the stretch row. Sample 5 at -40 C reads 2.8760 V under one setting and 2.8913 V under the other: on the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, about 10 mV apart, so a small numerical difference can move a reading by that much. Sample 1 found code 15 under one setting and 14 under the other, since its rail lay near a code boundary during the search.
+Every completed sample lies between 2.876 and 2.912 V, inside the 2.86 to 2.94 V of the trimmed-trip row, but samples 2, 4 and 5 drift by 19 to 36 mV over temperature, above the 15 mV of the stretch row. Sample 5 at -40 C reads 2.8760 V under one setting and 2.8913 V under the other, one ripple cycle apart, so a small numerical difference can move a reading by about 10 mV. Sample 1 found code 15 under one setting and 14 under the other, since its rail lay near a code boundary during the search.
 
 ### Failures met in the second cut
 
-The figures in this part come from design runs at the corner named, with the circuit as it stood at the time.
+The figures in this part come from design runs at the corner named. Each note names the commit that made its fix and, where it is known, the commit of its run. A run whose commit is not given was not recorded.
 
-**Unresolved hysteresis driver stopped the solver.** With the starved `hyst_n` driver replaced by a plain inverter, the 0.5 mV/us fall at slow_cold stopped with "timestep too small" at the base at the lockout edge (schematic core). The driver was then starved again at four times the timer's current, about 0.4 uA, which completed every corner and still settled the base within the hold; the next note brought it back to about 0.1 uA.
+**Unresolved hysteresis driver stopped the solver.** With the starved `hyst_n` driver replaced by a plain inverter, the 0.5 mV/us fall at slow_cold stopped with "timestep too small" at the base at the lockout edge (schematic core). The driver of commit 8cbdb0f is starved again, at four times the timer's current (about 0.4 uA), which completed every corner and still settled the base within the hold. Commit cdaab34 brought it to about 0.1 uA (see Fast hysteresis driver stopped the solver under mismatch).
 
-**Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. The timer's pull-down was made a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stayed near 0.5 us. The same fall then gave one edge at every corner.
+**Hold too short after a lockout.** With one timer current both ways (about 0.5 us of hold, circuit of commit 8cbdb0f), the 0.5 mV/us fall of the `cycle` bench gave a second lockout edge at tt and at fast_hot: `rst_n` fell at 2.7823 V, rose 0.53 us later and fell again 0.2 us after that (extracted core). The kick of the base falling outlasted the hold. Commit affb4d5 made the timer's pull-down a third of its pull-up, so the hold after a lockout is about 1.5 us, while the hold after a release, which delays a following lockout, stayed near 0.5 us. The same fall then gave one edge at every corner.
 
-**Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA, mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver back at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. The driver is now about 0.1 uA. So that the base still settles inside the hold, the timer's pull-up was starved further (MPS2 0.6 um wide), which makes the hold after a release about 0.8 us, and its pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
+**Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop looks like a numerical accident at very low current rather than a circuit fault, so the solver setting of every bench was kept. Commit affb4d5 gave the `cycle` bench's first transient a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner. Commit 31155af returned that step to 100 ns (see Cycle bench stop at slow_cold).
 
-**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA, runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. With the default gmin of 1e-12 the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`. Other settings moved the stops about without removing them: with gmin 1e-13 the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh` and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`; with `cshunt=1e-16` (0.1 fF from every node to ground) the 27 C run of sample 1 and the -40 C run of sample 6 stopped. Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`. Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings. 0.1 fF is far below the wiring capacitance of any drawn net. That setting only moved the stops again: the next `make mismatch` run stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release. The cause was then taken to be the event itself: behind the closed latch the core's wrong-way swing flips the Schmitt inverter, a real extra transition after every release near balance that only the latch keeps from `rst_n`. The output stage now clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under the final solver setting or the one before it (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, and their trips differ by at most 0.2 mV from the same decks completed without the clamp under one of those two settings. In the first clean-clone sign-off run with the clamp, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under the KLU solver, which these decks had not shown with the default solver. Every bench therefore keeps the default Sparse solver with `cshunt=1e-16`, the setting under which two of the four clamp runs above had been made. The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750), and the `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs`). What the stops share is the step of the base while the hysteresis switch turns on or off; where they land moves with every change of solver setting or circuit. That reading was wrong; the next note gives the cause.
+**Measures lost between plots in the lockout step after a release.** The lockout step after a release first used `let` vectors made in an earlier transient, which a later `tran` hides. In commit 8cbdb0f the deck keeps every number that it carries across a `tran` in a control variable.
 
-**Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not. Copies of the failing decks' netlists then settled it: with `selft=0` added to the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV; the `trip` bench's mismatch sample 8 at tt (the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV). Neither printed the NaN line. Every sign-off and design configuration now simulates the project's netlist of the drawn core (`extracted` in the configurations): Magic's extraction from `signoff extract layout/extract.toml`, with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in the stops, so the hysteresis driver, the hold and the sense clamp stay as they are. `cshunt=1e-16` did not survive the cause being found. With it and the self-heating off, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and rerun alone the same deck stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver; that change is not made, because it would move the step past the decision hold. Every configuration and deck was then run without `cshunt` (commit 12bd8d4), which the next two notes undo.
+**Power-down not counted.** The first edge count ignored every sample below 1.5 V of rail, so a power-down, where `rst_n` follows the collapsing rail, was not counted as a fall. In commit 8cbdb0f a fall is counted when `rst_n` drops below 30 % of 1.5 V while the rail is low.
 
-**Sense clamp removed.** Without `cshunt`, the next `make mismatch` (commit 12bd8d4) stopped in the search runs of samples 5 and 6 (at `xdut.xcore.x235` and at `vcore#branch`), and the core deck of the `model` bench stopped at tt 1.15 us after its release step, at `xcore.x235`; with `cshunt` the same core deck completed. That deck has no divider, so no base step from the hysteresis switch, and its stop falls where the decision hold ends and the sense clamp lets go of `sense`. In copies of the four decks (the -40 C trip run and the search runs of samples 5 and 6, and the model's core deck) with the clamp's two devices on `sense` removed, all completed, with `cshunt` and without it, eight runs of eight; the -40 C trip of sample 6 read 2.8913 V, within 0.1 mV of the run with the clamp, and the core deck's release delay 0.615 us against 0.628 us. The clamp had been added against stops that the dummies' NaN most likely caused, and its own switching of `sense` kicks `cmp` through MP1 while the core sits near balance. It is removed. The latch still holds the decision through the hold, so a flip of the Schmitt inverter behind it never reaches `rst_n`, which the `cycle` bench's edge count checks at every corner.
+**Default goal.** The layout make rules were first included ahead of `all`, so a bare `make` built the layout only. In commit 8cbdb0f the include follows `all`.
 
-**Shunt restored, and what the remaining stops are.** With the clamp removed and without `cshunt`, the first clean-clone CI run (commit f99c853) stopped in the -40 C trip run of the `trim` bench at tt, 173.6 us in, at `xdut.xdivider.sel[4]`, and the model records' core deck at slow_cold stopped 3.7 us after its lockout step, at `vdd` (`make model-codes`). Rerun alone, each stop repeated; each deck completed with `cshunt=1e-16` (2.8916 V, and 0.606 us of lockout delay) and with `gmin=1e-11` instead (2.8900 V), while `gmin=1e-11` with `cshunt` stopped the trip deck again at 174.2 us. With `cshunt` and without the clamp, every deck that has stopped in this cut now completes (the two above, the four of the previous note, the slow_cold `trip` deck and sample 8 of the `trip` bench), so `cshunt=1e-16` is back in every configuration (commit 2a13c45). The waveform of the stopped trip deck shows what the remaining stops share: 0.27 us after the release `hyst_n` reaches MSH's threshold, the base rises 16 mV in about 0.1 us, `cmp` swings 190 mV the wrong way, `sense` rises through the Schmitt inverter's threshold, and ngspice stops just as `raw` starts to flip behind the closed latch (`held` and `rst_n` stay high). The flip never reaches `rst_n`, but it is a real transition inside the output stage on every release near balance, and the solver fails on it only under some settings. The wrong-way swing of the core on a base step is the circuit cause, and a base step slow or shaped enough that `cmp` stays on the right side of the first stage's threshold is the fix that this cut leaves open (`solver_stops`).
+**Fast hysteresis driver stopped the solver under mismatch.** With the `hyst_n` driver at about 0.4 uA (circuit of commit affb4d5), mismatch sample 4 at tt stopped with "timestep too small" at an HBT unit right after its release in the -40 C trip run of the `trim` bench (`make mismatch`, extracted core), in every rerun. The same run completed with the driver at about 0.1 uA (MPS3 1 um wide, MNS3 0.5 um by 2 um), and also with `maxord=2`. Commit cdaab34 sets the driver to about 0.1 uA. So that the base still settles inside the hold, it starves the timer's pull-up further (MPS2 0.6 um wide), for about 0.8 us of hold after a release, while the pull-down (MNS2 0.5 um by 6 um) keeps about 1.5 us after a lockout.
 
-**Wrong-way swing traced to the casc tap, and filtered.** The second clean-clone CI run, with `cshunt` and without the clamp (commit 2a13c45), stopped in the 27 C trip run of the `trim` bench at tt, 173.5 us in, at the Q1 unit `xdut.xcore.x235`, so the shunt only moved the stops once more. Copies of that deck located the swing. With 0.5 pF or 1 pF added on `base` the base rose four to ten times more slowly, yet `cmp` still fell 0.17 V, to 1.97 V, and the Schmitt inverter flipped behind the latch, because the dip came while `hyst_n` crossed MSH's threshold and before the base had moved. MSH's edge steps `nh`, and with it the `casc` tap as well as the base. The cascodes' sources follow `casc` at once, so MC1 draws the charge for the collectors of Q1's 128 units from `cmp`, while MC2 charges only Q2's 32, and `cmp` dips. With 1 pF added on `casc` (an ideal capacitor in the copy) `cmp` stayed at or above its level at the release for the 3 us that followed (2.149 V), `sense` stayed below 0.75 V, `raw` never flipped and the deck completed, with a rising trip of 2.8912 V against 2.8919 V read before the stop; 3 pF gave 2.8884 V. The divider now holds a 1.02 pF MIM capacitor (CC, 26 um square) from `casc` to VSS, about 0.33 us behind the tap's 330 kohm. `casc` only biases the cascodes, so a slow tap costs little in the trip, but it slows the lockout from a high rail: on the `lockout` bench at slow_cold the step from 3.6 V now takes 1.66 us against 0.93 us before, because `casc` stays near the fallen rail for a few tenths of a microsecond and the cascodes lose their headroom (the step from 3.0 V took 1.21 us, the step after a release 0.62 us). The same capacitor in the divider gave, at tt, a trimmed trip of 2.8907 V at code 15 with 1.67 mV of drift and no stop (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0`), and at slow_cold a `trip` bench reading of 2.9213 V rising and 138.9 mV of hysteresis.
+**Solver stops after a release.** With the `hyst_n` driver at about 0.1 uA (circuit of commit cdaab34), runs failed within the first microsecond after a release, while the hysteresis switch shorts the top segment of the divider and, behind the closed latch, the core's wrong-way swing flips the Schmitt trigger (extracted core). The waveforms of two failing decks show the stop at that flip, with `sense` at 1.75 and 1.83 V and `raw` starting to fall, in one of them 0.29 us after `rst_n` rose. Each setting tried moved the stops without removing them:
 
-**Clean-clone run with the casc filter.** The CI run of commit 0e439dd met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped before), and `ouray_core` passed. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant; with `gmin=1e-11` added, or without `cshunt`, it ran past it, and the system deck ran past its stop with `gmin=1e-11`. No setting has yet carried every deck, so the stops stay listed under their rows and as `solver_stops`, and the setting is unchanged. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row.
+- With the default gmin of 1e-12, the 125 C trip run of the `trim` bench at tt (nominal part, code 15, in `make mismatch`) gained no simulated time for 15 minutes from 172.44 us, and the 0.5 mV/us fall and rise of the `cycle` bench at slow_cold stopped with "timestep too small" at `xdut.xdivider.sel[3]`.
+- With gmin 1e-13, the -40 C trip run of mismatch sample 1 stopped at `xdut.xdivider.nh`, and the 1 mV/us rise of `slowramp` at slow_cold at `vdd`.
+- With `cshunt=1e-16` (0.1 fF from every node to ground), the 27 C run of sample 1 and the -40 C run of sample 6 stopped.
+- Rerun alone, the 125 C deck also failed with `maxord=2`, a 50 ns maximum step, `reltol=2e-4` and `itl4=100`.
 
-**Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Each strap is now a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors: code 15 found and burned, and a trimmed rising trip of 2.8911 V on the final rise. Its log holds no "time reversal" from the engine's shim. At that time the deck judged `rst_n` only by its level at fixed times (see the review note below).
+Five failing decks (the 27 C and -40 C runs of sample 1, the -40 C run of sample 6, the 125 C nominal run, and the `slowramp` deck at slow_cold) were then run together under each candidate setting. With the KLU matrix solver and `cshunt=1e-16` all five completed, and they did again with `cshunt=2e-16` and with gmin 1e-13 added (15 of 15 runs), while KLU alone failed the 27 C run of sample 1 at the same instant as the default solver. The trips of the five decks agreed within 0.2 mV across the three settings, and 0.1 fF is far below the wiring capacitance of any drawn net, so commit 414d21c runs every bench with KLU and `cshunt=1e-16`. That setting only moved the stops again: `make mismatch` on it stopped in the same way in the 27 C run of the nominal part and the -40 C run of sample 2, at `xdut.xdivider.sel[4]` about 0.28 us after the release.
 
-**Cycle bench stop at slow_cold.** The stop of the `cycle` bench at slow_cold (82.91 us, at the Q1 unit `xdut.xcore.x235`) repeated in a design run of commit 5be34fd. The saved nodes show nothing abrupt there: the release came at 82.23 us with the rail at 3.0 V, `hyst_n` was falling through 1.2 V at the starved driver's pace, the base rising 30 mV over 0.7 us, and that unit sat at 0.68 V of base-emitter voltage with its collector 0.23 V above its base, far from saturation. Four changes were tried on copies of the deck: `gmin=1e-11` completed the whole deck (0 level errors, 2.06 us of release); `reltol=2e-4` written after `reltol=1e-4` on the same option line stopped at the same instant (whether ngspice took the second value was not checked), while `reltol=2e-4` in place of `reltol=1e-4` and a maximum step of 100 ns in the first transient each carried that transient past the stop (decks cut at 85 us). The first transient now steps at most 100 ns again, a setting of this bench alone, which leaves the solver setting of every bench unchanged. With it, `signoff sim signoff/ouray_trip.toml cycle --corner C --samples 0 -j 1` completed at tt, slow_cold and fast_hot (extracted core): 0 errors, the expected `rst_n` edges in each of the four waveforms, and a longest release of 0.99, 2.05 and 0.76 us. The 200 ns step had been chosen to shorten the bench after a stop at tt with the resistor unit chains of the schematic core (a note below).
+**Sense clamp, and heap corruption under KLU.** After the stops under the setting of commit 414d21c, the flip behind the closed latch was taken for the cause, as a real extra transition of the Schmitt inverter after every release near balance that only the latch keeps from `rst_n`. Commit fb0971e clamps `sense` to the held decision while the latch holds. With that clamp in copies of the failing decks' netlists, the four decks that had stopped under KLU with `cshunt` or under `cshunt` alone (the 27 C runs of the nominal part and of sample 1, the -40 C runs of samples 2 and 6) all completed, with trips at most 0.2 mV from the same decks completed without the clamp under one of those two settings.
 
-**Heap overflow under `maxord=1` with the engine's bridges.** With the VDDC gate in the level shifters, the `system` deck crashed ngspice with signal 11 at its first transient step, in each of three runs with other first and maximum steps and in one with `method=trap`. Under valgrind the same deck before the change, which had completed, showed the cause: four writes of 8 bytes just past the end of a state vector at the first step. A deck of one `adc_bridge` and a source (`tests/cases/ngspice_bridge_maxord1.sp`) shows an invalid write past a block of 8 bytes under `gear maxord=1` and none under `maxord=2`, and the `cycle` deck, which has no XSPICE model, showed none. So ngspice 45 overruns the heap for each bridge under `maxord=1`, and whether that crashes depends on what lies beyond the block; the engine bench's crash under `maxord=1` (pending item `cosim_maxord_crash`) was most likely the same fault, though that deck was not run under valgrind. The `system` deck now sets `maxord=2` for itself, as the engine bench does. With a 100 ns maximum step it then stopped with "timestep too small" at 241.3 us, in the power-down (Q1 unit `xdut.xcore.x235`); with `gmin=1e-11` added it stopped at 617.2 us; with `reltol=2e-4` or a 50 ns maximum step it completed with 0 errors, code 15 and a trimmed trip of 2.8912 V (copies of the deck, extracted core, tt). The deck keeps the project's `reltol` and steps at most 50 ns. The `trim` bench's search deck shows the same invalid writes under valgrind and still runs under `maxord=1`; its nominal part at tt gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C both before and after the VDDC gate (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0 -j 1` on commit 31155af, and the nominal part of `make mismatch` on commit 5be34fd).
+In the clean-clone sign-off run of commit fb0971e, two trip runs of the `trim` bench (slow_cold at -40 C and fast_hot at 27 C) ended with ngspice aborting on "corrupted size vs. prev_size", a heap corruption, near the end of the transient under KLU, which these decks had not shown with the default solver. Commit 6703750 therefore returns every bench to the default Sparse solver with `cshunt=1e-16`, the setting of two of the four clamp runs above.
 
-**Base-load fault at slow_cold.** On commit 31155af with the planted base-load typo applied to a copy, `signoff sim signoff/ouray_trip.toml model --corner slow_cold --samples 0 -j 1` completed and missed the `model_trip` row as the fault intends: the model read 2.9162 V and the transistors 2.9442 V, -28.01 mV against the 10 mV row. Its stop in the clean-clone run of commit 0e439dd is not repeated there, so the pending row for the fault and the `solver_stops` item are removed, and the clean-clone run decides.
+The clamp did not end the stops. With it and that setting, the `trip` bench's mismatch sample 8 at tt stopped 19.36 us into its 20 us power-up, about 1.8 us after the rail passed the trip, at the npn13G2 unit `xdut.xcore.x235` (clean-clone sign-off run of commit 6703750). The `slowramp` deck at slow_cold stopped at 725 us, at the lockout of its 0.1 mV/us fall, at the unit `xdut.xcore.x394` (`make runs` on the circuit of commit fb0971e with the setting of commit 6703750). Since where they landed moved with every change of solver setting or circuit, the stops were read as sharing the step of the base while the hysteresis switch turns on or off. That reading was wrong (see Cause of the solver stops: the dummy ring's thermal nodes), and commit 736cb06 removed the clamp (see Sense clamp removed).
 
-**Clean-clone run of commit 2b3f1fb.** `bash .ci/run` on a clean clone of commit 2b3f1fb (started 2026-12-26 01:21, about 85 minutes, partly beside the end of `make mismatch` and `make plots`) ended with `SIGNOFF PASS` for both configurations: the macro's 16 rows met at every corner that they name with no solver stop, its three planted faults caught (the base-load fault among them), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. The figures match the run of commit 0e439dd wherever both gave one, to the last printed digit except the fast_hot drift (19.71 against 19.70 mV), and add those that it lacked: the `system` bench at tt gave 0 errors (code 15, trimmed trip 2.8912 V), and the `cycle` bench at slow_cold 0 errors and a longest release of 2.05 us. The trimmed drift at fast_hot is the stretch row's only miss.
+**Review of commits cdaab34 to 9ff8f0c.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points, which commit 9ff8f0c records.
 
-**Review of this session's diff: `system` bench judged by levels and by silent measures.** Reading the diff from commit 5be34fd found two faults in the `system` bench. It judged `rst_n` by its level at four chosen times, so an extra pulse between them would pass; and each level was read with `meas ... find at=`, which fails and keeps the variable's old value if the transient ends early, so a short run could pass its level checks on stale values. The deck now writes `rst_n` and the rail, announces the edges that it expects (four rises and three falls: the release at power-up on the strapped code 0, the fall when the search raises `force`, the release when it ends, then the power cycle and the slow fall and rise), and `benches/edges.py`, which the `cycle` bench already uses, adds every missing or extra edge to its errors. It also checks first that the transient reached its end. The five straps are now one subcircuit, written once. `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` on the working tree after commit 977d4b6 (extracted core) gave 0 level errors, 4 rises and 3 falls as expected, code 15 and a trimmed trip of 2.8912 V, the same as before; the run with the five straps written out gave the same figures. This change came after the clean-clone run of commit 2b3f1fb, and no clean-clone run has covered it.
+- The solver option string was written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind. One shared place would serve.
+- The clamp's comments said that its minimum devices outpull MP1 and MN1's 0.4 uA. No run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. Commit 736cb06 removed the clamp.
+- `cshunt=1e-16` was a fix at the solver's depth for a stop whose cause was taken to lie in the circuit (the base step), which is why the stops only moved. It was to stay until the base step was reworked.
+- The core balance figures were printed under KLU (see Core balance (DR1)).
 
-**Clean-clone run of commit 8127434.** `bash .ci/run` on a clean clone of commit 8127434 (started 2026-12-26 04:34 UTC, ended 05:50, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: the macro's 16 rows met at every corner that they name with no solver stop (the `spec` check took 3909 s), its three planted faults caught (505 s), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Every figure equals that of the run of commit 2b3f1fb to the last printed digit. The `system` bench counted 4 rises and 3 falls of `rst_n`, as it expects, and 0 errors, with code 15 and a trimmed trip of 2.8912 V, so the edge count now stands in a clean-clone run.
+**Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check. The planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 (commit 8cbdb0f) had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. Commit 9376995 plants an exponent slip instead, which makes RB a hundred times too short, and the same run on a patched copy read 64.57 uA. The design is unchanged.
 
-**Trim bench under `maxord=2`, its trips in turn.** The `trim` bench's decks hold the engine's XSPICE bridges (the trip decks too, since every deck of the bench shares one netlist for the mismatch draws), and ran under the project's `maxord=1`, where ngspice 45 writes past a state vector for every bridge (`tests/cases/ngspice_bridge_maxord1.sp`). They now set `maxord=2` themselves, as the engine and `system` benches do; an option places no instance, so the draw order of F2 holds. The three trip temperatures now run one after the other, so that the bench holds one core like every other bench of the sign-off run (before, `make mismatch JOBS=4` started up to twelve ngspice processes). A "time reversal" from Icarus's shim now voids the search, as it voids an engine bench search, and the `system` bench's edge count fails on one in its log. With these changes `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C at tt; code 14 and 2.8994, 2.9023 and 2.9104 V at slow_cold; code 17 and 2.9016, 2.9120 and 2.8922 V at fast_hot: within 0.1 mV of the clean-clone run of commit 8127434 at every reading, with no stop and no time reversal. At tt the search took 2.3 minutes and each trip deck about 1.2 minutes, against about 12 and 4 minutes under `maxord=1` in a design run of the previous session, which ran beside other work.
+**Cause of the solver stops: the dummy ring's thermal nodes.** The run log of the `trip` bench at slow_cold (commit 9376995, `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0`) prints "The temperature limiting function received NaN" before its stop, and the same line stands in the operating point of every run with the extracted core, passing or not. The schematic gives every npn13G2 `selft=0`, but the extraction cannot carry that parameter, so every unit of the drawn core, the 56 dummies of the ring included, ran with the kit's default self-heating network. A one-device deck shows the source: an npn13G2 with its base at its emitter, as every dummy is, sends NaN into ngspice's temperature limiting at the operating point whatever its collector, while one with 0.3 V across its base and emitter does not.
 
-**Two drift measures that failed.** Before the attempts above, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff: most likely because with nothing on `cmp` the crossing of half the rail is not the output stage's decision, which was not checked further. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench itself, which takes a few minutes a corner under `maxord=2`.
+Copies of the failing decks' netlists confirmed it, and none of them printed the NaN line. With `selft=0` on the 56 dummies only, the slow_cold `trip` deck completed (rising trip 2.9221 V, hysteresis 139.7 mV), and with it on all 216 units it gave the same figures within 0.01 mV. The `trip` bench's mismatch sample 8 at tt (from the clean-clone run of commit 4752f98) completed with `selft=0` on all units (2.9116 V, 126.8 mV).
 
-**One pattern for a void co-simulation.** The time-reversal check was first written three times, in the engine bench's failure pattern, in a pattern of the `trim` bench's own and in the edge count. The words now stand once in `benches/simulate.py`; the engine bench builds its failure pattern from them, the `trim` bench judges its search with the engine bench's pattern, and the edge count reads them too. The engine bench's pattern is unchanged; the `trim` search now also fails on a line that starts with "error" in any case or holds "failed!", and none of the six clean search logs of this session's runs at tt, slow_cold and fast_hot holds either.
+Since commit da218a6 every sign-off and design configuration simulates the project's netlist of the drawn core (`extracted` in the configurations), Magic's extraction from `signoff extract layout/extract.toml` with `selft=0` added to every npn13G2 as in the schematic (`make layout`). The sign-off run still extracts the GDS itself for LVS and checks that this netlist matches the schematic and holds Magic's capacitance. At about 90 nA a unit warms by under 1 mK, so the setting moves no figure. With it the `trip` bench at slow_cold completed under the sign-off configuration (rising trip 2.9221 V, falling 2.7824 V, hysteresis 139.7 mV). The base step had no part in these stops, so commit da218a6 kept the hysteresis driver, the hold and the sense clamp (commit 736cb06 later removed the clamp).
 
-**Engine path lowered by ngspice.** A design run in a copy of the project under `/tmp/w/attA` failed its search with "Unable to open input file": ngspice lowers the case of a model's `sim_args`, so the harness's absolute path to the compiled engine named `/tmp/w/atta`. The engine bench already linked the engine into its run folder; the `trim` bench and `make block` now do the same, so a project path with capitals works. The sign-off tool links the engine for the `system` deck itself.
+`cshunt` did not survive the cause being found. With self-heating off and `cshunt=1e-16`, `make mismatch` (commit da218a6) still stopped in the -40 C trip run of sample 6 at 174.3 us, just after its release, at the Q1 unit `xdut.xcore.x235`, and the same deck rerun alone stopped at the same instant three times out of three. Without `cshunt` that deck completed (2.8912 V), and so did the three other decks that had stopped (the slow_cold `trip` deck, 2.9221 V and 139.7 mV; sample 8 of the `trip` bench, 2.9116 V and 126.8 mV; the slow_cold `slowramp` deck, 119.0 mV), each within 0.1 mV of its figures with `cshunt`. A copy of the sample 6 deck with 220 fF on `hyst_n`, which slows the base step about tenfold, also completed with `cshunt`, so the base step still bears on the solver. That change is not made, because it would move the step past the decision hold. Commit 12bd8d4 drops `cshunt` from every configuration and deck, and commit 2a13c45 restores it (see Shunt restored, and what the remaining stops are).
 
-**CI time.** The clean-clone run of commit 8127434 took 76 minutes, 65 of them in the `spec` check and 8 in the planted faults. The sign-off tool starts the benches roughly in the order of the rows that read them: the 31 `trip` runs, the `trim` bench and then `lockout` (19 minutes a corner), `ramp`, `idle`, `system` and `model` all finished by 05:26, while the `cycle` bench, which the `function` and `startup` rows read, started at 05:11 and ran 29 minutes a corner, alone at the end. It simulates 1.31 ms with 100 ns steps, a 10 ms power-up with 1 us steps, and 670 us and 370 us of slow ramps with 100 ns steps, of the whole macro with the extracted core. A copy of its tt deck from a design run of the previous session, under `maxord=2`, which made the `trim` bench three to five times faster, stopped with "timestep too small" 61.6 us in, at the Q1 unit `xdut.xcore.x235` as the dip to 2.6 V began, so that setting was not taken; the 200 ns step tried in the previous cut stopped at slow_cold (the note on the cycle bench stop above). The 30-minute aim is listed as `ci_time`.
+**Sense clamp removed.** Without `cshunt` (commit 12bd8d4), `make mismatch` stopped in the search runs of samples 5 and 6 (at `xdut.xcore.x235` and at `vcore#branch`), and the core deck of the `model` bench stopped at tt 1.15 us after its release step, at `xcore.x235`, a deck that completed with `cshunt`. That deck has no divider, so no base step from the hysteresis switch, and its stop falls where the decision hold ends and the sense clamp lets go of `sense`. In copies of the four decks (the -40 C trip run and the search runs of samples 5 and 6, and the model's core deck) with the clamp's two devices on `sense` removed, all completed, with `cshunt` and without it, eight runs of eight. The -40 C trip of sample 6 read 2.8913 V, within 0.1 mV of the run with the clamp, and the core deck's release delay 0.615 us against 0.628 us. The clamp had been added against stops that the dummies' NaN most likely caused, and its own switching of `sense` kicks `cmp` through MP1 while the core sits near balance. Commit 736cb06 removes it. The latch still holds the decision through the hold, so a flip of the Schmitt inverter behind it never reaches `rst_n`, which the `cycle` bench's edge count checks at every corner.
 
-**Clean-clone run of commit 537c303.** `bash .ci/run` on a clean clone of commit 537c303 (started 2026-12-26 06:16 UTC, ended 07:27, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: 16 of 16 rows met with no solver stop (`spec` 3584 s), 3 of 3 planted faults caught (522 s), the core clean, and 149 tests passed. With the `trim` bench under `maxord=2` it read the same codes as before and 2.8907, 2.9104 and 2.9120 V, with drifts of 1.69, 11.01 and 19.76 mV, at tt, slow_cold and fast_hot; every other figure equals the run of commit 8127434. The `system` bench counted 4 rises and 3 falls, and the `cycle` bench the expected edges in each of its four waveforms at every corner. The `cycle` bench started about 30 minutes into the `spec` check this time and ended it, so the run took 71 minutes.
+**Shunt restored, and what the remaining stops are.** With the clamp removed and without `cshunt`, the clean-clone CI run of commit f99c853 stopped in the -40 C trip run of the `trim` bench at tt, 173.6 us in, at `xdut.xdivider.sel[4]`, and the model records' core deck at slow_cold stopped 3.7 us after its lockout step, at `vdd` (`make model-codes`). Rerun alone, each stop repeated. Each deck completed with `cshunt=1e-16` (2.8916 V, and 0.606 us of lockout delay) and with `gmin=1e-11` instead (2.8900 V), while `gmin=1e-11` with `cshunt` stopped the trip deck again at 174.2 us. With `cshunt` and without the clamp every deck that had stopped completed (the two above, the four of Sense clamp removed, the slow_cold `trip` deck and sample 8 of the `trip` bench), so commit 2a13c45 puts `cshunt=1e-16` back in every configuration.
 
-**Review of this session's changes.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points; the rest of the helpers' new scripts were run, not read line by line. The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm. Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently. The engine bench reads the code and flags once after `done`, which judges the result and not the path; a glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges. The solver option string is now in eight places (the plot configuration added one), `straps` is written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines; one shared place would serve each. `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth: the second is a modelling choice written beside the netlist rule, the first stays only because no setting has carried every deck, and the remaining stops' circuit cause is not found. The datasheet's plots and its slow-ramp and code-sweep rows come from earlier circuits, which it states.
+The waveform of the stopped trip deck shows what the remaining stops share. 0.27 us after the release `hyst_n` reaches MSH's threshold, the base rises 16 mV in about 0.1 us, `cmp` swings 190 mV the wrong way, `sense` rises through the Schmitt inverter's threshold, and ngspice stops just as `raw` starts to flip behind the closed latch (`held` and `rst_n` stay high). The flip never reaches `rst_n`, but it is a real transition inside the output stage on every release near balance, and the solver fails on it only under some settings. Commit 935188f named the core's wrong-way swing on a base step as the circuit cause and left the fix open (`solver_stops`): a base step slow or shaped enough that `cmp` stays on the right side of the first stage's threshold. The next note traces the swing, and commit 0e439dd filters it.
 
-**Planted bias fault no longer caught.** The clean-clone CI run of commit 9ff8f0c failed its `faults` check: the planted bug that drew the output stage's bias resistor RB ten times too short raised the supply current at tt from 13.15 to 19.83 uA (`signoff sim signoff/ouray_trip.toml idle --corner tt` on a patched copy), under the row's 20 uA. The tenfold bias adds only about 6.7 uA, and the faster core of F4 had already raised the fault-free current from 8.0 to 13.15 uA, so the planted bug sat 0.2 uA inside the row. The bug is now an exponent slip that makes RB a hundred times too short; the same run on a patched copy read 64.57 uA. The design is unchanged.
+**Wrong-way swing traced to the casc tap, and filtered.** The clean-clone CI run of commit 2a13c45, with `cshunt` and without the clamp, stopped in the 27 C trip run of the `trim` bench at tt, 173.5 us in, at the Q1 unit `xdut.xcore.x235`, so the shunt only moved the stops once more. Copies of that deck located the swing. With 0.5 pF or 1 pF added on `base` the base rose four to ten times more slowly, yet `cmp` still fell 0.17 V, to 1.97 V, and the Schmitt inverter flipped behind the latch, because the dip came while `hyst_n` crossed MSH's threshold and before the base had moved. MSH's edge steps `nh`, and with it the `casc` tap as well as the base. The cascodes' sources follow `casc` at once, so MC1 draws the charge for the collectors of Q1's 128 units from `cmp`, while MC2 charges only Q2's 32, and `cmp` dips. With 1 pF added on `casc` (an ideal capacitor in the copy) `cmp` stayed at or above its level at the release for the 3 us that followed (2.149 V), `sense` stayed below 0.75 V, `raw` never flipped and the deck completed, with a rising trip of 2.8912 V against 2.8919 V read before the stop. 3 pF gave 2.8884 V.
 
-**Review of the second cut's last changes.** Reading the diff from commit cdaab34 (the output stage schematic, the Makefile, the three configurations, the core balance deck, the trim draws test, the pending list, these notes, the design review and the README) found these open points. The solver option string is now written in seven places (the two sign-off configurations, the design and crossings configurations, the core balance deck, the VDDC-loss run in the Makefile and the trim draws test), so a change to one can leave another behind; one shared place would serve. The clamp's comments say that its minimum devices outpull MP1 and MN1's 0.4 uA; no run measured the clamp's margin on its own, only the trips of the four clamp runs, which did not move. `cshunt=1e-16` is a fix at the solver's depth for a stop whose cause lies in the circuit (the base step), which is why the stops only moved; it stays until the base step is reworked. The core balance figures above were printed by a `make runs` with the KLU solver; a DC run with the default solver printed the same digits (VB* 1.024769 V, 5.628 uA).
+Commit 0e439dd puts a 1.02 pF MIM capacitor (CC, 26 um square) in the divider from `casc` to VSS, about 0.33 us behind the tap's 330 kohm. `casc` only biases the cascodes, so a slow tap costs little in the trip, but it slows the lockout from a high rail. On the `lockout` bench at slow_cold the step from 3.6 V takes 1.66 us against 0.93 us without the capacitor, because `casc` stays near the fallen rail for a few tenths of a microsecond and the cascodes lose their headroom (the step from 3.0 V took 1.21 us, the step after a release 0.62 us). With the capacitor, `signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0` gave a trimmed trip of 2.8907 V at code 15 with 1.67 mV of drift and no stop, and at slow_cold the `trip` bench read 2.9213 V rising and 138.9 mV of hysteresis.
 
-**Solver stops with the resistor unit chains.** With R1, R2 and RS as unit chains, the first transient of the `cycle` bench stopped at tt with "timestep too small" at a Q2 unit at 471 us, where the 1 ms power-up passes 0.82 V and nothing in the circuit switches (schematic core). With single resistors of the same lengths the same deck completed, and so did the chain deck with any one of these solver changes: the maximum step doubled to 200 ns, `reltol=2e-4`, `maxord=2`, `rshunt=1e11` or `gmin=1e-13`. `trtol=7` stopped at 121 us instead. The stop therefore looks like a numerical accident at very low current rather than a circuit fault. The solver setting of every bench is unchanged. The `cycle` bench's first transient now runs with a 200 ns maximum step, which its 100 kHz ripple allows, to shorten the bench, and with the extracted core it completed at every corner.
+**Clean-clone run of commit 0e439dd.** The CI run met every row that gave a value, the untrimmed sigma among them (18.6 mV over 30 samples, where sample 8 had stopped in the clean-clone runs of commits 6703750 and 4752f98), and `ouray_core` passed. The lockout delay rose with the filter to 1.41, 1.66 and 1.18 us at tt, slow_cold and fast_hot, within the 2 us row. Three runs still stopped with "timestep too small": the `cycle` bench at slow_cold 1.9 us after the rail came back from its dip to 2.6 V (a release, at the Q1 unit `xdut.xcore.x235`), the `system` bench at tt 5 ns after `test_en` fell at 235 us (at `vdd`), and the planted base-load fault's transistor ramp at slow_cold, so that fault erred instead of failing. Rerun alone, the cycle deck stopped at the same instant, and it ran past it with `gmin=1e-11` added or without `cshunt`. The system deck ran past its stop with `gmin=1e-11`. No setting carried every deck, so the setting stayed and commit f2143df listed the stops under their rows and as `solver_stops`. The `system` stop went with commits 274a6c2 and a627277, the `cycle` stop with commit 31155af, and the base-load fault's stop did not recur (commit 2b3f1fb), as the notes below give.
 
-**Measures lost between plots, again.** The new lockout step after a release first used `let` vectors made in an earlier transient, which a later `tran` hides. The deck now keeps every number that it carries across a `tran` in a control variable.
+**Review of commits 9376995 to 5be34fd.** Reading the diff from commit 9376995 for `xschem/divider.sch`, `xschem/output_stage.sch`, `layout/layout.mk`, `layout/extract.toml` and the measures of `benches/model.py`, `benches/engine.py`, `benches/runs/model_codes.py` and `benches/runs/model_search.py` found these points, which commit 5be34fd records. The rest of the helpers' new scripts were run, not read line by line.
 
-**Power-down not counted.** The first edge count ignored every sample below 1.5 V of rail, so a power-down, where `rst_n` follows the collapsing rail, was not counted as a fall. A fall is now counted when `rst_n` drops below 30 % of 1.5 V while the rail is low.
+- The `casc` capacitor's comment (about 1 pF, about 0.3 us) matches its size (1.018 pF measured in an AC deck) and the tap's 330 kohm.
+- Every transient measure in the model bench is preset to -1 and checked before use, each meas of the records has its own name, and the engine bench voids a search on any "failed!" line, so none keeps an old value silently.
+- The engine bench reads the code and flags once after `done`, which judges the result and not the path. A glitch on `scode` during the search would pass it, and only the `system` and `cycle` benches count `rst_n` edges.
+- The solver option string was in eight places (the plot configuration added one), `straps` was written twice in different forms (two resistors a bit in the trim bench, one in the model bench), and the model records repeat the engine bench's harness lines. One shared place would serve each.
+- `cshunt=1e-16` and `selft=0` on the extracted core are fixes at the simulator's depth. The second is a modelling choice written beside the netlist rule. The first stayed only because no setting had carried every deck, and the remaining stops' circuit cause was not found.
+- The datasheet's plots and its slow-ramp and code-sweep rows came from circuits before the casc filter of commit 0e439dd, which it stated. Commit 0b3935c redrew the plots.
 
-**Default goal.** The layout make rules were first included ahead of `all`, so a bare `make` built the layout only. The include now follows `all`.
+**Tester straps as smooth conductances (`system` bench stop).** The `system` bench's stop 5 ns after `test_en` fell lay where its tester stand-in closed the trim straps: five pairs of ideal ngspice switches (1 kohm on, 1 Gohm off, threshold 0.5 V with 0.1 V of hysteresis) flipping within a step as the 2 ns bridge edges crossed their threshold, a bench artefact rather than a part of the macro. Commit 274a6c2 makes each strap a behavioural conductance that follows its bridge output smoothly, 1 nS open to 1 mS closed. With that change alone, at the sign-off setting and with the extracted core, `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` completed with 0 errors (code 15 found and burned, trimmed rising trip 2.8911 V on the final rise), and its log holds no "time reversal" from the engine's shim. That deck still judged `rst_n` only by its level at fixed times (see Review of commits 5be34fd to 8127434).
+
+**Cycle bench stop at slow_cold.** The stop of the `cycle` bench at slow_cold (82.91 us, at the Q1 unit `xdut.xcore.x235`) repeated in a design run of commit 5be34fd. The saved nodes show nothing abrupt there. The release came at 82.23 us with the rail at 3.0 V, `hyst_n` was falling through 1.2 V at the starved driver's pace, the base was rising 30 mV over 0.7 us, and that unit sat at 0.68 V of base-emitter voltage with its collector 0.23 V above its base, far from saturation. Four changes were tried on copies of the deck:
+
+- `gmin=1e-11` completed the whole deck (0 level errors, 2.06 us of release).
+- `reltol=2e-4` written after `reltol=1e-4` on the same option line stopped at the same instant (whether ngspice took the second value was not checked).
+- `reltol=2e-4` in place of `reltol=1e-4` carried the first transient past the stop (deck cut at 85 us).
+- A maximum step of 100 ns in the first transient also carried it past the stop (deck cut at 85 us).
+
+Commit 31155af steps the first transient at most 100 ns again, a setting of this bench alone, which leaves the solver setting of every bench unchanged. With it, `signoff sim signoff/ouray_trip.toml cycle --corner C --samples 0 -j 1` completed at tt, slow_cold and fast_hot (extracted core): 0 errors, the expected `rst_n` edges in each of the four waveforms, and a longest release of 0.99, 2.05 and 0.76 us. The 200 ns step had been set by commit affb4d5 to shorten the bench (see Solver stops with the resistor unit chains).
+
+**Heap overflow under `maxord=1` with the engine's bridges.** With the VDDC gate of commit 31155af in the level shifters, the `system` deck crashed ngspice with signal 11 at its first transient step, in each of three runs with other first and maximum steps and in one with `method=trap`. Under valgrind the same deck on the circuit of commit 274a6c2, which had completed, showed the cause: four writes of 8 bytes just past the end of a state vector at the first step. A deck of one `adc_bridge` and a source (`tests/cases/ngspice_bridge_maxord1.sp`) shows an invalid write past a block of 8 bytes under `gear maxord=1` and none under `maxord=2`, and the `cycle` deck, which has no XSPICE model, showed none. So ngspice 45 overruns the heap for each bridge under `maxord=1`, and whether that crashes depends on what lies beyond the block. The engine bench's crash under `maxord=1` (pending item `cosim_maxord_crash`) was most likely the same fault, though that deck was not run under valgrind.
+
+Commit a627277 makes the `system` deck set `maxord=2` for itself, as the engine bench does. With a 100 ns maximum step it then stopped with "timestep too small" at 241.3 us, in the power-down (Q1 unit `xdut.xcore.x235`), and with `gmin=1e-11` added at 617.2 us. With `reltol=2e-4` or a 50 ns maximum step it completed with 0 errors, code 15 and a trimmed trip of 2.8912 V (copies of the deck, extracted core, tt), and the deck keeps the project's `reltol` and steps at most 50 ns. The `trim` bench's search deck shows the same invalid writes under valgrind and ran under `maxord=1` until commit 242d834. Its nominal part at tt gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C both before and after the VDDC gate (`signoff sim signoff/ouray_trip.toml trim --corner tt --samples 0 -j 1` on commit 31155af, and the nominal part of `make mismatch` on commit 5be34fd).
+
+**Base-load fault at slow_cold.** On commit 31155af with the planted base-load typo applied to a copy, `signoff sim signoff/ouray_trip.toml model --corner slow_cold --samples 0 -j 1` completed and missed the `model_trip` row as the fault intends: the model read 2.9162 V and the transistors 2.9442 V, -28.01 mV against the 10 mV row. Its stop in the clean-clone run of commit 0e439dd did not repeat there, so commit 2b3f1fb removed the pending row for the fault and the `solver_stops` item and left the decision to the clean-clone run.
+
+**Clean-clone run of commit 2b3f1fb.** `bash .ci/run` (started 2026-12-26 01:21, about 85 minutes, partly beside the end of `make mismatch` and `make plots`) ended with `SIGNOFF PASS` for both configurations: the macro's 16 rows met at every corner that they name with no solver stop, its three planted faults caught (the base-load fault among them), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Wherever the run of commit 0e439dd gave a figure, this run matches it to the last printed digit, except the fast_hot drift (19.71 against 19.70 mV). It adds the `system` bench at tt, 0 errors (code 15, trimmed trip 2.8912 V), and the `cycle` bench at slow_cold, 0 errors and a longest release of 2.05 us. The trimmed drift at fast_hot is the stretch row's only miss.
+
+**Review of commits 5be34fd to 8127434: `system` bench judged by levels and by silent measures.** Reading the diff from commit 5be34fd found two faults in the `system` bench. It judged `rst_n` by its level at four chosen times, so an extra pulse between them would pass, and it read each level with `meas ... find at=`, which fails and keeps the variable's old value if the transient ends early, so a short run could pass its level checks on stale values. In commit 8127434 the deck writes `rst_n` and the rail, checks first that the transient reached its end, and announces the edges that it expects (four rises and three falls: the release at power-up on the strapped code 0, the fall when the search raises `force`, the release when it ends, then the power cycle and the slow fall and rise). `benches/edges.py`, as in the `cycle` bench, adds every missing or extra edge to its errors. The five straps are one subcircuit, written once. `signoff sim signoff/ouray_trip.toml system --corner tt --samples 0 -j 1` on the working tree after commit 977d4b6 (extracted core) gave 0 level errors, 4 rises and 3 falls as expected, code 15 and a trimmed trip of 2.8912 V, as in the clean-clone run of commit 2b3f1fb, and the run with the five straps written out gave the same figures. The clean-clone run of commit 8127434 is the first to cover this change.
+
+**Clean-clone run of commit 8127434.** `bash .ci/run` (started 2026-12-26 04:34 UTC, ended 05:50, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: the macro's 16 rows met at every corner that they name with no solver stop (`spec` 3909 s), its three planted faults caught (505 s), the core's DRC, LVS and `core` bench clean, and the 146 tests passed. Every figure equals that of the run of commit 2b3f1fb to the last printed digit. The `system` bench counted 4 rises and 3 falls of `rst_n`, as it expects, and 0 errors, with code 15 and a trimmed trip of 2.8912 V.
+
+**Trim bench under `maxord=2`, its trips in turn.** Every deck of the `trim` bench holds the engine's XSPICE bridges, the trip decks too, since the bench shares one netlist for the mismatch draws. They ran under the project's `maxord=1`, where ngspice 45 writes past a state vector for every bridge (`tests/cases/ngspice_bridge_maxord1.sp`). Since commit 242d834 they set `maxord=2` themselves, as the engine and `system` benches do, and an option places no instance, so the draw order of F2 holds. The three trip temperatures run one after the other, so that the bench holds one core like every other bench of the sign-off run (before that commit, `make mismatch JOBS=4` started up to twelve ngspice processes). A "time reversal" from Icarus's shim voids the search, as it voids an engine bench search, and the `system` bench's edge count fails on one in its log. `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` then gave code 15 and 2.8911, 2.8907 and 2.8924 V at 27, -40 and 125 C at tt, code 14 and 2.8994, 2.9023 and 2.9104 V at slow_cold, and code 17 and 2.9016, 2.9120 and 2.8922 V at fast_hot, each within 0.1 mV of the clean-clone run of commit 8127434, with no stop and no time reversal. At tt the search took 2.3 minutes and each trip deck about 1.2 minutes, against about 12 and 4 minutes under `maxord=1` in a design run whose commit was not recorded, which ran beside other work.
+
+**Engine path lowered by ngspice.** A design run in a copy of the project under `/tmp/w/attA` failed its search with "Unable to open input file". ngspice lowers the case of a model's `sim_args`, so the harness's absolute path to the compiled engine named `/tmp/w/atta`. The engine bench already linked the engine into its run folder, and since commit 242d834 the `trim` bench and `make block` do the same, so a project path with capitals works. The sign-off tool links the engine for the `system` deck itself.
+
+**CI time.** The clean-clone run of commit 8127434 took 76 minutes, 65 of them in the `spec` check and 8 in the planted faults. The sign-off tool starts the benches roughly in the order of the rows that read them. The 31 `trip` runs, the `trim` bench and then `lockout` (19 minutes a corner), `ramp`, `idle`, `system` and `model` all finished by 05:26, while the `cycle` bench, which the `function` and `startup` rows read, started at 05:11 and ran 29 minutes a corner, alone at the end. It simulates the whole macro with the extracted core for 1.31 ms with 100 ns steps, a 10 ms power-up with 1 us steps, and 670 us and 370 us of slow ramps with 100 ns steps. Under `maxord=2`, which made the `trim` bench three to five times faster, a copy of its tt deck from a design run whose commit was not recorded stopped with "timestep too small" 61.6 us in, at the Q1 unit `xdut.xcore.x235` as the dip to 2.6 V began, so that setting was not taken. The 200 ns step of commit affb4d5 stopped at slow_cold (see Cycle bench stop at slow_cold). The 30-minute aim is listed as `ci_time`.
+
+**Clean-clone run of commit 537c303.** `bash .ci/run` (started 2026-12-26 06:16 UTC, ended 07:27, partly beside design runs of one to four ngspice processes) ended with `SIGNOFF PASS` for both configurations and `CI_EXIT=0`: 16 of 16 rows met with no solver stop (`spec` 3584 s), 3 of 3 planted faults caught (522 s), the core clean, and 149 tests passed. With the `trim` bench under `maxord=2` it read the codes of the run of commit 8127434 and 2.8907, 2.9104 and 2.9120 V, with drifts of 1.69, 11.01 and 19.76 mV, at tt, slow_cold and fast_hot. Every other figure equals the run of commit 8127434. The `system` bench counted 4 rises and 3 falls, and the `cycle` bench the expected edges in each of its four waveforms at every corner. The `cycle` bench started about 30 minutes into the `spec` check and ended it, so the run took 71 minutes.
+
+**Two drift measures that failed.** Before the attempts of Trimmed drift, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff, most likely because with nothing on `cmp` the crossing of half the rail is not the output stage's decision, which was not checked further. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench, which takes a few minutes a corner under `maxord=2`.
+
+**One pattern for a void co-simulation.** The time-reversal check of commit 242d834 was written three times, in the engine bench's failure pattern, in a pattern of the `trim` bench's own and in the edge count. Commit 46f9f40 writes the words once in `benches/simulate.py`, and the engine bench builds its failure pattern from them (unchanged), the `trim` bench judges its search with that pattern, and the edge count reads them too. Since commit 46f9f40 the `trim` search also fails on a line that starts with "error" in any case or holds "failed!". None of the six clean search logs of the design runs at tt, slow_cold and fast_hot, whose commits were not recorded, holds either.
 
 ## Model records
 
-These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Every figure below is therefore the model's, with parameters from schematic blocks and the extracted core. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs), with the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed; neither met a solver stop or the unreadable line below.
+These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
 
-### Failures of earlier runs
+### Failures of the runs of commits 2f3acd7 and 54dc0b2
 
-These were met on the circuit before the sense clamp was removed (commits 2f3acd7 and 54dc0b2), whose records the tables below replace. Under the sign-off solver setting (`maxord=1`) the core deck of the block runs stopped at tt with "timestep too small" at the Q1 unit `xcore.x235`, 161.25 us into the deck, 0.6 us after the release step; the records of that circuit were therefore made partly under `maxord=2`, where the same deck then stopped at slow_cold.
+These were met on the circuit before the sense clamp was removed (commits 2f3acd7 and 54dc0b2), whose records the tables below replace. Under the sign-off solver setting (`maxord=1`) the core deck of the block runs stopped at tt with "timestep too small" at the Q1 unit `xcore.x235`, 161.25 us into the deck, 0.6 us after the release step. The records of that circuit were therefore made partly under `maxord=2`, where the same deck then stopped at slow_cold.
 
-Three of the eight tt runs of these benches and the `model` bench failed in the divider deck with "divider printed no lockout_13": the bench merges ngspice's standard error into its log, and a "Starting dynamic gmin stepping" note landed in the middle of that figure's line, so the figure could not be read. The failure is random, and the `model` bench shares it.
+Three of the eight tt runs of these benches and the `model` bench failed in the divider deck with "divider printed no lockout_13". The bench merged ngspice's standard error into its log, and a "Starting dynamic gmin stepping" note landed in the middle of that figure's line, so the figure could not be read. The failure is random, and the `model` bench shared it. Since commit 0bfeca2 the `model`, `engine` and `trim` benches read their figures from ngspice's standard output alone.
 
 ### Trips over every code
 
@@ -375,7 +444,7 @@ Each code is a separate model instance with its straps on the rail or ground, `f
 | slow_cold | 12.20 mV at code 16 | 12.12 mV at code 4 | 15, rising at 2.90325 V |
 | fast_hot | 12.22 mV at code 16 | 11.92 mV at code 1 | 18, rising at 2.89667 V |
 
-Every step lies between 11.9 and 12.3 mV, under the 14 mV bound of DR9, and the model's hysteresis is 114.6 mV at tt, 115.1 to 115.2 mV at slow_cold and 113.5 mV at fast_hot. Every trip lies within 0.06 mV of the record of the earlier circuit (tt there under `maxord=2`).
+Every step lies between 11.9 and 12.3 mV, under the 14 mV bound of DR9, and the model's hysteresis is 114.6 mV at tt, 115.1 to 115.2 mV at slow_cold and 113.5 mV at fast_hot. Every trip lies within 0.06 mV of the record made on commit 54dc0b2 (tt there under `maxord=2`).
 
 ### Search on a drifting rail
 
