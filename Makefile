@@ -73,7 +73,7 @@ block: netlist engine
 	  > build/blocks/$(BLOCK)/trim_engine.spice
 	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' benches/blocks/$(BLOCK).sp \
 	  > build/blocks/$(BLOCK)/deck.sp
-	cd build/blocks/$(BLOCK) && ngspice -b deck.sp | tee deck.log
+	cd build/blocks/$(BLOCK) && set -o pipefail && ngspice -b deck.sp | tee deck.log
 
 # Run every check of every configuration
 signoff: netlist engine layout model
@@ -127,14 +127,14 @@ runs: netlist engine layout
 	sed 's/^\(XMP1 .*\) w=16u /\1 w=16.16u /' build/netlist/bandgap_comparator.spice > build/runs/mirror/core.spice
 	grep -q 'XMP1 .* w=16.16u' build/runs/mirror/core.spice
 	for run in nominal mirror; do \
-	  cp benches/runs/core_balance.sp build/runs/$$run/; \
+	  cp benches/runs/core_balance.sp spice/options.spice build/runs/$$run/; \
 	  (cd build/runs/$$run && ngspice -b core_balance.sp > core_balance.log); \
 	  echo "== core balance, $$run"; grep -E '^(vb_star|vbe2|core_ua|per_unit_na) ' build/runs/$$run/core_balance.log; \
 	done
 	cd build/runs/vddc_loss && sed -e 's|\$$ROOT|$(CURDIR)|g' $(CURDIR)/benches/runs/vddc_loss.sp > deck.sp && \
 	  { cat $(CURDIR)/build/netlist/*.spice; echo '.lib cornerMOShv.lib mos_tt'; echo '.lib cornerMOSlv.lib mos_tt'; \
 	    echo '.lib cornerRES.lib res_typ'; echo '.lib cornerHBT.lib hbt_typ'; echo '.lib cornerCAP.lib cap_typ'; echo '.param vcore=1.2'; \
-	    echo '.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-16'; } > cells.spice && \
+	    echo '.include $(CURDIR)/spice/options.spice'; } > cells.spice && \
 	  sed -i '2i .include cells.spice' deck.sp && ngspice -b deck.sp > deck.log
 	@echo "== core supply removed during a search"; grep '^at ' build/runs/vddc_loss/deck.log
 	@echo "== trips on slow ramps and the code sweep"

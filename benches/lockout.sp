@@ -1,9 +1,20 @@
 Ouray-Trip lockout delay below the falling trip
 .include $ROOT/spice/ouray_trip.spice
 
-* Rail through 1 ohm, slow fall to find the falling trip
-Vramp src 0 PWL(0 0 10u {vdd} 40u {vdd} 240u 2.5)
+* Rail through 1 ohm, fall at 4 mV/us from 2.90 V to find the falling trip
+Vramp ramp 0 PWL(0 0 10u {vdd} 25u {vdd} 30u 2.9 80u 2.7)
 Rsource src VDD 1
+
+* Tester step after a release
+* Once armed, Bwait integrates 1 V/us while rst_n is high after 55 us, and the
+* rail steps to the level of Vlow when it passes 0.2 V, with a 100 ns edge, so
+* the step lands 0.2 us after the release while the decision hold runs.
+Varm arm 0 0
+Vlow low 0 0
+Vgate gate 0 PWL(0 0 55u 0 56u 1)
+Bwait 0 wait I=V(arm) * V(gate) * (0.5 + 0.5 * tanh((V(rst_n) - 0.5 * V(VDD)) / 20m)) * 1u
+Cwait wait 0 1p
+Bsrc src 0 V=V(ramp) + (V(low) - V(ramp)) * min(1, max(0, (V(wait) - 0.2) / 0.1))
 
 * Mission pins, code 16
 .include $ROOT/benches/mission_pins.spice
@@ -12,34 +23,39 @@ Rforce force 0 1k
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n)
+save v(vdd) v(rst_n) v(wait)
 
 * Measure the falling trip
-tran 100n 240u 0 100n
+tran 100n 80u 0 200n
 let half = v(rst_n) - 0.5*v(vdd)
 let t_down = -1
-meas tran t_down when half=0 fall=1 from=40u
+meas tran t_down when half=0 fall=1 from=30u
 if t_down < 0
   echo "error: rst_n never asserted on the slow fall"
   quit 1
 end
 meas tran fall_v find v(vdd) at=$&t_down
-meas tran v_start find v(vdd) at=35u
+meas tran v_start find v(vdd) at=20u
 let v_low = fall_v - 0.1
-let v_ramp = v_low + 0.17
+let v_ramp = v_low + 0.19
 let v_top = v_low + 0.27
 set fall = $&fall_v
-set start = $&v_start
-set low = $&v_low
-set ramp = $&v_ramp
-set top = $&v_top
 
-* Step 100 mV below it from the corner's rail, then from 3.6 V
-alter @vramp[pwl] = [ 0 0 10u $&v_start 40u $&v_start 40.1u $&v_low 55u $&v_low 56u 3.6 90u 3.6 90.1u $&v_low 105u $&v_low ]
-tran 20n 105u 0 50n
+* Step 100 mV below it from the corner's rail and from 3.6 V, then rise at
+* 1 mV/us until the release sets off the step after it
+alter @vlow[dc] = $&v_low
+alter @varm[dc] = 1
+alter @vramp[pwl] = [ 0 0 10u $&v_start 25u $&v_start 25.1u $&v_low 33u $&v_low 34u 3.6 46u 3.6 46.1u $&v_low 54u $&v_low 60u $&v_ramp 140u $&v_top ]
+tran 20n 120u 0 100n
 let half = v(rst_n) - 0.5*v(vdd)
 let delay_us = -1
-foreach t_step 40u 90u
+let t_after = -1
+meas tran t_after when v(wait)=0.2 rise=1
+if t_after < 0
+  echo "error: rst_n never released on the 1 mV/us rise"
+  quit 1
+end
+foreach t_step 25u 46u $&t_after
   meas tran high find half at=$t_step
   if high < 0
     echo "error: rst_n is not released before the step at $t_step"
@@ -56,39 +72,6 @@ foreach t_step 40u 90u
   if step_delay > delay_us
     let delay_us = step_delay
   end
-end
-
-* Release on a 1 mV/us rise, then step 0.2 us after the release, while the
-* decision hold still runs
-set worst = $&delay_us
-alter @vramp[pwl] = [ 0 0 10u $start 20u $start 30u $low 45u $ramp 145u $top ]
-tran 20n 145u 0 50n
-let half = v(rst_n) - 0.5*v(vdd)
-let t_release = -1
-meas tran t_release when half=0 rise=1 from=30u
-if t_release < 0
-  echo "error: rst_n never released on the 1 mV/us rise"
-  quit 1
-end
-let t_step = t_release + 0.2u
-let t_low = t_step + 0.1u
-let t_end = t_step + 20u
-let v_then = $ramp + (t_step - 45u) * 1000
-set step_at = $&t_step
-alter @vramp[pwl] = [ 0 0 10u $start 20u $start 30u $low 45u $ramp $&t_step $&v_then $&t_low $low $&t_end $low ]
-tran 20n $&t_end 0 50n
-let half = v(rst_n) - 0.5*v(vdd)
-let t_lock = -1
-meas tran t_lock when half=0 fall=1 from=$step_at
-if t_lock < 0
-  echo "error: rst_n never asserted after the step that follows the release"
-  quit 1
-end
-let step_delay = (t_lock - $step_at) * 1e6
-echo "step 0.2 us after the release: $&step_delay us"
-let delay_us = $worst
-if step_delay > delay_us
-  let delay_us = step_delay
 end
 
 echo "fall_v = $fall"

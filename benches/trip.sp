@@ -2,8 +2,12 @@ Ouray-Trip rising and falling trip on a slow ramp with ripple
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm, 20 mVpp 100 kHz ripple
-* Power up to the corner's rail, then fall slowly to 2.6 V and rise to 3.1 V
-Vramp ramp 0 PWL(0 0 20u {vdd} 60u {vdd} 80u 2.9 380u 2.6 400u 2.6 900u 3.1 920u 3.1)
+* Power up to the corner's rail, then fall at 1 mV/us from 2.88 to 2.68 V and
+* rise from 2.80 to 3.02 V, each more than 60 mV beyond the trips that the
+* corners and the 30 mismatch samples gave in design runs. Each ramp starts on
+* a whole ripple period, so the ripple's phase at a given rail is that of the
+* longer ramps before.
+Vramp ramp 0 PWL(0 0 20u {vdd} 60u {vdd} 70u 2.88 270u 2.68 280u 2.68 290u 2.80 510u 3.02 520u 3.02)
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
 
@@ -15,14 +19,14 @@ Rforce force 0 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n)
-tran 100n 920u 0 100n
+tran 200n 520u 0 200n
 
 * Find rst_n crossing half the rail
 let half = v(rst_n) - 0.5*v(vdd)
 let t_up = -1
 let t_down = -1
-meas tran t_down when half=0 fall=1 from=80u
-meas tran t_up when half=0 rise=1 from=400u
+meas tran t_down when half=0 fall=1 from=70u
+meas tran t_up when half=0 rise=1 from=280u
 if t_down < 0
   echo "error: rst_n never asserted on the falling ramp"
   quit 1

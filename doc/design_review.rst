@@ -254,3 +254,74 @@ and in ``signoff/pending``.
      - c = 30 is checked at 29 only. Code 31 was compared and rejected by the
        search's own last trial.
      - ``make rtl-test`` at -170 mV with the undecided comparator.
+   * - W1
+     - The second core of the overvoltage window doubles the cost of every
+       whole-macro run, and the sign-off run already took 67 minutes on 8
+       cores with ``cycle`` at 29 and ``lockout`` at 19 minutes a corner.
+     - serious
+     - One deck for each event with a step limit matched to it, the
+       ``lockout`` step after a release set off by ``rst_n`` inside one
+       transient, and the events of the old ``cycle`` bench split into
+       ``cycle``, ``brownout``, ``powerup``, ``fallrise`` and ``ripple``.
+     - The bench table of the README from the clean-clone run, and
+       ``ci_time`` in ``signoff/pending`` until the run meets 30 minutes on
+       8 cores and 200 CPU minutes.
+   * - W2
+     - An overvoltage ratio taken from the first plan's VB* puts code 16
+       near 3.32 V and saturates the search at code 31 on many parts.
+     - serious
+     - The ratio at code 16 is 3.384, from the built divider and the
+       measured VB*.
+     - Not built yet: the overvoltage window's rows and its code sweep,
+       listed in ``signoff/pending`` as ``overvoltage_window``.
+   * - W3
+     - Drawn leaves joined by ideal nets would leave the routes between
+       blocks out of every row, and would bring back the picosecond node of
+       a 1 kohm strap into a bare gate.
+     - minor
+     - The loads on the nets between blocks and the 20 fF port loads of the
+       top level stay as estimates until the top cell is drawn, and the
+       models configuration gives every drawn leaf its layout.
+     - Every row of ``signoff/ouray_trip.toml`` on the extracted leaves, and
+       the ``system`` bench, whose tester straps close on the drawn divider.
+   * - W4
+     - The divider's segments are not whole numbers of one unit, and a
+       ratio row on a capacitance-only extraction reads the schematic's
+       ratio whatever the placement.
+     - minor
+     - The fractional parts are stub resistors at the row's centre, named
+       in the layout script as the exception to the one-unit rule, and the
+       divider's own row is the settling of ``base`` after a rail step.
+     - ``layout/centroids.py`` in ``make rules`` with
+       ``tests/test_centroids.py``, the code sweep on the drawn divider in
+       the design notes, and the ``divider_settling`` row (listed unmet).
+   * - RV1
+     - A 10 ms power-up at tt with a 5 us step limit stopped the solver at
+       2.37 ms, with the rail at 0.78 V, while the Schmitt inverter flipped
+       slowly in subthreshold as ``sense`` rose.
+     - minor
+     - MPU holds ``sense`` at the rail while ``valid`` is low, so the
+       Schmitt inverter rests in its lockout state through a power-up.
+     - ``powerup`` bench with a 5 us step limit at every corner
+       (``function_power_up_10ms``).
+   * - RV2
+     - The output stage's dead-core case was a listed miss, and the core's
+       pull-down on ``cmp`` below VB* had never been measured.
+     - minor
+     - Measured at the rail where ``valid`` releases and with a dead core at
+       fast_hot. The default sink is five 0.5u/2u devices in series, ten
+       times the current that a dead core's mirror sends into ``cmp``.
+     - ``cmpcurrents`` record in the design notes, and the dead-core case
+       of ``make block BLOCK=output_stage``.
+   * - RV3
+     - The solver option string stood in seven or eight places.
+     - minor
+     - It stands once, in ``spice/options.spice``, which every
+       configuration, deck and test includes. Decks with XSPICE bridges
+       raise ``maxord`` themselves, with the reason.
+     - ``grep`` of the repository.
+   * - RV4
+     - Design notes named changes by when and by what made them.
+     - minor
+     - Every note names its commit and reads as failure, cause, fix and run.
+     - The design notes.

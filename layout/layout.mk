@@ -45,7 +45,11 @@ rules: $(DRAWN_GDS)
 	done
 	$(PYTHON_EXE) layout/centroids.py build/layout/divider.gds --cell divider
 
-layout-png: doc/core_layout.png
+layout-png: doc/core_layout.png doc/leaves_layout.png
 
 doc/core_layout.png: $(CORE_GDS) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+	$(PYTHON_EXE) layout/plot.py $@ $<
+
+# Draw every leaf in one column, in the order of DRAWN
+doc/leaves_layout.png: $(DRAWN_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $@ $(DRAWN_GDS)

@@ -20,7 +20,7 @@ PARAMETERS = {"vb_star": 1.0, "ratio_code0": 2.70, "ratio_bit0": 0.012, "ratio_b
               "ratio_bit3": 0.096, "ratio_bit4": 0.192, "ratio_half": 0.006, "ratio_hyst": 0.12}
 
 # The sign-off solver setting, under which the trips settle to 0.02 mV
-OPTIONS = ".option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12\n"
+OPTIONS = f".include {ROOT / 'spice/options.spice'}\n"
 
 
 def progress(message):

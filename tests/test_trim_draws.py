@@ -24,7 +24,7 @@ def mismatch_header(folder, seed):
              f".lib {MODELS}/cornerRES.lib res_typ_mismatch",
              f".lib {MODELS}/cornerCAP.lib cap_typ",
              f".lib {MODELS}/cornerHBT.lib hbt_typ_mismatch",
-             f".option seed={seed} method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-16",
+             f".option seed={seed}", f".include {ROOT / 'spice/options.spice'}",
              ".temp 27", ".param vdd=3.3", ".param vcore=1.2"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")

@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l5 sig_type=std_logic lab=cmp,sink1,sink2,sink
 C {lab_pin.sym} 180 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 220 330 0 1 {name=l7 sig_type=std_logic lab=sink1,sink2,sink3,sink4,VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {five in series, 0.5u/10u in all: 13 to 35 nA over the corners, ten times the 3.2 nA that a dead core's mirror leaks into cmp at fast_hot} 140 350 0 0 0.2 0.2 {}
+T {five in series, 0.5u/10u in all: 24 to 35 nA over the corners, ten times the 3.25 nA that a dead core's mirror sends into cmp at fast_hot} 140 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MN1
 l=1.5u
 w=1u

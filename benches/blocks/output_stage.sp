@@ -1,11 +1,11 @@
 Output stage block bench
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include $ROOT/build/netlist/output_stage.spice
 .param vdd=3.3
 .temp 27
-* Shunt every node with 1 Tohm, because the timestep collapsed at a Schmitt edge at -40 C while nodes between off devices floated
-.option method=gear reltol=1e-4 rshunt=1e12
+.include $ROOT/spice/options.spice
 
 * Test selected by alterparam: 0 function at vdd, 1 ramp in 10 us, 2 ramp in 1 ms, 3 trip loop, 4 dead core.
 * Select with abs(mode - N) < 0.5, because an exact == on the substituted parameter read false for mode 3.

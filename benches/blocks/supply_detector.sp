@@ -23,7 +23,8 @@ Rdip dip_src dip_rail 1
 Xdip dip_rail 0 dip_valid supply_detector
 Cdip dip_valid 0 20f
 
-.option method=gear reltol=1e-4 noinit
+.include $ROOT/spice/options.spice
+.option noinit
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Rbase base_source base 330k
 Xcore VDD 0 base casc out bandgap_comparator
 Cout out 0 20f
 
-.option method=gear maxord=1 reltol=1e-4 trtol=1 rshunt=1e12 cshunt=1e-16
+.include options.spice
 .control
 set num_threads=1
 save v(base) v(out) v(xcore.e) v(xcore.c1) v(xcore.c2) i(vdd)

@@ -1,0 +1,33 @@
+Ouray-Trip slow fall and rise through both trips without the core supply
+.include $ROOT/spice/ouray_trip.spice
+
+* Rail through 1 ohm, up to the corner's rail, then down through the falling
+* trip from 2.84 to 2.74 V and up through the rising trip from 2.86 to 2.96 V,
+* both at 0.5 mV/us
+Vramp src 0 PWL(0 0 10u {vdd} 25u {vdd} 30u 2.84 230u 2.74 235u 2.86 435u 2.96)
+Rsource src VDD 1
+
+* Mission pins, code 16
+.include $ROOT/benches/mission_pins.spice
+Vcore VDDC 0 0
+Rforce force 0 1k
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n)
+
+* Step up to 1 us, 0.5 mV of rail
+tran 1u 435u 0 1u
+wrdata fallrise.txt v(vdd) v(rst_n)
+echo "edges: file=fallrise.txt rises=2 falls=1"
+
+* Check that the transient reached its end
+let level_errors = 0
+let t_end = time[length(time) - 1]
+if t_end < 434.9u
+  echo "error: the transient ended at $&t_end s"
+  let level_errors = level_errors + 1
+end
+echo "level_errors = $&level_errors"
+.endc
+.end

@@ -4,7 +4,7 @@ Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watch
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
-The bandgap comparator core is drawn, and every row of the macro simulates its extracted layout, while the other blocks are still schematic with estimated wire loads between them. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
+Every leaf cell is drawn by its own short Magic script, and every row of the macro simulates the extracted layouts of all six, with estimated wire loads on the nets between them until the top cell is drawn. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -31,12 +31,12 @@ The bandgap comparator core is drawn, and every row of the macro simulates its e
 
 | block | what it does | view |
 |---|---|---|
-| `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn in Magic (`layout/`) |
-| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by a 1 pF MIM capacitor) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem |
-| `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem |
-| `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.8 us after a release and 1.5 us after a lockout while the hysteresis moves the base, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem |
-| `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem |
-| `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem |
+| `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn (`layout/bandgap_comparator.tcl`), 229 x 150 um |
+| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by a 1 pF MIM capacitor) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem, drawn (`layout/divider.tcl`), 536 x 83 um |
+| `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem, drawn (`layout/supply_detector.tcl`), 73 x 127 um |
+| `output_stage` | first stage on `cmp`, Schmitt inverter, a decision latch held for about 0.8 us after a release and 1.5 us after a lockout while the hysteresis moves the base, `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem, drawn (`layout/output_stage.tcl`), 464 x 34 um |
+| `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem, drawn (`layout/level_up.tcl`), 105 x 30 um |
+| `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem, drawn (`layout/level_down.tcl`), 45 x 20 um |
 | `ouray_trip` | top level that wires the leaves and adds estimated wire loads | `spice/ouray_trip.spice` |
 | `trim_engine` | successive-approximation search with a check, in ngspice through `d_cosim` and Icarus behind kit buffers | `rtl/trim_engine.sv`, `spice/trim_engine.spice` |
 
@@ -106,8 +106,8 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make sim BENCH=trip CORNER=slow_cold` | one bench at one corner, mismatch samples included where the row asks for them |
 | `make block BLOCK=supply_detector` | one block deck from `benches/blocks` at tt |
 | `make model` | the Verilog-A model compiled for ngspice in `build/model/` |
-| `make layout` | the core's GDS in `build/layout/` from `layout/bandgap_comparator.tcl` |
-| `make rules` | the project's own check of LU.b and the wide-metal spaces on the drawn core |
+| `make layout` | every leaf's GDS in `build/layout/` from its script in `layout/`, and the core's netlist as drawn |
+| `make rules` | the project's own check of LU.b and the wide-metal spaces on every drawn leaf, and of the divider's unit centroids |
 | `make runs` | the recorded design-review runs of `doc/design_notes.md`, slow-ramp trips at every corner and the code sweep |
 | `make crossings` | the core, the level shifters and the code sweep at the crossings of the ranges |
 | `make mismatch` | the trim bench over the 30 mismatch samples at tt, each trimmed at 27 C and read at -40, 27 and 125 C |
@@ -118,18 +118,19 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make engine-bench` | the engine's searches on the model, as the `engine` bench runs them |
 | `make flow` | the engine through the stock OpenROAD flow, with its route violations and derated slack |
 | `make plots` | the datasheet's plots, simulated at tt from the decks in `benches/plots/` and drawn into `doc/` |
+| `make layout-png` | the core's plot and the plot of every drawn leaf in `doc/` |
 
 ## Repository
 
 | path | contents |
 |---|---|
 | `xschem/` | one schematic per leaf cell and the project's xschemrc |
-| `spice/` | the top level and the engine's co-simulation harness |
+| `spice/` | the top level, the engine's co-simulation harness and the solver options that every deck includes |
 | `rtl/` | the trim engine |
 | `flow/` | the engine's stock-flow configuration, SDC, slack script and run script |
 | `model/` | the Verilog-A model of the macro |
-| `layout/` | the core's Magic script, its GDS fix-up and plot, and the rule check |
+| `layout/` | one Magic script per leaf with their drawing helpers, the GDS fix-up, the plot, and the rule and centroid checks |
 | `benches/` | one deck per bench, the trim and model command benches, the edge count, block decks and the design runs with their configurations in `benches/runs/` |
-| `signoff/` | the two configurations, the locked limits copies and `pending` |
+| `signoff/` | the macro's configuration and one for each drawn leaf, the corners that the leaves share in `signoff/include/`, the locked limits copies and `pending` |
 | `tests/` | tests of the project's own measurements, their cases, the planted faults and the engine's Icarus test |
-| `doc/` | the datasheet (`doc/datasheet.md`) with its plots and their script, the design-review table, the design notes and the layout plot |
+| `doc/` | the datasheet (`doc/datasheet.md`) with its plots and their script, the design-review table, the design notes, the layout plots and the bench time script |

@@ -44,7 +44,7 @@ These failures were met while the first cut was built, in design runs of the sch
 
 **VB* rose with temperature.** With R2 at 250 kohm VB* rose from 1.073 V at -40 C to 1.102 V at 125 C, about 0.18 mV/K, too much PTAT. R2 was cut to 224 kohm, which leaves 2.7 mV of spread from -40 to 125 C in a DC sweep of the core alone.
 
-**Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA, varying from 15 to 35 nA over the corners. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail. The sink of commit 0b95d41 is five 0.5u/20u devices in series and draws a few nA. Commit d38dd66 shortens each device to 2u, which its schematic comment puts at 13 to 35 nA over the corners, and these notes hold no run of that change.
+**Default sink moved the trip by 38 mV.** The output stage's first sink on `cmp` drew 23 nA, varying from 15 to 35 nA over the corners. The degenerated core gives only 1.7 nA of output current per mV at the base, so the sink shifted the balance by 14 mV at the base and 38 mV at the rail. The sink of commit 0b95d41 is five 0.5u/20u devices in series and draws a few nA. Commit d38dd66 shortens each device to 2u (see Dead core and the default sink).
 
 **Solver stopped with Q1 saturated.** In lockout `cmp` fell to 0.46 V, Q1 saturated deeply and the transient stopped with "timestep too small" at each flip. A clamp NMOS (MCL, gate on `casc`, a quarter of MC1's W/L) holds `cmp` just under Q1's collector, so Q1 never saturates, and the swing that the output stage needs is smaller.
 
@@ -66,7 +66,7 @@ These failures were met while the first cut was built, in design runs of the sch
 
 **Benches that ignored the corner's rail.** The `trip` and `ramp` decks first ran fixed ramps that never used `{vdd}`, which the sign-off tool refuses. Since commit f4524a3 the `trip` bench powers up to the corner's rail before its slow fall and rise, and the `ramp` bench goes on to the corner's rail after each ramp and hold and checks that `rst_n` releases, so a dead output can no longer pass the ramp rows.
 
-**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. With the default sink at a few nA that case releases `rst_n`, and since commit f4524a3 it stays in the deck as a listed miss (`output_stage_dead_core`). In the whole macro `valid` rises at 1.98 V or more, where the divider already holds the base above 0.7 V and the core conducts, so below VB* Q1 should pull `cmp` down with far more than a few nA. That current was not measured on its own, but the `ramp` and `cycle` benches, which cover those rails, pass at every corner. Commit d38dd66 sizes the sink at ten times the 3.2 nA that a dead core's mirror leaks into `cmp` at fast_hot, by its schematic comment. No run of that change is recorded here, and the listed miss stays in `signoff/pending`.
+**Dead-core case of the output stage deck.** The output stage's block deck has a case in which the core only leaks 5 nA into `cmp` while `valid` is high. With the default sink at a few nA that case releases `rst_n`, and since commit f4524a3 it stays in the deck as a listed miss (`output_stage_dead_core`). In the whole macro `valid` rises at 1.98 V or more, where the divider already holds the base above 0.7 V and the core conducts, so below VB* Q1 should pull `cmp` down with far more than a few nA. That current was not measured on its own, but the `ramp` and `cycle` benches, which cover those rails, pass at every corner. Commit d38dd66 sizes the sink at ten times the 3.25 nA that a dead core's mirror sends into `cmp` at fast_hot, and the case now passes (see Dead core and the default sink).
 
 **Search result read as code 0.** The first `system` deck compared the scode levels with `0.5*vcore` in its control block, where the `.param vcore` is not a vector, so every bit read low and the burned code was 0. The deck measures VDDC itself and compares with half of it.
 
@@ -88,7 +88,7 @@ Since commit 8cbdb0f the output stage holds its decision in a latch after every 
 
 Since commit cdaab34 the pull-down of the delay inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold.
 
-Commit fb0971e added a clamp that tied `sense`, the node between the first stage and the Schmitt inverter, to the held decision through two minimum-size pairs while the latch held, so that the core's wrong-way swing could not flip the Schmitt inverter behind the closed latch. Commit 736cb06 removed it (see Sense clamp removed), and the latch alone keeps such a flip from `rst_n`. Commit d38dd66 adds a PMOS (MPU) that holds `sense` at the rail while `valid` is low, so that the Schmitt inverter does not flip slowly in subthreshold during a power-up, and no run of it is recorded here.
+Commit fb0971e added a clamp that tied `sense`, the node between the first stage and the Schmitt inverter, to the held decision through two minimum-size pairs while the latch held, so that the core's wrong-way swing could not flip the Schmitt inverter behind the closed latch. Commit 736cb06 removed it (see Sense clamp removed), and the latch alone keeps such a flip from `rst_n`. Commit d38dd66 adds a PMOS (MPU) that holds `sense` at the rail while `valid` is low, so that the Schmitt inverter does not flip slowly in subthreshold during a power-up (see Power-up stop at 0.78 V).
 
 The `cycle` bench counts every `rst_n` edge with `benches/edges.py` (commit 8cbdb0f), which only calls a level high above 70 % and low below 30 % of the rail, judges it only while the rail is above 1.5 V, and counts a fall when a collapsing rail pulls `rst_n` down with it. The first cut failed this count at tt (design run of commit 0e4e41b's circuit with the new bench): two rises and one fall on the 10 ms power-up, three rises and two falls on the 0.5 mV/us fall and rise, and three rises and two falls on the 1 mV/us ramp with 40 mVpp of 1 MHz ripple, against one, two and two rises and none, one and one falls.
 
@@ -388,6 +388,74 @@ Commit a627277 makes the `system` deck set `maxord=2` for itself, as the engine 
 **Two drift measures that failed.** Before the attempts of Trimmed drift, two quicker measures of the drift were tried and dropped (design runs, not kept). A DC sweep of the core and the divider alone, with the core's output unloaded and its decision read where it crossed half the rail, read 16.8 mV of drift at tt against 1.67 mV on the `trim` bench, and 60 mV at ff, most likely because with nothing on `cmp` the crossing of half the rail is not the output stage's decision, which was not checked further. A DC sweep of the whole macro through its rising trip stopped with "timestep too small" at tt and 27 C, at the release, where the hysteresis snaps the base and DC continuation has no path. The attempts were therefore measured with the `trim` bench, which takes a few minutes a corner under `maxord=2`.
 
 **One pattern for a void co-simulation.** The time-reversal check of commit 242d834 was written three times, in the engine bench's failure pattern, in a pattern of the `trim` bench's own and in the edge count. Commit 46f9f40 writes the words once in `benches/simulate.py`, and the engine bench builds its failure pattern from them (unchanged), the `trim` bench judges its search with that pattern, and the edge count reads them too. Since commit 46f9f40 the `trim` search also fails on a line that starts with "error" in any case or holds "failed!". None of the six clean search logs of the design runs at tt, slow_cold and fast_hot, whose commits were not recorded, holds either.
+
+## Drawn leaves and short runs
+
+From commit b9d948e the other five leaves are drawn and the sign-off runs are cut into short decks. Figures in this section come from design runs with every leaf as its extracted layout, unless a line says schematic, made with `signoff sim CONFIG BENCH --corner C --samples 0` on the commit named.
+
+### Drawn leaves
+
+Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl` (the core script's drawing procedures, moved out in commit b9d948e with the core's GDS unchanged, checked by KLayout's layout comparison) and, for the MOS leaves, `layout/islands.tcl`. Each has its own configuration of kind analog with one row, and its corners come from `signoff/include/corners.toml`. The figures below come from `signoff run signoff/CELL.toml` on the commits named, which ended with `SIGNOFF PASS` (DRC clean, LVS matched, the extraction simulated at every corner) except for the divider, whose row is unmet.
+
+| leaf | size | commit | own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| `divider` | 536.1 x 83.2 um | 65f7c10 | `divider_settling`, at most 0.6 us | 1.559 us | 1.776 us | 1.373 us |
+| `supply_detector` | 72.7 x 126.8 um | a48d5b6 | `detector_release`, 1.5 to 2.55 V | 2.1428 V | 2.2755 V | 1.9807 V |
+| `level_up` | 105.1 x 29.8 um | 8d60cd2 | `level_up_edge` at 2.4 / 3.6 V, at most 1 us | 8.16 / 7.79 ns | 9.86 / 10.66 ns | 8.46 / 7.25 ns |
+| `level_down` | 45.1 x 19.8 um | 8d60cd2 | `level_down_edge` at 2.4 / 3.6 V, at most 1 us | 3.07 / 3.39 ns | 5.78 / 6.40 ns | 2.26 / 2.54 ns |
+| `output_stage` | 464.1 x 33.6 um | 9a6a407 | `output_delay`, at most 0.6 us | 22.45 ns | 28.32 ns | 16.55 ns |
+
+The divider's 252 rppd units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch.
+
+Failures met while drawing, each fixed in the commit that drew the leaf:
+
+- Supply detector: NW.e1 on the n-well's tie ring, because the well enclosed the thick-oxide n+ by 0.6 um against 0.62 um. The margin is 1.0 um.
+- Supply detector: Rppd.a, Rppd.c, Rppd.e and Sal.e at R1's heads, because Magic grows the silicide block 0.2 um around each rppd shape and the block of the neighbouring bend reached the head's contact. The end legs run 0.8 um past the bends (R1 0.02 % longer).
+- Supply detector deck: at fast_hot the release read 0.12 V, because leakage held `valid` above half of a tiny rail. The deck takes the last rising crossing on the ramp.
+- Level shifters: M1.b notches and LVS opens, because source and drain stubs began at the diffusion edge, 0.02 um short of the contact strip's metal. The stubs begin 0.2 um inside.
+- Level shifters and divider: Magic moved port labels that sat over ties and vias onto contact layers. Labels sit on bare metal.
+- Divider: TopVia1 was left out of the GDS with only a feedback entry ("no room for contacts"), because its area was under 0.62 um. The area is larger, and since commit 35cdf9d every script prints Magic's feedback entries through `write_cell` and the make rule refuses any.
+- Output stage: "CIF error, parent and child disagree" on the thick-oxide layer, because CT was a subcell over thick-oxide devices. CT is flattened into the cell.
+- Output stage deck: a settled `rst_n` of -3e-11 V failed a check meant for a failed measure. The measure is preset high and only its upper bound is checked.
+
+### Power-up stop at 0.78 V
+
+A 10 ms power-up to 3.3 V at tt with a 5 us step limit stopped the solver 2.37 ms in, with the rail at 0.78 V, at the Q1 unit `xdut.xcore.x235` (design runs of the `powerup` deck on the circuit of commit b9d948e, every leaf but the core as its schematic, with VDDC at 1.2 V or with `uic`; with VDDC at 0 V it completed). The saved nodes showed nothing moving in the core (base 0.27 V, `cmp` 0.15 V). In the output stage `sense` had risen from 0.07 to 0.53 V over 40 us as MP1 turned on against a subthreshold MN1, and `raw` was falling from 0.77 V: the Schmitt inverter was flipping slowly in subthreshold, and the 5 us step had carried the solver into it. Commit d38dd66 adds MPU (0.5u/0.45u), which holds `sense` at the rail while `valid` is low, so the Schmitt inverter rests in its lockout state through a power-up and only moves once `valid` has released the output stage. With it both stopping decks completed, with one rise and no fall of `rst_n` in `benches/edges.py`'s count and the release at 2.8972 V. The case stays as the `powerup` bench (`function_power_up_10ms`, every corner).
+
+### Dead core and the default sink
+
+`benches/runs/cmp_currents.sp` (`signoff sim benches/runs/design.toml cmpcurrents --corner C --samples 0`) holds `cmp` 0.9 V below the rail, where the first stage decides, and reads three currents: the core's pull-down with the divider at code 16 in lockout at the rail where `valid` releases, the current that a dead core (base at ground) lets into `cmp` at the corner's rail, and the output stage's default sink. On the circuit of commit b9d948e (sink of five 0.5u/20u devices, extracted core, the other leaves as schematics), and for the last column on commit d38dd66 with every leaf extracted:
+
+| corner | `valid` release | core pull-down there | sink, 0.5u/20u devices | sink, 0.5u/2u devices |
+|---|---|---|---|---|
+| tt | 2.132 V | 724 nA | 2.18 nA | 28.3 nA |
+| slow_cold | 2.262 V | 503 nA | 1.35 nA | 23.9 nA |
+| fast_hot | 1.968 V | 1057 nA | 3.41 nA | 34.8 nA |
+
+At fast_hot a dead core draws 9.5 nA out of `cmp`, not into it: with the schematic core in a probed copy, Q1's collectors leak 12.7 nA through MC1 while the mirror's MP1 passes 3.25 nA of Q2's collector leakage into `cmp` and MCL 3 pA. A dead core therefore pulls towards lockout, because Q1 has four times Q2's units. MP1's 3.25 nA is the largest current into `cmp`, and commit d38dd66 sizes the sink ten times over it: five 0.5u/2u devices in series, 34.8 nA at fast_hot. The record's row `dead_core_pull` reads the dead core's net current out of `cmp`: 0.97, 0.79 and 9.46 nA at tt, slow_cold and fast_hot. The output stage's block deck (`make block BLOCK=output_stage`, whose dead-core case leaks 5 nA into `cmp`) then passed every case with 0 errors, so `output_stage_dead_core` is no longer listed. The sink moves the untrimmed trips up, which the trim takes out: on the `trip` deck of commit b9d948e at tt, with every leaf but the core as its schematic, the rising trip read 2.9223 V against 2.8980 V and the falling trip 2.7824 V against 2.7730 V, so the hysteresis read 139.9 mV against 125.0 mV (limit 90 to 150 mV). The readings fall on ripple crests, 10 mV apart.
+
+That block deck had not run since commit cdaab34 added CT, because it loaded no capacitor library ("unknown subckt cap_cmim"), and `make block` still exited 0 through `tee`. The deck loads `cornerCAP.lib`, and `make block` fails with ngspice.
+
+### One solver setting
+
+The solver options stood in seven or eight places. They now stand once in `spice/options.spice`, which every configuration includes through `[spice] include` and every other deck, the Makefile's VDDC-loss run and the tests include by path. The `trim`, `system` and `engine` benches and the model search still raise `maxord` to 2 themselves, with the reason beside it.
+
+### Divider settling
+
+`divider_settling` read 1.40, 1.61 and 1.24 us at tt, slow_cold and fast_hot on the schematic divider (`signoff sim signoff/divider.toml divider --corner C -j 1 --schematic`, whose deck loads the extracted core). Without CC it still read 0.69 us at tt, because the kit's rppd model lumps each segment's substrate capacitance at its ends, so the string's own capacitance sits on `base` and `casc`. Three attempts were run on copies of the schematic on the circuit of commit 65f7c10 (patches kept outside the repository):
+
+| attempt | change | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 | CC at 14 um square (0.30 pF) behind a 1000 um rppd (about 259 kohm) from the string's tap | 0.865 us | 0.940 us | 0.814 us |
+| 2 | every segment at half its length, CC as it is (`casc` twice as fast) | 0.624 us | 0.716 us | 0.549 us |
+| 2b | as 2 with CC at 36.8 um square | 1.068 us | 1.251 us | 0.914 us |
+| 3 | half string and CC at 14 um square behind a 2000 um rppd (about 517 kohm) | 0.383 us | 0.419 us | 0.360 us |
+
+Attempt 3 keeps `casc`'s time constant (0.36, 0.41 and 0.31 us) and meets the row on the schematic. With it and every block as its schematic (`signoff sim signoff/ouray_trip.toml BENCH --corner C --samples 0 -j 1 --schematic`) the lockout delay read 0.78 us at tt, the supply current 15.54 uA against 13.15 uA, and the `trip` bench at tt 2.9023 V rising with 129.9 mV of hysteresis, with `cmp` never below its level at the release for 3 us after it. At slow_cold the steps from 3.0 and 3.6 V took 0.66 and 0.91 us against 1.07 and 1.50 us, but the step after the release stopped with "timestep too small" at `xdut.xdivider.sel[3]`, twice at the same instant, and read 0.51 us only in a cut copy of the deck. The divider keeps its sizes and the row stays listed, until attempt 3 is drawn, extracted and carried through a whole sign-off run without that stop.
+
+### Run time of the extracted leaves
+
+With the drawn leaves every time step costs more. On the first 100 us of the shortened `trip` deck at tt (copies of one deck on the circuit of commit d38dd66): 59 s of CPU with every leaf but the core as its schematic, 91 s with the extracted divider alone, 96 s with every leaf extracted. The divider's extraction holds 252 rppd units and 2701 capacitors, 894 of them under 0.05 fF (16.5 fF of its 1565 fF). Without the coupling capacitors under 0.05 fF the same run took 77 s, and under 0.2 fF 73 s; neither cut was taken, because the macro's rows are meant to simulate the extraction as drawn.
 
 ## Model records
 
