@@ -418,6 +418,10 @@ Failures met while drawing, each fixed in the commit that drew the leaf:
 - Output stage: "CIF error, parent and child disagree" on the thick-oxide layer, because CT was a subcell over thick-oxide devices. CT is flattened into the cell.
 - Output stage deck: a settled `rst_n` of -3e-11 V failed a check meant for a failed measure. The measure is preset high and only its upper bound is checked.
 
+### Planted bias fault moved into the layout
+
+With the output stage drawn, the macro's rows simulate its extraction, so the planted bug that wrote RB a hundred times too short in the schematic no longer reached them: in a clone with that patch applied, `signoff sim signoff/ouray_trip.toml idle --corner tt --samples 0` read 13.15 uA, the fault-free figure. The planted bug now slips the exponent of the snakes' leg length in `layout/output_stage.tcl` (3.70 instead of 370.0 um, `tests/faults/resistor_leg_slip.patch`), which draws RB and RPD a hundred times too short; the same run on a clone with it read 140.1 uA against the 20 uA row. The layout fault of the core (`core_layout_open.patch`) was refreshed to the core script's line numbers after commit b9d948e moved its drawing procedures out.
+
 ### Power-up stop at 0.78 V
 
 A 10 ms power-up to 3.3 V at tt with a 5 us step limit stopped the solver 2.37 ms in, with the rail at 0.78 V, at the Q1 unit `xdut.xcore.x235` (design runs of the `powerup` deck on the circuit of commit b9d948e, every leaf but the core as its schematic, with VDDC at 1.2 V or with `uic`; with VDDC at 0 V it completed). The saved nodes showed nothing moving in the core (base 0.27 V, `cmp` 0.15 V). In the output stage `sense` had risen from 0.07 to 0.53 V over 40 us as MP1 turned on against a subthreshold MN1, and `raw` was falling from 0.77 V: the Schmitt inverter was flipping slowly in subthreshold, and the 5 us step had carried the solver into it. Commit d38dd66 adds MPU (0.5u/0.45u), which holds `sense` at the rail while `valid` is low, so the Schmitt inverter rests in its lockout state through a power-up and only moves once `valid` has released the output stage. With it both stopping decks completed, with one rise and no fall of `rst_n` in `benches/edges.py`'s count and the release at 2.8972 V. The case stays as the `powerup` bench (`function_power_up_10ms`, every corner).
