@@ -22,12 +22,6 @@ set q2_units 32
 set hbt_columns 16
 set hbt_rows 10
 
-# Set the output paths
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-set kit_gds [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_pr gds sg13g2_pr.gds]
-
 # Read the drawing helpers
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -35,9 +29,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # The cell is kept as the kit draws it, because Magic's own npn generator
 # writes GDS that the kit's DRC deck refuses.
 gds readonly true
-gds read $kit_gds
-load bandgap_comparator -silent
-box values 0 0 0 0
+gds read [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_pr gds sg13g2_pr.gds]
+open_cell bandgap_comparator
 set x0 0.0
 
 # Check the counts the patterns need

@@ -23,16 +23,10 @@ set logic_l 0.45
 set cell_pitch 3.2
 set cap_size 26.0
 
-# Set the output paths
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-
 # Read the drawing helpers
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-load divider -silent
-box values 0 0 0 0
+open_cell divider
 set x0 0.0
 
 # Split every resistor into units and a stub
@@ -528,10 +522,6 @@ flush_paint
 # The top plate meets casc through a TopMetal1 tab and the bottom plate
 # meets VSS from the top rail. These layers are painted directly, because
 # the queued helpers stop at metal4.
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
 set cap_left [slot_x 0]
 set cap_bottom [expr {$rail(top) + 2.0}]
 box values ${cap_left}um ${cap_bottom}um ${cap_left}um ${cap_bottom}um

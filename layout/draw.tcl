@@ -1,5 +1,16 @@
 # Layout drawing helpers
 
+# Set the output paths
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+
+# Open an empty top cell
+proc open_cell {name} {
+    load $name -silent
+    box values 0 0 0 0
+}
+
 # Shapes are queued and painted by layer class at the end, because painting
 # metal over a contact or poly over a finished contact would change its type.
 set paint_order {nwell diff poly res m1 m2 m3 m4 contact via}
@@ -69,6 +80,19 @@ proc tie_column {diff contact xc y1 y2} {
     rect $diff [expr {$xc - 0.4}] $y1 [expr {$xc + 0.4}] $y2
     rect $contact [expr {$xc - 0.15}] [expr {$y1 + 0.2}] [expr {$xc + 0.15}] [expr {$y2 - 0.2}]
     rect m1 [expr {$xc - 0.3}] [expr {$y1 + 0.1}] [expr {$xc + 0.3}] [expr {$y2 - 0.1}]
+}
+
+# Draw a closed tie ring on centre lines x1 x2 y1 y2
+# Columns abut the rows, and a metal1 patch joins them at each corner.
+proc tie_ring {diff contact x1 y1 x2 y2} {
+    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y1
+    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y2
+    tie_column $diff $contact $x1 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
+    tie_column $diff $contact $x2 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
+    foreach x [list $x1 $x2] {
+        rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + 0.6}]
+        rect m1 [expr {$x - 0.3}] [expr {$y2 - 0.6}] [expr {$x + 0.3}] $y2
+    }
 }
 
 # Draw a resistor array
@@ -325,6 +349,12 @@ proc paired_pattern {a b islands_each} {
         lappend pattern [expr {($k % 4 == 0 || $k % 4 == 3) ? $a : $b}]
     }
     return $pattern
+}
+
+# Paint a box at once, for the layers that the queue does not carry
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
 }
 
 # Label a port on metal at a point

@@ -1,17 +1,10 @@
 # Rail to core level shifter layout
 
-# Set the output paths
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-
 # Read the drawing helpers
-set layout_dir [file dirname [file normalize [info script]]]
-source [file join $layout_dir draw.tcl]
-source [file join $layout_dir islands.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join [file dirname [file normalize [info script]]] islands.tcl]
 
-load level_down -silent
-box values 0 0 0 0
+open_cell level_down
 
 # Set the floor plan
 # Heights are in um from the bottom tie row. The rail-gated pull-downs lie

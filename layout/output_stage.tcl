@@ -1,17 +1,10 @@
 # Output stage layout
 
-# Set the output paths
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-
 # Read the drawing helpers
-set layout_dir [file dirname [file normalize [info script]]]
-source [file join $layout_dir draw.tcl]
-source [file join $layout_dir islands.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join [file dirname [file normalize [info script]]] islands.tcl]
 
-load output_stage -silent
-box values 0 0 0 0
+open_cell output_stage
 
 # Set the resistor and spacing values
 # RB and RPD are rppd snakes of 20 legs (b = 19), each leg the schematic's l.
@@ -155,18 +148,6 @@ proc assign_lines {spans} {
         dict set result $net $line
     }
     return $result
-}
-
-# Draw a closed tie ring on centre lines x1 x2 y1 y2
-proc tie_ring {diff contact x1 y1 x2 y2} {
-    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y1
-    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y2
-    tie_column $diff $contact $x1 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
-    tie_column $diff $contact $x2 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
-    foreach x [list $x1 $x2] {
-        rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + 0.6}]
-        rect m1 [expr {$x - 0.3}] [expr {$y2 - 0.6}] [expr {$x + 0.3}] $y2
-    }
 }
 
 # Draw an rppd snake with its legs across
@@ -429,10 +410,6 @@ flush_paint
 # CT is flattened into the cell, because as a subcell over the thick-oxide
 # devices its GDS layers disagree with the parent's.
 puts "Placing CT"
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
 box values ${cap_x1}um ${cap_y1}um ${cap_x1}um ${cap_y1}um
 magic::gencell sg13g2::cap_cmim CT w 4.5 l 4.5 doports 0
 select cell CT

@@ -17,30 +17,11 @@ set inverter_nw 0.5
 set inverter_l 1.0
 set group_gap 1.4
 
-# Set the output paths
-set root [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build layout]
-file mkdir $out_dir
-
 # Read the drawing helpers
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Open the cell
-load supply_detector -silent
-box values 0 0 0 0
-
-# Draw a closed tie ring on centre lines x1 x2 y1 y2
-# Columns abut the rows, and a metal1 patch joins them at each corner.
-proc tie_ring {diff contact x1 y1 x2 y2} {
-    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y1
-    tie_row $diff $contact [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y2
-    tie_column $diff $contact $x1 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
-    tie_column $diff $contact $x2 [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]
-    foreach x [list $x1 $x2] {
-        rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + 0.6}]
-        rect m1 [expr {$x - 0.3}] [expr {$y2 - 0.6}] [expr {$x + 0.3}] $y2
-    }
-}
+open_cell supply_detector
 
 # Draw an rppd snake with its legs upright
 # The legs run from ybot to ybot + leg and turn through bridges one width

@@ -5,7 +5,6 @@ import os
 import re
 import struct
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -40,29 +39,6 @@ print(json.dumps(result.as_dict() if hasattr(result, "as_dict") else result))
 
 def progress(message):
     print(f"test_rules: {message}", flush=True)
-
-
-# Python with klayout
-
-def find_klayout_python():
-    candidates = [os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3", sys.executable]
-    for candidate in candidates:
-        if not candidate or not Path(candidate).exists():
-            continue
-        check = subprocess.run([candidate, "-c", "import klayout.db"], capture_output=True)
-        if check.returncode == 0:
-            return candidate
-    return None
-
-
-@pytest.fixture(scope="session")
-def klayout_python():
-    python = find_klayout_python()
-    if python is None:
-        pytest.fail("no Python with the klayout module (tried $PYTHON_EXE, /opt/eda/bin/python3, "
-                    + sys.executable + ")")
-    progress(f"using {python}")
-    return python
 
 
 def call(python, function, *arguments):
