@@ -17,6 +17,8 @@ BENCHES = ("untrimmed", "trimmed", "hysteresis", "power", "step")
 WAVEFORMS = {"hysteresis": "hysteresis.txt", "power": "power.txt", "step": "lockout.txt"}
 INPUTS = [f"build/netlist/{cell}.spice" for cell in
           ("bandgap_comparator", "divider", "supply_detector", "output_stage", "level_up", "level_down")]
+INPUTS += [f"build/layout/{cell}.gds" for cell in
+           ("bandgap_comparator", "divider", "supply_detector", "output_stage", "level_up", "level_down")]
 INPUTS += ["build/layout/bandgap_comparator.spice", "doc/core_layout.png"]
 TRIP = re.compile(r"^code (\d+) at (-?\d+) C: (\S+) V", re.M)
 CURRENT = re.compile(r"^current at (-?\d+) C: (\S+) uA", re.M)

@@ -29,11 +29,9 @@ set groups {
         {{0.5 1.0 {VDD sense} {cmp}}
          {0.5 0.45 {sense VDD} {valid}}}
         {{1.0 1.5 {VSS sense} {bias}}}}
-    {schmitt
-        {{0.5 0.45 {VDD schmitt_p raw} {sense sense}}
-         {0.5 0.45 {schmitt_p VSS} {raw}}}
-        {{0.5 0.45 {VSS schmitt_n raw} {sense sense}}
-         {0.5 0.45 {schmitt_n VDD} {raw}}}}
+    {inverter
+        {{0.5 0.45 {VDD schmitt_p raw} {sense sense}}}
+        {{0.5 0.45 {VSS schmitt_n raw} {sense sense}}}}
     {latch
         {{0.5 0.45 {raw held} {hold}}
          {0.5 4.0 {held VDD} {held_n}}
@@ -220,7 +218,7 @@ set taken {}
 set wishes {}
 dict for {net list} $where {
     set channels [lsort -unique [lmap pin $list {lindex $pin 0}]]
-    if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0 && ![dict exists $taps $net]} {
+    if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0 && ![dict exists $taps $net] && $net ni {VDD VSS}} {
         dict unset where $net
         continue
     }

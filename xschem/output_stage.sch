@@ -7,7 +7,7 @@ E {}
 T {Output stage} -400 -520 0 0 0.5 0.5 {}
 T {bias and default sink} 140 -420 0 0 0.3 0.3 {}
 T {first gain stage} 540 -420 0 0 0.3 0.3 {}
-T {Schmitt inverter} 940 -420 0 0 0.3 0.3 {}
+T {stacked inverter} 940 -420 0 0 0.3 0.3 {}
 T {force_hv inverter} 1740 -420 0 0 0.3 0.3 {}
 T {lock NAND} 2140 -420 0 0 0.3 0.3 {}
 T {rst_n buffer and pull-down} 2940 -420 0 0 0.3 0.3 {}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l200 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 580 300 0 0 {name=l201 sig_type=std_logic lab=valid}
 C {lab_pin.sym} 620 270 0 1 {name=l202 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 300 0 1 {name=l203 sig_type=std_logic lab=VDD}
-T {holds sense at the rail while valid is low, so that the Schmitt inverter does not flip slowly in subthreshold during a power-up} 540 350 0 0 0.2 0.2 {}
+T {holds sense at the rail while valid is low, so that raw rests in its lockout state through a power-up} 540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP2
 l=0.45u
 w=0.5u
@@ -111,19 +111,6 @@ C {lab_pin.sym} 980 300 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 270 0 1 {name=l23 sig_type=std_logic lab=schmitt_p}
 C {lab_pin.sym} 1020 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {near minimum, drives four gates} 940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MP4
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 630 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l26 sig_type=std_logic lab=raw}
-C {lab_pin.sym} 1020 570 0 1 {name=l27 sig_type=std_logic lab=schmitt_p}
-C {lab_pin.sym} 1020 600 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {near minimum, sets the window on sense} 940 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MN3
 l=0.45u
 w=0.5u
@@ -150,19 +137,6 @@ C {lab_pin.sym} 1380 300 0 0 {name=l34 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1420 330 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {near minimum, drives four gates} 1340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MN4
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 570 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 600 0 0 {name=l38 sig_type=std_logic lab=raw}
-C {lab_pin.sym} 1420 630 0 1 {name=l39 sig_type=std_logic lab=schmitt_n}
-C {lab_pin.sym} 1420 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {near minimum, sets the window on sense} 1340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP5
 l=0.45u
 w=0.5u

@@ -457,6 +457,26 @@ The solver options stood in seven or eight places. They now stand once in `spice
 
 Attempt 3 keeps `casc`'s time constant (0.36, 0.41 and 0.31 us) and meets the row on the schematic. With it and every block as its schematic (`signoff sim signoff/ouray_trip.toml BENCH --corner C --samples 0 -j 1 --schematic`) the lockout delay read 0.78 us at tt, the supply current 15.54 uA against 13.15 uA, and the `trip` bench at tt 2.9023 V rising with 129.9 mV of hysteresis, with `cmp` never below its level at the release for 3 us after it. At slow_cold the steps from 3.0 and 3.6 V took 0.66 and 0.91 us against 1.07 and 1.50 us, but the step after the release stopped with "timestep too small" at `xdut.xdivider.sel[3]`, twice at the same instant, and read 0.51 us only in a cut copy of the deck. The divider keeps its sizes and the row stays listed, until attempt 3 is drawn, extracted and carried through a whole sign-off run without that stop.
 
+### Short runs
+
+The `ci_time` item asks for no run above 5 minutes a corner and a whole run under 200 CPU minutes. On this circuit the cost of a run is set by its decisions. In the `lockout` deck at tt (every leaf extracted, backward Euler) 1354 of the deck's points fall within 0.1 us of one lockout, at steps of 2 to 30 ps, while the Schmitt inverter, the decision latch and the `rst_n` buffer into 1 pF switch, and a point costs about 20 ms. Each release or lockout therefore costs about a minute, and the quiet ramps between them little. The benches were cut to fewer decisions and shorter ramps (commit 48de461):
+
+- `trip`: the ramps span 2.88 to 2.68 V and 2.80 to 3.02 V (520 us) in place of 2.9 to 2.6 V and 2.6 to 3.1 V (920 us), each starting on a whole ripple period so that the ripple's phase at a given rail is unchanged, with a 200 ns step limit.
+- `lockout`: two transients in place of four. The step after a release is set off by `rst_n` itself through a behavioural integrator in the deck, so the release no longer has to be found in a run of its own, and the steps from the corner's rail and from 3.6 V share one transient.
+- `cycle`: the 10 us power-up, the dip to 1.0 V, the recovery and the power-down (110 us, 100 ns steps), then the 1 ms power-up without ripple at a 2 us step and the core supply raised with `force` high. The dip to 2.6 V, the 10 ms power-up, the 0.5 mV/us fall and rise and the 1 MHz ripple are the benches `brownout`, `powerup`, `fallrise` and `ripple`, with rows of the project's own at every corner.
+
+Three attempts at a faster solver setting were made first (design runs, every leaf extracted unless a line says otherwise):
+
+1. `maxord=2` for every bench (commit d38dd66's circuit, every leaf but the core as its schematic, `signoff sim signoff/ouray_trip.toml ... --samples 0 -j 7`): 9 of 21 runs stopped with "timestep too small" (`trip` at tt, `lockout` at tt and fast_hot, `cycle` at every corner, `powerup` at fast_hot and the `model` bench's core deck at tt), each at a release or a lockout, while a `trip` run took 88 s against 192 s.
+2. Other settings on copies of the decks that stopped under `maxord=2`: gmin 1e-13, chgtol 1e-13, abstol 1e-11, the trapezoidal method, and, as a diagnostic only, the kit's HBT card with its quasi-saturation resistance RCI at 0. Each carried some decks past their stops and stopped others: the trapezoidal method and the card without RCI stopped the `cycle` deck at tt 61.5 us in, as the dip to 2.6 V began, and the old `lockout` deck at tt 91.4 us in, at the lockout after the step from 3.6 V; abstol 1e-11 stopped the `lockout` deck at tt and fast_hot about 29.5 us in and the `powerup` deck at fast_hot at 5.46 ms; gmin 1e-13 stopped the `lockout` deck at fast_hot 41.2 us in and the `cycle` deck at every corner; chgtol 1e-13 stopped the `fallrise`, `lockout` and `cycle` decks. "Trouble" names a Q1 unit (`xdut.xcore.x235`) in most, and each stop falls where the output stage's Schmitt inverter starts to flip.
+3. Backward Euler with reltol 2e-4 and trtol 3, which ran the `lockout` deck at tt in 226 s against about 9 minutes with reltol 1e-4 and trtol 1, and moved its three delays by 8 to 12 ns: in `signoff run ... --only spec` 9 of the first 19 `trip` mismatch samples that finished had stopped, 8 of them between 138 and 182 us, at the lockout on the falling ramp. With the Schmitt inverter's feedback pair (MP4, MN4) removed from a copy of the output stage, the five of those samples that were rerun completed, but in a whole run with that copy 2 of the first 12 samples that finished still stopped, and under `maxord=2` 13 runs stopped, 8 of them `trip` samples. The feedback pair is not the whole cause, and the output stage keeps it.
+
+The present setting (backward Euler, reltol 1e-4, trtol 1) is therefore kept. With every leaf extracted it met every row at every corner with no stop in a design run of the cut benches (`signoff sim signoff/ouray_trip.toml ... --samples 0 -j 8` on commit 48de461's benches), and the times of the clean-clone run are in the README's bench table.
+
+### Stops at the first stage's Schmitt inverter
+
+The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit FIXME removes it: the first stage drives a plain stacked inverter. The timer's Schmitt inverter, which turns the slow ramp of `late_n` into one edge, keeps its pair; in a run with backward Euler at reltol 2e-4 and trtol 3, one stop fell at its threshold. With the pair removed the output stage's block deck passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
+
 ### Run time of the extracted leaves
 
 With the drawn leaves every time step costs more. On the first 100 us of the shortened `trip` deck at tt (copies of one deck on the circuit of commit d38dd66): 59 s of CPU with every leaf but the core as its schematic, 91 s with the extracted divider alone, 96 s with every leaf extracted. The divider's extraction holds 252 rppd units and 2701 capacitors, 894 of them under 0.05 fF (16.5 fF of its 1565 fF). Without the coupling capacitors under 0.05 fF the same run took 77 s, and under 0.2 fF 73 s; neither cut was taken, because the macro's rows are meant to simulate the extraction as drawn.
