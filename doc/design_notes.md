@@ -475,7 +475,7 @@ The present setting (backward Euler, reltol 1e-4, trtol 1) is therefore kept. Wi
 
 ### Stops at the first stage's Schmitt inverter
 
-The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit FIXME removes it: the first stage drives a plain stacked inverter. The timer's Schmitt inverter, which turns the slow ramp of `late_n` into one edge, keeps its pair; in a run with backward Euler at reltol 2e-4 and trtol 3, one stop fell at its threshold. With the pair removed the output stage's block deck passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
+The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit da97ac7 removes it: the first stage drives a plain stacked inverter. The timer's Schmitt inverter, which turns the slow ramp of `late_n` into one edge, keeps its pair; in a run with backward Euler at reltol 2e-4 and trtol 3, one stop fell at its threshold. With the pair removed the output stage's block deck passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
 
 ### Run time of the extracted leaves
 
