@@ -77,17 +77,17 @@ and in ``signoff/pending``.
      - The engine's Icarus test (``make rtl-test``) sweeps the trip offset
        from -250 to +250 mV in 1 mV steps and checks the code and ``fail``
        at each, +-200 and +-170 mV included. The ngspice block deck
-       (``make block BLOCK=trim_engine``) runs the four cases. The
-       self-checking bench around the macro's model is not built yet and
-       is listed in ``signoff/pending``.
+       (``make block BLOCK=trim_engine``) runs the four cases, and the
+       ``engine`` bench searches the macro's model with its trip offset
+       from -200 to +200 mV (``engine_bench``).
    * - DR6
      - 20 mVpp of ripple at 100 kHz slews 6.3 mV/us, so with about 1 us of
        delay near balance the measured trip moves by up to +-10 mV.
      - minor
      - The trip is the instantaneous rail at the ``rst_n`` crossing of half
        the rail, and the trimmed-trip budget carries +-10 mV of ripple.
-     - ``trip`` bench. The pair of tt runs with and without ripple is not
-       recorded yet.
+     - ``trip`` bench, and the pair of tt runs with and without ripple
+       (design notes, Records of the second cut).
    * - DR7
      - A PMOS switch low in the string gains about 0.5 V of threshold from
        body effect and reaches about 28 kohm when slow and cold, which drops
@@ -109,8 +109,9 @@ and in ``signoff/pending``.
      - minor
      - Every closed switch is an sg13_hv_pmos of W/L 44 at the top of the
        string.
-     - Code sweep at tt with the largest step under 14 mV, not built yet
-       and listed in ``signoff/pending``.
+     - Code sweep at tt with the largest step under 14 mV (design notes,
+       Records of the second cut), repeated on the drawn divider (largest
+       step 12.23 mV, design notes, Drawn leaves).
    * - R1
      - With the rail up and ``rst_n`` released, the sequencer raises VDDC.
        The engine's flops start in random states and the test clock may be

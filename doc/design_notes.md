@@ -405,7 +405,7 @@ Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl`
 | `level_down` | 45.1 x 19.8 um | 8d60cd2 | `level_down_edge` at 2.4 / 3.6 V, at most 1 us | 3.07 / 3.39 ns | 5.78 / 6.40 ns | 2.26 / 2.54 ns |
 | `output_stage` | 464.1 x 33.6 um | 9a6a407 | `output_delay`, at most 0.6 us | 22.45 ns | 28.32 ns | 16.55 ns |
 
-The divider's 252 rppd units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch.
+The divider's 252 rppd units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch. The code sweep of DR9 on the drawn divider (`signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, every leaf extracted) gave steps of 11.93 to 12.23 mV, under the 14 mV bound.
 
 Failures met while drawing, each fixed in the commit that drew the leaf:
 
