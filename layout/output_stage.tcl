@@ -51,10 +51,8 @@ set groups {
         {{0.5 0.45 {VSS aoi_a settled aoi_b VSS} {late_b lock lock_n late}}}}
     {late
         {{0.5 0.45 {VDD late_p late} {late_n late_n}}
-         {0.5 0.45 {late_p VSS} {late}}
          {0.5 0.45 {VDD late_b} {late}}}
         {{0.5 0.45 {VSS late_q late} {late_n late_n}}
-         {0.5 0.45 {late_q VDD} {late}}
          {0.5 0.45 {VSS late_b} {late}}}}
     {timer
         {{0.6 1.0 {VDD starve_p} {slow_bias}}
@@ -331,7 +329,7 @@ foreach channel {psd pgate ngate nsd} {
 puts "Placing RB and RPD"
 set snake_height [expr {($res_legs - 1) * ($res_width + $res_gap) + $res_width}]
 set rpd_y0 2.0
-set rb_y0 [expr {max($rpd_y0 + $snake_height + 1.5, $ntie_bottom + 0.5)}]
+set rb_y0 [expr {max($rpd_y0 + $snake_height + 2.5, $ntie_bottom + 0.5)}]
 if {$rb_y0 + $res_width / 2.0 > $ntie_top - 0.5} { error "RB's VDD head misses the n-tie ring" }
 set top_tie [expr {max($top_tie, $rb_y0 + $snake_height + 1.6)}]
 lassign [snake_across $rpd_x0 $rpd_y0 $res_width $res_leg $res_legs $res_gap] rpd_vss rpd_out
@@ -369,7 +367,8 @@ set cap_size 5.7
 set cap_x1 [snap [expr {$late_x - 1.5 - $cap_size}]]
 set cap_y1 [snap [expr {$top_tie - 1.2 - $cap_size}]]
 if {$cap_x1 < $well_left} { error "CT runs past the well" }
-set cap_tie [free_x [expr {$cap_x1 + $cap_size / 2.0}] [list [dict get $spine VSS]] \
+set taken [expr {[dict exists $spine VSS] ? [list [dict get $spine VSS]] : {}}]
+set cap_tie [free_x [expr {$cap_x1 + $cap_size / 2.0}] $taken \
     [expr {$cap_x1 + 0.6}] [expr {$cap_x1 + $cap_size - 0.6}]]
 set cap_mid [expr {$cap_y1 + $cap_size / 2.0}]
 

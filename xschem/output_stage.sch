@@ -508,23 +508,18 @@ C {lab_pin.sym} 7820 300 0 1 {name=l_MND_b lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 7800 600 0 0 {name=CT model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7800 570 0 1 {name=l_CT_p lab=late_n}
 C {lab_pin.sym} 7800 630 0 1 {name=l_CT_m lab=VSS}
-T {about 30 fF, so the timer swings past the Schmitt threshold in about 0.5 us} 7740 650 0 0 0.2 0.2 {}
+T {about 30 fF, so the timer swings past the inverter's threshold in about 0.5 us} 7740 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8200 0 0 0 {name=MP13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8220 -30 0 1 {name=l_MP13_s lab=VDD}
 C {lab_pin.sym} 8180 0 0 0 {name=l_MP13_g lab=late_n}
 C {lab_pin.sym} 8220 30 0 1 {name=l_MP13_d lab=late_p}
 C {lab_pin.sym} 8220 0 0 1 {name=l_MP13_b lab=VDD}
-T {Schmitt inverter, so the slow edge of late_n gives one clean edge} 8140 50 0 0 0.2 0.2 {}
+T {stacked inverter, which turns the slow edge of late_n into one edge} 8140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8200 300 0 0 {name=MP14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8220 270 0 1 {name=l_MP14_s lab=late_p}
 C {lab_pin.sym} 8180 300 0 0 {name=l_MP14_g lab=late_n}
 C {lab_pin.sym} 8220 330 0 1 {name=l_MP14_d lab=late}
 C {lab_pin.sym} 8220 300 0 1 {name=l_MP14_b lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8200 600 0 0 {name=MP15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8220 570 0 1 {name=l_MP15_s lab=late_p}
-C {lab_pin.sym} 8180 600 0 0 {name=l_MP15_g lab=late}
-C {lab_pin.sym} 8220 630 0 1 {name=l_MP15_d lab=VSS}
-C {lab_pin.sym} 8220 600 0 1 {name=l_MP15_b lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8600 0 0 0 {name=MN14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 8620 -30 0 1 {name=l_MN14_d lab=late}
 C {lab_pin.sym} 8580 0 0 0 {name=l_MN14_g lab=late_n}
@@ -535,11 +530,6 @@ C {lab_pin.sym} 8620 270 0 1 {name=l_MN13_d lab=late_q}
 C {lab_pin.sym} 8580 300 0 0 {name=l_MN13_g lab=late_n}
 C {lab_pin.sym} 8620 330 0 1 {name=l_MN13_s lab=VSS}
 C {lab_pin.sym} 8620 300 0 1 {name=l_MN13_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8600 600 0 0 {name=MN15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8620 570 0 1 {name=l_MN15_d lab=VDD}
-C {lab_pin.sym} 8580 600 0 0 {name=l_MN15_g lab=late}
-C {lab_pin.sym} 8620 630 0 1 {name=l_MN15_s lab=late_q}
-C {lab_pin.sym} 8620 600 0 1 {name=l_MN15_b lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9000 0 0 0 {name=MP16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 9020 -30 0 1 {name=l_MP16_s lab=VDD}
 C {lab_pin.sym} 8980 0 0 0 {name=l_MP16_g lab=late}
