@@ -55,7 +55,7 @@ set groups {
         {{0.5 0.45 {VSS late_q late} {late_n late_n}}
          {0.5 0.45 {VSS late_b} {late}}}}
     {timer
-        {{0.6 1.0 {VDD starve_p} {slow_bias}}
+        {{0.4 1.0 {VDD starve_p} {slow_bias}}
          {0.5 0.45 {starve_p late_n} {lock}}}
         {{0.5 6.0 {VSS starve_n} {bias}}
          {0.5 0.45 {starve_n late_n} {lock}}}}

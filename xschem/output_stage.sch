@@ -395,12 +395,12 @@ C {lab_pin.sym} 4580 300 0 0 {name=l_MNL1_g lab=lock}
 C {lab_pin.sym} 4620 330 0 1 {name=l_MNL1_s lab=VSS}
 C {lab_pin.sym} 4620 300 0 1 {name=l_MNL1_b lab=VSS}
 T {minimum inverter} 4540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPS2 l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPS2 l=1u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -30 0 1 {name=l_MPS2_s lab=VDD}
 C {lab_pin.sym} 4980 0 0 0 {name=l_MPS2_g lab=slow_bias}
 C {lab_pin.sym} 5020 30 0 1 {name=l_MPS2_d lab=starve_p}
 C {lab_pin.sym} 5020 0 0 1 {name=l_MPS2_b lab=VDD}
-T {starves the hold timer at about 60 nA, for about 0.8 us of hold after a release} 4940 50 0 0 0.2 0.2 {}
+T {0.4u wide, so the timer's charge reaches the stacked inverter's threshold about 0.6 us after a release at tt} 4940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 300 0 0 {name=MPL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 270 0 1 {name=l_MPL2_s lab=hstarve_p}
 C {lab_pin.sym} 4980 300 0 0 {name=l_MPL2_g lab=lock_n}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 5020 870 0 1 {name=l_MNS2_d lab=starve_n}
 C {lab_pin.sym} 4980 900 0 0 {name=l_MNS2_g lab=bias}
 C {lab_pin.sym} 5020 930 0 1 {name=l_MNS2_s lab=VSS}
 C {lab_pin.sym} 5020 900 0 1 {name=l_MNS2_b lab=VSS}
-T {about half the pull-up current, so the hold after a lockout lasts about 1.5 us: the kick of the base falling outlasts the one of it rising, and a release can wait} 4940 950 0 0 0.2 0.2 {}
+T {weaker than the pull-up, so the hold after a lockout lasts longer: the kick of the base falling outlasts the one of it rising, and a release can wait} 4940 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MPS3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -30 0 1 {name=l_MPS3_s lab=VDD}
 C {lab_pin.sym} 5380 0 0 0 {name=l_MPS3_g lab=slow_bias}
