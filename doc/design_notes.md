@@ -475,7 +475,7 @@ The present setting (backward Euler, reltol 1e-4, trtol 1) is therefore kept. Wi
 
 ### Stops at the Schmitt inverters
 
-The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit da97ac7 removes it: the first stage drives a plain stacked inverter. The clean-clone run of commit 65ff49d, with that pair gone, then stopped the `system` bench at tt 11.1 us in, 0.8 us after the release on the strapped code 0 (the bench runs under `maxord=2` for its XSPICE bridges), as `late_n` rose through 1.77 V and the timer's Schmitt inverter (MP13 to MN15) began to flip; one stop under reltol 2e-4 and trtol 3 had fallen at the same threshold. A copy of that deck's netlist without the timer's feedback pair (MP15, MN15) completed with 0 level errors, code 14 and a trimmed trip of 2.8924 V, so commit 994d53f removes that pair as well: the slow ramp of `late_n` drives a plain stacked inverter, whose single edge the AOI and the enable gates take. The hold times moved with that inverter's threshold. Read from `rst_n` crossing half the rail to the latch's `open` rising again, on a scratch copy of `benches/output_stage.sp` (`signoff sim` at the three corners), the hold after a release fell from 0.62, 0.70 and 0.54 us at tt, slow_cold and fast_hot with the timer's Schmitt inverter to 0.41, 0.45 and 0.36 us without it (schematic output stage), too short for the core's wrong-way swing, which sample 8 showed 0.2 to 0.3 us after its release. Commit c5b09f0 narrows the timer's starved pull-up MPS2 from 0.6 to 0.4 um, which gives 0.53, 0.57 and 0.48 us on the schematic and 0.63, 0.67 and 0.58 us extracted; the hold after a lockout reads 1.86, 2.70 and 1.30 us on the schematic and 2.22, 3.19 and 1.57 us extracted, against 2.09, 3.06 and 1.46 us with the Schmitt inverter (schematic). Without MP15 and MN15 the output stage's rows came out shorter, so RB's snake sat 1.5 um above RPD's and the EXTBlock that `fix_gds.py` adds around both left a notch under 0.31 um (EXTB.b); RB now keeps 2.5 um from RPD. With both pairs removed the output stage's block deck (`make block BLOCK=output_stage`) passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
+The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit da97ac7 removes it: the first stage drives a plain stacked inverter. The clean-clone run of commit 65ff49d, with that pair gone, then stopped the `system` bench at tt 11.1 us in, 0.8 us after the release on the strapped code 0 (the bench runs under `maxord=2` for its XSPICE bridges), as `late_n` rose through 1.77 V and the timer's Schmitt inverter (MP13 to MN15) began to flip; one stop under reltol 2e-4 and trtol 3 had fallen at the same threshold. A copy of that deck's netlist without the timer's feedback pair (MP15, MN15) completed with 0 level errors, code 14 and a trimmed trip of 2.8924 V, so commit 994d53f removes that pair as well: the slow ramp of `late_n` drives a plain stacked inverter, whose single edge the AOI and the enable gates take. The hold times moved with that inverter's threshold. Read from `rst_n` crossing half the rail to the latch's `open` rising again, on a scratch copy of `benches/output_stage.sp` (`signoff sim` at the three corners), the hold after a release fell from 0.62, 0.70 and 0.54 us at tt, slow_cold and fast_hot with the timer's Schmitt inverter to 0.41, 0.45 and 0.36 us without it (schematic output stage), which leaves less margin over the core's wrong-way swing, still developing in sample 8 0.2 us after its release. Commit c5b09f0 narrows the timer's starved pull-up MPS2 from 0.6 to 0.4 um, which gives 0.53, 0.57 and 0.48 us on the schematic and 0.63, 0.67 and 0.58 us extracted; the hold after a lockout reads 1.86, 2.70 and 1.30 us on the schematic and 2.22, 3.19 and 1.57 us extracted, against 2.09, 3.06 and 1.46 us with the Schmitt inverter (schematic). Without MP15 and MN15 the output stage's rows came out shorter, so RB's snake sat 1.5 um above RPD's and the EXTBlock that `fix_gds.py` adds around both left a notch under 0.31 um (EXTB.b); RB now keeps 2.5 um from RPD. With both pairs removed the output stage's block deck (`make block BLOCK=output_stage`) passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
 
 ### Run time of the extracted leaves
 
