@@ -84,7 +84,7 @@ Running the first cut against cases that its benches did not hold showed six fau
 
 ### Decision hold
 
-Since commit 8cbdb0f the output stage holds its decision in a latch after every change of `lock`, and the window on `cmp` is gone. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter, agrees with `lock`. It is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it.
+Since commit 8cbdb0f the output stage holds its decision in a latch after every change of `lock`, and the window on `cmp` is gone. The latch opens again when a copy of `lock`, delayed by a current-starved inverter into a 30 fF MIM capacitor and a Schmitt inverter (a plain stacked inverter since commit 994d53f, see Stops at the Schmitt inverters), agrees with `lock`. It is cleared to lockout while `valid` is low, and `valid` and `force` reach `lock` without passing it.
 
 Since commit cdaab34 the pull-down of the delay inverter is about half its pull-up and both are starved at tens of nanoamps, so the hold lasts about 0.8 us after a release and about 1.5 us after a lockout. The hysteresis switch is driven at about 0.1 uA, so the base moves over a few tenths of a microsecond and settles inside the hold.
 
