@@ -24,6 +24,8 @@ TRIP = re.compile(r"^code (\d+) at (-?\d+) C: (\S+) V", re.M)
 CURRENT = re.compile(r"^current at (-?\d+) C: (\S+) uA", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 STAMP = {"Software": "doc/plots.py (make plots)"}
+# The code that the trim bench found at tt, strapped in benches/plots/trimmed.sp
+TRIMMED_CODE = 14
 
 
 def fail(message):
@@ -119,13 +121,13 @@ def plot_temperature():
         currents = {float(t): float(value) for t, value in CURRENT.findall(text)}
         if len(currents) != 3 or len(set(currents.values())) != 3:
             fail(f"the {bench} deck did not run at three distinct temperatures: {currents}")
-    if sorted(readings) != [15, 16] or any(len(points) != 3 for points in readings.values()):
-        fail("the temperature logs lack a trip at code 15 or 16")
+    if sorted(readings) != [TRIMMED_CODE, 16] or any(len(points) != 3 for points in readings.values()):
+        fail(f"the temperature logs lack a trip at code {TRIMMED_CODE} or 16")
 
     fig, axes = figure()
     axes.axhspan(2.86, 2.94, color="tab:green", alpha=0.08, label="2.86 to 2.94 V")
     axes.axhline(2.90, color="grey", linewidth=0.8, linestyle="--")
-    for code, label, style in ((16, "untrimmed, code 16", "o-"), (15, "trimmed, code 15", "s-")):
+    for code, label, style in ((16, "untrimmed, code 16", "o-"), (TRIMMED_CODE, f"trimmed, code {TRIMMED_CODE}", "s-")):
         temperatures = sorted(readings[code])
         axes.plot(temperatures, [readings[code][t] for t in temperatures], style, label=label)
         for t in temperatures:

@@ -64,29 +64,66 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 46f9f40 on 2026-12-26 (08:08 to 09:16 UTC, 67 minutes on 8 cores with no design run beside it), the circuit and benches of that commit, which gave the same figures as the clean-clone run of commit 537c303 (71 minutes on 8 cores); the later commits change documents only. Against the clean-clone run of commit 8127434 the `trim` bench, which now runs under `maxord=2`, moved the fast_hot trip by 0.1 mV and the drifts by at most 0.05 mV; every other figure is the same to the last printed digit, and the `system` bench counted every `rst_n` edge (4 rises and 3 falls, as expected). The bandgap comparator core is simulated as its extracted layout, with self-heating off in every npn13G2 as in its schematic, and every other block as its schematic with estimated wire loads between the blocks (extracted core, schematic elsewhere). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit e0b72d2 on 2026-12-26 (15:15 to 15:59 UTC, 43.5 minutes on 8 cores, 263 CPU minutes); the later commits change documents only. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-Both configurations ended with `SIGNOFF PASS`. The drawn core alone (`signoff/ouray_core.toml`): DRC clean, LVS matched, the extracted core simulated at every corner with no error in the `core` bench (`core_function`), and its planted layout fault caught. The macro (`signoff/ouray_trip.toml`): all 16 rows met at the corners that they name, with no solver stop, and its three planted faults caught. The project's own wide-metal and latch-up script passed on the drawn core, and its 149 tests passed, so `bash .ci/run` ran to its end.
+The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF PASS`: every row met at the corners that it names, with no solver stop, and its three planted faults caught. Each drawn leaf's own configuration passed DRC and LVS and simulated its extraction at every corner; all but the divider ended with `SIGNOFF PASS`, and the divider with `SIGNOFF OPEN` on its settling row, listed in `signoff/pending`. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8907 V (code 15) | 2.9104 V (code 14) | 2.9120 V (code 17) | met at every corner |
-| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 18.6 mV | | | met |
-| hysteresis, slow ramp with ripple | 90 to 150 mV | 125.0 mV | 138.9 mV | 129.7 mV | met at every corner |
-| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 1.7 mV | 11.0 mV | 19.8 mV | missed at fast_hot, gates nothing |
-| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.41 us | 1.66 us | 1.18 us | met at every corner |
-| highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 0.70 mV | 0.82 mV | 0.60 mV | met at every corner |
-| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.08 mV | 0.22 mV | 0.53 mV | met at every corner |
+| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8882 V (code 14) | 2.8731 V (code 12) | 2.9122 V (code 16) | met at every corner |
+| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 17.0 mV | | | met |
+| hysteresis, slow ramp with ripple | 90 to 150 mV | 139.8 mV | 132.0 mV | 129.1 mV | met at every corner |
+| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 3.7 mV | 27.4 mV | 20.8 mV | missed at slow_cold and fast_hot, gates nothing |
+| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.53 us | 1.78 us | 1.29 us | met at every corner |
+| highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 1.51 mV | 1.56 mV | 1.37 mV | met at every corner |
+| highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.17 mV | 0.22 mV | 0.60 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15, trimmed trip 2.8912 V; every `rst_n` edge counted) | | | met |
-| power cycle, brown-out and slow ramps with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.99 us | 2.05 us | 0.76 us | met at every corner |
-| model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.50 mV | -0.58 mV | -0.46 mV | met at every corner |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 14, trimmed trip 2.8924 V; 4 rises and 3 falls of `rst_n`, as expected) | | | met |
+| power-up in 10 us, dip to 1.0 V, recovery, power-down and 1 ms power-up with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 1.14 us | 2.42 us | 0.89 us | met at every corner |
+| model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.63 mV | -0.73 mV | -0.58 mV | met at every corner |
 | engine searches on the model, offsets from -200 to +200 mV | 0 failures | 0 | | | met |
 | engine outputs unknown after reset | 0 | 0 | | | met |
 | engine route violations, worst setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 77.97 ns, 0.148 ns | | | met |
+| brown-out to 2.6 V with ripple (`function_brown_out`, the project's own) | 0 errors | 0 | 0 | 0 | met at every corner |
+| power-up in 10 ms with a 5 us step limit (`function_power_up_10ms`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
+| fall and rise at 0.5 mV/us (`function_fall_rise`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
+| fall and rise at 1 mV/us with 40 mVpp of 1 MHz ripple (`function_ripple`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
 
-The stops of the earlier sign-off runs ("timestep too small" at releases and mode switches near balance) are recorded with every attempt in the design notes ("Solver stops after a release" and the notes that follow it). Of the three stops in the run of commit 0e439dd, two went with changes to their benches, not to the solver setting of every bench: the `system` bench's tester straps close as smooth conductances and the bench runs under `maxord=2`, because ngspice 45 overruns the heap for each XSPICE bridge under `maxord=1`, and the `cycle` bench's first transient steps at most 100 ns. The third, in the planted base-load fault's transistor ramp at slow_cold, did not recur on the present circuit. The slow-ramp hysteresis, the ramp pair, the code sweep, the ripple pair, the crossings, `make mismatch` (all 30 samples trimmed, every reading between 2.875 and 2.913 V) and the model records are design runs outside CI, recorded with the runs that made them in `doc/design_notes.md`.
+The leaves' own rows, from the same run:
+
+| leaf | row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| `bandgap_comparator` | decisions on a slow ramp through its balance (`core_function`) | 0 errors | 0 | 0 | 0 | met |
+| `divider` | `base` within 1 mV after a 100 mV rail step (`divider_settling`) | at most 0.6 us | 1.56 us | 1.78 us | 1.37 us | missed, listed |
+| `supply_detector` | rail at which `valid` rises on a 1 ms power-up (`detector_release`) | 1.5 to 2.55 V | 2.143 V | 2.276 V | 1.981 V | met |
+| `level_up` | slower edge at a rail of 2.4 / 3.6 V (`level_up_edge`) | at most 1 us | 8.2 / 7.8 ns | 9.9 / 10.7 ns | 8.5 / 7.3 ns | met |
+| `level_down` | slower edge at a rail of 2.4 / 3.6 V (`level_down_edge`) | at most 1 us | 3.1 / 3.4 ns | 5.8 / 6.4 ns | 2.3 / 2.5 ns | met |
+| `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.8 ns | 25.8 ns | 13.7 ns | met |
+
+Against the run of commit 46f9f40, the changes since (the larger default sink, the drawn leaves and the plain stacked inverters) moved the untrimmed rising trip at tt up by about 24 mV and changed the trips' slope over temperature: the trim codes fell by one or two, and the trimmed drift at slow_cold rose from 11.0 to 27.4 mV. Which change moved the slope was not separated. The trimmed trip keeps 13 mV of margin at slow_cold. The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn divider (largest step 12.23 mV).
+
+## Run time
+
+The sign-off run above took 43.5 minutes on 8 cores and 263 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 34 minutes and its planted faults 7 minutes. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in that clone (the time from a run folder's first file to its last, with 8 runs at once):
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `trip` | 115.2 in 31 runs (30 samples and the nominal part), longest 4.3 | 3.7 | 3.3 |
+| `lockout` | 8.9 | 8.7 | 8.3 |
+| `cycle` | 6.9 | 6.8 | 6.3 |
+| `ripple` | 5.1 | 5.2 | 5.6 |
+| `trim` | 4.9 | 5.1 | 5.0 |
+| `system` | 5.0 | | |
+| `brownout` | 3.5 | 3.4 | 2.9 |
+| `ramp` | 3.5 | 3.4 | 2.6 |
+| `model` | 3.4 | 3.4 | 2.8 |
+| `fallrise` | 3.0 | 3.1 | 3.0 |
+| `idle` | 1.8 | | |
+| `powerup` | 1.2 | 1.4 | 1.2 |
+| `flow` | 1.4 | | |
+| `engine` | 1.0 | | |
+| the leaves' own benches | 0.1 to 0.5 each | | |
 
 ## Set-up and use
 

@@ -4,7 +4,7 @@ Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watch
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and the two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage, so the rising trip is that voltage times the divider ratio. A 5-bit code in steps of about 12 mV centres the rising trip. An on-die search engine finds the code on the tester, and the code is then held on rail-level straps for the life of the part. A MOS supply detector holds `rst_n` low while the rail is too low for the comparator to decide, and a push-pull buffer with a pull-down drives `rst_n`.
 
-The bandgap comparator core (the npn13G2 pair, its two resistors, the cascodes and the mirror) is drawn. The divider, the supply detector, the output stage and the level shifters are still schematic, with estimated wire loads between the blocks.
+Every leaf is drawn: the bandgap comparator core (the npn13G2 pair, its two resistors, the cascodes and the mirror), the divider, the supply detector, the output stage and the two level shifters. The nets between them carry estimated wire loads until the macro's top cell is drawn.
 
 ## Pins
 
@@ -43,43 +43,43 @@ The figures below are simulated at these corners:
 
 ## Electrical characteristics
 
-Each figure names the run that made it and the view that was simulated. "Extracted" means that the bandgap comparator core was simulated as its extracted layout (Magic's capacitance-only extraction) and every other block as its schematic with estimated wire loads. "Schematic" means that the core was simulated as its schematic as well. "Model" means the macro's Verilog-A model, with parameters from block simulations at the same corner.
+Each figure names the run that made it and the view that was simulated. "Extracted" means that every leaf was simulated as its extracted layout (Magic's capacitance-only extraction) with estimated wire loads between the leaves; "extracted core" marks the earlier runs in which only the core was, and every other leaf was its schematic. "Model" means the macro's Verilog-A model, with parameters from block simulations at the same corner.
 
 The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 46f9f40, 2026-12-26 (the same figures as the run of commit 537c303), which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Both configurations ended with `SIGNOFF PASS`, and no run stopped. |
+| sign-off run | `bash .ci/run` on a clean clone of commit e0b72d2, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). The macro's configuration and every leaf's but the divider's ended with `SIGNOFF PASS`, and no run stopped. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
-| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0`, on the circuit before the sense clamp and the `casc` filter (design notes, Records of the second cut) |
+| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, with the drawn divider (design notes, Drawn leaves) |
 
 A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8907 V | 2.9104 V | 2.9120 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
-| trim code found at 2.90 V and 27 C | 15 | 14 | 17 | | sign-off run, `trim` bench, extracted |
-| trimmed drift over -40 to 125 C | 1.7 mV | 11.0 mV | 19.8 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
-| untrimmed rising trip sigma, 30 mismatch samples | 18.6 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
-| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.8980 V | 2.9213 V | 2.8823 V | | sign-off run, `trip` bench, extracted |
-| untrimmed falling trip, same ramp | 2.7730 V | 2.7825 V | 2.7526 V | | as the row above |
-| hysteresis, same ramp | 125.0 mV | 138.9 mV | 129.7 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
-| hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs, extracted |
-| largest trim step | 12.20 mV | | | at most 14 mV | code sweep design run, extracted |
-| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.41 us | 1.66 us | 1.18 us | at most 2 us | sign-off run, `lockout` bench, extracted |
-| highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 0.70 mV | 0.82 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.08 mV | 0.22 mV | 0.53 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.99 us | 2.05 us | 0.76 us | at most 20 us | sign-off run, `cycle` bench, extracted |
-| wrong `rst_n` edges on power cycles, brown-outs and slow ramps, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle` bench, extracted |
+| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8882 V | 2.8731 V | 2.9122 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
+| trim code found at 2.90 V and 27 C | 14 | 12 | 16 | | sign-off run, `trim` bench, extracted |
+| trimmed drift over -40 to 125 C | 3.7 mV | 27.4 mV | 20.8 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
+| untrimmed rising trip sigma, 30 mismatch samples | 17.0 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9223 V | 2.9244 V | 2.8914 V | | sign-off run, `trip` bench, extracted |
+| untrimmed falling trip, same ramp | 2.7825 V | 2.7924 V | 2.7624 V | | as the row above |
+| hysteresis, same ramp | 139.8 mV | 132.0 mV | 129.1 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
+| hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs on earlier circuits, extracted core |
+| largest trim step | 12.23 mV | | | at most 14 mV | code sweep design run, extracted |
+| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.53 us | 1.78 us | 1.29 us | at most 2 us | sign-off run, `lockout` bench, extracted |
+| highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 1.51 mV | 1.56 mV | 1.37 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
+| highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.17 mV | 0.22 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
+| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 1.14 us | 2.42 us | 0.89 us | at most 20 us | sign-off run, `cycle` bench, extracted |
+| wrong `rst_n` edges on power cycles, brown-outs, a 10 ms power-up, slow ramps and 1 MHz ripple, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle`, `brownout`, `powerup`, `fallrise` and `ripple` benches, extracted |
 | supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.8912 V) | | | 0 | sign-off run, `system` bench, extracted; every `rst_n` edge counted (4 rises and 3 falls, as expected) |
-| model rising trip minus transistor rising trip, code 16 ramp | -0.50 mV | -0.58 mV | -0.46 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 14, trimmed trip 2.8924 V) | | | 0 | sign-off run, `system` bench, extracted; every `rst_n` edge counted (4 rises and 3 falls, as expected) |
+| model rising trip minus transistor rising trip, code 16 ramp | -0.63 mV | -0.73 mV | -0.58 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
-The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run).
+The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run). Both records come from earlier circuits, with the core alone drawn and the output stage's smaller sink.
 
-The supply detector releases between 1.98 and 2.27 V over five corners in its block testbench (`make block BLOCK=supply_detector` at tt, other corners by editing the deck's library lines, schematic). Below that rail `rst_n` is held low by the detector, and above it the comparator holds it low until the rising trip.
+The supply detector releases at 2.143, 2.276 and 1.981 V at tt, slow_cold and fast_hot on a 1 ms power-up (sign-off run, the detector's own configuration, extracted). Below that rail `rst_n` is held low by the detector, and above it the comparator holds it low until the rising trip.
 
 ## Trimming
 

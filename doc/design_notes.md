@@ -395,7 +395,7 @@ From commit b9d948e the other five leaves are drawn and the sign-off runs are cu
 
 ### Drawn leaves
 
-Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl` (the core script's drawing procedures, moved out in commit b9d948e with the core's GDS unchanged, checked by KLayout's layout comparison) and, for the MOS leaves, `layout/islands.tcl`. Each has its own configuration of kind analog with one row, and its corners come from `signoff/include/corners.toml`. The figures below come from `signoff run signoff/CELL.toml` on the commits named, which ended with `SIGNOFF PASS` (DRC clean, LVS matched, the extraction simulated at every corner) except for the divider, whose row is unmet.
+Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl` (the core script's drawing procedures, moved out in commit b9d948e with the core's GDS unchanged, checked by KLayout's layout comparison) and, for the MOS leaves, `layout/islands.tcl`. Each has its own configuration of kind analog with one row, and its corners come from `signoff/include/corners.toml`. The figures below come from `signoff run signoff/CELL.toml` on the commits named (the output stage's from the clean-clone run of commit e0b72d2, after commits da97ac7, 994d53f and c5b09f0 changed it), which ended with `SIGNOFF PASS` (DRC clean, LVS matched, the extraction simulated at every corner) except for the divider, whose row is unmet.
 
 | leaf | size | commit | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -403,7 +403,7 @@ Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl`
 | `supply_detector` | 72.7 x 126.8 um | a48d5b6 | `detector_release`, 1.5 to 2.55 V | 2.1428 V | 2.2755 V | 1.9807 V |
 | `level_up` | 105.1 x 29.8 um | 8d60cd2 | `level_up_edge` at 2.4 / 3.6 V, at most 1 us | 8.16 / 7.79 ns | 9.86 / 10.66 ns | 8.46 / 7.25 ns |
 | `level_down` | 45.1 x 19.8 um | 8d60cd2 | `level_down_edge` at 2.4 / 3.6 V, at most 1 us | 3.07 / 3.39 ns | 5.78 / 6.40 ns | 2.26 / 2.54 ns |
-| `output_stage` | 464.1 x 33.6 um | 9a6a407 | `output_delay`, at most 0.6 us | 22.45 ns | 28.32 ns | 16.55 ns |
+| `output_stage` | 460.1 x 33.5 um | e0b72d2 | `output_delay`, at most 0.6 us | 19.80 ns | 25.78 ns | 13.73 ns |
 
 The divider's 252 rppd units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch. The code sweep of DR9 on the drawn divider (`signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, every leaf extracted) gave steps of 11.93 to 12.23 mV, under the 14 mV bound.
 
@@ -476,6 +476,10 @@ The present setting (backward Euler, reltol 1e-4, trtol 1) is therefore kept. Wi
 ### Stops at the Schmitt inverters
 
 The clean-clone run of commit 2d2a089, stopped before its end (every leaf extracted, the cut benches, backward Euler) stopped with "timestep too small" in two `trip` mismatch samples at tt: sample 8 at 425.8 us, 0.2 us after its release, and sample 19 at 159.5 us, at its lockout. In both the saved nodes show `sense` rising through the first Schmitt inverter's threshold (to 1.75 and 1.68 V) while `schmitt_n` falls and `raw` has not yet moved: in sample 8 the core's wrong-way swing after the release (`cmp` 72 mV down) behind the closed latch, in sample 19 the decision itself. The stops of the faster settings above fall at the same onset. With the inverter's feedback pair (MP4, MN4) removed from copies of the two decks' netlists, both completed (rising trips of 2.9523 and 2.9090 V), and so did the same decks with a 100 ns step in place of 200 ns. The pair only gave the first stage about 25 mV of hysteresis on `cmp` (block deck of commit d38dd66), while the decision latch, its hold and the divider's 120 mV of hysteresis already keep a slow or rippled crossing to one edge, so commit da97ac7 removes it: the first stage drives a plain stacked inverter. The clean-clone run of commit 65ff49d, with that pair gone, then stopped the `system` bench at tt 11.1 us in, 0.8 us after the release on the strapped code 0 (the bench runs under `maxord=2` for its XSPICE bridges), as `late_n` rose through 1.77 V and the timer's Schmitt inverter (MP13 to MN15) began to flip; one stop under reltol 2e-4 and trtol 3 had fallen at the same threshold. A copy of that deck's netlist without the timer's feedback pair (MP15, MN15) completed with 0 level errors, code 14 and a trimmed trip of 2.8924 V, so commit 994d53f removes that pair as well: the slow ramp of `late_n` drives a plain stacked inverter, whose single edge the AOI and the enable gates take. The hold times moved with that inverter's threshold. Read from `rst_n` crossing half the rail to the latch's `open` rising again, on a scratch copy of `benches/output_stage.sp` (`signoff sim` at the three corners), the hold after a release fell from 0.62, 0.70 and 0.54 us at tt, slow_cold and fast_hot with the timer's Schmitt inverter to 0.41, 0.45 and 0.36 us without it (schematic output stage), which leaves less margin over the core's wrong-way swing, still developing in sample 8 0.2 us after its release. Commit c5b09f0 narrows the timer's starved pull-up MPS2 from 0.6 to 0.4 um, which gives 0.53, 0.57 and 0.48 us on the schematic and 0.63, 0.67 and 0.58 us extracted; the hold after a lockout reads 1.86, 2.70 and 1.30 us on the schematic and 2.22, 3.19 and 1.57 us extracted, against 2.09, 3.06 and 1.46 us with the Schmitt inverter (schematic). Without MP15 and MN15 the output stage's rows came out shorter, so RB's snake sat 1.5 um above RPD's and the EXTBlock that `fix_gds.py` adds around both left a notch under 0.31 um (EXTB.b); RB now keeps 2.5 um from RPD. With both pairs removed the output stage's block deck (`make block BLOCK=output_stage`) passed every case with 0 errors and read 14.6 mV of hysteresis on `cmp` from the latch path, and the drawn output stage passed DRC, LVS and its row again. Its script also gave a rail net with one pin on the wrong side no spine, which left MP15's VSS and MN15's VDD open once MP4 and MN4 were gone (LVS caught it), so rail nets now always get one.
+
+### Clean-clone runs of commits 65ff49d and e0b72d2
+
+`bash .ci/run` on a clean clone of commit 65ff49d (48 minutes, 286 CPU minutes) met every row but `function_tt`, whose `system` bench stopped at the timer's Schmitt inverter (see Stops at the Schmitt inverters), and caught all three planted faults, the drawn output stage's leg slip among them. On commit e0b72d2 (2026-12-26, 15:15 to 15:59 UTC, 43.5 minutes on 8 cores and 263 CPU minutes) it ended with `SIGNOFF PASS` for the macro and every leaf but the divider (`SIGNOFF OPEN` on `divider_settling`), `CI_EXIT=0`, with no solver stop in any run and 167 tests passed. The `system` bench found code 14 and counted 4 rises and 3 falls of `rst_n`, as expected. Its figures and the bench table are in the README.
 
 ### Run time of the extracted leaves
 
