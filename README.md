@@ -1,6 +1,6 @@
 # Ouray-Trip
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip about 125 mV lower (125.0 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip 129 to 140 mV lower over the corners (139.8 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 

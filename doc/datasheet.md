@@ -1,6 +1,6 @@
 # Ouray-Trip datasheet
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail (VDD), which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. When the rail falls about 125 mV below that rising trip, `rst_n` is asserted again. You connect `rst_n` to the reset input of the power sequencer.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail (VDD), which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. When the rail falls 129 to 140 mV below that rising trip (sign-off run, by corner), `rst_n` is asserted again. You connect `rst_n` to the reset input of the power sequencer.
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and the two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage, so the rising trip is that voltage times the divider ratio. A 5-bit code in steps of about 12 mV centres the rising trip. An on-die search engine finds the code on the tester, and the code is then held on rail-level straps for the life of the part. A MOS supply detector holds `rst_n` low while the rail is too low for the comparator to decide, and a push-pull buffer with a pull-down drives `rst_n`.
 
@@ -102,40 +102,46 @@ You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, b
 3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
 4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
 
-Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8907 to 2.8924 V from -40 to 125 C, while code 16 reads 2.8973 to 2.9017 V (plot runs of `make plots` on commit 2261f3a, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8907 V at worst.
+Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 14, whose rising trip on the 1 mV/us ramp with ripple reads 2.8882 to 2.8920 V from -40 to 125 C, while code 16 reads 2.9064 to 2.9223 V (plot runs of `make plots` on the circuit of commit e0b72d2, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8882 V at worst.
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with the extracted core and every other block as its schematic, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on commit 2261f3a, the circuit of this datasheet.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit e0b72d2, the circuit of this datasheet.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
-Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 15, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.8973, 2.8980 and 2.9017 V and code 15 read 2.8907, 2.8912 and 2.8924 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
+Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 14, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.9222, 2.9223 and 2.9064 V and code 14 read 2.8882, 2.8896 and 2.8920 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
 
 ![Hysteresis loop](plot_hysteresis.png)
 
-`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7753 V and the rising trip of 2.9003 V, 125.0 mV apart.
+`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7871 V and the rising trip of 2.9136 V, 126.5 mV apart.
 
 ![Power-up](plot_power_up.png)
 
-Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 89.7 us, with the rail at 2.951 V.
+Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 90.3 us, with the rail at 2.971 V.
 
 ![Brown-out](plot_brown_out.png)
 
-Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.84 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.4 us before the pull-down takes it to 0 V. After each dip `rst_n` is released 0.82 and 0.99 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
+Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.89 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.9 us before the pull-down takes it below 0.3 V. After each dip `rst_n` is released 0.92 and 1.14 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
 
 ![Lockout step](plot_lockout.png)
 
-Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7688 V on a 4 mV/us fall, and `rst_n` crossed half the rail 1.26 us after the step.
+Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7803 V on a 4 mV/us fall, and `rst_n` crossed half the rail 1.37 us after the step.
 
 ![Core layout](core_layout.png)
 
 Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layout` and plotted by `make layout-png`. This is the drawn layout, not a simulation.
 
+![Drawn leaves](leaves_layout.png)
+
+Every drawn leaf, from the top: the core, the divider (536 um by 83 um), the supply detector (73 um by 127 um), `level_up` (105 um by 30 um), `level_down` (45 um by 20 um) and the output stage (460 um by 34 um), plotted by `make layout-png` on one scale.
+
 ## Limitations
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.8 mV in the sign-off run); of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met it at every corner on the schematic core (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot) and is not yet built into the macro or signed off, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, extracted, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
+The trimmed drift over temperature misses the 15 mV stretch goal at slow_cold and fast_hot (27.4 and 20.8 mV in the sign-off run), and the trimmed trip at slow_cold keeps 13 mV from its 2.86 V limit. Of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met the stretch goal at every corner on the circuit of commit 8127434 (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot, schematic core), and a half string also meets the divider's own settling row; neither is built into the present circuit, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, an earlier circuit, extracted core, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; none occurred in the sign-off run.
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. Faster solver settings still stop, so each sign-off run of the macro takes about 263 CPU minutes (README, Run time).
+
+The divider's `base` settles within 1 mV of a 100 mV rail step in 1.56, 1.78 and 1.37 us at tt, slow_cold and fast_hot (sign-off run, the divider's own configuration, extracted), against the 0.6 us share of the lockout budget that the plan gives it; the lockout delay itself meets its 2 us row at every corner.
