@@ -64,7 +64,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit e0b72d2 on 2026-12-26 (15:15 to 15:59 UTC, 43.5 minutes on 8 cores, 263 CPU minutes); the later commits change documents only. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit e0b72d2 on 2026-12-26 (15:15 to 15:59 UTC, 43.5 minutes on 8 cores, 263 CPU minutes); the later commits change documents, the datasheet's plot decks (the trimmed code 14) and their plots only, none of which CI runs. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF PASS`: every row met at the corners that it names, with no solver stop, and its three planted faults caught. Each drawn leaf's own configuration passed DRC and LVS and simulated its extraction at every corner; all but the divider ended with `SIGNOFF PASS`, and the divider with `SIGNOFF OPEN` on its settling row, listed in `signoff/pending`. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
 
