@@ -27,6 +27,8 @@ let half = v(rst_n) - 0.5*v(vdd)
 
 * Check released and locked states
 foreach t 35u 85u
+  let rail = 1e6
+  let out = -1
   meas tran rail find v(vdd) at=$t
   meas tran out find v(rst_n) at=$t
   if out < 0.9*rail
@@ -35,6 +37,8 @@ foreach t 35u 85u
   end
 end
 foreach t 55u 105u
+  let rail = -1
+  let out = 1e6
   meas tran rail find v(vdd) at=$t
   meas tran out find v(rst_n) at=$t
   if out > 0.3
@@ -42,7 +46,12 @@ foreach t 55u 105u
     let errors = errors + 1
   end
 end
+let rail_top = -1
 meas tran rail_top find v(ramp) at=80u
+if rail_top < 0
+  echo "error: the rail was not read at 80 us"
+  quit 1
+end
 
 * Time the releases from the rail passing 2.94 V
 let release_us = 0
@@ -81,6 +90,8 @@ let half = v(rst_n) - 0.5*v(vdd)
 let errors = $errors
 let release_us = $release_us
 let t_ramp = 1000u * 2.6 / $rail
+let rail = -1
+let out = 1e6
 meas tran rail find v(vdd) at=$&t_ramp
 meas tran out find v(rst_n) at=$&t_ramp
 if out > 0.3
@@ -88,6 +99,8 @@ if out > 0.3
   let errors = errors + 1
 end
 foreach t 1065u 1105u
+  let rail = 1e6
+  let out = -1
   meas tran rail find v(vdd) at=$t
   meas tran out find v(rst_n) at=$t
   if out < 0.9*rail

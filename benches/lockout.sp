@@ -34,8 +34,14 @@ if t_down < 0
   echo "error: rst_n never asserted on the slow fall"
   quit 1
 end
+let fall_v = -1
+let v_start = -1
 meas tran fall_v find v(vdd) at=$&t_down
 meas tran v_start find v(vdd) at=20u
+if fall_v < 0 or v_start < 0
+  echo "error: the rail was not read at the falling trip and before the fall"
+  quit 1
+end
 let v_low = fall_v - 0.1
 let v_ramp = v_low + 0.19
 let v_top = v_low + 0.27
@@ -56,6 +62,7 @@ if t_after < 0
   quit 1
 end
 foreach t_step 25u 46u $&t_after
+  let high = -1
   meas tran high find half at=$t_step
   if high < 0
     echo "error: rst_n is not released before the step at $t_step"

@@ -481,6 +481,10 @@ The clean-clone run of commit 2d2a089, stopped before its end (every leaf extrac
 
 `bash .ci/run` on a clean clone of commit 65ff49d (48 minutes, 286 CPU minutes) met every row but `function_tt`, whose `system` bench stopped at the timer's Schmitt inverter (see Stops at the Schmitt inverters), and caught all three planted faults, the drawn output stage's leg slip among them. On commit e0b72d2 (2026-12-26, 15:15 to 15:59 UTC, 43.5 minutes on 8 cores and 263 CPU minutes) it ended with `SIGNOFF PASS` for the macro and every leaf but the divider (`SIGNOFF OPEN` on `divider_settling`), `CI_EXIT=0`, with no solver stop in any run and 167 tests passed. The `system` bench found code 14 and counted 4 rises and 3 falls of `rst_n`, as expected. Its figures and the bench table are in the README.
 
+### Review of commits bea7ce0 to 3fce9e6
+
+Reading the diff found three faults, fixed in the commit after 3fce9e6. The `cycle` deck read `rst_n` and the rail at chosen times with measures that were not preset, so a failed measure would have kept the value of the time before and could have hidden a wrong level; every such measure is now preset to a value that fails its check, and the rail level that the 1 ms power-up reuses is checked. The `lockout` deck's check that `rst_n` was released before each step, and its reading of the falling trip and of the starting rail, had the same hazard and are preset and checked the same way. The leaf views (`[library]` and the six `[[cell]]` entries) stood in four configurations; they now stand once in `signoff/include/leaves.toml`, which the macro's, the design runs' and the plots' configurations include (the simulated netlist is unchanged, checked by comparing the `idle` deck's cells at tt with the clean-clone run of commit e0b72d2), and the core's crossings configuration, which had been given the other leaves' views by mistake, holds the core alone again.
+
 ### Run time of the extracted leaves
 
 With the drawn leaves every time step costs more. On the first 100 us of the shortened `trip` deck at tt (copies of one deck on the circuit of commit d38dd66): 59 s of CPU with every leaf but the core as its schematic, 91 s with the extracted divider alone, 96 s with every leaf extracted. The divider's extraction holds 252 rppd units and 2701 capacitors, 894 of them under 0.05 fF (16.5 fF of its 1565 fF). Without the coupling capacitors under 0.05 fF the same run took 77 s, and under 0.2 fF 73 s; neither cut was taken, because the macro's rows are meant to simulate the extraction as drawn.
