@@ -1,18 +1,22 @@
 # Divider layout
 
 # Set the string from the schematic
-# Every resistor is drawn as whole units of one length and one stub for the
-# rest. The stubs are the exception to the one-unit rule: the 0.95 um switch
-# compensation of each trim segment, the half-LSB segment and the remainders
-# of RH, RTOP, RMID and RBOT. They sit together at the centre of the row.
+# Every resistor of the string is drawn as whole units of one length and one
+# stub for the rest. The stubs are the exception to the one-unit rule: the
+# 0.95 um switch compensation of each trim segment, the half-LSB segment and
+# the remainders of RH, RTOP, RMID and RBOT. They sit together at the centre
+# of the row. RCASC, the filter between the string's tap and casc, needs no
+# match: it is a meander of shorter units beside the row.
 set res_width 1.0
 set res_pitch 2.0
-set unit_length 23.33
+set unit_length 23.15
 set lengths {
-    RH 223.86 RT4 374.23 RT3 187.59 RT2 94.27 RT1 47.61 RT0 24.28
-    RHALF 12.62 RTOP 837.93 RMID 2167.37 RBOT 2000.12
+    RH 111.93 RT4 187.59 RT3 94.27 RT2 47.61 RT1 24.28 RT0 12.62
+    RHALF 6.78 RTOP 418.97 RMID 1083.69 RBOT 1000.06
 }
-set side_units 126
+set side_units 63
+set rcasc_units 100
+set rcasc_length 20.0
 set track_pitch 0.8
 set track_width 0.3
 set switch_w 20.0
@@ -21,7 +25,7 @@ set logic_pw 1.0
 set logic_nw 0.5
 set logic_l 0.45
 set cell_pitch 3.2
-set cap_size 26.0
+set cap_size 14.0
 
 # Read the drawing helpers
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
@@ -113,11 +117,11 @@ proc take {list_name count} {
 # An "up" stub brings its lower head to the top channel beside the stub, a
 # "down" stub takes it to the bottom channel.
 set string [list VDD]
-foreach {name variant net} {RH down nh RT4 up n4 RT3 up n3 RT2 up n2 RT1 up n1 RT0 down n0} {
+foreach {name variant net} {RH up nh RT4 up n4 RT3 up n3 RT2 up n2 RT1 down n1 RT0 up n0} {
     lappend string {*}[take left_upper $units($name)] [list stub $name $variant] $net
 }
-lappend string [list stub RHALF up] nt [list stub RTOP down]
-lappend string {*}[take left_upper $units(RTOP)] casc
+lappend string [list stub RHALF up] nt [list stub RTOP up]
+lappend string {*}[take left_upper $units(RTOP)] ncasc
 set mid_left [llength $left_upper]
 lappend string {*}[take left_upper $mid_left] [list stub RMID down]
 lappend string {*}[take right_upper [expr {$units(RMID) - $mid_left}]] base
@@ -222,8 +226,8 @@ for {set slot 0} {$slot < $slot_count} {incr slot} {
 
 # Mark the nets that rise to the switches and the cap
 set risers [dict create VDD [slot_x $vdd_slot]]
-set casc_x [lindex [lsort -real [lmap pin [dict get $nets casc] {lindex $pin 0}]] end]
-dict set risers casc $casc_x
+set ncasc_x [lindex [lsort -real [lmap pin [dict get $nets ncasc] {lindex $pin 0}]] end]
+dict set risers ncasc $ncasc_x
 foreach {name net} {RH nh RT4 n4 RT3 n3 RT2 n2 RT1 n1 RT0 n0 RHALF nt} {
     dict set risers $net [slot_x $stub_slot($name)]
 }
@@ -302,11 +306,35 @@ foreach net $linked {
     wire m3 $x $head(top) $x $edge(top) $track_width
 }
 
+# Draw RCASC beside the row
+# The meander's units are shorter than the string's, so they stand apart
+# in the centroid check. Neighbours join in metal1 at alternate ends, and
+# one dummy closes the row. The tap ncasc reaches the first unit over a
+# metal2 line just below the top rail, above every track.
+set rcasc_first $slot_count
+set rcasc_dummy [expr {$rcasc_first + $rcasc_units}]
+set rcasc_top [expr {$row_bottom + $rcasc_length}]
+for {set k 0} {$k <= $rcasc_units} {incr k} {
+    resistor_piece [slot_x [expr {$rcasc_first + $k}]] $row_bottom $rcasc_length
+}
+for {set k 0} {$k < $rcasc_units - 1} {incr k} {
+    set y [expr {$k % 2 == 0 ? $row_bottom - 0.5 : $rcasc_top + 0.5}]
+    rect m1 [slot_x [expr {$rcasc_first + $k}]] [expr {$y - 0.35}] [slot_x [expr {$rcasc_first + $k + 1}]] [expr {$y + 0.35}]
+}
+if {$rcasc_units % 2 != 0} { error "RCASC needs an even unit count, so that casc leaves at the top" }
+set rcasc_x [slot_x $rcasc_first]
+stack $rcasc_x [expr {$rcasc_top + 0.55}] 1 3
+wire m3 $rcasc_x [expr {$rcasc_top + 0.55}] $rcasc_x $edge(top) $track_width
+stack $rcasc_x $edge(top) 2 3
+stack $ncasc_x $edge(top) 2 3
+wire m2 $ncasc_x $edge(top) $rcasc_x $edge(top) $track_width
+set casc_x [slot_x [expr {$rcasc_dummy - 1}]]
+
 # Draw the substrate rails and tie the dummies down
 set rail(bottom) [expr {$edge(bottom) - 1.0}]
 set rail(top) [expr {$edge(top) + 1.0}]
 set row_left [expr {[slot_x 0] - 2.0}]
-set row_right [expr {[slot_x [expr {$slot_count - 1}]] + 2.0}]
+set row_right [expr {[slot_x $rcasc_dummy] + 2.0}]
 foreach end {top bottom} {
     tie_row psd psc $row_left $row_right $rail($end)
 }
@@ -316,6 +344,8 @@ foreach slot $dummy_slots {
     if {$slot == 0 || $slot == $slot_count - 1} { set upper_end $rail(top) }
     rect m1 [expr {$xc - $half + 0.02}] $rail(bottom) [expr {$xc + $half - 0.02}] $upper_end
 }
+set xc [slot_x $rcasc_dummy]
+rect m1 [expr {$xc - $half + 0.02}] $rail(bottom) [expr {$xc + $half - 0.02}] $rail(top)
 
 # Place the switches on one diffusion in one n-well
 # The seven switches are in series from VDD to nt, so each node between two
@@ -518,11 +548,11 @@ foreach net $gate_nets gx $gate_x level [list -1 0 1 2 3 4 5] {
 puts "Painting"
 flush_paint
 
-# Place CC above the left end of the row
-# The top plate meets casc through a TopMetal1 tab and the bottom plate
-# meets VSS from the top rail. These layers are painted directly, because
-# the queued helpers stop at metal4.
-set cap_left [slot_x 0]
+# Place CC above RCASC's right end
+# The top plate meets casc, RCASC's last head, through a TopMetal1 tab and
+# the bottom plate meets VSS from the top rail. These layers are painted
+# directly, because the queued helpers stop at metal4.
+set cap_left [expr {$casc_x - $cap_size - 8.0}]
 set cap_bottom [expr {$rail(top) + 2.0}]
 box values ${cap_left}um ${cap_bottom}um ${cap_left}um ${cap_bottom}um
 magic::gencell sg13g2::cap_cmim CC w $cap_size l $cap_size doports 0
@@ -531,9 +561,9 @@ lassign [box values] cap_x1 cap_y1 cap_x2 cap_y2
 select clear
 set cap_mid [expr {($cap_y1 + $cap_y2) / 2.0}]
 if {$casc_x < $cap_x2 + 1.5} { error "casc rises under the cap" }
-stack $casc_x $edge(top) 1 3
+stack $casc_x [expr {$rcasc_top + 0.55}] 1 3
 stack $casc_x $cap_mid 3 4
-rect m3 [expr {$casc_x - 0.15}] $edge(top) [expr {$casc_x + 0.15}] $cap_mid
+rect m3 [expr {$casc_x - 0.15}] [expr {$rcasc_top + 0.55}] [expr {$casc_x + 0.15}] $cap_mid
 flush_paint
 paint_box via4 [expr {$casc_x - 0.3}] [expr {$cap_mid - 0.3}] [expr {$casc_x + 0.3}] [expr {$cap_mid + 0.3}]
 paint_box m5 [expr {$casc_x - 0.55}] [expr {$cap_mid - 0.55}] [expr {$casc_x + 0.55}] [expr {$cap_mid + 0.55}]

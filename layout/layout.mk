@@ -43,7 +43,7 @@ rules: $(DRAWN_GDS)
 	@for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
-	$(PYTHON_EXE) layout/centroids.py build/layout/divider.gds --cell divider
+	$(PYTHON_EXE) layout/centroids.py build/layout/divider.gds --cell divider --unit-length 23.15
 
 layout-png: doc/core_layout.png doc/leaves_layout.png
 

@@ -15,50 +15,53 @@ C {ipin.sym} -400 -440 0 0 {name=p6 lab=hyst_n}
 C {opin.sym} -400 -400 0 0 {name=p7 lab=base}
 C {opin.sym} -400 -360 0 0 {name=p8 lab=casc}
 
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=374.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=RT4 w=1e-6 l=187.59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -630 0 0 {name=l1 lab=nh}
 C {lab_pin.sym} 100 -570 0 0 {name=l2 lab=n4}
-T {96k, 16 LSB} 120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=187.59e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {48k, 16 LSB} 120 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=RT3 w=1e-6 l=94.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -530 0 0 {name=l3 lab=n4}
 C {lab_pin.sym} 100 -470 0 0 {name=l4 lab=n3}
-T {48k, 8 LSB} 120 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=94.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {24k, 8 LSB} 120 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RT2 w=1e-6 l=47.61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l5 lab=n3}
 C {lab_pin.sym} 100 -370 0 0 {name=l6 lab=n2}
-T {24k, 4 LSB} 120 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=47.61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {12k, 4 LSB} 120 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RT1 w=1e-6 l=24.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 100 -270 0 0 {name=l8 lab=n1}
-T {12k, 2 LSB} 120 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=24.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {6k, 2 LSB} 120 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RT0 w=1e-6 l=12.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -230 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 100 -170 0 0 {name=l10 lab=n0}
-T {6.3k, 1 LSB of 12 mV at the rail. Each segment is 2^i LSB plus one closed switch (about 250 ohm), so every carry is one LSB} 120 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=12.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.2k, 1 LSB of 12 mV at the rail. Each segment is 2^i LSB plus one closed switch (about 250 ohm), so every carry is one LSB} 120 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=6.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 100 -70 0 0 {name=l12 lab=nt}
-T {3k, half LSB: shorted in mission and in the string during the search, so the code found sits half an LSB low and the trip read on a rippled 1 mV/us ramp centres on 2.90 V} 120 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=223.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.7k, half LSB: shorted in mission and in the string during the search, so the code found sits half an LSB low and the trip read on a rippled 1 mV/us ramp centres on 2.90 V} 120 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=111.93e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 100 30 0 0 {name=l14 lab=nh}
-T {58k, 120 mV of hysteresis on a slow ramp. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RTOP w=1e-6 l=837.93e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {29k, 120 mV of hysteresis on a slow ramp. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RTOP w=1e-6 l=418.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 70 0 0 {name=l15 lab=nt}
-C {lab_pin.sym} 100 130 0 0 {name=l16 lab=casc}
-T {218k, sets code 16 at 2.90 V} 120 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=2167.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 170 0 0 {name=l17 lab=casc}
+C {lab_pin.sym} 100 130 0 0 {name=l16 lab=ncasc}
+T {109k, sets code 16 at 2.90 V} 120 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=1083.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=l17 lab=ncasc}
 C {lab_pin.sym} 100 230 0 0 {name=l18 lab=base}
 T {puts casc near 0.74 of the rail} 120 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=RCASC w=1e-6 l=2000.00e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 120 0 0 {name=l_RCASC_p lab=ncasc}
+C {lab_pin.sym} 250 180 0 0 {name=l_RCASC_m lab=casc}
+C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=CC model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 120 0 1 {name=l_CC_p lab=casc}
 C {lab_pin.sym} 400 180 0 1 {name=l_CC_m lab=VSS}
-T {about 1 pF, so casc follows the hysteresis step over about 0.3 us. A fast casc step charges the collectors of Q1's 128 units through MC1 and pulls cmp the wrong way.} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBOT w=1e-6 l=2000.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RCASC and CC filter casc off the string at about 0.35 us, so the hysteresis step reaches the cascode gates slowly while the string carries little of CC's charge.} 440 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBOT w=1e-6 l=1000.06e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l19 lab=base}
 C {lab_pin.sym} 100 330 0 0 {name=l20 lab=VSS}
-T {517k, about 2 uA through the string at the trip} 120 290 0 0 0.2 0.2 {}
+T {259k, about 4 uA through the string at the trip} 120 290 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -600 0 0 {name=MS[4:0] l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -630 0 0 {name=l21 lab=nh,n4,n3,n2,n1}

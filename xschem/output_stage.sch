@@ -97,7 +97,7 @@ C {lab_pin.sym} 1020 30 0 1 {name=l17 sig_type=std_logic lab=schmitt_p}
 C {lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {near minimum, drives four gates} 940 50 0 0 0.2 0.2 {}
+T {near minimum: raw only drives the latch's transmission gate} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MP3
 l=0.45u
 w=0.5u
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1020 330 0 1 {name=l21 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 980 300 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 270 0 1 {name=l23 sig_type=std_logic lab=schmitt_p}
 C {lab_pin.sym} 1020 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {near minimum, drives four gates} 940 350 0 0 0.2 0.2 {}
+T {near minimum: raw only drives the latch's transmission gate} 940 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MN3
 l=0.45u
 w=0.5u
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1420 30 0 1 {name=l31 sig_type=std_logic lab=schmitt_n}
 C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {near minimum, drives four gates} 1340 50 0 0 0.2 0.2 {}
+T {near minimum: raw only drives the latch's transmission gate} 1340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=MN2
 l=0.45u
 w=0.5u
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l33 sig_type=std_logic lab=schmitt_n}
 C {lab_pin.sym} 1380 300 0 0 {name=l34 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1420 330 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {near minimum, drives four gates} 1340 350 0 0 0.2 0.2 {}
+T {near minimum: raw only drives the latch's transmission gate} 1340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP5
 l=0.45u
 w=0.5u

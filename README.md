@@ -32,7 +32,7 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
 | block | what it does | view |
 |---|---|---|
 | `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn (`layout/bandgap_comparator.tcl`), 229 x 150 um |
-| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by a 1 pF MIM capacitor) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem, drawn (`layout/divider.tcl`), 536 x 83 um |
+| `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by 517 kohm of rppd and a 0.3 pF MIM capacitor off the string) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem, drawn (`layout/divider.tcl`), 486 x 81 um |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem, drawn (`layout/supply_detector.tcl`), 73 x 127 um |
 | `output_stage` | first stage on `cmp` with a default sink and a stacked inverter, a decision latch held for 0.58 to 0.67 us after a release and 1.6 to 3.2 us after a lockout while the hysteresis moves the base (extracted, design notes, Stops at the Schmitt inverters), `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem, drawn (`layout/output_stage.tcl`), 464 x 34 um |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem, drawn (`layout/level_up.tcl`), 105 x 30 um |
