@@ -110,8 +110,8 @@ and in ``signoff/pending``.
      - Every closed switch is an sg13_hv_pmos of W/L 44 at the top of the
        string.
      - Code sweep at tt with the largest step under 14 mV (design notes,
-       Records of the second cut), repeated on the drawn divider (largest
-       step 12.23 mV, design notes, Drawn leaves).
+       Records of the second cut), repeated on the drawn divider of commit
+       b1fe17a (largest step 12.40 mV, design notes, Drawn leaves).
    * - R1
      - With the rail up and ``rst_n`` released, the sequencer raises VDDC.
        The engine's flops start in random states and the test clock may be
@@ -164,7 +164,9 @@ and in ``signoff/pending``.
        is starved at about 0.1 uA, so the base settles inside the hold.
        The swing came from ``casc``, which MSH's edge stepped along with the
        base, so the cascodes drew the charge for Q1's collectors from
-       ``cmp``. The divider now filters ``casc`` with 1 pF.
+       ``cmp``. The divider filters ``casc``: with 1 pF on the tap from
+       commit 0e439dd, and through 517 kohm of rppd into 0.3 pF from commit
+       b1fe17a.
      - ``cycle`` bench at every corner: the ``edges.py`` count of every
        ``rst_n`` edge on the first sequence, a 10 ms power-up, a fall and
        rise at 0.5 mV/us and a fall and rise at 1 mV/us with 40 mVpp of
@@ -295,7 +297,8 @@ and in ``signoff/pending``.
        divider's own row is the settling of ``base`` after a rail step.
      - ``layout/centroids.py`` in ``make rules`` with
        ``tests/test_centroids.py``, the code sweep on the drawn divider in
-       the design notes, and the ``divider_settling`` row (listed unmet).
+       the design notes, and the ``divider_settling`` row (met from commit
+       b1fe17a, 0.428 to 0.490 us in its clean-clone run).
    * - RV1
      - A 10 ms power-up at tt with a 5 us step limit stopped the solver at
        2.37 ms, with the rail at 0.78 V, while the Schmitt inverter flipped

@@ -25,7 +25,7 @@ CURRENT = re.compile(r"^current at (-?\d+) C: (\S+) uA", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 STAMP = {"Software": "doc/plots.py (make plots)"}
 # The code that the trim bench found at tt, strapped in benches/plots/trimmed.sp
-TRIMMED_CODE = 14
+TRIMMED_CODE = 15
 
 
 def fail(message):

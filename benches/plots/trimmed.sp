@@ -6,7 +6,7 @@ Vramp ramp 0 PWL(0 0 20u 2.80 40u 2.80 220u 2.98)
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
 
-* Straps at code 14, the code found at tt, engine pins idle
+* Straps at code 15, the code found at tt, engine pins idle
 Rtrim4_up VDD trim4 1G
 Rtrim4_down trim4 0 1k
 Rtrim3_up VDD trim3 1k
@@ -15,8 +15,8 @@ Rtrim2_up VDD trim2 1k
 Rtrim2_down trim2 0 1G
 Rtrim1_up VDD trim1 1k
 Rtrim1_down trim1 0 1G
-Rtrim0_up VDD trim0 1G
-Rtrim0_down trim0 0 1k
+Rtrim0_up VDD trim0 1k
+Rtrim0_down trim0 0 1G
 Rscode0 scode0 0 1k
 Rscode1 scode1 0 1k
 Rscode2 scode2 0 1k
@@ -43,11 +43,11 @@ foreach temperature -40 27 125
   let t_up = -1
   meas tran t_up when half=0 rise=1 from=40u
   if t_up < 0
-    echo "error: rst_n never released at code 14, $temperature C"
+    echo "error: rst_n never released at code 15, $temperature C"
     quit 1
   end
   meas tran trip find v(vdd) at=$&t_up
-  echo "code 14 at $temperature C: $&trip V"
+  echo "code 15 at $temperature C: $&trip V"
 
   * Show the temperature took effect through the rail current
   meas tran current avg i(vramp) from=200u to=220u

@@ -64,24 +64,24 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit e0b72d2 on 2026-12-26 (15:15 to 15:59 UTC, 43.5 minutes on 8 cores, 263 CPU minutes); the later commits change documents, the datasheet's plot decks (the trimmed code 14) and their plots only, none of which CI runs. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit b1fe17a on 2026-12-26 (18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes). The later commits add a planted fault and its pending row and change documents, the datasheet's plot decks (the trimmed code 15) and their plots; the faults were run again on them (see the design notes, Planted base-load fault). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF PASS`: every row met at the corners that it names, with no solver stop, and its three planted faults caught. Each drawn leaf's own configuration passed DRC and LVS and simulated its extraction at every corner; all but the divider ended with `SIGNOFF PASS`, and the divider with `SIGNOFF OPEN` on its settling row, listed in `signoff/pending`. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
+In the macro (`signoff/ouray_trip.toml`) every row was met at the corners that it names, with no solver stop, and two of its three planted faults were caught: the 40 pF base-load typo now moves the transistors' trip by only 6.9 to 8.9 mV against the model, inside the model row's 10 mV, so that run ended with `SIGNOFF FAIL`. The fault stands as a listed miss in `signoff/pending`, and a fourth planted fault is the model row's caught case. Each drawn leaf's own configuration ended with `SIGNOFF PASS`: DRC clean, LVS matched and its extraction simulated at every corner. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.8882 V (code 14) | 2.8731 V (code 12) | 2.9122 V (code 16) | met at every corner |
-| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 17.0 mV | | | met |
-| hysteresis, slow ramp with ripple | 90 to 150 mV | 139.8 mV | 132.0 mV | 129.1 mV | met at every corner |
-| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 3.7 mV | 27.4 mV | 20.8 mV | missed at slow_cold and fast_hot, gates nothing |
-| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 1.53 us | 1.78 us | 1.29 us | met at every corner |
+| trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.9121 V (code 15) | 2.9023 V (code 13) | 2.9122 V (code 16) | met at every corner |
+| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 20.3 mV | | | met |
+| hysteresis, slow ramp with ripple | 90 to 150 mV | 139.6 mV | 135.0 mV | 129.9 mV | met at every corner |
+| trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 12.4 mV | 0.5 mV | 19.9 mV | missed at fast_hot, gates nothing |
+| lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.99 us | 1.15 us | 0.86 us | met at every corner |
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 1.51 mV | 1.56 mV | 1.37 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.17 mV | 0.22 mV | 0.60 mV | met at every corner |
-| supply current at 3.3 V after release | at most 20 uA | 13.2 uA | | | met |
-| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 14, trimmed trip 2.8924 V; 4 rises and 3 falls of `rst_n`, as expected) | | | met |
+| supply current at 3.3 V after release | at most 20 uA | 15.5 uA | | | met |
+| search, burn and rail cycle with the engine in the loop (`function_tt`) | 0 errors | 0 (code 15, trimmed trip 2.9025 V; 4 rises and 3 falls of `rst_n`, as expected) | | | met |
 | power-up in 10 us, dip to 1.0 V, recovery, power-down and 1 ms power-up with VDDC at 0 V, every `rst_n` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
-| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 1.14 us | 2.42 us | 0.89 us | met at every corner |
-| model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.63 mV | -0.73 mV | -0.58 mV | met at every corner |
+| worst release after 10 us and 1 ms power-ups and a 1.0 V dip | at most 20 us | 0.69 us | 1.44 us | 0.57 us | met at every corner |
+| model rising trip minus transistors, code 16 ramp (model) | within 10 mV | -0.35 mV | -0.40 mV | -0.37 mV | met at every corner |
 | engine searches on the model, offsets from -200 to +200 mV | 0 failures | 0 | | | met |
 | engine outputs unknown after reset | 0 | 0 | | | met |
 | engine route violations, worst setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 77.97 ns, 0.148 ns | | | met |
@@ -95,34 +95,34 @@ The leaves' own rows, from the same run:
 | leaf | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
 | `bandgap_comparator` | decisions on a slow ramp through its balance (`core_function`) | 0 errors | 0 | 0 | 0 | met |
-| `divider` | `base` within 1 mV after a 100 mV rail step (`divider_settling`) | at most 0.6 us | 1.56 us | 1.78 us | 1.37 us | missed, listed |
+| `divider` | `base` within 1 mV after a 100 mV rail step (`divider_settling`) | at most 0.6 us | 0.451 us | 0.490 us | 0.428 us | met |
 | `supply_detector` | rail at which `valid` rises on a 1 ms power-up (`detector_release`) | 1.5 to 2.55 V | 2.143 V | 2.276 V | 1.981 V | met |
 | `level_up` | slower edge at a rail of 2.4 / 3.6 V (`level_up_edge`) | at most 1 us | 8.2 / 7.8 ns | 9.9 / 10.7 ns | 8.5 / 7.3 ns | met |
 | `level_down` | slower edge at a rail of 2.4 / 3.6 V (`level_down_edge`) | at most 1 us | 3.1 / 3.4 ns | 5.8 / 6.4 ns | 2.3 / 2.5 ns | met |
 | `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.8 ns | 25.8 ns | 13.7 ns | met |
 
-Against the run of commit 46f9f40, the changes since (the larger default sink, the drawn leaves and the plain stacked inverters) moved the untrimmed rising trip at tt up by about 24 mV and changed the trips' slope over temperature: the trim codes fell by one or two, and the trimmed drift at slow_cold rose from 11.0 to 27.4 mV. Which change moved the slope was not separated. The trimmed trip keeps 13 mV of margin at slow_cold. The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn divider (largest step 12.23 mV).
+Against the run of commit e0b72d2, the half divider string of commit b1fe17a, with `casc` filtered off the string, brought the divider's settling under its 0.6 us, cut the lockout delay from 1.53, 1.78 and 1.29 us to 0.99, 1.15 and 0.86 us, and raised the supply current from 13.2 to 15.5 uA. It raised the trim codes by one (two at slow_cold), the untrimmed sigma from 17.0 to 20.3 mV, and moved the trimmed drift from 3.7, 27.4 and 20.8 mV to 12.4, 0.5 and 19.9 mV. The trimmed trip keeps 28 mV of margin at worst (tt and fast_hot). The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn half string (largest step 12.40 mV, design run of commit b1fe17a).
 
 ## Run time
 
-The sign-off run above took 43.5 minutes on 8 cores and 263 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 34 minutes and its planted faults 7 minutes. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in that clone (the time from a run folder's first file to its last, with 8 runs at once):
+The sign-off run above took 34.9 minutes on 8 cores and 209 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 27 minutes and its planted faults 6.4 minutes. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in that clone (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `trip` | 115.2 in 31 runs (30 samples and the nominal part), longest 4.3 | 3.7 | 3.3 |
-| `lockout` | 8.9 | 8.7 | 8.3 |
-| `cycle` | 6.9 | 6.8 | 6.3 |
-| `ripple` | 5.1 | 5.2 | 5.6 |
-| `trim` | 4.9 | 5.1 | 5.0 |
-| `system` | 5.0 | | |
-| `brownout` | 3.5 | 3.4 | 2.9 |
-| `ramp` | 3.5 | 3.4 | 2.6 |
-| `model` | 3.4 | 3.4 | 2.8 |
-| `fallrise` | 3.0 | 3.1 | 3.0 |
-| `idle` | 1.8 | | |
-| `powerup` | 1.2 | 1.4 | 1.2 |
-| `flow` | 1.4 | | |
-| `engine` | 1.0 | | |
+| `trip` | 89.3 in 31 runs (30 samples and the nominal part), longest 3.4 | 2.6 | 2.5 |
+| `lockout` | 6.1 | 6.5 | 6.0 |
+| `cycle` | 5.5 | 5.3 | 4.8 |
+| `ripple` | 4.7 | 4.9 | 4.5 |
+| `trim` | 4.0 | 4.0 | 3.8 |
+| `system` | 3.5 | | |
+| `brownout` | 2.7 | 2.7 | 2.4 |
+| `ramp` | 2.5 | 2.9 | 2.0 |
+| `model` | 2.7 | 2.7 | 2.4 |
+| `fallrise` | 2.4 | 2.7 | 2.2 |
+| `idle` | 1.2 | | |
+| `powerup` | 1.2 | 1.1 | 1.1 |
+| `flow` | 1.3 | | |
+| `engine` | 0.9 | | |
 | the leaves' own benches | 0.1 to 0.5 each | | |
 
 ## Set-up and use

@@ -49,33 +49,33 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit e0b72d2, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). The macro's configuration and every leaf's but the divider's ended with `SIGNOFF PASS`, and no run stopped. |
+| sign-off run | `bash .ci/run` on a clean clone of commit b1fe17a, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its planted faults went uncaught (listed in `signoff/pending`). |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
-| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, with the drawn divider (design notes, Drawn leaves) |
+| code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit b1fe17a, with the drawn half string (design notes, Drawn leaves) |
 
 A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.8882 V | 2.8731 V | 2.9122 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
-| trim code found at 2.90 V and 27 C | 14 | 12 | 16 | | sign-off run, `trim` bench, extracted |
-| trimmed drift over -40 to 125 C | 3.7 mV | 27.4 mV | 20.8 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
-| untrimmed rising trip sigma, 30 mismatch samples | 17.0 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
-| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9223 V | 2.9244 V | 2.8914 V | | sign-off run, `trip` bench, extracted |
-| untrimmed falling trip, same ramp | 2.7825 V | 2.7924 V | 2.7624 V | | as the row above |
-| hysteresis, same ramp | 139.8 mV | 132.0 mV | 129.1 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
+| trimmed rising trip, farthest from 2.90 V over -40, 27 and 125 C | 2.9121 V | 2.9023 V | 2.9122 V | 2.86 to 2.94 V | sign-off run, `trim` bench, extracted |
+| trim code found at 2.90 V and 27 C | 15 | 13 | 16 | | sign-off run, `trim` bench, extracted |
+| trimmed drift over -40 to 125 C | 12.4 mV | 0.5 mV | 19.9 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
+| untrimmed rising trip sigma, 30 mismatch samples | 20.3 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9220 V | 2.9277 V | 2.8923 V | | sign-off run, `trip` bench, extracted |
+| untrimmed falling trip, same ramp | 2.7824 V | 2.7927 V | 2.7624 V | | as the row above |
+| hysteresis, same ramp | 139.6 mV | 135.0 mV | 129.9 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
 | hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs on earlier circuits, extracted core |
-| largest trim step | 12.23 mV | | | at most 14 mV | code sweep design run, extracted |
-| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.53 us | 1.78 us | 1.29 us | at most 2 us | sign-off run, `lockout` bench, extracted |
+| largest trim step | 12.40 mV | | | at most 14 mV | code sweep design run, extracted |
+| lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 0.99 us | 1.15 us | 0.86 us | at most 2 us | sign-off run, `lockout` bench, extracted |
 | highest `rst_n` on a 10 us ramp from 0 to 2.80 V, VDDC at 0 V | 1.51 mV | 1.56 mV | 1.37 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
 | highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.17 mV | 0.22 mV | 0.60 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
-| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 1.14 us | 2.42 us | 0.89 us | at most 20 us | sign-off run, `cycle` bench, extracted |
+| worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.69 us | 1.44 us | 0.57 us | at most 20 us | sign-off run, `cycle` bench, extracted |
 | wrong `rst_n` edges on power cycles, brown-outs, a 10 ms power-up, slow ramps and 1 MHz ripple, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle`, `brownout`, `powerup`, `fallrise` and `ripple` benches, extracted |
-| supply current at 3.3 V after release, divider and bias included | 13.2 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
-| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 14, trimmed trip 2.8924 V) | | | 0 | sign-off run, `system` bench, extracted; every `rst_n` edge counted (4 rises and 3 falls, as expected) |
-| model rising trip minus transistor rising trip, code 16 ramp | -0.63 mV | -0.73 mV | -0.58 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
+| supply current at 3.3 V after release, divider and bias included | 15.5 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
+| errors in a search, burn and rail cycle with the engine in the loop | 0 (code 15, trimmed trip 2.9025 V) | | | 0 | sign-off run, `system` bench, extracted; every `rst_n` edge counted (4 rises and 3 falls, as expected) |
+| model rising trip minus transistor rising trip, code 16 ramp | -0.35 mV | -0.40 mV | -0.37 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 The trips are read as the instantaneous rail when `rst_n` crosses half the rail. On a 1 mV/us ramp without ripple the rising trip reads 3.2 to 3.9 mV above the reading at 0.1 mV/us (slow-ramp design runs). With the 20 mVpp ripple removed, the rising trip at tt moves by -0.32 mV and the falling trip by -3.0 mV (ripple pair design run). Both records come from earlier circuits, with the core alone drawn and the output stage's smaller sink.
 
@@ -102,31 +102,31 @@ You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, b
 3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
 4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
 
-Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 14, whose rising trip on the 1 mV/us ramp with ripple reads 2.8882 to 2.8920 V from -40 to 125 C, while code 16 reads 2.9064 to 2.9223 V (plot runs of `make plots` on the circuit of commit e0b72d2, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.8882 V at worst.
+Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8998 to 2.9121 V from -40 to 125 C, while code 16 reads 2.9124 to 2.9223 V (plot runs of `make plots` on the circuit of commit b1fe17a, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.9121 V at worst.
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit e0b72d2, the circuit of this datasheet.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
-Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 14, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.9222, 2.9223 and 2.9064 V and code 14 read 2.8882, 2.8896 and 2.8920 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
+Rising trip against temperature at tt, untrimmed (code 16) and trimmed (code 15, the code that the `trim` bench found at tt in the sign-off run), on the `trim` bench's 1 mV/us ramp with 20 mVpp of 100 kHz ripple. Run: `make plots`, decks `benches/plots/untrimmed.sp` and `benches/plots/trimmed.sp`, extracted. Code 16 read 2.9223, 2.9220 and 2.9124 V and code 15 read 2.9121, 2.8998 and 2.9014 V at -40, 27 and 125 C. The shaded band is the 2.86 to 2.94 V limit of the trimmed trip.
 
 ![Hysteresis loop](plot_hysteresis.png)
 
-`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7871 V and the rising trip of 2.9136 V, 126.5 mV apart.
+`rst_n` against the rail on a 1 mV/us fall from 2.98 to 2.65 V and rise back to 2.98 V, without ripple. Run: `make plots`, deck `benches/plots/hysteresis.sp`, extracted. The dashed lines mark the falling trip of 2.7865 V and the rising trip of 2.9119 V, 125.4 mV apart.
 
 ![Power-up](plot_power_up.png)
 
-Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 90.3 us, with the rail at 2.971 V.
+Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 V. Run: `make plots`, deck `benches/plots/power.sp`, extracted. The rail passes 2.90 V at 88.1 us, and `rst_n` crosses half the rail at 89.9 us, with the rail at 2.957 V.
 
 ![Brown-out](plot_brown_out.png)
 
-Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.89 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.9 us before the pull-down takes it below 0.3 V. After each dip `rst_n` is released 0.92 and 1.14 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
+Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.55 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.9 us before the pull-down takes it below 0.3 V. After each dip `rst_n` is released 0.61 and 0.59 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
 
 ![Lockout step](plot_lockout.png)
 
-Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7803 V on a 4 mV/us fall, and `rst_n` crossed half the rail 1.37 us after the step.
+Lockout: the rail steps in 100 ns from 3.3 V to 100 mV below the falling trip, with 1 pF on `rst_n`. The dashed line marks `rst_n` crossing half the rail. Run: `make plots`, deck `benches/plots/step.sp`, extracted. The deck first found a falling trip of 2.7805 V on a 4 mV/us fall, and `rst_n` crossed half the rail 0.88 us after the step.
 
 ![Core layout](core_layout.png)
 
@@ -134,14 +134,14 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 ![Drawn leaves](leaves_layout.png)
 
-Every drawn leaf, from the top: the core, the divider (536 um by 83 um), the supply detector (73 um by 127 um), `level_up` (105 um by 30 um), `level_down` (45 um by 20 um) and the output stage (460 um by 34 um), plotted by `make layout-png` on one scale.
+Every drawn leaf, from the top: the core, the divider (486 um by 81 um, with the `casc` filter's meander and capacitor at its right end), the supply detector (73 um by 127 um), `level_up` (105 um by 30 um), `level_down` (45 um by 20 um) and the output stage (460 um by 34 um), plotted by `make layout-png` on one scale.
 
 ## Limitations
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 
-The trimmed drift over temperature misses the 15 mV stretch goal at slow_cold and fast_hot (27.4 and 20.8 mV in the sign-off run), and the trimmed trip at slow_cold keeps 13 mV from its 2.86 V limit. Of four design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met the stretch goal at every corner on the circuit of commit 8127434 (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot, schematic core), and a half string also meets the divider's own settling row; neither is built into the present circuit, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, an earlier circuit, extracted core, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
+The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.9 mV in the sign-off run), and the trimmed trip keeps 28 mV from its 2.94 V limit at tt and fast_hot. Of the design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met the stretch goal at every corner on the circuit of commit 8127434 (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot, schematic core). The half string is built since commit b1fe17a. The extra R2 unit on the present circuit read 1.35, 25.72 and 20.19 mV in a design run and was not taken, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, an earlier circuit, extracted core, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. Faster solver settings still stop, so each sign-off run of the macro takes about 263 CPU minutes (README, Run time).
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. Faster solver settings still stop, so each sign-off run of the macro takes about 209 CPU minutes (README, Run time).
 
-The divider's `base` settles within 1 mV of a 100 mV rail step in 1.56, 1.78 and 1.37 us at tt, slow_cold and fast_hot (sign-off run, the divider's own configuration, extracted), against the 0.6 us share of the lockout budget that the plan gives it; the lockout delay itself meets its 2 us row at every corner.
+The divider's `base` settles within 1 mV of a 100 mV rail step in 0.451, 0.490 and 0.428 us at tt, slow_cold and fast_hot (sign-off run, the divider's own configuration, extracted), inside the 0.6 us share of the lockout budget that the plan gives it.

@@ -160,6 +160,8 @@ The bench-ramp hysteresis rose by 15 mV at tt while the slow-ramp hysteresis sta
 
 **Why attempt 4 is not built.** The divider's change moves every row that reads the trip, the hysteresis or the supply current (about 2 uA more), and the divider's design records (code sweep, slow-ramp hysteresis, crossings, mismatch), which a whole sign-off run and new records have to show. The searches and trips of attempts 3 and 4 also stopped the solver under `maxord=2`, the `trim` bench's setting, where the circuit of commit 8127434 does not. The design keeps the divider and R2 of commit 8127434, and the row stays listed with its figure of 19.71 mV until attempt 4 is drawn and signed off.
 
+**Attempt 4 carried to the present circuit (attempt 5).** Commit b1fe17a builds attempt 4's divider, the half string, for the divider's settling row, and its clean-clone run read the drift at 12.37, 0.48 and 19.93 mV at tt, slow_cold and fast_hot with R2 at 93 units. In a copy of that commit with R2 at 94 units (schematic and `layout/bandgap_comparator.tcl`; the core passed DRC, LVS and its `core` bench at every corner in `signoff run signoff/ouray_core.toml --only drc,lvs,pex,spec`), `signoff sim signoff/ouray_trip.toml trim --corner C --samples 0 -j 1` found codes 13, 12 and 14 with no solver stop and read 2.8913, 2.8910 and 2.8924 V at tt (1.35 mV), 2.9021, 2.8864 and 2.9121 V at slow_cold (25.72 mV) and 2.8917, 2.9014 and 2.8812 V at fast_hot (20.19 mV), at 27, -40 and 125 C. On the present circuit, with the drawn leaves, the larger sink and the stacked inverters, the extra R2 unit steepened slow_cold by about 25 mV and left fast_hot where it was, so it was not taken, and R2 stays at 93 units. Over five attempts the trips at slow_cold and fast_hot have kept slopes about 20 mV apart or more whatever the ratio and the divider, read in steps of one ripple crest (about 10 mV); the row would need a change to the core's temperature behaviour, such as a curvature correction, which was not attempted.
+
 ### Records of the second cut
 
 These runs were made on the circuit of commit fb0971e with the default solver and `cshunt=1e-16` (the setting of commit 6703750), the core as its extracted layout unless a line says otherwise.
@@ -395,17 +397,17 @@ From commit b9d948e the other five leaves are drawn and the sign-off runs are cu
 
 ### Drawn leaves
 
-Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl` (the core script's drawing procedures, moved out in commit b9d948e with the core's GDS unchanged, checked by KLayout's layout comparison) and, for the MOS leaves, `layout/islands.tcl`. Each has its own configuration of kind analog with one row, and its corners come from `signoff/include/corners.toml`. The figures below come from `signoff run signoff/CELL.toml` on the commits named (the output stage's from the clean-clone run of commit e0b72d2, after commits da97ac7, 994d53f and c5b09f0 changed it), which ended with `SIGNOFF PASS` (DRC clean, LVS matched, the extraction simulated at every corner) except for the divider, whose row is unmet.
+Each leaf has its own Magic script in `layout/`, which sources `layout/draw.tcl` (the core script's drawing procedures, moved out in commit b9d948e with the core's GDS unchanged, checked by KLayout's layout comparison) and, for the MOS leaves, `layout/islands.tcl`. Each has its own configuration of kind analog with one row, and its corners come from `signoff/include/corners.toml`. The figures below come from `signoff run signoff/CELL.toml` on the commits named (the output stage's from the clean-clone run of commit e0b72d2, after commits da97ac7, 994d53f and c5b09f0 changed it), which ended with `SIGNOFF PASS` (DRC clean, LVS matched, the extraction simulated at every corner); the divider's figures come from the clean-clone run of commit b1fe17a, which drew the half string (see Divider settling). On commit 65f7c10 the full string read 1.559, 1.776 and 1.373 us and missed its row.
 
 | leaf | size | commit | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| `divider` | 536.1 x 83.2 um | 65f7c10 | `divider_settling`, at most 0.6 us | 1.559 us | 1.776 us | 1.373 us |
+| `divider` | 486.0 x 81.4 um | b1fe17a | `divider_settling`, at most 0.6 us | 0.451 us | 0.490 us | 0.428 us |
 | `supply_detector` | 72.7 x 126.8 um | a48d5b6 | `detector_release`, 1.5 to 2.55 V | 2.1428 V | 2.2755 V | 1.9807 V |
 | `level_up` | 105.1 x 29.8 um | 8d60cd2 | `level_up_edge` at 2.4 / 3.6 V, at most 1 us | 8.16 / 7.79 ns | 9.86 / 10.66 ns | 8.46 / 7.25 ns |
 | `level_down` | 45.1 x 19.8 um | 8d60cd2 | `level_down_edge` at 2.4 / 3.6 V, at most 1 us | 3.07 / 3.39 ns | 5.78 / 6.40 ns | 2.26 / 2.54 ns |
 | `output_stage` | 460.1 x 33.5 um | e0b72d2 | `output_delay`, at most 0.6 us | 19.80 ns | 25.78 ns | 13.73 ns |
 
-The divider's 252 rppd units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch. The code sweep of DR9 on the drawn divider (`signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, every leaf extracted) gave steps of 11.93 to 12.23 mV, under the 14 mV bound.
+The divider's string units lie in one row with RBOT's units interleaved with the upper string's, and its ten stubs (the switch compensations, RHALF and the remainders of RH, RTOP, RMID and RBOT) sit at the row's centre under the switches' n-well. `layout/centroids.py` reads the GDS and put both groups at (266.500, 11.665) um, 0 um apart, against a bound of one 2 um pitch, with the 252 units of 23.33 um of commit 65f7c10, and at (140.500, 11.575) um, 0 um apart, with the 126 units of 23.15 um of the half string of commit b1fe17a. The code sweep of DR9 on the drawn divider (`signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit bcd53d0, every leaf extracted) gave steps of 11.93 to 12.23 mV, under the 14 mV bound, and on the half string of commit b1fe17a (same command, every leaf extracted) 11.77 to 12.40 mV.
 
 Failures met while drawing, each fixed in the commit that drew the leaf:
 
@@ -457,6 +459,25 @@ The solver options stood in seven or eight places. They now stand once in `spice
 
 Attempt 3 keeps `casc`'s time constant (0.36, 0.41 and 0.31 us) and meets the row on the schematic. With it and every block as its schematic (`signoff sim signoff/ouray_trip.toml BENCH --corner C --samples 0 -j 1 --schematic`) the lockout delay read 0.78 us at tt, the supply current 15.54 uA against 13.15 uA, and the `trip` bench at tt 2.9023 V rising with 129.9 mV of hysteresis, with `cmp` never below its level at the release for 3 us after it. At slow_cold the steps from 3.0 and 3.6 V took 0.66 and 0.91 us against 1.07 and 1.50 us, but the step after the release stopped with "timestep too small" at `xdut.xdivider.sel[3]`, twice at the same instant, and read 0.51 us only in a cut copy of the deck. The divider keeps its sizes and the row stays listed, until attempt 3 is drawn, extracted and carried through a whole sign-off run without that stop.
 
+**Attempt 3 drawn (commit b1fe17a).** Commit b1fe17a takes attempt 3's schematic and draws it. Failures met while drawing, each caught by the script's own checks:
+
+- With the string's 23.33 um unit the half string left 62 units a side, and the interleave's balancing RBOT unit fell on a place that RBOT already held ("no free unit at distance -55"). A 23.15 um unit gives 63 units a side, 83 upper and 43 RBOT units, and the balance of the full string.
+- The segments' unit counts changed parity, so the walk entered RT4's stub from below ("stub RT4 is entered from below") and left `ncasc` in the bottom channel. RH's and RTOP's stubs now raise their lower heads and RT1's drops it.
+- RCASC would have counted as the upper string in the centroid check, which takes the commonest body as the unit. It is a meander of 100 units of 20 um beside the row's right end, with one dummy, and `make rules` names the string's 23.15 um unit. CC (14 um square) sits above the meander's far end.
+
+`signoff run signoff/divider.toml` on the working tree of commit b1fe17a ended DRC clean and LVS matched, with `divider_settling` at 0.451, 0.490 and 0.428 us at tt, slow_cold and fast_hot (extracted, 486.0 x 81.4 um), and `layout/centroids.py` put both groups at (140.500, 11.575) um, 0 um apart. Before drawing, the `lockout` bench with the schematic divider and every other leaf extracted (a scratch configuration without the divider's layout key, `signoff sim ... lockout --corner C --samples 0 -j 1`) completed at every corner with 0.925, 1.073 and 0.797 us, so the stop at `sel[3]` recorded above did not recur once the Schmitt inverters' feedback pairs were gone. Design runs of the macro on commit b1fe17a (every leaf extracted, `signoff sim signoff/ouray_trip.toml BENCH --corner C --samples 0 -j 1`, seven at once) gave:
+
+| bench | corner | commit b1fe17a | clean-clone run of commit e0b72d2 |
+|---|---|---|---|
+| `lockout`, `lockout_delay` | slow_cold | 1.148 us | 1.78 us |
+| `cycle`, errors and longest release | slow_cold | 0, 1.44 us | 0 |
+| `idle`, `supply_current` | tt | 15.51 uA | 13.15 uA |
+| `trip`, rising trip and hysteresis | tt | 2.9220 V, 139.6 mV | |
+| `system`, code and trimmed trip | tt | 15, 2.9025 V, 0 errors | 14, 2.8924 V |
+| `trim`, code and trips at 27, -40 and 125 C | tt | 15; 2.8998, 2.9121 and 2.9014 V (drift 12.37 mV) | 14 (drift 3.7 mV) |
+
+The string draws about 2 uA more, and the lockout is faster, since `base` now follows the rail within half a microsecond. At tt the trimmed drift rose from 3.7 to 12.37 mV, still under the stretch row's 15 mV: the -40 C reading lies one ripple crest above the other two (see Trimmed drift).
+
 ### Short runs
 
 The `ci_time` item asks for no run above 5 minutes a corner and a whole run under 200 CPU minutes. On this circuit the cost of a run is set by its decisions. In the `lockout` deck at tt (every leaf extracted, backward Euler) 1354 of the deck's points fall within 0.1 us of one lockout, at steps of 2 to 30 ps, while the Schmitt inverter, the decision latch and the `rst_n` buffer into 1 pF switch, and a point costs about 20 ms. Each release or lockout therefore costs about a minute, and the quiet ramps between them little. The benches were cut to fewer decisions and shorter ramps (commit 48de461):
@@ -480,6 +501,14 @@ The clean-clone run of commit 2d2a089, stopped before its end (every leaf extrac
 ### Clean-clone runs of commits 65ff49d and e0b72d2
 
 `bash .ci/run` on a clean clone of commit 65ff49d (48 minutes, 286 CPU minutes) met every row but `function_tt`, whose `system` bench stopped at the timer's Schmitt inverter (see Stops at the Schmitt inverters), and caught all three planted faults, the drawn output stage's leg slip among them. On commit e0b72d2 (2026-12-26, 15:15 to 15:59 UTC, 43.5 minutes on 8 cores and 263 CPU minutes) it ended with `SIGNOFF PASS` for the macro and every leaf but the divider (`SIGNOFF OPEN` on `divider_settling`), `CI_EXIT=0`, with no solver stop in any run and 167 tests passed. The `system` bench found code 14 and counted 4 rises and 3 falls of `rst_n`, as expected. Its figures and the bench table are in the README.
+
+### Clean-clone run of commit b1fe17a
+
+`bash .ci/run` on a clean clone of commit b1fe17a (2026-12-26, 18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes, beside the end of one design run, the code sweep, in its first 4 minutes) ended with `SIGNOFF PASS` for every leaf, the divider's settling row among them (0.451, 0.490 and 0.428 us), and met every row of the macro at the corners that it names, with no solver stop in any run (`spec` 1605 s). It exited with 2, because the macro's `faults` check caught two of its three planted faults (see Planted base-load fault). The `system` bench found code 15 and counted 4 rises and 3 falls of `rst_n`, as expected. The figures and the bench table are in the README; against the run of commit e0b72d2 the `spec` check took 27 against 34 minutes, chiefly because every lockout and release is faster with the half string.
+
+### Planted base-load fault
+
+The clean-clone run of commit b1fe17a failed its `faults` check: the planted typo that loads `base` with 40 pF in place of 40 fF (`tests/faults/base_load_typo.patch`) no longer failed `model_trip`. The transistors' rising trip came 7.76, 8.85 and 6.94 mV late against the model at tt, slow_cold and fast_hot, inside the row's 10 mV, against 23.8 mV at tt in the trial run of commit 0e439dd and 28.01 mV at slow_cold on commit 31155af. The half string halves the tap's source resistance (about 330 to about 165 kohm), and with it the lag that 40 pF adds. The row and the design stay as they are; the fault stays in, its comment says what it now does, and it is listed in `signoff/pending` as `ouray_trip:faults:base_load_typo`. A fourth planted fault is the model row's caught case: `tests/faults/trim_bit_repeated.patch` names `trim4` twice in the divider's instance of the top level, in place of `trim1`, so that the transistors trip at code 18 when the straps hold code 16, while the model takes its divider ratios from the divider's own block simulation. The four fault runs of `signoff run signoff/ouray_trip.toml --only faults` on the working tree after commit b1fe17a, with both fault entries (the command was then stopped during its fault-free baseline, which reruns every row), read `model_trip` at -24.66, -24.90 and -24.27 mV at tt, slow_cold and fast_hot on the new fault (caught), and again -7.76, -8.85 and -6.94 mV on the base-load fault (missed); the bias leg slip and the engine's check-step slip were caught as before.
 
 ### Review of commits bea7ce0 to 3fce9e6
 
