@@ -9,6 +9,8 @@
 # match: it is a meander of shorter units beside the row.
 set res_width 1.0
 set res_pitch 2.0
+# 23.15 um leaves 63 units a side, where the interleave below finds a
+# free unit to balance RBOT (23.33 um left 62 and none)
 set unit_length 23.15
 set lengths {
     RH 111.93 RT4 187.59 RT3 94.27 RT2 47.61 RT1 24.28 RT0 12.62
@@ -311,6 +313,7 @@ foreach net $linked {
 # in the centroid check. Neighbours join in metal1 at alternate ends, and
 # one dummy closes the row. The tap ncasc reaches the first unit over a
 # metal2 line just below the top rail, above every track.
+if {$rcasc_units % 2 != 0} { error "RCASC needs an even unit count, so that casc leaves at the top" }
 set rcasc_first $slot_count
 set rcasc_dummy [expr {$rcasc_first + $rcasc_units}]
 set rcasc_top [expr {$row_bottom + $rcasc_length}]
@@ -321,7 +324,6 @@ for {set k 0} {$k < $rcasc_units - 1} {incr k} {
     set y [expr {$k % 2 == 0 ? $row_bottom - 0.5 : $rcasc_top + 0.5}]
     rect m1 [slot_x [expr {$rcasc_first + $k}]] [expr {$y - 0.35}] [slot_x [expr {$rcasc_first + $k + 1}]] [expr {$y + 0.35}]
 }
-if {$rcasc_units % 2 != 0} { error "RCASC needs an even unit count, so that casc leaves at the top" }
 set rcasc_x [slot_x $rcasc_first]
 stack $rcasc_x [expr {$rcasc_top + 0.55}] 1 3
 wire m3 $rcasc_x [expr {$rcasc_top + 0.55}] $rcasc_x $edge(top) $track_width

@@ -64,9 +64,9 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit b1fe17a on 2026-12-26 (18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes). The later commits add a planted fault and its pending row and change documents, the datasheet's plot decks (the trimmed code 15) and their plots; the faults were run again on them (see the design notes, Planted base-load fault). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 685b78e on 2026-12-26 (19:38 to 20:20 UTC, 41.7 minutes on 8 cores, 265 CPU minutes, `CI_EXIT=0`). The run of commit b1fe17a, the same circuit without the fourth planted fault, gave the same figure for every row to the last printed digit. The later commits change documents and a comment and the order of one check in `layout/divider.tcl`, whose GDS KLayout's layout comparison found identical. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
-In the macro (`signoff/ouray_trip.toml`) every row was met at the corners that it names, with no solver stop, and two of its three planted faults were caught: the 40 pF base-load typo now moves the transistors' trip by only 6.9 to 8.9 mV against the model, inside the model row's 10 mV, so that run ended with `SIGNOFF FAIL`. The fault stands as a listed miss in `signoff/pending`, and a fourth planted fault is the model row's caught case. Each drawn leaf's own configuration ended with `SIGNOFF PASS`: DRC clean, LVS matched and its extraction simulated at every corner. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
+The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF OPEN`: every row met at the corners that it names, with no solver stop, and three of its four planted faults caught. The fourth, the 40 pF base-load typo, now moves the transistors' trip by only 6.94 to 8.85 mV against the model, inside the model row's 10 mV, and stands as a listed miss in `signoff/pending`; the repeated trim bit is the model row's caught case (-24.27 to -24.90 mV). Each drawn leaf's own configuration ended with `SIGNOFF PASS`: DRC clean, LVS matched and its extraction simulated at every corner. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -105,22 +105,22 @@ Against the run of commit e0b72d2, the half divider string of commit b1fe17a, wi
 
 ## Run time
 
-The sign-off run above took 34.9 minutes on 8 cores and 209 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 27 minutes and its planted faults 6.4 minutes. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in that clone (the time from a run folder's first file to its last, with 8 runs at once):
+The sign-off run above took 41.7 minutes on 8 cores and 265 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 33 minutes and its four planted faults 6.8 minutes. The run of commit b1fe17a, with the same circuit and figures and one planted fault fewer, took 34.9 minutes and 209 CPU minutes, every bench about a fifth faster, so runs on this machine vary by about that much. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in the clone of commit 685b78e (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `trip` | 89.3 in 31 runs (30 samples and the nominal part), longest 3.4 | 2.6 | 2.5 |
-| `lockout` | 6.1 | 6.5 | 6.0 |
-| `cycle` | 5.5 | 5.3 | 4.8 |
-| `ripple` | 4.7 | 4.9 | 4.5 |
-| `trim` | 4.0 | 4.0 | 3.8 |
-| `system` | 3.5 | | |
-| `brownout` | 2.7 | 2.7 | 2.4 |
-| `ramp` | 2.5 | 2.9 | 2.0 |
-| `model` | 2.7 | 2.7 | 2.4 |
-| `fallrise` | 2.4 | 2.7 | 2.2 |
-| `idle` | 1.2 | | |
-| `powerup` | 1.2 | 1.1 | 1.1 |
+| `trip` | 109.0 in 31 runs (30 samples and the nominal part), longest 3.9 | 4.1 | 3.5 |
+| `lockout` | 8.8 | 8.9 | 8.4 |
+| `cycle` | 6.3 | 6.4 | 5.4 |
+| `ripple` | 5.3 | 5.6 | 5.2 |
+| `system` | 5.3 | | |
+| `trim` | 4.2 | 4.3 | 4.4 |
+| `ramp` | 3.5 | 4.2 | 3.1 |
+| `brownout` | 3.4 | 3.2 | 2.8 |
+| `fallrise` | 3.1 | 3.2 | 3.2 |
+| `model` | 2.9 | 2.8 | 2.5 |
+| `idle` | 1.6 | | |
+| `powerup` | 1.2 | 1.4 | 1.2 |
 | `flow` | 1.3 | | |
 | `engine` | 0.9 | | |
 | the leaves' own benches | 0.1 to 0.5 each | | |

@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit b1fe17a, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its planted faults went uncaught (listed in `signoff/pending`). |
+| sign-off run | `bash .ci/run` on a clean clone of commit 685b78e, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its four planted faults went uncaught (listed in `signoff/pending`). |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -142,6 +142,6 @@ The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0
 
 The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.9 mV in the sign-off run), and the trimmed trip keeps 28 mV from its 2.94 V limit at tt and fast_hot. Of the design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met the stretch goal at every corner on the circuit of commit 8127434 (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot, schematic core). The half string is built since commit b1fe17a. The extra R2 unit on the present circuit read 1.35, 25.72 and 20.19 mV in a design run and was not taken, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, an earlier circuit, extracted core, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. Faster solver settings still stop, so each sign-off run of the macro takes about 209 CPU minutes (README, Run time).
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. Faster solver settings still stop, so each sign-off run of the macro takes 209 to 265 CPU minutes on this machine (README, Run time).
 
 The divider's `base` settles within 1 mV of a 100 mV rail step in 0.451, 0.490 and 0.428 us at tt, slow_cold and fast_hot (sign-off run, the divider's own configuration, extracted), inside the 0.6 us share of the lockout budget that the plan gives it.

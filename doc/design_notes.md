@@ -504,7 +504,9 @@ The clean-clone run of commit 2d2a089, stopped before its end (every leaf extrac
 
 ### Clean-clone run of commit b1fe17a
 
-`bash .ci/run` on a clean clone of commit b1fe17a (2026-12-26, 18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes, beside the end of one design run, the code sweep, in its first 4 minutes) ended with `SIGNOFF PASS` for every leaf, the divider's settling row among them (0.451, 0.490 and 0.428 us), and met every row of the macro at the corners that it names, with no solver stop in any run (`spec` 1605 s). It exited with 2, because the macro's `faults` check caught two of its three planted faults (see Planted base-load fault). The `system` bench found code 15 and counted 4 rises and 3 falls of `rst_n`, as expected. The figures and the bench table are in the README; against the run of commit e0b72d2 the `spec` check took 27 against 34 minutes, chiefly because every lockout and release is faster with the half string.
+`bash .ci/run` on a clean clone of commit b1fe17a (2026-12-26, 18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes, beside the end of one design run, the code sweep, in its first 4 minutes) ended with `SIGNOFF PASS` for every leaf, the divider's settling row among them (0.451, 0.490 and 0.428 us), and met every row of the macro at the corners that it names, with no solver stop in any run (`spec` 1605 s). It exited with 2, because the macro's `faults` check caught two of its three planted faults (see Planted base-load fault). The `system` bench found code 15 and counted 4 rises and 3 falls of `rst_n`, as expected. Its `spec` check took 27 minutes against 34 in the run of commit e0b72d2, but see the next paragraph: the speed was the machine's, not the circuit's.
+
+**Clean-clone run of commit 685b78e.** `bash .ci/run` on a clean clone of commit 685b78e (2026-12-26, 19:38 to 20:20 UTC, 41.7 minutes on 8 cores, 265 CPU minutes, beside nothing but a rebuild of the divider's GDS of a few seconds) ended with `CI_EXIT=0`: `SIGNOFF PASS` for every leaf, and `SIGNOFF OPEN` for the macro, whose every row was met at the corners that it names with no solver stop and whose `faults` check caught three of its four planted faults, the fourth being the listed base-load typo (see Planted base-load fault). `make rules` passed and the 167 tests passed. Every row's figure equals that of the run of commit b1fe17a to the last printed digit, yet every bench took about a fifth longer (the `lockout` bench 8.4 to 8.9 minutes a corner against 6.0 to 6.5, and as long as in the run of commit e0b72d2), so the shorter run of commit b1fe17a does not show that the half string made the runs faster. The README's figures and bench table come from this run.
 
 ### Planted base-load fault
 
