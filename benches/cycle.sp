@@ -120,6 +120,7 @@ if t_out < 0
   echo "error: rst_n never released on the 1 ms power-up"
   quit 1
 end
+* A release below 2.94 V, as on this ramp without ripple, reads negative
 let wait_us = (t_out - t_rail) * 1e6
 echo "release on the 1 ms power-up: $&wait_us us"
 if wait_us > release_us

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# rst_n edge count of the cycle and system benches
+# rst_n edge count of every bench that announces its waveforms
 
 import os
 import re

@@ -27,6 +27,8 @@ save v(vdd) v(rst_n) v(wait)
 
 * Measure the falling trip
 tran 100n 80u 0 200n
+wrdata lockout_fall.txt v(vdd) v(rst_n)
+echo "edges: file=lockout_fall.txt rises=1 falls=1"
 let half = v(rst_n) - 0.5*v(vdd)
 let t_down = -1
 meas tran t_down when half=0 fall=1 from=30u
@@ -53,6 +55,8 @@ alter @vlow[dc] = $&v_low
 alter @varm[dc] = 1
 alter @vramp[pwl] = [ 0 0 10u $&v_start 25u $&v_start 25.1u $&v_low 33u $&v_low 34u 3.6 46u 3.6 46.1u $&v_low 54u $&v_low 60u $&v_ramp 140u $&v_top ]
 tran 20n 120u 0 100n
+wrdata lockout_steps.txt v(vdd) v(rst_n)
+echo "edges: file=lockout_steps.txt rises=3 falls=3"
 let half = v(rst_n) - 0.5*v(vdd)
 let delay_us = -1
 let t_after = -1
@@ -81,7 +85,10 @@ foreach t_step 25u 46u $&t_after
   end
 end
 
+* Every level check above ends the run when it fails, so a finished run
+* has none; benches/edges.py adds each missing or extra rst_n edge.
 echo "fall_v = $fall"
+echo "level_errors = 0"
 print delay_us
 .endc
 .end

@@ -24,8 +24,12 @@ TRIP = re.compile(r"^code (\d+) at (-?\d+) C: (\S+) V", re.M)
 CURRENT = re.compile(r"^current at (-?\d+) C: (\S+) uA", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 STAMP = {"Software": "doc/plots.py (make plots)"}
-# The code that the trim bench found at tt, strapped in benches/plots/trimmed.sp
-TRIMMED_CODE = 15
+# The release is timed from the rail passing the top of the trimmed-trip limit
+RELEASE_RAIL = 2.94
+
+# The edge count of the benches
+sys.path.insert(0, str(ROOT / "benches"))
+import edges  # noqa: E402
 
 
 def fail(message):
@@ -110,24 +114,31 @@ def save(fig, name):
 
 
 def plot_temperature():
+    # Each deck straps one code; the trimmed deck's is the code found at tt
     readings = {}
+    codes = {}
     for bench in ("untrimmed", "trimmed"):
         path = WAVES / f"{bench}.log"
         if not path.is_file():
             fail(f"missing {path}, run without --no-sim first")
         text = path.read_text()
-        for code, temperature, value in TRIP.findall(text):
+        found = TRIP.findall(text)
+        codes[bench] = {int(code) for code, _, _ in found}
+        if len(codes[bench]) != 1 or len(found) != 3:
+            fail(f"the {bench} log does not read one code at three temperatures: {found}")
+        for code, temperature, value in found:
             readings.setdefault(int(code), {})[float(temperature)] = float(value)
         currents = {float(t): float(value) for t, value in CURRENT.findall(text)}
         if len(currents) != 3 or len(set(currents.values())) != 3:
             fail(f"the {bench} deck did not run at three distinct temperatures: {currents}")
-    if sorted(readings) != [TRIMMED_CODE, 16] or any(len(points) != 3 for points in readings.values()):
-        fail(f"the temperature logs lack a trip at code {TRIMMED_CODE} or 16")
+    trimmed_code = codes["trimmed"].pop()
+    if codes["untrimmed"] != {16} or trimmed_code == 16:
+        fail(f"expected code 16 untrimmed and another code trimmed, found {codes}")
 
     fig, axes = figure()
     axes.axhspan(2.86, 2.94, color="tab:green", alpha=0.08, label="2.86 to 2.94 V")
     axes.axhline(2.90, color="grey", linewidth=0.8, linestyle="--")
-    for code, label, style in ((16, "untrimmed, code 16", "o-"), (TRIMMED_CODE, f"trimmed, code {TRIMMED_CODE}", "s-")):
+    for code, label, style in ((16, "untrimmed, code 16", "o-"), (trimmed_code, f"trimmed, code {trimmed_code}", "s-")):
         temperatures = sorted(readings[code])
         axes.plot(temperatures, [readings[code][t] for t in temperatures], style, label=label)
         for t in temperatures:
@@ -172,6 +183,42 @@ def plot_power(name, start, stop):
     save(fig, name)
 
 
+def crossing(time, signal, level, start, rising=True):
+    """Return the first time after start at which signal crosses level in one direction."""
+    import numpy
+    above = signal >= level
+    steps = numpy.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > start))[0]
+    if not len(steps):
+        fail(f"no {'rise' if rising else 'fall'} through {level:g} after {start:g} us")
+    i = steps[0]
+    return time[i] + (time[i + 1] - time[i]) * (level - signal[i]) / (signal[i + 1] - signal[i])
+
+
+def report_power():
+    """Print the readings that the power-up and brown-out captions quote."""
+    import numpy
+    time, rail, reset = waveform("power")
+    half = reset - 0.5 * rail
+    fall_v = figures("hysteresis")["fall_v"]
+    t_rail = crossing(time, rail, 2.90, 0)
+    t_out = crossing(time, half, 0, 0)
+    print(f"plots: power-up: rail at 2.90 V at {t_rail:.1f} us, rst_n at half the rail at {t_out:.1f} us, "
+          f"rail {numpy.interp(t_out, time, rail):.3f} V")
+    t_dip = crossing(time, rail, fall_v, 150, rising=False)
+    t_low = crossing(time, half, 0, 150, rising=False)
+    print(f"plots: dip to 2.6 V: rst_n falls {t_low - t_dip:.2f} us after the rail passes the falling trip "
+          f"{fall_v:.4f} V")
+    t_deep = crossing(time, rail, 1.05, 235, rising=False)
+    t_pulled = crossing(time, reset, 0.3, t_deep, rising=False)
+    print(f"plots: dip to 1.0 V: rst_n below 0.3 V {t_pulled - t_deep:.1f} us after the rail reaches 1.05 V")
+    for start in (175, 255):
+        wait = crossing(time, half, 0, start) - crossing(time, rail, RELEASE_RAIL, start)
+        print(f"plots: release after the dip at {start - 15:g} us: {wait:.2f} us after the rail passes "
+              f"{RELEASE_RAIL} V")
+    rises, falls = edges.count_edges(list(zip(time, rail, reset)))
+    print(f"plots: rst_n edges while the rail is above {edges.MIN_RAIL} V: {rises} rises and {falls} falls")
+
+
 def plot_lockout():
     time, rail, reset = waveform("step")
     values = figures("step")
@@ -205,6 +252,7 @@ def main():
     plot_hysteresis()
     plot_power("plot_power_up.png", 0, 160)
     plot_power("plot_brown_out.png", 150, 320)
+    report_power()
     plot_lockout()
     print("plots: layout plot is doc/core_layout.png (make layout-png)")
     return 0

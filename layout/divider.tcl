@@ -340,14 +340,12 @@ set row_right [expr {[slot_x $rcasc_dummy] + 2.0}]
 foreach end {top bottom} {
     tie_row psd psc $row_left $row_right $rail($end)
 }
-foreach slot $dummy_slots {
+foreach slot [concat $dummy_slots $rcasc_dummy] {
     set xc [slot_x $slot]
     set upper_end [expr {$row_top + 0.85}]
-    if {$slot == 0 || $slot == $slot_count - 1} { set upper_end $rail(top) }
+    if {$slot in [list 0 [expr {$slot_count - 1}] $rcasc_dummy]} { set upper_end $rail(top) }
     rect m1 [expr {$xc - $half + 0.02}] $rail(bottom) [expr {$xc + $half - 0.02}] $upper_end
 }
-set xc [slot_x $rcasc_dummy]
-rect m1 [expr {$xc - $half + 0.02}] $rail(bottom) [expr {$xc + $half - 0.02}] $rail(top)
 
 # Place the switches on one diffusion in one n-well
 # The seven switches are in series from VDD to nt, so each node between two

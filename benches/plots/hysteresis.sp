@@ -31,8 +31,14 @@ if t_up < 0
   echo "error: rst_n never released on the rise"
   quit 1
 end
+let fall_v = -1
+let rise_v = -1
 meas tran fall_v find v(vdd) at=$&t_down
 meas tran rise_v find v(vdd) at=$&t_up
+if fall_v < 0 or rise_v < 0
+  echo "error: the rail was not read at the trips"
+  quit 1
+end
 let hyst_mv = (rise_v - fall_v) * 1000
 print rise_v fall_v hyst_mv
 .endc

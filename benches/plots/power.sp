@@ -16,7 +16,8 @@ Rforce force 0 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n)
-tran 100n 320u 0 100n
+* A 200 ns step limit gives 50 points a ripple period
+tran 100n 320u 0 200n
 wrdata power.txt v(vdd) v(rst_n)
 
 * Time each release
@@ -28,18 +29,23 @@ foreach start 0 181u 261u
     echo "error: rst_n never released after $start"
     quit 1
   end
+  let rail = -1
   meas tran rail find v(vdd) at=$&t_out
+  if rail < 0
+    echo "error: the rail was not read at the release after $start"
+    quit 1
+  end
   echo "release after $start at $&t_out s, rail $&rail V"
 end
 
 * Check both dips assert rst_n
 foreach t 175u 255u
+  let out = 1e6
   meas tran out find v(rst_n) at=$t
   if out > 0.3
     echo "error: rst_n at $&out V during the dip at $t"
     quit 1
   end
 end
-meas tran up_v find v(vdd) at=$&t_out
 .endc
 .end

@@ -23,14 +23,21 @@ if t_down < 0
   echo "error: rst_n never asserted on the slow fall"
   quit 1
 end
+let fall_v = -1
+let v_start = -1
 meas tran fall_v find v(vdd) at=$&t_down
 meas tran v_start find v(vdd) at=35u
+if fall_v < 0 or v_start < 0
+  echo "error: the rail was not read at the falling trip and before the fall"
+  quit 1
+end
 let v_low = fall_v - 0.1
 set fall = $&fall_v
 
-* Step 100 mV below it from the corner's rail
+* Step 100 mV below it from the corner's rail, with the lockout bench's
+* 100 ns step limit
 alter @vramp[pwl] = [ 0 0 10u $&v_start 40u $&v_start 40.1u $&v_low 50u $&v_low ]
-tran 10n 50u 0 20n
+tran 20n 50u 0 100n
 wrdata lockout.txt v(vdd) v(rst_n)
 let half = v(rst_n) - 0.5*v(vdd)
 let t_lock = -1

@@ -46,11 +46,21 @@ foreach temperature -40 27 125
     echo "error: rst_n never released at code 16, $temperature C"
     quit 1
   end
+  let trip = -1
   meas tran trip find v(vdd) at=$&t_up
+  if trip < 0
+    echo "error: the rail was not read at the release, $temperature C"
+    quit 1
+  end
   echo "code 16 at $temperature C: $&trip V"
 
   * Show the temperature took effect through the rail current
+  let current = 1
   meas tran current avg i(vramp) from=200u to=220u
+  if current > 0
+    echo "error: the rail current was not read, $temperature C"
+    quit 1
+  end
   let current_ua = -current * 1e6
   echo "current at $temperature C: $&current_ua uA"
 end

@@ -101,7 +101,7 @@ The leaves' own rows, from the same run:
 | `level_down` | slower edge at a rail of 2.4 / 3.6 V (`level_down_edge`) | at most 1 us | 3.1 / 3.4 ns | 5.8 / 6.4 ns | 2.3 / 2.5 ns | met |
 | `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.8 ns | 25.8 ns | 13.7 ns | met |
 
-Against the run of commit e0b72d2, the half divider string of commit b1fe17a, with `casc` filtered off the string, brought the divider's settling under its 0.6 us, cut the lockout delay from 1.53, 1.78 and 1.29 us to 0.99, 1.15 and 0.86 us, and raised the supply current from 13.2 to 15.5 uA. It raised the trim codes by one (two at slow_cold), the untrimmed sigma from 17.0 to 20.3 mV, and moved the trimmed drift from 3.7, 27.4 and 20.8 mV to 12.4, 0.5 and 19.9 mV. The trimmed trip keeps 28 mV of margin at worst (tt and fast_hot). The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn half string (largest step 12.40 mV, design run of commit b1fe17a).
+Against the run of commit e0b72d2, the half divider string of commit b1fe17a, with `casc` filtered off the string, brought the divider's settling under its 0.6 us, cut the lockout delay from 1.53, 1.78 and 1.29 us to 0.99, 1.15 and 0.86 us, and raised the supply current from 13.2 to 15.5 uA. It raised the trim codes by one at tt and slow_cold (fast_hot stayed at 16), the untrimmed sigma from 17.0 to 20.3 mV, and moved the trimmed drift from 3.7, 27.4 and 20.8 mV to 12.4, 0.5 and 19.9 mV. The trimmed trip keeps 28 mV of margin at worst (tt and fast_hot). The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn half string (largest step 12.40 mV, design run of commit b1fe17a).
 
 ## Run time
 

@@ -106,7 +106,7 @@ Because of the half-LSB segment, the code found is the last one whose steady mis
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet, and drawn again with the same readings after the commit after 1aeebd7 preset the decks' measures and raised the `step` and `power` decks' step limits to 100 and 200 ns.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
@@ -122,7 +122,7 @@ Power-up from 0 to 3.3 V in 100 us with 20 mVpp of 100 kHz ripple and VDDC at 0 
 
 ![Brown-out](plot_brown_out.png)
 
-Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.55 us after the rail passes 2.77 V. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V for 2.9 us before the pull-down takes it below 0.3 V. After each dip `rst_n` is released 0.61 and 0.59 us after the rail passes 2.94 V. Counted over the whole waveform while the rail is above 1.5 V, `rst_n` makes one edge for each of these events and no other.
+Brown-outs after the power-up above: a 20 us dip to 2.6 V and a 20 us dip to 1.0 V, each with 1 us edges. Run: `make plots`, deck `benches/plots/power.sp`, extracted. In the dip to 2.6 V, `rst_n` falls through half the rail 0.58 us after the rail passes the falling trip of 2.7865 V that the hysteresis deck read. In the dip to 1.0 V, `rst_n` follows the rail down and stays at about 1.0 V until the pull-down takes it below 0.3 V, 2.9 us after the rail reaches 1.05 V. After each dip `rst_n` is released 0.61 and 0.59 us after the rail passes 2.94 V. Counted by the benches' edge count (`benches/edges.py`, which judges `rst_n` while the rail is above 1.5 V and counts a collapse of the rail as a fall), `rst_n` makes 3 rises and 2 falls, one edge for each of these events and no other. `doc/plots.py` prints each of these readings.
 
 ![Lockout step](plot_lockout.png)
 

@@ -516,6 +516,21 @@ The clean-clone run of commit b1fe17a failed its `faults` check: the planted typ
 
 Reading the diff found three faults, fixed in the commit after 3fce9e6. The `cycle` deck read `rst_n` and the rail at chosen times with measures that were not preset, so a failed measure would have kept the value of the time before and could have hidden a wrong level; every such measure is now preset to a value that fails its check, and the rail level that the 1 ms power-up reuses is checked. The `lockout` deck's check that `rst_n` was released before each step, and its reading of the falling trip and of the starting rail, had the same hazard and are preset and checked the same way. The leaf views (`[library]` and the six `[[cell]]` entries) stood in four configurations; they now stand once in `signoff/include/leaves.toml`, which the macro's, the design runs' and the plots' configurations include (the simulated netlist is unchanged, checked by comparing the `idle` deck's cells at tt with the clean-clone run of commit e0b72d2), and the core's crossings configuration, which had been given the other leaves' views by mistake, holds the core alone again.
 
+### Review of commits 6f29f91 to 1aeebd7
+
+The diffs of `benches/cycle.sp`, `benches/lockout.sp`, `benches/plots/plots.toml`, `benches/plots/trimmed.sp`, `benches/runs/crossings.toml`, `benches/runs/design.toml`, `signoff/ouray_trip.toml`, `signoff/include/leaves.toml`, `signoff/pending`, `layout/divider.tcl`, `layout/layout.mk`, `xschem/divider.sch` (each value against its comment), `xschem/output_stage.sch`, both fault patches, `doc/plots.py` and the document edits were read in full. The faults found, each fixed in the commit after 1aeebd7:
+
+- The `lockout` bench judged `rst_n` at the three step times and by the first fall after each step, so a chatter after a lockout or an extra release would have passed its row. It now writes both transients, announces one rise and one fall on the slow fall and three of each on the steps, and `benches/edges.py` counts them into a row of the project's own, `lockout_edges` (0 errors at every corner). `signoff sim signoff/ouray_trip.toml lockout --corner slow_cold --samples 0 -j 1` on the working tree read 1 and 1, and 3 and 3 edges, 0 errors, and the delay of 1.148 us as before.
+- The plot decks' measures of the rail at a release or a trip, and of the rail current, were not preset, so a failed measure would have printed the value of the temperature before. Each now starts from a failing value and ends the run if it stays there. Of these decks only `trimmed.sp` was in the diff; `untrimmed.sp`, `hysteresis.sp`, `step.sp` and `power.sp` share the pattern and were fixed with it.
+- The trimmed code stood twice, in `trimmed.sp`'s straps and in `doc/plots.py`; `doc/plots.py` now takes it from the deck's log.
+- The captions of the power-up and brown-out plots quoted readings taken from the waveform by a script that was not committed, in this session and the ones before. `doc/plots.py` now prints them, with the edge count of `benches/edges.py` (3 rises and 2 falls, the collapse in the dip to 1.0 V counted as a fall). The dip to 2.6 V is timed from the rail passing the falling trip that the hysteresis deck reads (2.7865 V) in place of 2.77 V: 0.58 us.
+- The README said that the half string raised the trim codes by one, two at slow_cold; they rose by one at tt and slow_cold, and fast_hot stayed at 16.
+- The `cycle` deck reads the release on its 1 ms power-up 13.1, 1.2 and 6.5 us before the rail passes 2.94 V at tt, slow_cold and fast_hot: the ramp has no ripple, and `rst_n` releases at the trip. The edge count of the same waveform gives its one rise. A comment in the deck says why the reading is negative.
+- `make plots` ran the `power` and `step` decks in 5.3 and 5.1 minutes beside other runs, over the 5 minutes that a run may take. The `step` deck's second transient ran at a 20 ns step limit against the `lockout` bench's 100 ns, and `power` at 100 ns with 100 kHz ripple; they now run at 100 and 200 ns. A second `make plots`, beside one `lockout` run for its first minutes, took 4.3, 4.7, 2.9, 4.2 and 4.1 minutes for `untrimmed`, `trimmed`, `hysteresis`, `power` and `step`, and every reading of the captions came out as before.
+- The tie of RCASC's dummy was written beside the dummy loop; it is now one more slot of that loop, and KLayout's layout comparison found the GDS identical.
+
+Not read in this range: the `trip`, `trim`, `model`, `system` and leaf benches, which it does not change; no mismatch run changed in it, so the draws of a search and its measurement were not checked again.
+
 ### Run time of the extracted leaves
 
 With the drawn leaves every time step costs more. On the first 100 us of the shortened `trip` deck at tt (copies of one deck on the circuit of commit d38dd66): 59 s of CPU with every leaf but the core as its schematic, 91 s with the extracted divider alone, 96 s with every leaf extracted. The divider's extraction holds 252 rppd units and 2701 capacitors, 894 of them under 0.05 fF (16.5 fF of its 1565 fF). Without the coupling capacitors under 0.05 fF the same run took 77 s, and under 0.2 fF 73 s; neither cut was taken, because the macro's rows are meant to simulate the extraction as drawn.
