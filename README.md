@@ -64,7 +64,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 685b78e on 2026-12-26 (19:38 to 20:20 UTC, 41.7 minutes on 8 cores, 265 CPU minutes, `CI_EXIT=0`). The run of commit b1fe17a, the same circuit without the fourth planted fault, gave the same figure for every row to the last printed digit. The later commits change documents and a comment and the order of one check in `layout/divider.tcl`, whose GDS KLayout's layout comparison found identical. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 9a6c702 on 2026-12-26 (20:47 to 21:25 UTC, 37.6 minutes on 8 cores, 233 CPU minutes, `CI_EXIT=0`). The runs of commits b1fe17a and 685b78e, the same circuit, gave the same figure for every row that they had to the last printed digit. The later commits change documents only. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF OPEN`: every row met at the corners that it names, with no solver stop, and three of its four planted faults caught. The fourth, the 40 pF base-load typo, now moves the transistors' trip by only 6.94 to 8.85 mV against the model, inside the model row's 10 mV, and stands as a listed miss in `signoff/pending`; the repeated trim bit is the model row's caught case (-24.27 to -24.90 mV). Each drawn leaf's own configuration ended with `SIGNOFF PASS`: DRC clean, LVS matched and its extraction simulated at every corner. The project's own wide-metal and latch-up script passed on every leaf, the divider's unit centroids lay 0 um apart, and the 167 tests passed.
 
@@ -75,6 +75,7 @@ The macro (`signoff/ouray_trip.toml`) ended with `SIGNOFF OPEN`: every row met a
 | hysteresis, slow ramp with ripple | 90 to 150 mV | 139.6 mV | 135.0 mV | 129.9 mV | met at every corner |
 | trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 12.4 mV | 0.5 mV | 19.9 mV | missed at fast_hot, gates nothing |
 | lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.99 us | 1.15 us | 0.86 us | met at every corner |
+| wrong `rst_n` edges in the lockout bench's slow fall and three steps (`lockout_edges`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 1.51 mV | 1.56 mV | 1.37 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.17 mV | 0.22 mV | 0.60 mV | met at every corner |
 | supply current at 3.3 V after release | at most 20 uA | 15.5 uA | | | met |
@@ -105,22 +106,22 @@ Against the run of commit e0b72d2, the half divider string of commit b1fe17a, wi
 
 ## Run time
 
-The sign-off run above took 41.7 minutes on 8 cores and 265 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 33 minutes and its four planted faults 6.8 minutes. The run of commit b1fe17a, with the same circuit and figures and one planted fault fewer, took 34.9 minutes and 209 CPU minutes, every bench about a fifth faster, so runs on this machine vary by about that much. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in the clone of commit 685b78e (the time from a run folder's first file to its last, with 8 runs at once):
+The sign-off run above took 37.6 minutes on 8 cores and 233 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 28 minutes and its four planted faults 6.9 minutes. The runs of the same circuit on commits b1fe17a and 685b78e took 34.9 and 41.7 minutes, 209 and 265 CPU minutes, so runs on this machine vary by about a fifth. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in the clone of commit 9a6c702 (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `trip` | 109.0 in 31 runs (30 samples and the nominal part), longest 3.9 | 4.1 | 3.5 |
-| `lockout` | 8.8 | 8.9 | 8.4 |
-| `cycle` | 6.3 | 6.4 | 5.4 |
-| `ripple` | 5.3 | 5.6 | 5.2 |
-| `system` | 5.3 | | |
-| `trim` | 4.2 | 4.3 | 4.4 |
-| `ramp` | 3.5 | 4.2 | 3.1 |
-| `brownout` | 3.4 | 3.2 | 2.8 |
-| `fallrise` | 3.1 | 3.2 | 3.2 |
-| `model` | 2.9 | 2.8 | 2.5 |
-| `idle` | 1.6 | | |
-| `powerup` | 1.2 | 1.4 | 1.2 |
+| `trip` | 94.7 in 31 runs (30 samples and the nominal part), longest 3.5 | 2.8 | 2.7 |
+| `lockout` | 6.9 | 7.3 | 6.2 |
+| `cycle` | 5.6 | 5.9 | 5.4 |
+| `ripple` | 5.4 | 5.4 | 5.0 |
+| `trim` | 3.8 | 4.0 | 3.8 |
+| `system` | 3.8 | | |
+| `ramp` | 2.6 | 3.0 | 2.2 |
+| `brownout` | 2.8 | 2.9 | 2.8 |
+| `fallrise` | 2.8 | 2.7 | 2.4 |
+| `model` | 2.7 | 2.8 | 2.4 |
+| `idle` | 1.3 | | |
+| `powerup` | 1.3 | 1.3 | 1.2 |
 | `flow` | 1.3 | | |
 | `engine` | 0.9 | | |
 | the leaves' own benches | 0.1 to 0.5 each | | |

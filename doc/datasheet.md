@@ -49,7 +49,7 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 685b78e, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its four planted faults went uncaught (listed in `signoff/pending`). |
+| sign-off run | `bash .ci/run` on a clean clone of commit 9a6c702, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its four planted faults went uncaught (listed in `signoff/pending`). |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
@@ -106,7 +106,7 @@ Because of the half-LSB segment, the code found is the last one whose steady mis
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet, and drawn again with the same readings after the commit after 1aeebd7 preset the decks' measures and raised the `step` and `power` decks' step limits to 100 and 200 ns.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet, and drawn again with the same readings after commit 9a6c702 preset the decks' measures and raised the `step` and `power` decks' step limits to 100 and 200 ns.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 

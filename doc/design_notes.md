@@ -506,7 +506,7 @@ The clean-clone run of commit 2d2a089, stopped before its end (every leaf extrac
 
 `bash .ci/run` on a clean clone of commit b1fe17a (2026-12-26, 18:35 to 19:10 UTC, 34.9 minutes on 8 cores, 209 CPU minutes, beside the end of one design run, the code sweep, in its first 4 minutes) ended with `SIGNOFF PASS` for every leaf, the divider's settling row among them (0.451, 0.490 and 0.428 us), and met every row of the macro at the corners that it names, with no solver stop in any run (`spec` 1605 s). It exited with 2, because the macro's `faults` check caught two of its three planted faults (see Planted base-load fault). The `system` bench found code 15 and counted 4 rises and 3 falls of `rst_n`, as expected. Its `spec` check took 27 minutes against 34 in the run of commit e0b72d2, but see the next paragraph: the speed was the machine's, not the circuit's.
 
-**Clean-clone run of commit 685b78e.** `bash .ci/run` on a clean clone of commit 685b78e (2026-12-26, 19:38 to 20:20 UTC, 41.7 minutes on 8 cores, 265 CPU minutes, beside nothing but a rebuild of the divider's GDS of a few seconds) ended with `CI_EXIT=0`: `SIGNOFF PASS` for every leaf, and `SIGNOFF OPEN` for the macro, whose every row was met at the corners that it names with no solver stop and whose `faults` check caught three of its four planted faults, the fourth being the listed base-load typo (see Planted base-load fault). `make rules` passed and the 167 tests passed. Every row's figure equals that of the run of commit b1fe17a to the last printed digit, yet every bench took about a fifth longer (the `lockout` bench 8.4 to 8.9 minutes a corner against 6.0 to 6.5, and as long as in the run of commit e0b72d2), so the shorter run of commit b1fe17a does not show that the half string made the runs faster. The README's figures and bench table come from this run.
+**Clean-clone run of commit 685b78e.** `bash .ci/run` on a clean clone of commit 685b78e (2026-12-26, 19:38 to 20:20 UTC, 41.7 minutes on 8 cores, 265 CPU minutes, beside nothing but a rebuild of the divider's GDS of a few seconds) ended with `CI_EXIT=0`: `SIGNOFF PASS` for every leaf, and `SIGNOFF OPEN` for the macro, whose every row was met at the corners that it names with no solver stop and whose `faults` check caught three of its four planted faults, the fourth being the listed base-load typo (see Planted base-load fault). `make rules` passed and the 167 tests passed. Every row's figure equals that of the run of commit b1fe17a to the last printed digit, yet every bench took about a fifth longer (the `lockout` bench 8.4 to 8.9 minutes a corner against 6.0 to 6.5, and as long as in the run of commit e0b72d2), so the shorter run of commit b1fe17a does not show that the half string made the runs faster.
 
 ### Planted base-load fault
 
@@ -516,9 +516,11 @@ The clean-clone run of commit b1fe17a failed its `faults` check: the planted typ
 
 Reading the diff found three faults, fixed in the commit after 3fce9e6. The `cycle` deck read `rst_n` and the rail at chosen times with measures that were not preset, so a failed measure would have kept the value of the time before and could have hidden a wrong level; every such measure is now preset to a value that fails its check, and the rail level that the 1 ms power-up reuses is checked. The `lockout` deck's check that `rst_n` was released before each step, and its reading of the falling trip and of the starting rail, had the same hazard and are preset and checked the same way. The leaf views (`[library]` and the six `[[cell]]` entries) stood in four configurations; they now stand once in `signoff/include/leaves.toml`, which the macro's, the design runs' and the plots' configurations include (the simulated netlist is unchanged, checked by comparing the `idle` deck's cells at tt with the clean-clone run of commit e0b72d2), and the core's crossings configuration, which had been given the other leaves' views by mistake, holds the core alone again.
 
+**Clean-clone run of commit 9a6c702.** `bash .ci/run` on a clean clone of commit 9a6c702, which holds the fixes of the review below (2026-12-26, 20:47 to 21:25 UTC, 37.6 minutes on 8 cores, 233 CPU minutes, with nothing else running), ended with `CI_EXIT=0`: `SIGNOFF PASS` for every leaf, and `SIGNOFF OPEN` for the macro, with all 21 rows met at the corners that they name (the new `lockout_edges` at 0 at every corner), no solver stop, and three of four planted faults caught, the base-load typo listed. `make rules` and the 167 tests passed. Every other figure equals the run of commit 685b78e to the last printed digit. The README's figures and bench table come from this run.
+
 ### Review of commits 6f29f91 to 1aeebd7
 
-The diffs of `benches/cycle.sp`, `benches/lockout.sp`, `benches/plots/plots.toml`, `benches/plots/trimmed.sp`, `benches/runs/crossings.toml`, `benches/runs/design.toml`, `signoff/ouray_trip.toml`, `signoff/include/leaves.toml`, `signoff/pending`, `layout/divider.tcl`, `layout/layout.mk`, `xschem/divider.sch` (each value against its comment), `xschem/output_stage.sch`, both fault patches, `doc/plots.py` and the document edits were read in full. The faults found, each fixed in the commit after 1aeebd7:
+The diffs of `benches/cycle.sp`, `benches/lockout.sp`, `benches/plots/plots.toml`, `benches/plots/trimmed.sp`, `benches/runs/crossings.toml`, `benches/runs/design.toml`, `signoff/ouray_trip.toml`, `signoff/include/leaves.toml`, `signoff/pending`, `layout/divider.tcl`, `layout/layout.mk`, `xschem/divider.sch` (each value against its comment), `xschem/output_stage.sch`, both fault patches, `doc/plots.py` and the document edits were read in full. The faults found, each fixed in commit 9a6c702:
 
 - The `lockout` bench judged `rst_n` at the three step times and by the first fall after each step, so a chatter after a lockout or an extra release would have passed its row. It now writes both transients, announces one rise and one fall on the slow fall and three of each on the steps, and `benches/edges.py` counts them into a row of the project's own, `lockout_edges` (0 errors at every corner). `signoff sim signoff/ouray_trip.toml lockout --corner slow_cold --samples 0 -j 1` on the working tree read 1 and 1, and 3 and 3 edges, 0 errors, and the delay of 1.148 us as before.
 - The plot decks' measures of the rail at a release or a trip, and of the rail current, were not preset, so a failed measure would have printed the value of the temperature before. Each now starts from a failing value and ends the run if it stays there. Of these decks only `trimmed.sp` was in the diff; `untrimmed.sp`, `hysteresis.sp`, `step.sp` and `power.sp` share the pattern and were fixed with it.
