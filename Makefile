@@ -9,7 +9,7 @@ PYTHON ?= python3
 # The kit's layout scripts need a Python with the klayout module
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-CELLS := bandgap_comparator divider supply_detector output_stage level_up level_down
+CELLS := bandgap_comparator divider divider_ov supply_detector output_stage level_up level_down
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
 RUNS := benches/runs/design.toml
@@ -142,6 +142,7 @@ runs: netlist engine layout
 	  signoff sim $(RUNS) slowramp --corner $$corner --samples 0 || exit 1; \
 	done
 	signoff sim $(RUNS) codesweep --corner tt --samples 0
+	signoff sim $(RUNS) codesweep_ov --corner tt --samples 0
 	@echo "== trip bench ramp with and without its ripple"
 	signoff sim $(RUNS) trippair --corner tt --samples 0
 

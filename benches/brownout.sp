@@ -7,8 +7,9 @@ Vramp ramp 0 PWL(0 0 10u {vdd} 30u {vdd} 31u 2.6 50u 2.6 51u {vdd} 80u {vdd})
 Vripple src ramp SIN(0 10m 100k 12u)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

@@ -1,4 +1,4 @@
-Ouray-Trip power cycle, brown-out and power-ups without the core supply
+Ouray-Trip window through a power cycle, brown-out and power-ups without the core supply
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm with 20 mVpp 100 kHz ripple
@@ -7,8 +7,9 @@ Vramp ramp 0 PWL(0 0 10u {vdd} 40u {vdd} 41u 1.0 60u 1.0 61u {vdd} 90u {vdd} 100
 Vripple src ramp SIN(0 10m 100k 12u)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16 on both channels, window enabled
 .include $ROOT/benches/mission_pins.spice
+Rov_en VDD ov_en 1k
 
 * Core supply absent until the end of the 1 ms power-up, then raised with force high
 Vcore VDDC 0 PWL(0 0 1 0)
@@ -16,13 +17,14 @@ Rforce VDDC force 1k
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n) v(ramp)
+save v(vdd) v(rst_n) v(ov) v(ramp)
 let errors = 0
 
 * Power up in 10 us, dip to 1.0 V, recover and power down
 tran 100n 110u 0 100n
 wrdata cycle_fast.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_fast.txt rises=2 falls=2"
+wrdata cycle_fast_ov.txt v(vdd) v(ov)
 let half = v(rst_n) - 0.5*v(vdd)
 
 * Check released and locked states
@@ -51,6 +53,14 @@ meas tran rail_top find v(ramp) at=80u
 if rail_top < 0
   echo "error: the rail was not read at 80 us"
   quit 1
+end
+
+* Expect ov to follow each power-up only where the corner's rail lies above
+* the overvoltage trips, as at 3.6 V
+if rail_top > 3.55
+  echo "edges: file=cycle_fast_ov.txt rises=2 falls=2"
+else
+  echo "edges: file=cycle_fast_ov.txt rises=0 falls=0"
 end
 
 * Time the releases from the rail passing 2.94 V
@@ -86,6 +96,12 @@ alter @vramp[pwl] = [ 0 0 1m $rail ]
 tran 1u 1110u 0 2u
 wrdata cycle_slow.txt v(vdd) v(rst_n)
 echo "edges: file=cycle_slow.txt rises=1 falls=0"
+wrdata cycle_slow_ov.txt v(vdd) v(ov)
+if $rail > 3.55
+  echo "edges: file=cycle_slow_ov.txt rises=1 falls=0"
+else
+  echo "edges: file=cycle_slow_ov.txt rises=0 falls=0"
+end
 let half = v(rst_n) - 0.5*v(vdd)
 let errors = $errors
 let release_us = $release_us

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# rst_n edge count of every bench that announces its waveforms
+# Output edge count of every bench that announces its waveforms
 
 import os
 import re
@@ -8,8 +8,9 @@ from pathlib import Path
 
 import simulate
 
-# rst_n is high above 70 % and low below 30 % of the rail, and is judged only
-# while the rail is above 1.5 V, where the output stage holds a defined level.
+# An output (rst_n or ov, one to a file) is high above 70 % and low below 30 %
+# of the rail, and is judged only while the rail is above 1.5 V, where the
+# output stage holds a defined level.
 HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
 MIN_RAIL = 1.5
@@ -20,7 +21,7 @@ REVERSAL = re.compile(simulate.REVERSAL, re.I)
 
 
 def read_waveform(path):
-    """Read wrdata columns of time, rail and rst_n; wrdata repeats the time before each vector."""
+    """Read wrdata columns of time, rail and output; wrdata repeats the time before each vector."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
@@ -39,7 +40,7 @@ def read_waveform(path):
 
 
 def count_edges(rows):
-    """Count the rises and falls of rst_n between its low and high bands while the rail is up."""
+    """Count the rises and falls of the output between its low and high bands while the rail is up."""
     rises = falls = 0
     state = None
     last_time = None
@@ -48,7 +49,7 @@ def count_edges(rows):
             raise ValueError("time runs backwards")
         last_time = time
         if rail < MIN_RAIL:
-            # A collapsing rail pulls rst_n low with it, which is one fall
+            # A collapsing rail pulls the output low with it, which is one fall
             if out < LOW_SHARE * MIN_RAIL:
                 if state == "high":
                     falls += 1

@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import simulate
@@ -16,8 +17,15 @@ def run_ngspice(text, name, folder, environment):
     return simulate.run_ngspice(text, name, folder, environment, FAILURE)
 
 
-RAIL_V = 2.90
 CODES = 32
+
+# Each search: the rail it is held at, the level of target, the flag that the
+# engine must read and the model's offset parameter of that trip
+Channel = namedtuple("Channel", "name rail target flag offset")
+LOCKOUT = Channel("lockout", 2.90, 0, "flag", "trip_offset")
+OVERVOLTAGE = Channel("overvoltage", 3.50, 1, "flag_ov", "trip_offset_ov")
+CHANNELS = (LOCKOUT, OVERVOLTAGE)
+RAIL_V = LOCKOUT.rail
 
 # A rail within this much of a code's trip may read either way, or late
 BALANCE_V = 2e-3
@@ -36,29 +44,33 @@ SEARCH_END_S = 150e-6
 READ_AT_S = 146e-6
 
 PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en"
+OV_STRAPS = "ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4"
+
+# The rail span of each channel's trip sweep
+SWEEPS = {"lockout": (2.4, 3.4), "overvoltage": (3.0, 4.0)}
 
 
-def exact_code(trips, offset):
+def exact_code(trips, offset, rail=RAIL_V):
     """Return the last code whose trip lies below the rail, or 0 where none does."""
     if len(trips) != CODES:
         raise ValueError(f"expected {CODES} trips, got {len(trips)}")
     found = 0
     for code, trip in enumerate(trips):
-        if trip + offset < RAIL_V:
+        if trip + offset < rail:
             found = code
     return found
 
 
-def allowed_results(trips, offset):
+def allowed_results(trips, offset, rail=RAIL_V):
     """Return the (code, fail) pairs that a sound search may end with.
 
     A code whose trip lies within BALANCE_V of the rail may read either way,
     so the search may end on it or on the code below. Codes 0 and 31 always
     fail, and no other code may.
     """
-    codes = {exact_code(trips, offset)}
+    codes = {exact_code(trips, offset, rail)}
     for code, trip in enumerate(trips):
-        if abs(trip + offset - RAIL_V) <= BALANCE_V:
+        if abs(trip + offset - rail) <= BALANCE_V:
             codes |= {code, max(code - 1, 0)}
     return {(code, code in (0, CODES - 1)) for code in codes}
 
@@ -75,38 +87,49 @@ def check_trips(trips, shifted, shift_code):
         raise ValueError(f"trip_offset = {SHIFT_V} V moved the trip by {moved:.5f} V")
 
 
-def parts(trips):
+def parts(trips, rail=RAIL_V):
     """Return every part's offset, the fixed ones first."""
     offsets = list(FIXED_OFFSETS)
     for code, margin in BALANCED_PARTS:
-        offsets.append(RAIL_V - margin - trips[code])
+        offsets.append(rail - margin - trips[code])
     return offsets
 
 
-def trips_deck(header, module, vcore):
-    """Sweep the rail at every search code, with force high and the straps at code 0."""
-    lines = [f"""Ouray-Trip model search trips
+def instance(name, module, outputs, channel, offset):
+    """Place the model with the offset on the channel's own trip and none on the other."""
+    rst_n, flag, ov, flag_ov = outputs
+    offsets = {LOCKOUT.offset: 0.0, OVERVOLTAGE.offset: 0.0, channel.offset: offset}
+    settings = " ".join(f"{key}={value:.6f}" for key, value in offsets.items())
+    return f"{name} {PINS} {rst_n} {flag} {OV_STRAPS} {ov} {flag_ov} {module}_model {settings}"
+
+
+def trips_deck(header, module, vcore, channel):
+    """Sweep the rail at every search code, with force high, ov_en high and the straps at code 0."""
+    low, high = SWEEPS[channel.name]
+    lines = [f"""Ouray-Trip model search trips, {channel.name}
 .include {header}
 
-Vrail VDD 0 {RAIL_V}
+Vrail VDD 0 {channel.rail}
 Vcore VDDC 0 {vcore}
 Vforce force 0 {vcore}
 Rtest VDD test_en 1k
 {straps_to_ground()}
+{overvoltage_straps()}
 """]
     for bit in range(5):
         lines.append(f"Vscode{bit} scode{bit} 0 0")
-    lines.append(f"Ndut {PINS} rst_n flag {module}_model trip_offset=0")
-    lines.append(f"Nshifted {PINS} rst_shifted flag_shifted {module}_model trip_offset={SHIFT_V}")
+    lines.append(instance("Ndut", module, ("rst_n", "flag", "ov", "flag_ov"), channel, 0.0))
+    lines.append(instance("Nshifted", module, ("rst_shifted", "flag_shifted", "ov_shifted", "flag_ov_shifted"),
+                          channel, SHIFT_V))
     lines.append(f".model {module}_model {module}")
     lines.append("\n.control\nset num_threads=1")
     for code in range(CODES):
         for bit in range(5):
             lines.append(f"alter vscode{bit} dc = {vcore if (code >> bit) & 1 else 0}")
-        lines.append("dc vrail 2.4 3.4 0.1m")
-        lines.append(f"meas dc trip{code} when v(flag)={vcore / 2} rise=1")
+        lines.append(f"dc vrail {low} {high} 0.1m")
+        lines.append(f"meas dc trip{code} when v({channel.flag})={vcore / 2} rise=1")
         if code == 16:
-            lines.append(f"meas dc shifted when v(flag_shifted)={vcore / 2} rise=1")
+            lines.append(f"meas dc shifted when v({channel.flag}_shifted)={vcore / 2} rise=1")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
@@ -115,8 +138,17 @@ def straps_to_ground():
     return "\n".join(f"Rtrim{bit} trim{bit} 0 1k" for bit in range(5))
 
 
-def search_deck(header, stdcells, harness, module, vcore, offset):
-    return f"""Ouray-Trip engine search, trip offset {offset * 1000:.2f} mV
+def overvoltage_straps():
+    """Enable the overvoltage channel, its straps at code 0."""
+    lines = ["Rov_en VDD ov_en 1k"] + [f"Rov_trim{bit} ov_trim{bit} 0 1k" for bit in range(5)]
+    return "\n".join(lines)
+
+
+def search_deck(header, stdcells, harness, module, vcore, channel, offset):
+    # The other channel's flag sits at one level for the whole search, so an
+    # engine that reads it ends on code 0 or 31.
+    target = "Rtarget VDDC target 1k" if channel.target else "Rtarget target 0 1k"
+    return f"""Ouray-Trip engine search, {channel.name}, trip offset {offset * 1000:.2f} mV
 .include {header}
 .include {stdcells}
 .include {harness}
@@ -125,22 +157,25 @@ def search_deck(header, stdcells, harness, module, vcore, offset):
 * ngspice-45 crashed at the first step of this co-simulation
 .option maxord=2
 
-* Rail through 1 ohm, held at 2.90 V
-Vramp src 0 PWL(0 0 10u {RAIL_V} {SEARCH_END_S} {RAIL_V})
+* Rail through 1 ohm, held at {channel.rail:.2f} V
+Vramp src 0 PWL(0 0 10u {channel.rail} {SEARCH_END_S} {channel.rail})
 Rsource src VDD 1
 
-* Tester pins, straps at code 0 and test enable high
+* Tester pins, both channels enabled with their straps at code 0, test enable high
 Vcore VDDC 0 {vcore}
 Vreset reset_source 0 PWL(0 0 15u 0 15.002u {vcore})
 Rreset reset_source reset_n 1k
 Vstart start_source 0 PWL(0 0 20u 0 20.002u {vcore} 21u {vcore} 21.002u 0)
 Rstart start_source start 1k
+{target}
 {straps_to_ground()}
+{overvoltage_straps()}
 Rtest VDD test_en 1k
 
-Ndut {PINS} rst_n flag {module}_model trip_offset={offset:.6f}
+{instance("Ndut", module, ("rst_n", "flag", "ov", "flag_ov"), channel, offset)}
 .model {module}_model {module}
 Cload rst_n 0 1p
+Cload_ov ov 0 1p
 Cdone done 0 10f
 Cfail fail 0 10f
 
@@ -216,42 +251,49 @@ def main():
 
     harness = link_harness(root, folder, engine)
 
-    # Measure the model's search trips
-    print("engine: model trips at every search code", file=sys.stderr, flush=True)
-    figures = run_ngspice(trips_deck(header, module, vcore), "trips", folder, environment)
-    try:
-        trips = [figures[f"trip{code}"] for code in range(CODES)]
-        shifted = figures["shifted"]
-    except KeyError as missing:
-        raise RuntimeError(f"trip {missing} was not measured") from None
-    check_trips(trips, shifted, 16)
-    print(f"engine: trips {trips[0]:.4f} V at code 0 to {trips[-1]:.4f} V at code 31", file=sys.stderr, flush=True)
-
-    # Search each part
+    searches = 0
     failures = 0
-    offsets = parts(trips)
-    print(f"{'offset mV':>10} {'code':>5} {'fail':>5}  allowed", file=sys.stderr, flush=True)
-    for index, offset in enumerate(offsets):
-        allowed = allowed_results(trips, offset)
-        figures = run_ngspice(search_deck(header, stdcells, harness, module, vcore, offset),
-                              f"search{index}", folder, environment)
+    for channel in CHANNELS:
+        # Measure the model's search trips
+        print(f"engine: {channel.name} model trips at every search code", file=sys.stderr, flush=True)
+        figures = run_ngspice(trips_deck(header, module, vcore, channel), f"trips_{channel.name}", folder,
+                              environment)
         try:
-            code = sum(read_level(figures, f"level{bit}", vcore) << bit for bit in range(5))
-            done = read_level(figures, "done_level", vcore)
-            force = read_level(figures, "force_level", vcore)
-            fail = read_level(figures, "fail_level", vcore)
-        except ValueError as undecided:
-            failures += 1
-            print(f"{offset * 1000:10.2f}  MISS: {undecided}", file=sys.stderr, flush=True)
-            continue
-        good = done and not force and (code, bool(fail)) in allowed
-        failures += not good
-        choices = " or ".join(f"{c}{' fail' if f else ''}" for c, f in sorted(allowed))
-        print(f"{offset * 1000:10.2f} {code:5d} {fail:5d}  {choices}{'' if good else '  MISS'}"
-              f"{'' if done else ', not done'}{', force still high' if force else ''}",
+            trips = [figures[f"trip{code}"] for code in range(CODES)]
+            shifted = figures["shifted"]
+        except KeyError as missing:
+            raise RuntimeError(f"{channel.name} trip {missing} was not measured") from None
+        check_trips(trips, shifted, 16)
+        print(f"engine: {channel.name} trips {trips[0]:.4f} V at code 0 to {trips[-1]:.4f} V at code 31",
               file=sys.stderr, flush=True)
 
-    print(f"searches = {len(offsets)}")
+        # Search each part
+        offsets = parts(trips, channel.rail)
+        print(f"engine: {channel.name} searches at {channel.rail:.2f} V, target {channel.target}, "
+              f"reading {channel.flag}", file=sys.stderr, flush=True)
+        print(f"{'offset mV':>10} {'code':>5} {'fail':>5}  allowed", file=sys.stderr, flush=True)
+        for index, offset in enumerate(offsets):
+            allowed = allowed_results(trips, offset, channel.rail)
+            figures = run_ngspice(search_deck(header, stdcells, harness, module, vcore, channel, offset),
+                                  f"search_{channel.name}{index}", folder, environment)
+            searches += 1
+            try:
+                code = sum(read_level(figures, f"level{bit}", vcore) << bit for bit in range(5))
+                done = read_level(figures, "done_level", vcore)
+                force = read_level(figures, "force_level", vcore)
+                fail = read_level(figures, "fail_level", vcore)
+            except ValueError as undecided:
+                failures += 1
+                print(f"{offset * 1000:10.2f}  MISS: {undecided}", file=sys.stderr, flush=True)
+                continue
+            good = done and not force and (code, bool(fail)) in allowed
+            failures += not good
+            choices = " or ".join(f"{c}{' fail' if f else ''}" for c, f in sorted(allowed))
+            print(f"{offset * 1000:10.2f} {code:5d} {fail:5d}  {choices}{'' if good else '  MISS'}"
+                  f"{'' if done else ', not done'}{', force still high' if force else ''}",
+                  file=sys.stderr, flush=True)
+
+    print(f"searches = {searches}")
     print(f"failures = {failures}")
     return 0
 

@@ -7,8 +7,9 @@ Ouray-Trip slow fall and rise through both trips without the core supply
 Vramp src 0 PWL(0 0 10u {vdd} 25u {vdd} 30u 2.84 230u 2.74 235u 2.86 435u 2.96)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

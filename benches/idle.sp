@@ -5,8 +5,9 @@ Ouray-Trip rail current after release
 Vramp src 0 PWL(0 0 10u {vdd})
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

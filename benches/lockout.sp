@@ -16,8 +16,9 @@ Bwait 0 wait I=V(arm) * V(gate) * (0.5 + 0.5 * tanh((V(rst_n) - 0.5 * V(VDD)) / 
 Cwait wait 0 1p
 Bsrc src 0 V=V(ramp) + (V(low) - V(ramp)) * min(1, max(0, (V(wait) - 0.2) / 0.1))
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

@@ -9,11 +9,13 @@ from simulate import parse_figures, run_ngspice  # noqa: F401
 
 CODE = 16
 DIVIDER_RAIL = 2.90
+OVERVOLTAGE_RAIL = 3.50
 RAMP_RATE = 1e3
 BELOW_TRIP = 0.040
 ABOVE_TRIP = 0.080
 OVERDRIVE = 0.1
-PINS = "VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag"
+PINS = ("VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag "
+        "ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov")
 
 # The output stage's first stage is a PMOS with its gate on cmp, so the
 # decision falls about one Vsg below the rail, not at half of it.
@@ -64,20 +66,26 @@ def ramp_balance(base_at_release, ratio, release_delay):
     return base_at_release - RAMP_RATE / ratio * release_delay
 
 
-# Divider alone, every code in lockout, then released, search and rail current
-def divider_deck(header, netlist, corner_vdd):
-    lines = [f"""Divider ratios per code
+# Divider alone, every code unreleased, then released, search and rail current
+# divider_ov is read with ov_en high, and once more with it low for its
+# string's leakage.
+def divider_deck(header, netlist, corner_vdd, cell="divider", rail=DIVIDER_RAIL):
+    gated = cell == "divider_ov"
+    enable = "ov_en " if gated else ""
+    lines = [f"""Divider ratios per code, {cell}
 .include {header}
 .include {netlist}
 
-Vdd VDD 0 {DIVIDER_RAIL}
+Vdd VDD 0 {rail}
 Vforce force_hv 0 0
-Vhyst hyst_n 0 {DIVIDER_RAIL}
+Vhyst hyst_n 0 {rail}
 Iprobe base 0 0
 Icasc casc 0 0
-Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force_hv hyst_n base casc
-+ divider
+Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force_hv hyst_n {enable}base casc
++ {cell}
 """]
+    if gated:
+        lines.append(f"Venable ov_en 0 {rail}")
     lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)]
     lines += [f"Vscode{bit} scode{bit} 0 0" for bit in range(5)]
     lines += ["", ".control", "set num_threads=1", "set numdgt=9"]
@@ -86,11 +94,11 @@ Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 
         return [f"alter v{prefix}{bit} dc = {rail if on else 0}" for bit, on in enumerate(bits(code))]
 
     for code in range(32):
-        lines += code_on("trim", code, DIVIDER_RAIL)
-        lines += ["op", f"let lockout_{code} = v(vdd) / v(base)", f"print lockout_{code}"]
+        lines += code_on("trim", code, rail)
+        lines += ["op", f"let ratio_{code} = v(vdd) / v(base)", f"print ratio_{code}"]
 
     # Casc tap and source resistance at the measured code
-    lines += code_on("trim", CODE, DIVIDER_RAIL)
+    lines += code_on("trim", CODE, rail)
     lines += ["op", "let casc_share = v(casc) / v(vdd)", "let base_open = v(base)", "print casc_share",
               "set base_open = $&base_open",
               "alter iprobe dc = 100n", "op", "let source_ohm = ($base_open - v(base)) / 100n",
@@ -101,19 +109,23 @@ Xdivider VDD 0 trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 
 
     # Hysteresis segment shorted
     lines += ["alter vhyst dc = 0", "op", "let released = v(vdd) / v(base)", "print released",
-              f"alter vhyst dc = {DIVIDER_RAIL}"]
+              f"alter vhyst dc = {rail}"]
 
     # Search code on scode with force high
-    lines += code_on("trim", 0, DIVIDER_RAIL)
-    lines += code_on("scode", CODE, DIVIDER_RAIL)
-    lines += [f"alter vforce dc = {DIVIDER_RAIL}", "op", "let search = v(vdd) / v(base)", "print search",
+    lines += code_on("trim", 0, rail)
+    lines += code_on("scode", CODE, rail)
+    lines += [f"alter vforce dc = {rail}", "op", "let search = v(vdd) / v(base)", "print search",
               "alter vforce dc = 0"]
-    lines += code_on("scode", 0, DIVIDER_RAIL)
+    lines += code_on("scode", 0, rail)
 
-    # Released at the corner's rail
+    # At the corner's rail, released where that lies above the trip
     lines += code_on("trim", CODE, corner_vdd)
-    lines += [f"alter vdd dc = {corner_vdd}", "alter vhyst dc = 0", "op",
-              "let divider_ua = -i(vdd) * 1e6", "print divider_ua"]
+    lines += [f"alter vdd dc = {corner_vdd}", f"alter vhyst dc = {0 if corner_vdd > rail else corner_vdd}"]
+    if gated:
+        lines += [f"alter venable dc = {corner_vdd}"]
+    lines += ["op", "let divider_ua = -i(vdd) * 1e6", "print divider_ua"]
+    if gated:
+        lines += ["alter venable dc = 0", "op", "let disabled_ua = -i(vdd) * 1e6", "print disabled_ua"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -167,13 +179,13 @@ print valid_rise valid_fall detector_ua
 
 
 # Core alone, static balance to centre the ramp
-def balance_deck(header, netlist, source_ohm, casc_share):
+def balance_deck(header, netlist, source_ohm, casc_share, rail=DIVIDER_RAIL):
     return f"""Core static balance
 .include {header}
 .include {netlist}
 
-Vdd VDD 0 {DIVIDER_RAIL}
-Vcasc casc 0 {DIVIDER_RAIL * casc_share:.6g}
+Vdd VDD 0 {rail}
+Vcasc casc 0 {rail * casc_share:.6g}
 Vbase base_source 0 1.0
 Rbase base_source base {source_ohm:.6g}
 Xcore VDD 0 base casc cmp bandgap_comparator
@@ -184,7 +196,7 @@ set num_threads=1
 set numdgt=9
 dc vbase 0.8 1.3 0.25m
 let balance_dc = -1
-meas dc balance_dc when v(cmp)={DIVIDER_RAIL - FIRST_STAGE_VSG}
+meas dc balance_dc when v(cmp)={rail - FIRST_STAGE_VSG}
 if balance_dc < 0
   echo "error: the core never balanced"
   quit 1
@@ -195,8 +207,13 @@ print balance_dc
 """
 
 
-def balance_timeline(balance, ratio, released, casc_share, corner_vdd):
-    """Return the rail, casc and base source corners of the core deck and its event times."""
+def balance_timeline(balance, ratio, released, casc_share, corner_vdd, idle=False):
+    """Return the rail, casc and base source corners of the core deck and its event times.
+
+    The deck ends at the corner's rail, released where that lies above the
+    rising trip. With idle, the base and casc sources then fall to zero, as
+    an open string leaves them.
+    """
     rail = balance * ratio
     start = balance - BELOW_TRIP / ratio
     end = balance + ABOVE_TRIP / ratio
@@ -209,13 +226,19 @@ def balance_timeline(balance, ratio, released, casc_share, corner_vdd):
     finish = rail_step + 15e-6
     low = balance - OVERDRIVE / released
     high = balance + OVERDRIVE / ratio
+    settled = corner_vdd / (released if corner_vdd > rail else ratio)
     rail_points = [(0, 0), (10e-6, rail), (rail_step, rail), (rail_step + 1e-6, corner_vdd), (finish, corner_vdd)]
     base_points = [(0, 0), (10e-6, start), (ramp_start, start), (ramp_end, end), (lockout_step, end),
                    (lockout_step + 0.1e-6, low), (release_step, low), (release_step + 0.1e-6, high),
-                   (rail_step, high), (rail_step + 1e-6, corner_vdd / released), (finish, corner_vdd / released)]
+                   (rail_step, high), (rail_step + 1e-6, settled), (finish, settled)]
     casc_points = [(time, value * casc_share) for time, value in rail_points]
     times = {"ramp_start": ramp_start, "ramp_end": ramp_end, "lockout_step": lockout_step,
-             "release_step": release_step, "finish": finish}
+             "release_step": release_step, "finish": finish, "end": finish}
+    if idle:
+        times["end"] = finish + 15e-6
+        rail_points.append((times["end"], corner_vdd))
+        casc_points += [(finish + 0.1e-6, 0), (times["end"], 0)]
+        base_points += [(finish + 0.1e-6, 0), (times["end"], 0)]
     return rail_points, casc_points, base_points, times
 
 
@@ -224,8 +247,13 @@ def pwl(points):
 
 
 # Core behind the divider's source resistance into the output stage
-def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd):
-    rail_points, casc_points, base_points, at = balance_timeline(balance, ratio, released, casc_share, corner_vdd)
+def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle=False):
+    rail_points, casc_points, base_points, at = balance_timeline(balance, ratio, released, casc_share, corner_vdd,
+                                                                 idle)
+    idle_lines = ""
+    if idle:
+        idle_lines = (f"meas tran idle avg i(vdd) from={at['end'] - 5e-6:.9g} to={at['end']:.9g}\n"
+                      "let idle_ua = -idle * 1e6\nprint idle_ua\n")
     return f"""Core balance on a ramp and output delay
 .include {header}
 .include {netlist}
@@ -255,7 +283,7 @@ Cw_rst rst_n 0 50f
 set num_threads=1
 set numdgt=9
 save v(vdd) v(base_source) v(rst_n) i(vdd)
-tran 20n {at['finish']:.9g} 0 100n
+tran 20n {at['end']:.9g} 0 100n
 let half = v(rst_n) - 0.5 * v(vdd)
 let t_release = -1
 let t_lockout = -1
@@ -285,14 +313,14 @@ let release_us = (t_step_release - {at['release_step']:.9g}) * 1e6
 meas tran supply avg i(vdd) from={at['finish'] - 5e-6:.9g} to={at['finish']:.9g}
 let core_output_ua = -supply * 1e6
 print base_at_release lockout_us release_us core_output_ua
-.endc
+{idle_lines}.endc
 .end
 """
 
 
-def straps(code):
+def straps(code, pin="trim"):
     """Code on the trim straps, 1 kohm to the rail for a one and to ground for a zero."""
-    return "\n".join(f"Rtrim{bit} trim{bit} {'VDD' if on else '0'} 1k" for bit, on in enumerate(bits(code)))
+    return "\n".join(f"R{pin}{bit} {pin}{bit} {'VDD' if on else '0'} 1k" for bit, on in enumerate(bits(code)))
 
 
 def ramp_points(trip):
@@ -302,9 +330,10 @@ def ramp_points(trip):
     return [(0, 0), (10e-6, start), (20e-6, start), (ramp_end, end)], ramp_end
 
 
-# One ramp through the rising trip, for the model and for the transistors
-def ramp_deck(title, header, device, trip):
+# One ramp through a rising trip, for the model and for the transistors
+def ramp_deck(title, header, device, trip, output="rst_n"):
     points, ramp_end = ramp_points(trip)
+    enable = "VDD" if output == "ov" else "0"
     return f"""{title}
 .include {header}
 {device}
@@ -313,8 +342,10 @@ def ramp_deck(title, header, device, trip):
 Vramp src 0 {pwl(points)}
 Rsource src VDD 1
 
-* Mission pins
+* Mission pins, overvoltage channel enabled only for its own ramp
 {straps(CODE)}
+{straps(CODE, "ov_trim")}
+Rov_en ov_en {enable} 1k
 Rscode0 scode0 0 1k
 Rscode1 scode1 0 1k
 Rscode2 scode2 0 1k
@@ -325,17 +356,21 @@ Rforce force 0 1k
 Vcore VDDC 0 {{vcore}}
 Cload rst_n 0 1p
 Cflag flag 0 10f
+Cload_ov ov 0 1p
+Cflag_ov flag_ov 0 10f
 
 .control
 set num_threads=1
 set numdgt=9
-save v(vdd) v(rst_n)
+save v(vdd) v({output})
+* Stop once the output is well past half the rail, because the rest of the ramp reads nothing
+stop when v({output}) > {0.75 * trip:.4f}
 tran 20n {ramp_end:.9g} 0 100n
-let half = v(rst_n) - 0.5 * v(vdd)
+let half = v({output}) - 0.5 * v(vdd)
 let t_up = -1
 meas tran t_up when half=0 rise=1 from=20u
 if t_up < 0
-  echo "error: rst_n never released on the ramp"
+  echo "error: {output} never rose on the ramp"
   quit 1
 end
 meas tran rise_v find v(vdd) at=$&t_up
@@ -368,19 +403,57 @@ def compiled_model(root):
     return model
 
 
-def block_parameters(header, netlist, corner_vdd, folder, environment):
-    """Return the model's parameters from the block simulations, and the lockout ratio of the measured code."""
+def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, rail):
+    """Return one channel's figures from its divider, core and output stage, each run at rail."""
+    name = "lockout" if cell == "divider" else "overvoltage"
+
     # Divider ratios per code
-    progress(f"divider ratios of codes 0 to 31 at {DIVIDER_RAIL} V")
-    figures = run_ngspice(divider_deck(header, netlist, corner_vdd), "divider", folder, environment)
-    lockout = dict(zip(range(32), need(figures, [f"lockout_{code}" for code in range(32)], "divider")))
+    progress(f"{cell} ratios of codes 0 to 31 at {rail} V")
+    figures = run_ngspice(divider_deck(header, netlist, corner_vdd, cell, rail), cell, folder, environment)
+    ratios = dict(zip(range(32), need(figures, [f"ratio_{code}" for code in range(32)], cell)))
     released, search, casc_share, source_ohm, casc_ohm, divider_ua = need(
-        figures, ["released", "search", "casc_share", "source_ohm", "casc_ohm", "divider_ua"], "divider")
-    ratio_code0, steps, worst = divider_ratios(lockout)
-    ratio = lockout[CODE]
-    progress(f"code {CODE} ratio {ratio:.5f} in lockout and {released:.5f} released, base source "
+        figures, ["released", "search", "casc_share", "source_ohm", "casc_ohm", "divider_ua"], cell)
+    ratio_code0, steps, worst = divider_ratios(ratios)
+    ratio = ratios[CODE]
+    progress(f"code {CODE} ratio {ratio:.5f} unreleased and {released:.5f} released, base source "
              f"{source_ohm / 1e3:.1f} kohm, casc source {casc_ohm / 1e3:.1f} kohm, "
              f"largest miss of the bit steps {worst * 1e6:.0f} ppm")
+    if cell == "divider_ov":
+        (disabled_ua,) = need(figures, ["disabled_ua"], cell)
+        progress(f"{cell} draws {divider_ua:.3f} uA enabled and {disabled_ua * 1e3:.3f} nA disabled")
+
+    # Core balance on the ramp that the macro's base sees, and the output delays
+    deck = balance_deck(header, netlist, source_ohm, casc_share, rail)
+    (estimate,) = need(run_ngspice(deck, f"{name}_balance", folder, environment), ["balance_dc"], "balance")
+    progress(f"core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us around {estimate:.4f} V")
+    idle = cell == "divider_ov"
+    deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle)
+    figures = run_ngspice(deck, f"{name}_core", folder, environment)
+    base_at_rise, falling_us, rising_us, core_output_ua = need(
+        figures, ["base_at_release", "lockout_us", "release_us", "core_output_ua"], "core")
+    idle_ua = need(figures, ["idle_ua"], "core")[0] if idle else 0.0
+
+    # Take the model's own rising delay back out of the balance
+    vb_star = ramp_balance(base_at_rise, ratio, rising_us * 1e-6)
+    progress(f"VB* {vb_star:.5f} V at {rail} V, output falls in {falling_us:.3f} us and rises in {rising_us:.3f} us")
+    return {
+        "vb_star": vb_star,
+        "ratio_code0": ratio_code0,
+        **{f"ratio_bit{bit}": step for bit, step in enumerate(steps)},
+        "ratio_half": search - ratio,
+        "ratio_hyst": ratio - released,
+        "rising_delay": rising_us * 1e-6,
+        "falling_delay": falling_us * 1e-6,
+        "divider_conductance": divider_ua * 1e-6 / corner_vdd,
+        "core_output_current": core_output_ua * 1e-6,
+        "idle_current": idle_ua * 1e-6,
+        "ratio": ratio,
+    }
+
+
+def block_parameters(header, netlist, corner_vdd, folder, environment):
+    """Return the model's parameters from the block simulations, and the code's ratio in each channel."""
+    lockout = channel_parameters(header, netlist, corner_vdd, folder, environment, "divider", DIVIDER_RAIL)
 
     # Supply detector
     progress("supply detector on a slow rise and fall")
@@ -388,33 +461,42 @@ def block_parameters(header, netlist, corner_vdd, folder, environment):
     valid_rise, valid_fall, detector_ua = need(figures, ["valid_rise", "valid_fall", "detector_ua"], "detector")
     progress(f"valid rises at {valid_rise:.3f} V and falls at {valid_fall:.3f} V")
 
-    # Core balance on the ramp that the macro's base sees, and the output delays
-    figures = run_ngspice(balance_deck(header, netlist, source_ohm, casc_share), "balance", folder, environment)
-    (estimate,) = need(figures, ["balance_dc"], "balance")
-    progress(f"core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us around {estimate:.4f} V")
-    deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd)
-    figures = run_ngspice(deck, "core", folder, environment)
-    base_at_release, lockout_us, release_us, core_output_ua = need(
-        figures, ["base_at_release", "lockout_us", "release_us", "core_output_ua"], "core")
-
-    # Take the model's own release delay back out of the balance
-    vb_star = ramp_balance(base_at_release, ratio, release_us * 1e-6)
-    progress(f"VB* {vb_star:.5f} V, lockout delay {lockout_us:.3f} us, release delay {release_us:.3f} us")
-
+    overvoltage = channel_parameters(header, netlist, corner_vdd, folder, environment, "divider_ov",
+                                     OVERVOLTAGE_RAIL)
+    ratio_names = ["vb_star", "ratio_code0"] + [f"ratio_bit{bit}" for bit in range(5)] + ["ratio_half", "ratio_hyst"]
     parameters = {
-        "vb_star": vb_star,
-        "ratio_code0": ratio_code0,
-        **{f"ratio_bit{bit}": step for bit, step in enumerate(steps)},
-        "ratio_half": search - ratio,
-        "ratio_hyst": ratio - released,
+        **{name: lockout[name] for name in ratio_names},
         "valid_rise": valid_rise,
         "valid_fall": valid_fall,
-        "release_delay": release_us * 1e-6,
-        "lockout_delay": lockout_us * 1e-6,
-        "divider_conductance": divider_ua * 1e-6 / corner_vdd,
-        "bias_current": (detector_ua + core_output_ua) * 1e-6,
+        "release_delay": lockout["rising_delay"],
+        "lockout_delay": lockout["falling_delay"],
+        "divider_conductance": lockout["divider_conductance"],
+        "bias_current": detector_ua * 1e-6 + lockout["core_output_current"],
+        **{f"{name}_ov": overvoltage[name] for name in ratio_names},
+        "assert_delay_ov": overvoltage["rising_delay"],
+        "release_delay_ov": overvoltage["falling_delay"],
+        "divider_conductance_ov": overvoltage["divider_conductance"],
+        "bias_current_ov": overvoltage["core_output_current"],
+        "idle_current_ov": overvoltage["idle_current"],
     }
-    return parameters, ratio
+    return parameters, (lockout["ratio"], overvoltage["ratio"])
+
+
+def compare_ramp(header, netlist, root, folder, environment, card, trip, output):
+    """Return the rising trip of output read on one ramp through the model and through the transistors."""
+    label = "rst_n" if output == "rst_n" else "ov"
+    prefix = "" if output == "rst_n" else "ov_"
+    progress(f"model on the ramp around {trip:.4f} V, reading {label}")
+    device = card + f"Ndut {PINS} ouray_trip_model"
+    figures = run_ngspice(ramp_deck(f"Ouray-Trip model on a ramp, {label}", header, device, trip, output),
+                          f"{prefix}model_ramp", folder, environment)
+    (model_rise,) = need(figures, ["rise_v"], f"{prefix}model_ramp")
+    progress(f"transistors on the same ramp, reading {label}")
+    device = f".include {netlist}\n.include {root}/spice/ouray_trip.spice\nXdut {PINS}\n+ ouray_trip"
+    figures = run_ngspice(ramp_deck(f"Ouray-Trip transistors on a ramp, {label}", header, device, trip, output),
+                          f"{prefix}transistor_ramp", folder, environment)
+    (transistor_rise,) = need(figures, ["rise_v"], f"{prefix}transistor_ramp")
+    return model_rise, transistor_rise
 
 
 def main():
@@ -424,29 +506,23 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     environment = spice_environment(folder, compiled_model(root))
-    parameters, ratio = block_parameters(header, netlist, corner_vdd, folder, environment)
-    vb_star = parameters["vb_star"]
+    parameters, (ratio, ratio_ov) = block_parameters(header, netlist, corner_vdd, folder, environment)
     card = model_card(parameters)
     (folder / "model_parameters.spice").write_text(card)
     for name, value in parameters.items():
         progress(f"parameter {name} {value:.7g}")
 
-    # Same ramp through the model and the transistors
-    trip = vb_star * ratio
-    progress(f"model on the ramp around {trip:.4f} V")
-    device = card + f"Ndut {PINS} ouray_trip_model"
-    figures = run_ngspice(ramp_deck("Ouray-Trip model on a ramp", header, device, trip), "model_ramp",
-                          folder, environment)
-    (model_rise,) = need(figures, ["rise_v"], "model_ramp")
-    progress("transistors on the same ramp")
-    device = f".include {netlist}\n.include {root}/spice/ouray_trip.spice\nXdut {PINS}\n+ ouray_trip"
-    figures = run_ngspice(ramp_deck("Ouray-Trip transistors on a ramp", header, device, trip), "transistor_ramp",
-                          folder, environment)
-    (transistor_rise,) = need(figures, ["rise_v"], "transistor_ramp")
-
+    # Same ramp through the model and the transistors, lockout then overvoltage
+    model_rise, transistor_rise = compare_ramp(header, netlist, root, folder, environment, card,
+                                               parameters["vb_star"] * ratio, "rst_n")
     print(f"model_rise_v = {model_rise:.5f}")
     print(f"transistor_rise_v = {transistor_rise:.5f}")
-    print(f"rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}")
+    print(f"rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}", flush=True)
+    model_rise, transistor_rise = compare_ramp(header, netlist, root, folder, environment, card,
+                                               parameters["vb_star_ov"] * ratio_ov, "ov")
+    print(f"ov_model_rise_v = {model_rise:.5f}")
+    print(f"ov_transistor_rise_v = {transistor_rise:.5f}")
+    print(f"ov_rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}")
     return 0
 
 

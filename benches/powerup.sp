@@ -5,8 +5,9 @@ Ouray-Trip power-up in 10 ms without the core supply
 Vramp src 0 PWL(0 0 10m {vdd} 10.05m {vdd})
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

@@ -6,8 +6,9 @@ Ouray-Trip output during slow and fast ramps to 2.80 V
 Vramp src 0 PWL(0 0 10u 2.8 60u 2.8 70u {vdd} 100u {vdd})
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

@@ -8,8 +8,9 @@ Vramp ramp 0 PWL(0 0 10u {vdd} 25u {vdd} 30u 2.84 130u 2.74 135u 2.86 235u 2.96)
 Vripple src ramp SIN(0 20m 1meg 0)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

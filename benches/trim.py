@@ -9,8 +9,28 @@ from engine import FAILURE as SEARCH_FAILURE
 from engine import link_harness
 from simulate import parse_figures, run_ngspice  # noqa: F401
 
-TARGET_V = 2.90
 TEMPERATURES = (-40.0, 27.0, 125.0)
+
+
+class Channel:
+    """One channel's search target, straps, output and ramp."""
+
+    def __init__(self, name, target_v, target_pin, enable, straps_prefix, output, ramp_start, ramp_end):
+        self.name = name
+        self.target_v = target_v
+        self.target_pin = target_pin
+        self.enable = enable
+        self.straps_prefix = straps_prefix
+        self.output = output
+        self.ramp_start = ramp_start
+        self.ramp_end = ramp_end
+
+
+# The lockout alone keeps the overvoltage half off, as the locked rows do.
+# The overvoltage ramp is the lockout's scaled by 3.50/2.90 around its target.
+LOCKOUT = Channel("lockout", 2.90, "0", "0", "trim", "rst_n", 2.75, 3.05)
+OVERVOLTAGE = Channel("overvoltage", 3.50, "VDDC", "VDD", "ov_trim", "ov", 3.35, 3.65)
+CHANNELS = {"lockout": LOCKOUT, "overvoltage": OVERVOLTAGE}
 
 # The search is judged as the engine bench judges its searches: a time reversal
 # of the co-simulation or a failed measure voids it, as a solver stop does.
@@ -43,14 +63,22 @@ def spread_mv(readings):
     return (max(readings) - min(readings)) * 1000.0
 
 
-def straps(code):
+def straps(code, prefix="trim"):
     """Return the strap resistors for a code: 1 kohm to the rail for a one, to ground for a zero."""
     lines = []
     for bit in range(5):
         one = (code >> bit) & 1
-        lines.append(f"Rtrim{bit}_up VDD trim{bit} {'1k' if one else '1G'}")
-        lines.append(f"Rtrim{bit}_down trim{bit} 0 {'1G' if one else '1k'}")
+        lines.append(f"R{prefix}{bit}_up VDD {prefix}{bit} {'1k' if one else '1G'}")
+        lines.append(f"R{prefix}{bit}_down {prefix}{bit} 0 {'1G' if one else '1k'}")
     return "\n".join(lines)
+
+
+def channel_pins(channel, code):
+    """Return the channel's enable strap and both channels' trim straps, the other channel at code 16."""
+    other = "ov_trim" if channel.straps_prefix == "trim" else "trim"
+    return f"""Rov_en {channel.enable} ov_en 1k
+{straps(code, channel.straps_prefix)}
+{straps(16, other)}"""
 
 
 def macro_body(header, netlist, root, harness, stdcells):
@@ -73,28 +101,31 @@ def macro_body(header, netlist, root, harness, stdcells):
 .option maxord=2
 
 Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
++ ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov ouray_trip
 Cload rst_n 0 1p
 Cflag flag 0 10f
+Cload_ov ov 0 1p
+Cflag_ov flag_ov 0 10f
 Cdone done 0 10f
 Cfail fail 0 10f
 """
 
 
-def search_deck(body):
-    return f"""Ouray-Trip trim search at 27 C and 2.90 V
+def search_deck(body, channel):
+    return f"""Ouray-Trip {channel.name} trim search at 27 C and {channel.target_v:.2f} V
 {body}
-* Rail through 1 ohm, held at 2.90 V
-Vramp src 0 PWL(0 0 10u {TARGET_V} 150u {TARGET_V})
+* Rail through 1 ohm, held at the target
+Vramp src 0 PWL(0 0 10u {channel.target_v} 150u {channel.target_v})
 Rsource src VDD 1
 
-* Tester pins, straps at code 0 and test enable high
+* Tester pins, the channel's straps at code 0 and test enable high
 Vcore VDDC 0 {{vcore}}
 Vreset reset_source 0 PWL(0 0 15u 0 15.002u {{vcore}})
 Rreset reset_source reset_n 1k
 Vstart start_source 0 PWL(0 0 20u 0 20.002u {{vcore}} 21u {{vcore}} 21.002u 0)
 Rstart start_source start 1k
-{straps(0)}
+Rtarget target {channel.target_pin} 1k
+{channel_pins(channel, 0)}
 Rtest VDD test_en 1k
 
 .control
@@ -119,31 +150,32 @@ def idle_engine_pins():
     return """Vcore VDDC 0 0
 Rreset reset_n 0 1k
 Rstart start 0 1k
+Rtarget target 0 1k
 Rtest test_en 0 1k"""
 
 
-def trip_deck(body, code, temperature):
-    return f"""Ouray-Trip trimmed rising trip at {temperature:g} C
+def trip_deck(body, code, temperature, channel):
+    return f"""Ouray-Trip trimmed {channel.name} rising trip at {temperature:g} C
 {body}
 * Rail through 1 ohm, slow rise with 20 mVpp 100 kHz ripple
-Vramp ramp 0 PWL(0 0 20u 2.75 40u 2.75 340u 3.05)
+Vramp ramp 0 PWL(0 0 20u {channel.ramp_start} 40u {channel.ramp_start} 340u {channel.ramp_end})
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
 
-* Code on the straps, engine idle
-{straps(code)}
+* Code on the channel's straps, engine idle
+{channel_pins(channel, code)}
 {idle_engine_pins()}
 
 .control
 set num_threads=1
 option temp={temperature:g}
-save v(vdd) v(rst_n)
+save v(vdd) v({channel.output})
 tran 100n 340u 0 100n
-let half = v(rst_n) - 0.5*v(vdd)
+let half = v({channel.output}) - 0.5*v(vdd)
 let t_up = -1
 meas tran t_up when half=0 rise=1 from=40u
 if t_up < 0
-  echo "error: rst_n never released at {temperature:g} C"
+  echo "error: {channel.output} never rose at {temperature:g} C"
   quit 1
 end
 meas tran trip find v(vdd) at=$&t_up
@@ -160,18 +192,22 @@ def spice_environment(folder):
     return environment, kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def run_trips(body, code, temperatures, folder, environment):
+def run_trips(body, code, temperatures, folder, environment, channel):
     """Run one deck per temperature, one after the other.
 
     Each temperature is its own ngspice run, because the engine's co-simulation
     lasts one transient. They run in turn, so that the bench holds one core like
     every other bench of the sign-off run.
     """
-    return {t: run_ngspice(trip_deck(body, code, t), f"trip_{index}", folder, environment)["trip"]
+    return {t: run_ngspice(trip_deck(body, code, t, channel), f"trip_{index}", folder, environment)["trip"]
             for index, t in enumerate(temperatures)}
 
 
 def main():
+    names = sys.argv[1:] or ["lockout"]
+    if len(names) != 1 or names[0] not in CHANNELS:
+        raise SystemExit(f"usage: trim.py [{' | '.join(CHANNELS)}]")
+    channel = CHANNELS[names[0]]
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -185,9 +221,9 @@ def main():
     harness = link_harness(root, folder, root / "build/engine/trim_engine.vvp")
     body = macro_body(header, netlist, root, harness, stdcells)
 
-    # Search at 27 C and 2.90 V
-    print("trim: engine search at 27 C and 2.90 V", file=sys.stderr, flush=True)
-    search = run_ngspice(search_deck(body), "search", folder, environment, SEARCH_FAILURE)
+    # Search at 27 C and the target
+    print(f"trim: {channel.name} engine search at 27 C and {channel.target_v:.2f} V", file=sys.stderr, flush=True)
+    search = run_ngspice(search_deck(body, channel), "search", folder, environment, SEARCH_FAILURE)
     levels = [search[f"level{bit}"] for bit in range(5)]
     code = decode_code(levels, vcore)
     if search["done_level"] < 0.7 * vcore or search["fail_level"] > 0.3 * vcore:
@@ -198,12 +234,12 @@ def main():
     # Trip at the corner and at each end of the range
     temperatures = list(dict.fromkeys([corner_temperature, *TEMPERATURES]))
     print("trim: trip at " + ", ".join(f"{t:g} C" for t in temperatures), file=sys.stderr, flush=True)
-    readings = run_trips(body, code, temperatures, folder, environment)
+    readings = run_trips(body, code, temperatures, folder, environment, channel)
     for temperature, value in readings.items():
         print(f"trim: {value:.4f} V at {temperature:g} C", file=sys.stderr, flush=True)
 
     print(f"code = {code}")
-    print(f"rise_v = {farthest_from(list(readings.values()), TARGET_V):.5f}")
+    print(f"rise_v = {farthest_from(list(readings.values()), channel.target_v):.5f}")
     print(f"drift_mv = {spread_mv([readings[t] for t in TEMPERATURES]):.2f}")
     return 0
 

@@ -11,8 +11,9 @@ Vramp ramp 0 PWL(0 0 20u {vdd} 60u {vdd} 70u 2.88 270u 2.68 280u 2.68 290u 2.80 
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

@@ -15,9 +15,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Budget the tester's timing
-# flag comes from the comparator, not from the tester, and changes at any
-# time. It lands on a two-register synchroniser, so its budget only bounds
-# the wire to the first stage.
+# flag and flag_ov come from the comparators, not from the tester, and change
+# at any time. Each lands on a two-register synchroniser, so its budget only
+# bounds the wire to the first stage.
 set_input_delay -clock clk -max $tester_skew $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max $tester_skew [all_outputs]

@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := bandgap_comparator divider supply_detector level_up level_down output_stage
+DRAWN := bandgap_comparator divider divider_ov supply_detector level_up level_down output_stage
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 CORE_GDS := build/layout/bandgap_comparator.gds
 CORE_SPICE := build/layout/bandgap_comparator.spice
@@ -44,6 +44,7 @@ rules: $(DRAWN_GDS)
 	  $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) layout/centroids.py build/layout/divider.gds --cell divider --unit-length 23.15
+	$(PYTHON_EXE) layout/centroids.py build/layout/divider_ov.gds --cell divider_ov --unit-length 23.15 --top casc
 
 layout-png: doc/core_layout.png doc/leaves_layout.png
 

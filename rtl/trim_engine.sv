@@ -8,7 +8,9 @@ module trim_engine (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       start,
+    input  logic       target,
     input  logic       flag,
+    input  logic       flag_ov,
     output logic [4:0] scode,
     output logic       force_mode,
     output logic       done,
@@ -30,25 +32,37 @@ module trim_engine (
     logic       flag_below;
     logic       settled;
     logic [4:0] kept_code;
+    logic       target_kept;
+    logic       selected_flag;
 
     logic flag_meta, flag_sync;
+    logic flag_ov_meta, flag_ov_sync;
+    logic target_meta, target_sync;
     logic start_meta, start_sync, start_last;
     logic start_rise;
 
-    // Synchronise flag and start
+    // Synchronise the flags, target and start
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            flag_meta  <= 1'b0;
-            flag_sync  <= 1'b0;
-            start_meta <= 1'b0;
-            start_sync <= 1'b0;
-            start_last <= 1'b0;
+            flag_meta    <= 1'b0;
+            flag_sync    <= 1'b0;
+            flag_ov_meta <= 1'b0;
+            flag_ov_sync <= 1'b0;
+            target_meta  <= 1'b0;
+            target_sync  <= 1'b0;
+            start_meta   <= 1'b0;
+            start_sync   <= 1'b0;
+            start_last   <= 1'b0;
         end else begin
-            flag_meta  <= flag;
-            flag_sync  <= flag_meta;
-            start_meta <= start;
-            start_sync <= start_meta;
-            start_last <= start_sync;
+            flag_meta    <= flag;
+            flag_sync    <= flag_meta;
+            flag_ov_meta <= flag_ov;
+            flag_ov_sync <= flag_ov_meta;
+            target_meta  <= target;
+            target_sync  <= target_meta;
+            start_meta   <= start;
+            start_sync   <= start_meta;
+            start_last   <= start_sync;
         end
     end
 
@@ -56,8 +70,21 @@ module trim_engine (
     // reset runs exactly one search. An edge during a search is ignored.
     assign start_rise = start_sync && !start_last;
 
+    // Take target with the start edge and hold it to the end of the search,
+    // so that a change of target during a search cannot mix the flags of the
+    // two trips. It passes the same two registers as start, so the tester
+    // sets it no later than start.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            target_kept <= 1'b0;
+        else if (state == IDLE && start_rise)
+            target_kept <= target_sync;
+    end
+
+    assign selected_flag = target_kept ? flag_ov_sync : flag_sync;
+
     assign settled   = (count == 8'(SETTLE_CYCLES - 1));
-    assign kept_code = flag_sync ? scode : (scode & ~trial_bit);
+    assign kept_code = selected_flag ? scode : (scode & ~trial_bit);
 
     // Search and check
     // The check skips the result c and c + 1, because one of them lies within
@@ -115,13 +142,13 @@ module trim_engine (
                 // last search trial and can sit within half an LSB of the rail.
                 CHECK_BELOW: begin
                     if (settled) begin
-                        flag_below <= flag_sync;
+                        flag_below <= selected_flag;
                         if (scode == 5'd29) begin
                             scode      <= 5'd30;
                             state      <= IDLE;
                             force_mode <= 1'b0;
                             done       <= 1'b1;
-                            fail       <= !flag_sync;
+                            fail       <= !selected_flag;
                         end else begin
                             scode <= scode + 5'd3;
                             state <= CHECK_ABOVE;
@@ -136,7 +163,7 @@ module trim_engine (
                         state      <= IDLE;
                         force_mode <= 1'b0;
                         done       <= 1'b1;
-                        fail       <= !flag_below || flag_sync;
+                        fail       <= !flag_below || selected_flag;
                     end
                 end
             endcase

@@ -2,8 +2,8 @@
 
 * The engine's kit buffers are placed at the top level, so that the sign-off
 * netlister sees and supplies the kit cells. The including deck drives
-* reset_n and start, and wires scode0..4, force and flag to the macro. VDDC is
-* the core supply net.
+* reset_n, start and target, and wires scode0..4, force, flag and flag_ov to
+* the macro. VDDC is the core supply net.
 
 * Run the 10 MHz test clock as a digital source inside the co-simulation.
 * Analog clock edges every 50 ns would set the time step of the whole macro
@@ -16,10 +16,12 @@ aengine_clock engine_clock_control engine_clock engine_clock_source
 * Buffer the inputs
 xengine_in_reset engine_reset_n reset_n VDDC 0 sg13g2_buf_1
 xengine_in_start engine_start start VDDC 0 sg13g2_buf_1
+xengine_in_target engine_target target VDDC 0 sg13g2_buf_1
 xengine_in_flag engine_flag flag VDDC 0 sg13g2_buf_1
+xengine_in_flag_ov engine_flag_ov flag_ov VDDC 0 sg13g2_buf_1
 
 * Run the logic
-xengine_logic engine_clock engine_reset_n engine_start engine_flag
+xengine_logic engine_clock engine_reset_n engine_start engine_target engine_flag engine_flag_ov
 + engine_scode0 engine_scode1 engine_scode2 engine_scode3 engine_scode4
 + engine_force engine_done engine_fail trim_engine_logic
 
@@ -33,18 +35,18 @@ xengine_out_force force engine_force VDDC 0 sg13g2_buf_2
 xengine_out_done done engine_done VDDC 0 sg13g2_buf_2
 xengine_out_fail fail engine_fail VDDC 0 sg13g2_buf_2
 
-.subckt trim_engine_logic clk_d reset_n start flag scode0 scode1 scode2 scode3 scode4
+.subckt trim_engine_logic clk_d reset_n start target flag flag_ov scode0 scode1 scode2 scode3 scode4
 + force done fail
 
 * Convert to logic at half the core supply
-ain [reset_n start flag] [reset_n_d start_d flag_d] engine_in
+ain [reset_n start target flag flag_ov] [reset_n_d start_d target_d flag_d flag_ov_d] engine_in
 .model engine_in adc_bridge in_low={vcore/2} in_high={vcore/2}
 + rise_delay=100p fall_delay=100p
 
 * Run the engine in Icarus
 * Icarus maps the input ports in declaration order, then the output ports,
 * with each vector MSB first.
-aengine [clk_d reset_n_d start_d flag_d]
+aengine [clk_d reset_n_d start_d target_d flag_d flag_ov_d]
 + [scode4_d scode3_d scode2_d scode1_d scode0_d force_d done_d fail_d] engine_logic
 .model engine_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/trim_engine.vvp"]
 + delay=200p

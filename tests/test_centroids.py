@@ -64,7 +64,8 @@ for name, string in spec.items():
     first_slot, first_length = pieces[0]
     last_slot, last_length = pieces[-1]
     last_edge = -0.25 if (len(pieces) - 1) % 2 == 0 else last_length + 0.25
-    cell.shapes(layers["m1text"]).insert(db.DText("VDD", first_slot * pitch + 0.5, first_length + 0.25))
+    top_label = string.get("top_label", "VDD")
+    cell.shapes(layers["m1text"]).insert(db.DText(top_label, first_slot * pitch + 0.5, first_length + 0.25))
     cell.shapes(layers["m1text"]).insert(db.DText("VSS", last_slot * pitch + 0.5, last_edge))
 layout.write(sys.argv[1])
 """
@@ -74,12 +75,13 @@ def progress(message):
     print(f"test_centroids: {message}", flush=True)
 
 
-def string(upper, lower, stubs=(), dummies=(), tap_label="base"):
+def string(upper, lower, stubs=(), dummies=(), tap_label="base", top_label="VDD"):
     """Return a string whose upper side takes the slots in upper, then its stubs, then lower."""
     pieces = [[slot, 10.0] for slot in upper] + [[slot, length] for slot, length in stubs]
     tap = len(pieces) - 1
     pieces += [[slot, 10.0] for slot in lower]
-    return {"pieces": pieces, "tap": tap, "dummies": list(dummies), "tap_label": tap_label}
+    return {"pieces": pieces, "tap": tap, "dummies": list(dummies), "tap_label": tap_label,
+            "top_label": top_label}
 
 
 def build(python, path, cells):
@@ -131,6 +133,21 @@ def test_lumped_bottom_fails(klayout_python, tmp_path):
     completed = run(klayout_python, gds)
     assert completed.returncode == 1
     assert "centroids: FAIL, top is 18.000 um apart (limit 2.000 um)" in completed.stdout
+
+
+# A string behind a header
+# The overvoltage divider's top reaches VDD only through its header, so
+# the check reads that string from another labelled net on its upper side.
+
+def test_top_from_another_label(klayout_python, tmp_path):
+    cells = {"top": string([1, 2, 5, 6], [3, 4], stubs=[(7, 3.0)], dummies=[0, 8], top_label="casc")}
+    gds = build(klayout_python, tmp_path / "header.gds", cells)
+    completed = run(klayout_python, gds)
+    assert completed.returncode == 2
+    assert "no resistor meets a net labelled VDD" in completed.stderr
+    completed = run(klayout_python, gds, "--top", "casc")
+    assert completed.returncode == 0
+    assert "centroid distance 0.000 um (limit 2.000 um) pass" in completed.stdout
 
 
 # Several cells

@@ -111,3 +111,73 @@ def test_module_name_is_read_from_the_source(tmp_path):
     source.write_text("// no module here\n")
     with pytest.raises(RuntimeError):
         engine.module_name(source)
+
+
+# Overvoltage search
+
+# Search trips of an ideal overvoltage part, 3.302 V at code 0 in 12 mV steps
+TRIPS_OV = [3.302 + 0.012 * code for code in range(32)]
+
+MACRO_PORTS = ("VDD VSS VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en "
+               "rst_n flag ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov").split()
+
+
+def test_channels_hold_each_rail_at_its_own_target_and_flag():
+    assert engine.LOCKOUT == ("lockout", 2.90, 0, "flag", "trip_offset")
+    assert engine.OVERVOLTAGE == ("overvoltage", 3.50, 1, "flag_ov", "trip_offset_ov")
+    assert engine.CHANNELS == (engine.LOCKOUT, engine.OVERVOLTAGE)
+
+
+def test_overvoltage_codes_follow_its_own_rail():
+    rail = engine.OVERVOLTAGE.rail
+    assert engine.exact_code(TRIPS_OV, 0.0, rail) == 16
+    assert engine.exact_code(TRIPS_OV, 0.05, rail) == 12
+    assert engine.allowed_results(TRIPS_OV, 0.0, rail) == {(16, False)}
+    assert engine.allowed_results(TRIPS_OV, -0.2, rail) == {(31, True)}
+    assert engine.allowed_results(TRIPS_OV, 0.2, rail) == {(0, True)}
+
+
+def test_overvoltage_balanced_parts_sit_at_their_margin():
+    rail = engine.OVERVOLTAGE.rail
+    offsets = engine.parts(TRIPS_OV, rail)
+    assert offsets[:len(engine.FIXED_OFFSETS)] == list(engine.FIXED_OFFSETS)
+    for offset, (code, margin) in zip(offsets[len(engine.FIXED_OFFSETS):], engine.BALANCED_PARTS):
+        assert rail - (TRIPS_OV[code] + offset) == pytest.approx(margin, abs=1e-9)
+
+
+def instance_line(deck, name):
+    lines = [line for line in deck.splitlines() if line.startswith(f"{name} ")]
+    assert len(lines) == 1, f"{name} is placed {len(lines)} times"
+    return lines[0].split()
+
+
+@pytest.mark.parametrize("channel", engine.CHANNELS, ids=lambda channel: channel.name)
+def test_search_deck_wires_every_macro_port_and_sets_target(channel):
+    deck = engine.search_deck("header.lib", "cells.spice", "harness.spice", "ouray_trip", 1.2, channel, 0.0123)
+    fields = instance_line(deck, "Ndut")
+    nets = dict(zip(MACRO_PORTS, fields[1:1 + len(MACRO_PORTS)]))
+    assert fields[1 + len(MACRO_PORTS)] == "ouray_trip_model"
+    assert nets["flag"] == "flag" and nets["flag_ov"] == "flag_ov" and nets["VSS"] == "0"
+    assert nets["ov_en"] == "ov_en" and "Rov_en VDD ov_en 1k" in deck
+    for bit in range(5):
+        assert f"Rov_trim{bit} ov_trim{bit} 0 1k" in deck
+
+    # Target high only for the overvoltage search, the offset on that trip alone
+    assert ("Rtarget VDDC target 1k" if channel.target else "Rtarget target 0 1k") in deck
+    assert f"{channel.offset}=0.012300" in fields
+    other = engine.OVERVOLTAGE if channel is engine.LOCKOUT else engine.LOCKOUT
+    assert f"{other.offset}=0.000000" in fields
+    assert f"PWL(0 0 10u {channel.rail} " in deck
+
+
+@pytest.mark.parametrize("channel", engine.CHANNELS, ids=lambda channel: channel.name)
+def test_trips_deck_reads_the_channel_flag_and_shifts_its_offset(channel):
+    deck = engine.trips_deck("header.lib", "ouray_trip", 1.2, channel)
+    shifted = instance_line(deck, "Nshifted")
+    assert f"{channel.offset}={engine.SHIFT_V:.6f}" in shifted
+    assert f"{channel.offset}=0.000000" in instance_line(deck, "Ndut")
+    assert f"meas dc trip16 when v({channel.flag})=0.6 rise=1" in deck
+    assert f"meas dc shifted when v({channel.flag}_shifted)=0.6 rise=1" in deck
+    assert deck.count("meas dc trip") == engine.CODES
+    low, high = engine.SWEEPS[channel.name]
+    assert low < channel.rail - 0.25 and high > channel.rail + 0.25

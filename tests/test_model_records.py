@@ -69,6 +69,15 @@ def test_read_trips_fails_on_a_missing_code():
         model_codes.read_trips(figures)
 
 
+def test_codes_deck_leaves_the_overvoltage_channel_off():
+    deck = model_codes.codes_deck("header.spice", "", 1.2)
+    instances = [line for line in deck.splitlines() if line.startswith("N")]
+    assert len(instances) == 32
+    for code, line in enumerate(instances):
+        # ov_en and the five ov_trim straps on ground ahead of each instance's own outputs
+        assert line.endswith(f"rst{code} flag{code} 0 0 0 0 0 0 ov{code} flag_ov{code} ouray_trip_model")
+
+
 def test_table_lists_every_code_and_the_summary():
     text = model_codes.table("tt", RISES, FALLS)
     assert text.count("\n") == 32 + 4
@@ -94,6 +103,13 @@ def test_phase_times_fall_inside_each_phase():
     assert len(times) == 7
     assert times[0] == pytest.approx(35e-6)
     assert times[-1] == pytest.approx(131e-6)
+
+
+def test_search_deck_straps_the_overvoltage_channel_off():
+    deck = model_search.search_deck("header.spice", "cells.spice", "harness.spice", "", 1.2, 2.9, 2.9)
+    assert f"Ndut {model_search.model.PINS} ouray_trip_model" in deck
+    assert "Rov_en ov_en 0 1k" in deck
+    assert all(f"Rov_trim{bit} ov_trim{bit} 0 1k" in deck for bit in range(5))
 
 
 def search_figures(code, vcore=1.2):

@@ -45,7 +45,7 @@ def probe_deck(body):
     return f"""Core balance probe
 {body}
 Vrail VDD 0 2.9
-{trim.straps(16)}
+{trim.channel_pins(trim.LOCKOUT, 16)}
 {trim.idle_engine_pins()}
 Rscode0 scode0 0 1k
 Rscode1 scode1 0 1k
@@ -94,8 +94,8 @@ def test_search_and_trip_decks_see_one_draw(setting):
     folder, netlist, harness, stdcells = setting
     header = mismatch_header(folder, 2)
     body = trim.macro_body(header, netlist, ROOT, harness, stdcells)
-    search = trim.search_deck(body)
-    trip = trim.trip_deck(body, 17, 125.0)
+    search = trim.search_deck(body, trim.LOCKOUT)
+    trip = trim.trip_deck(body, 17, 125.0, trim.LOCKOUT)
 
     # Cut each deck back to its devices, then probe both alike
     search_body = search.split("* Rail through", 1)[0].split("\n", 1)[1]

@@ -29,7 +29,7 @@ voffset offset 0 pwl(0 0
 + 360u -0.200 360.1u 0.170 480u 0.170 480.1u -0.170)
 
 * Engine under test, placed by the harness on VDDC, reset_n, start,
-* flag, scode0..4, force, done and fail
+* target, flag, flag_ov, scode0..4, force, done and fail
 
 * Macro stand-in
 * The half-LSB segment is shorted while force is high, so the search trip sits
@@ -41,6 +41,10 @@ bcode code 0 v = bit(v(scode0)) + 2 * bit(v(scode1)) + 4 * bit(v(scode2))
 btrip trip 0 v = 2.702 + 0.012 * v(code) + v(offset)
 bflag flag_source 0 v = {vcore} * 0.5 * (1 + tanh(({rail} - v(trip)) / 1m))
 rflag flag_source flag 1k
+
+* Lockout searches only, the overvoltage flag held low
+rtarget target 0 1k
+rflag_ov flag_ov 0 1k
 cflag flag 0 1p
 
 .control

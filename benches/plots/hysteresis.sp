@@ -6,8 +6,9 @@ Ouray-Trip hysteresis loop for the datasheet
 Vramp src 0 PWL(0 0 20u {vdd} 40u {vdd} 60u 2.98 390u 2.65 400u 2.65 730u 2.98)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

@@ -10,6 +10,7 @@ Rsource src VDD 1
 
 * Mission pins, code 16, core supply absent
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

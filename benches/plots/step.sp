@@ -7,6 +7,7 @@ Rsource src VDD 1
 
 * Mission pins, code 16, 1 pF on rst_n
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

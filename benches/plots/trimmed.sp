@@ -26,8 +26,15 @@ Rtest test_en 0 1k
 Rforce force 0 1k
 Vcore VDDC 0 0
 
+Rov_trim4 VDD ov_trim4 1k
+Rov_trim3 ov_trim3 0 1k
+Rov_trim2 ov_trim2 0 1k
+Rov_trim1 ov_trim1 0 1k
+Rov_trim0 ov_trim0 0 1k
+Rov_en ov_en 0 1k
 Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
++ ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov ouray_trip
+Cload_ov ov 0 1p
 Cload rst_n 0 1p
 Cflag flag 0 10f
 

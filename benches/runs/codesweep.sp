@@ -26,10 +26,18 @@ Rtrim3 trim3 0 1k
 Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
+Rov_trim4 VDD ov_trim4 1k
+Rov_trim3 ov_trim3 0 1k
+Rov_trim2 ov_trim2 0 1k
+Rov_trim1 ov_trim1 0 1k
+Rov_trim0 ov_trim0 0 1k
+Rov_en 0 ov_en 1k
 Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
++ ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov ouray_trip
 Cload rst_n 0 1p
 Cflag flag 0 10f
+Cload_ov ov 0 1p
+Cflag_ov flag_ov 0 10f
 
 .control
 set num_threads=1

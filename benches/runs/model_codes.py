@@ -40,9 +40,10 @@ Vrail VDD 0 {rail}
 Vcore VDDC 0 {vcore}
 """]
 
-    # Mission pins: straps on the rail or ground, search pins low
+    # Mission pins: straps on the rail or ground, search pins low, overvoltage channel off
     for code in range(CODES):
-        lines.append(f"N{code} VDD 0 VDDC {strap_pins(code)} 0 0 0 0 0 0 0 rst{code} flag{code} ouray_trip_model")
+        lines.append(f"N{code} VDD 0 VDDC {strap_pins(code)} 0 0 0 0 0 0 0 rst{code} flag{code} "
+                     f"0 0 0 0 0 0 ov{code} flag_ov{code} ouray_trip_model")
         lines.append(f"Cload{code} rst{code} 0 1p")
 
     lines += ["", ".control", "set num_threads=1", "set numdgt=9",

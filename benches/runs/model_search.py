@@ -57,16 +57,21 @@ def search_deck(header, stdcells, harness, card, vcore, start_v, end_v):
 Vramp src 0 {model.pwl(rail_points(start_v, end_v))}
 Rsource src VDD 1
 
-* Tester pins, straps at code 0 and test enable high
+* Tester pins, lockout target, straps at code 0 and test enable high
 Vcore VDDC 0 {vcore}
 Vreset reset_source 0 PWL(0 0 15u 0 15.002u {vcore})
 Rreset reset_source reset_n 1k
 Vstart start_source 0 PWL(0 0 20u 0 20.002u {vcore} 21u {vcore} 21.002u 0)
 Rstart start_source start 1k
+Rtarget target 0 1k
 {engine.straps_to_ground()}
 Rtest VDD test_en 1k
 
-Ndut {engine.PINS} rst_n flag ouray_trip_model
+* Overvoltage channel off, its straps at code 0
+Rov_en ov_en 0 1k
+{model.straps(0, "ov_trim")}
+
+Ndut {model.PINS} ouray_trip_model
 Cload rst_n 0 1p
 Cdone done 0 10f
 Cfail fail 0 10f

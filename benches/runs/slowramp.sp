@@ -8,8 +8,9 @@ Vramp VDD_source 0 PWL(0 0 10u {vdd} 40u {vdd} 60u 2.86 1460u 2.72 1480u 2.72 26
 + 2720u 2.86 2860u 2.72 2880u 2.72 3120u 2.96)
 Rsource VDD_source VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 0
 Rforce force 0 1k
 

@@ -6,8 +6,9 @@ Vramp ramp 0 PWL(0 0 20u {vdd} 60u {vdd} 80u 2.9 380u 2.6 400u 2.6 900u 3.1 920u
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
 
-* Mission pins, code 16
+* Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
+Rov_en ov_en 0 1k
 Vcore VDDC 0 {vcore}
 Rforce force 0 1k
 

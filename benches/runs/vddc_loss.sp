@@ -22,8 +22,15 @@ Rforce force_source force 1k
 Vtest test_source 0 PWL(0 0 25u 0 25.002u 3.3 90u 3.3 90.002u 0)
 Rtest test_source test_en 1k
 
+Rov_trim4 VDD ov_trim4 1k
+Rov_trim3 ov_trim3 0 1k
+Rov_trim2 ov_trim2 0 1k
+Rov_trim1 ov_trim1 0 1k
+Rov_trim0 ov_trim0 0 1k
+Rov_en ov_en 0 1k
 Xdut VDD 0 VDDC trim0 trim1 trim2 trim3 trim4 scode0 scode1 scode2 scode3 scode4 force test_en rst_n flag
-+ ouray_trip
++ ov_en ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 ov flag_ov ouray_trip
+Cload_ov ov 0 1p
 Cload rst_n 0 1p
 Cflag flag 0 10f
 

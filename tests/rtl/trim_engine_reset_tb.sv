@@ -9,7 +9,9 @@ module trim_engine_reset_tb;
     logic       clk = 1'b0;
     logic       reset_n = 1'bx;
     logic       start = 1'bx;
+    logic       target = 1'bx;
     logic       flag = 1'bx;
+    logic       flag_ov = 1'bx;
     logic [4:0] scode;
     logic       force_mode;
     logic       done;
@@ -21,7 +23,9 @@ module trim_engine_reset_tb;
         .clk(clk),
         .reset_n(reset_n),
         .start(start),
+        .target(target),
         .flag(flag),
+        .flag_ov(flag_ov),
         .scode(scode),
         .force_mode(force_mode),
         .done(done),

@@ -1,0 +1,37 @@
+Ouray-Trip rail current of the window after release
+.include $ROOT/spice/ouray_trip.spice
+
+* Rail through 1 ohm
+Vramp src 0 PWL(0 0 10u {vdd})
+Rsource src VDD 1
+
+* Mission pins, code 16 on both channels, window enabled
+.include $ROOT/benches/mission_pins.spice
+Rov_en VDD ov_en 1k
+Vcore VDDC 0 {vcore}
+Rforce force 0 1k
+
+.control
+set num_threads=1
+save v(vdd) v(rst_n) v(ov) i(vramp)
+tran 50n 80u 0 200n
+
+* Check the release and ov before averaging
+meas tran rst_end find v(rst_n) at=60u
+meas tran ov_end find v(ov) at=60u
+meas tran vdd_end find v(vdd) at=60u
+if rst_end < 0.9*vdd_end
+  echo "error: rst_n is not released at $&vdd_end V"
+  quit 1
+end
+if ov_end > 0.3
+  echo "error: ov is at $&ov_end V with the rail at $&vdd_end V"
+  quit 1
+end
+
+* Average the rail current over the last 20 us
+meas tran i_avg avg i(vramp) from=60u to=80u
+let i_ua = -i_avg * 1e6
+print i_ua
+.endc
+.end

@@ -25,19 +25,25 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
   └────────▲─────────┘                       └─────┬──────┘
            │ scode[4:0], force (VDDC)              │ flag (VDDC)
   ┌────────┴───────────────────────────────────────▼──────┐
-  │ trim_engine (SystemVerilog, on VDDC)                   │
+  │ trim_engine (SystemVerilog, on VDDC)      target, flag_ov
   └────────────────────────────────────────────────────────┘
+
+ overvoltage channel, enabled by ov_en (VDD):
+ ov_trim ─► divider_ov ─► bandgap_comparator ─► output_stage ─► ov
+ [4:0]      base_ov, casc_ov   (second core)     valid, force_hv shared
+                                                  flag_hv_ov ─► level_down ─► flag_ov
 ```
 
 | block | what it does | view |
 |---|---|---|
 | `bandgap_comparator` | Q1 of 128 and Q2 of 32 single npn13G2 units, R1 and R2 as rppd unit chains, sg13_hv_nmos cascodes with an output clamp, a mirror with 66 kohm of source degeneration, about 6 uA at balance; `out` rises when `base` exceeds VB* | xschem, drawn (`layout/bandgap_comparator.tcl`), 229 x 150 um |
 | `divider` | rppd string with the hysteresis segment at the top, then five binary trim segments, a half-LSB segment, the `casc` tap (filtered by 517 kohm of rppd and a 0.3 pF MIM capacitor off the string) and the `base` tap; every switch is an sg13_hv_pmos at the top of the string, and a rail-level select takes `scode_hv` while `force_hv` is high | xschem, drawn (`layout/divider.tcl`), 486 x 81 um |
+| `divider_ov` | the divider with RTOP lengthened to 259 kohm, so that code 16 sits at 3.50 V (code-16 ratio 3.389 against the lockout divider's 2.808), RCASC's capacitor at 7 um square, and an sg13_hv_pmos header that opens the string while `ov_en` is low, so that its core draws nothing | xschem, drawn (`layout/divider_ov.tcl`), 536 x 83 um |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem, drawn (`layout/supply_detector.tcl`), 73 x 127 um |
 | `output_stage` | first stage on `cmp` with a default sink and a stacked inverter, a decision latch held for 0.58 to 0.67 us after a release and 1.6 to 3.2 us after a lockout while the hysteresis moves the base (extracted, design notes, Stops at the Schmitt inverters), `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem, drawn (`layout/output_stage.tcl`), 464 x 34 um |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem, drawn (`layout/level_up.tcl`), 105 x 30 um |
 | `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem, drawn (`layout/level_down.tcl`), 45 x 20 um |
-| `ouray_trip` | top level that wires the leaves and adds estimated wire loads | `spice/ouray_trip.spice` |
+| `ouray_trip` | top level that wires the leaves and adds estimated wire loads; the overvoltage channel is a second `bandgap_comparator`, `output_stage` and `level_down` behind `divider_ov`, sharing `valid`, `force_hv` and `scode_hv` with the lockout channel | `spice/ouray_trip.spice` |
 | `trim_engine` | successive-approximation search with a check, in ngspice through `d_cosim` and Icarus behind kit buffers | `rtl/trim_engine.sv`, `spice/trim_engine.spice` |
 
 ## Ports
@@ -53,6 +59,10 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
 | force | VDDC | search mode: `scode` selected, hysteresis held in the lockout state, half-LSB segment put into the string, `rst_n` held low |
 | rst_n | VDD | low holds the power sequencer in reset; load up to 1 pF |
 | flag | VDDC | decision for the engine, high when the rail is above the trip, not gated by `force` |
+| ov_en | VDD | overvoltage window enable, tied to VSS for the lockout alone |
+| ov_trim[4:0] | VDD | overvoltage trim code from rail-level straps or fuses; code up moves the overvoltage trip up by about 12 mV |
+| ov | VDD | high while the rail is above the overvoltage trip; held low by `valid`, by `force` and while `ov_en` is low; load up to 1 pF |
+| flag_ov | VDDC | overvoltage decision for the engine, not gated by `force` |
 
 The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because an engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low.
 

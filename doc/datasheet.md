@@ -19,6 +19,10 @@ Every leaf is drawn: the bandgap comparator core (the npn13G2 pair, its two resi
 | force | input | VDDC | search mode, selects `scode`, holds the hysteresis in its lockout state and holds `rst_n` low |
 | rst_n | output | VDD | low while the rail is below the trip, up to 1 pF of load |
 | flag | output | VDDC | decision for the search engine, high when the rail is above the trip, not gated by `force` |
+| ov_en | input | VDD | enables the overvoltage window, tie to VSS for the lockout alone |
+| ov_trim[4:0] | input | VDD | overvoltage trim code from rail-level straps or fuses, a higher code moves the overvoltage trip up by about 12 mV |
+| ov | output | VDD | high while the rail is above the overvoltage trip and `ov_en` is high, up to 1 pF of load |
+| flag_ov | output | VDDC | overvoltage decision for the search engine, high when the rail is above the overvoltage trip, not gated by `force` |
 
 The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because a search engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low. While `test_en` is low, `scode` and `force` cannot reach the macro whatever VDDC and the engine do. With `test_en` high, a lost VDDC turns `force` and `scode` off inside the macro, so the trip returns to the `trim` code and `rst_n` follows the rail (design run at tt, schematic, in the design notes under DR2); each level shifter then draws up to 0.63 uA from VDD while its output is high in test mode, and nothing in mission.
 
