@@ -24,6 +24,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/islands.tcl layout/fix_g
 	    grep -iE 'error' $(@D)/$*_magic.log | head -5; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py $(@D)/$*_magic.gds $@ $*
 
+# Both dividers draw their string with the same procedures
+build/layout/divider.gds build/layout/divider_ov.gds: layout/string.tcl
+
 # The netlist that the benches simulate: Magic's extraction of the drawn core,
 # with self-heating off in every npn13G2 as in the schematic. Extraction cannot
 # carry selft=0, and with the kit's default selft=1 the dummy ring (base tied
