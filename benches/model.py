@@ -158,7 +158,9 @@ tran 20n {2 * rise + 20e-6:.6g} 0 100n
 let half = v(valid) - 0.5 * v(vdd)
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when half=0 rise=1
+* Take the last rise on the ramp: near 0.2 V of rail, leakage can hold valid
+* above half of a tiny rail, as the detector's own deck found
+meas tran t_rise when half=0 rise=last from=0 to={rise:.6g}
 meas tran t_fall when half=0 fall=1 from={rise + 20e-6:.6g}
 if t_rise < 0
   echo "error: valid never rose"

@@ -268,15 +268,27 @@ and in ``signoff/pending``.
        ``cycle``, ``brownout``, ``powerup``, ``fallrise`` and ``ripple``.
      - The bench table of the README from the clean-clone run, and
        ``ci_time`` in ``signoff/pending`` until the run meets 30 minutes on
-       8 cores and 200 CPU minutes.
+       8 cores and 200 CPU minutes. With the window built, each point of a
+       macro deck costs about twice as much whether ``ov_en`` is high or low
+       (design notes, Overvoltage window, Run time of the window), and a
+       clean-clone run of commit 7291ee8 was stopped after 25 minutes, when
+       each ``trip`` sample had run 23 minutes without finishing.
    * - W2
      - An overvoltage ratio taken from the first plan's VB* puts code 16
        near 3.32 V and saturates the search at code 31 on many parts.
      - serious
      - The ratio at code 16 is 3.384, from the built divider and the
-       measured VB*.
-     - Not built yet: the overvoltage window's rows and its code sweep,
-       listed in ``signoff/pending`` as ``overvoltage_window``.
+       measured VB*. ``divider_ov`` lengthens RTOP so that its code-16 ratio
+       is the lockout divider's times 3.50/2.90 (3.3893 against 2.8082 at
+       3.50 V and tt, schematic).
+     - The ``ovtrip`` design run at tt (every leaf extracted): code 16
+       rises at 3.5063 V, 6 mV from 3.50 V. Operating points of the
+       schematic ``divider_ov`` at 3.50 V and tt over every code, scaled to
+       that trip, put code 0 at 3.312 V and code 31 at 3.689 V, with steps
+       of 11.72 to 12.38 mV (design notes, Overvoltage window). The code
+       sweep of the second channel on the macro (``make runs``) stopped
+       with "timestep too small" at code 25, and the ``ov_trip_trimmed``
+       row was met at every corner in design runs.
    * - W3
      - Drawn leaves joined by ideal nets would leave the routes between
        blocks out of every row, and would bring back the picosecond node of

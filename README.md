@@ -1,6 +1,6 @@
 # Ouray-Trip
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip 129 to 140 mV lower over the corners (139.8 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip 129 to 140 mV lower over the corners (139.8 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V. With `ov_en` high a second instance of the same core reports an overvoltage window on `ov`, which rises above 3.50 V and falls about 120 mV lower, with its own 5-bit trim.
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
@@ -66,13 +66,23 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
 
 The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because an engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low.
 
+## Overvoltage window
+
+With `ov_en` high the macro reports a window. `rst_n` is the lockout output as before, and `ov` rises when the rail passes a rising overvoltage trip of 3.50 V and falls about 120 mV lower. The overvoltage channel is a second instance of the drawn core behind its own divider, `divider_ov`, whose code-16 ratio is the lockout divider's scaled by 3.50/2.90, so that the second core sees the lockout core's `base` and `casc` at its own trip. Both channels compare at once, because a single core multiplexed between two taps could not meet the 2 us response of either. `ov_trim[4:0]` moves the overvoltage trip in steps of about 12 mV, as `trim[4:0]` moves the lockout trip.
+
+`ov` is low while `valid` is low, while `force` is high and while the second core sees its `base` below its balance, where the larger Q1 wins and the output stage's default sink holds the decision low. With `ov_en` low the header of `divider_ov` opens the string, `base_ov` and `casc_ov` fall to VSS, the second core draws nothing and `ov` stays low; the second output stage keeps its bias of about 1.3 uA, which the lockout-only supply current includes (16.80 uA at 3.3 V and tt in a design run of the `idle` bench, against 15.5 uA without the window). `ov_en` and `ov_trim` are rail-level straps and are not meant to change while the rail is up.
+
 ## Trimming
 
 The tester holds the rail at 2.90 V and 27 C, raises `test_en`, and supplies VDDC, the 10 MHz `clk` and `reset_n` to the engine. These must be supplied independently of `rst_n` for the whole search, because the search itself holds `rst_n` low and a part whose untrimmed trip lies above 2.90 V never releases it. A rising edge on `start` runs the search: each bit is set, the engine waits 16 us and keeps the bit if `flag` is high. It then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each, so that neither check code lies within half an LSB of the rail, where the comparator cannot resolve in that time. A result of 0 or 31 means that the search saturated and sets `fail` at once, and a result of 30 is checked below only, because the search has already rejected 31. The whole search takes 112 us. The tester reads `scode` and burns it into the `trim` straps.
 
+With the window enabled, trimming is two searches at 27 C. The first runs with the rail held at 2.90 V and `target` low, so that the engine reads `flag`, and its code goes into the `trim` straps. The second runs with the rail held at 3.50 V, `ov_en` high and `target` high, so that the engine reads `flag_ov`, and its code goes into the `ov_trim` straps. `scode` and `force` reach both dividers, and `force` holds both `rst_n` and `ov` low, so either search leaves the other channel's output defined. The engine takes `target` with the rising edge of `start` and holds it to the end of the search, so set `target` no later than `start`. The tester burns both codes.
+
 The half-LSB segment is in the string only during the search, so the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. The rising trip that the `trim` bench reads on a 1 mV/us ramp with 20 mVpp of 100 kHz ripple lies above the steady trip by the core's delay on the ramp (3.2 to 3.9 mV between 1 and 0.1 mV/us in the slow-ramp records of `doc/design_notes.md`), and falls on a ripple crest, which comes once for every 10 mV of rail. Trimmed in this way, the 30 mismatch samples of `make mismatch` (commit 5be34fd, extracted core) read 2.8863 to 2.9023 V at 27 C, with a mean of 2.8973 V.
 
 ## Results
+
+The lockout macro's figures below come from the sign-off run of commit 9a6c702, before the overvoltage window was added, and the window's from design runs after it (see Overvoltage window results). No clean-clone run of the macro with the window has finished yet: with the second core every macro deck costs about twice as much, and the whole run would take several hours on this machine (see Run time).
 
 Every figure below comes from the sign-off run that `bash .ci/run` made on a clean clone of commit 9a6c702 on 2026-12-26 (20:47 to 21:25 UTC, 37.6 minutes on 8 cores, 233 CPU minutes, `CI_EXIT=0`). The runs of commits b1fe17a and 685b78e, the same circuit, gave the same figure for every row that they had to the last printed digit. The later commits change documents only. Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic), with estimated wire loads on the nets between the leaves (extracted). The model row compares the Verilog-A model with the same transistors, and the engine rows come from the logic and its stock flow. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
@@ -114,9 +124,31 @@ The leaves' own rows, from the same run:
 
 Against the run of commit e0b72d2, the half divider string of commit b1fe17a, with `casc` filtered off the string, brought the divider's settling under its 0.6 us, cut the lockout delay from 1.53, 1.78 and 1.29 us to 0.99, 1.15 and 0.86 us, and raised the supply current from 13.2 to 15.5 uA. It raised the trim codes by one at tt and slow_cold (fast_hot stayed at 16), the untrimmed sigma from 17.0 to 20.3 mV, and moved the trimmed drift from 3.7, 27.4 and 20.8 mV to 12.4, 0.5 and 19.9 mV. The trimmed trip keeps 28 mV of margin at worst (tt and fast_hot). The slow-ramp hysteresis, the ramp pair, the ripple pair, the crossings, `make mismatch` and the model records are design runs outside CI on earlier circuits, recorded with the runs that made them in `doc/design_notes.md`; the code sweep was repeated on the drawn half string (largest step 12.40 mV, design run of commit b1fe17a).
 
+### Overvoltage window results
+
+These figures come from design runs on the circuit of commits 7291ee8 and ba10e2a (the latter changes only how the dividers' layout scripts are split, with both GDS identical), every leaf extracted, each made with `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1` beside six to eight other runs (design notes, Overvoltage window). They are not sign-off figures: no clean-clone run with the window has finished.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| trimmed rising overvoltage trip, farthest from 3.50 V of -40, 27 and 125 C (`ov_trip_trimmed`) | 3.46 to 3.54 V | 3.4899 V (code 14) | 3.4930 V (code 13) | 3.4809 V (code 16) | met at every corner |
+| overvoltage hysteresis, code 16, slow ramp with ripple (`ov_hysteresis`) | 90 to 150 mV | 123.5 mV | 134.7 mV | 118.3 mV | met at every corner |
+| untrimmed rising overvoltage trip, code 16, same ramp | | 3.5063 V | 3.5371 V | 3.4810 V | |
+| `ov` asserted after a step 100 mV above the rising overvoltage trip from 3.0 and 3.3 V, 1 pF (`ov_assert_delay`) | at most 2 us | 1.22 us | 1.30 us | 1.13 us | met at every corner |
+| the same step 0.2 us after `ov` fell (`ov_assert_after_release`, own) | at most 2 us | 1.85 us | 2.77 us | 1.26 us | missed at slow_cold, listed in `signoff/pending` |
+| `ov` released after a step 100 mV below the falling overvoltage trip, from 3.6 V and 0.2 us after an assert, 1 pF (`ov_release_delay`) | at most 2 us | 0.80 us | 0.93 us | 0.65 us | met at every corner |
+| highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`) | within 0.3 V | 1.58 mV | 1.61 mV | 1.38 mV | met at every corner |
+| highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`) | within 0.3 V | 0.19 mV | 0.23 mV | 0.61 mV | met at every corner |
+| rail current at 3.3 V with the window enabled (`window_current`) | at most 30 uA | 25.56 uA | | | met |
+| model rising overvoltage trip minus transistors, code 16 ramp (`ov_model_trip`) | within 10 mV | -0.27 mV | -0.37 mV | -0.30 mV | met at every corner |
+| power-up, dip to 1.0 V, recovery, power-down and 1 ms power-up with the window, every `rst_n` and `ov` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
+| both searches, both burns and a rail cycle through the window with the engine in the loop (`function_tt`) | 0 errors | 0 (codes 15 and 15, trimmed trips 2.9025 and 3.5066 V; 5 rises and 4 falls of `rst_n`, 3 and 3 of `ov`, as expected) | | | met |
+| `divider_ov`: `base` within 1 mV after a 100 mV rail step at 3.50 V (`divider_ov_settling`, its own configuration) | at most 0.6 us | 0.516 us | 0.545 us | 0.492 us | met |
+
+At fast_hot the rail of 3.6 V lies above the overvoltage trips, so the `function` bench there expects `ov` to follow each power-up, and it counted 2 rises and 2 falls on the 10 us cycle and one rise on the 1 ms power-up. The tt figures of `ov_trip_trimmed`, `ov_assert_delay`, `ov_assert_after_release`, `ov_release_delay`, `ov_ramp_10us`, `ov_ramp_1ms`, `window_current` and `function` come from runs with RH at 29 kohm, before `divider_ov`'s RH was cut to 26 kohm (design notes, Overvoltage divider); the shorter RH lowers the rising overvoltage trip by about 12 mV, so the trimmed code at tt is 15 in the `system` run. The engine searched both targets on the model over its twelve offsets with no failure (`engine` bench), and the engine's route and derated slack rows were met after the new ports (0 violations, 78.26 ns setup and 0.139 ns hold slack). With `ov_en` low the lockout rows keep their benches; of them the `lockout` bench read the same delays as the sign-off run of commit 9a6c702 (0.994, 1.148 and 0.857 us, 0 wrong edges), the `system` bench found the same lockout code and trimmed trip (15, 2.9025 V), the `idle` bench read 16.80 uA (limit 20 uA) and the `trim` bench's searches in the stopped clean-clone run found the same codes (15, 13 and 16). The `trip`, `ramp`, `brownout`, `powerup`, `fallrise` and `ripple` benches were not run to the end with the window's drawn circuit.
+
 ## Run time
 
-The sign-off run above took 37.6 minutes on 8 cores and 233 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 28 minutes and its four planted faults 6.9 minutes. The runs of the same circuit on commits b1fe17a and 685b78e took 34.9 and 41.7 minutes, 209 and 265 CPU minutes, so runs on this machine vary by about a fifth. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in the clone of commit 9a6c702 (the time from a run folder's first file to its last, with 8 runs at once):
+The sign-off run of commit 9a6c702, the lockout macro alone, took 37.6 minutes on 8 cores and 233 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, which stays listed as `ci_time` with the attempts of the design notes (Short runs). The `spec` check of the macro took 28 minutes and its four planted faults 6.9 minutes. The runs of the same circuit on commits b1fe17a and 685b78e took 34.9 and 41.7 minutes, 209 and 265 CPU minutes, so runs on this machine vary by about a fifth. Minutes per run and corner, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` in the clone of commit 9a6c702 (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -135,6 +167,21 @@ The sign-off run above took 37.6 minutes on 8 cores and 233 CPU minutes, against
 | `flow` | 1.3 | | |
 | `engine` | 0.9 | | |
 | the leaves' own benches | 0.1 to 0.5 each | | |
+
+With the overvoltage window, each point of every macro deck costs about twice as much, whether `ov_en` is high or low, because the second core and the second drawn divider are simulated in every deck (design notes, Overvoltage window, Run time of the window). A clean-clone run of commit 7291ee8 was stopped after 25 minutes, when its first `trip` samples had run 23 minutes each without finishing; at that rate the whole run would take about 1600 CPU minutes. The design runs of the window took these minutes a run, each beside six to eight other runs, so that the macro's configuration triples every time-out (`patience = 3`):
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `ovassert` | about 32 | 44.4 | 39.7 |
+| `ovrelease` | 28 | 41.1 | 38.7 |
+| `cycle` (with the window) | 25 | 31.8 | 45.5 |
+| `system` (both searches) | 30.3 | | |
+| `ovtrim` | 15 | 22.1 | 22.4 |
+| `ovtrip` | 19.2 | 19.4 | 17.1 |
+| `ovramp` | 12 | 17.9 | 13.1 |
+| `ramp` (schematic `divider_ov`) | 10.9 | | |
+| `model` | 22.5 | 14.9 | 12.6 |
+| `lockout` (`ov_en` low) | 32.5 | 34.6 | 31.0 |
 
 ## Set-up and use
 
@@ -155,8 +202,8 @@ make test     # builds everything, runs signoff on every configuration, prints t
 | `make block BLOCK=supply_detector` | one block deck from `benches/blocks` at tt |
 | `make model` | the Verilog-A model compiled for ngspice in `build/model/` |
 | `make layout` | every leaf's GDS in `build/layout/` from its script in `layout/`, and the core's netlist as drawn |
-| `make rules` | the project's own check of LU.b and the wide-metal spaces on every drawn leaf, and of the divider's unit centroids |
-| `make runs` | the recorded design-review runs of `doc/design_notes.md`, slow-ramp trips at every corner and the code sweep |
+| `make rules` | the project's own check of LU.b and the wide-metal spaces on every drawn leaf, and of both dividers' unit centroids |
+| `make runs` | the recorded design-review runs of `doc/design_notes.md`, slow-ramp trips at every corner and the code sweeps of both channels (the overvoltage one stopped the solver when it was run, design notes, Overvoltage window) |
 | `make crossings` | the core, the level shifters and the code sweep at the crossings of the ranges |
 | `make mismatch` | the trim bench over the 30 mismatch samples at tt, each trimmed at 27 C and read at -40, 27 and 125 C |
 | `make model-codes` | the model's rising and falling trips over every code at tt, slow_cold and fast_hot, with parameters from the model bench's block runs at each corner |

@@ -1,10 +1,10 @@
 # Ouray-Trip datasheet
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail (VDD), which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. When the rail falls 129 to 140 mV below that rising trip (sign-off run, by corner), `rst_n` is asserted again. You connect `rst_n` to the reset input of the power sequencer.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail (VDD), which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. When the rail falls 129 to 140 mV below that rising trip (sign-off run, by corner), `rst_n` is asserted again. You connect `rst_n` to the reset input of the power sequencer. With `ov_en` high the macro also reports an overvoltage window: `ov` rises when the rail passes 3.50 V and falls about 120 mV lower.
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and the two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage, so the rising trip is that voltage times the divider ratio. A 5-bit code in steps of about 12 mV centres the rising trip. An on-die search engine finds the code on the tester, and the code is then held on rail-level straps for the life of the part. A MOS supply detector holds `rst_n` low while the rail is too low for the comparator to decide, and a push-pull buffer with a pull-down drives `rst_n`.
 
-Every leaf is drawn: the bandgap comparator core (the npn13G2 pair, its two resistors, the cascodes and the mirror), the divider, the supply detector, the output stage and the two level shifters. The nets between them carry estimated wire loads until the macro's top cell is drawn.
+The overvoltage channel is a second instance of the core behind its own divider, with its own output stage and `level_down`, sharing the supply detector and the search path with the lockout channel. Every leaf is drawn: the bandgap comparator core (the npn13G2 pair, its two resistors, the cascodes and the mirror), both dividers, the supply detector, the output stage and the two level shifters. The nets between them carry estimated wire loads until the macro's top cell is drawn.
 
 ## Pins
 
@@ -34,6 +34,8 @@ The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because
 | VDDC, search only | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 125 | C |
 | load on `rst_n` | | | 1 | pF |
+| load on `ov` | | | 1 | pF |
+| `ov_en`, `ov_trim` high level | | VDD | | V |
 | `trim`, `test_en` high level | | VDD | | V |
 | `scode`, `force` high level | | VDDC | | V |
 
@@ -53,10 +55,11 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 9a6c702, 2026-12-26, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its four planted faults went uncaught (listed in `signoff/pending`). |
+| sign-off run | `bash .ci/run` on a clean clone of commit 9a6c702, 2026-12-26, the lockout macro before the overvoltage window was added, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every leaf's configuration ended with `SIGNOFF PASS`, the macro met every row with no run stopped, and one of its four planted faults went uncaught (listed in `signoff/pending`). |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
+| window design runs | `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1` on the working trees of commits 7291ee8 and ba10e2a, with the overvoltage window, beside six to eight other runs (design notes, Overvoltage window); no clean-clone run with the window has finished |
 | code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit b1fe17a, with the drawn half string (design notes, Drawn leaves) |
 
 A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
@@ -85,9 +88,32 @@ The trips are read as the instantaneous rail when `rst_n` crosses half the rail.
 
 The supply detector releases at 2.143, 2.276 and 1.981 V at tt, slow_cold and fast_hot on a 1 ms power-up (sign-off run, the detector's own configuration, extracted). Below that rail `rst_n` is held low by the detector, and above it the comparator holds it low until the rising trip.
 
+### Overvoltage window
+
+With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. These figures come from design runs of the window on commits 7291ee8 and ba10e2a (every leaf extracted, `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, design notes under Overvoltage window), not from a sign-off run; the tt figures marked with an asterisk come from runs with `divider_ov`'s RH at 29 kohm, before it was cut to 26 kohm, which lowered the untrimmed rising overvoltage trip by about 12 mV.
+
+| figure | tt | slow_cold | fast_hot | limit | source |
+|---|---|---|---|---|---|
+| trimmed rising overvoltage trip, farthest from 3.50 V over -40, 27 and 125 C | 3.4899 V* | 3.4930 V | 3.4809 V | 3.46 to 3.54 V | `ovtrim` bench, extracted |
+| overvoltage code found at 3.50 V and 27 C | 14* | 13 | 16 | | `ovtrim` bench, extracted |
+| trimmed overvoltage drift over -40 to 125 C | 10.7 mV* | 9.2 mV | 26.0 mV | | `ovtrim` bench, extracted |
+| untrimmed rising overvoltage trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 3.5063 V | 3.5371 V | 3.4810 V | | `ovtrip` bench, extracted |
+| untrimmed falling overvoltage trip, same ramp | 3.3827 V | 3.4023 V | 3.3627 V | | `ovtrip` bench, extracted |
+| overvoltage hysteresis, same ramp | 123.5 mV | 134.7 mV | 118.3 mV | 90 to 150 mV | `ovtrip` bench, extracted |
+| `ov` assert delay, rail stepped from 3.0 or 3.3 V to 100 mV above the rising overvoltage trip, 1 pF | 1.22 us* | 1.30 us | 1.13 us | at most 2 us | `ovassert` bench, extracted |
+| `ov` assert delay, the same step 0.2 us after `ov` fell | 1.85 us* | 2.77 us | 1.26 us | at most 2 us (missed at slow_cold) | `ovassert` bench, extracted |
+| `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us* | 0.93 us | 0.65 us | at most 2 us | `ovrelease` bench, extracted |
+| highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.58 mV* | 1.61 mV | 1.38 mV | within 0.3 V | `ovramp` bench, extracted |
+| highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.19 mV* | 0.23 mV | 0.61 mV | within 0.3 V | `ovramp` bench, extracted |
+| supply current at 3.3 V after release, window enabled | 25.56 uA* | | | at most 30 uA | `ovidle` bench, extracted |
+| supply current at 3.3 V after release, `ov_en` low | 16.80 uA | | | at most 20 uA | `idle` bench, extracted |
+| model rising overvoltage trip minus transistors, code 16 ramp | -0.27 mV | -0.37 mV | -0.30 mV | within 10 mV | `model` bench, model against extracted |
+
+`divider_ov` settles `base` within 1 mV of a 100 mV rail step at 3.50 V in 0.516, 0.545 and 0.492 us at tt, slow_cold and fast_hot (its own configuration, extracted). After `ov` falls, the output stage holds its decision for 1.6 to 3.2 us while the hysteresis moves the second core's base, so a rail that returns above the rising overvoltage trip within that time is reported late (see Limitations).
+
 ## Trimming
 
-The code is found on the tester with the rail held at 2.90 V and the die at 27 C. These conditions must hold for the whole search:
+The lockout code is found on the tester with the rail held at 2.90 V and the die at 27 C. These conditions must hold for the whole search:
 
 | condition | value |
 |---|---|
@@ -98,6 +124,7 @@ The code is found on the tester with the rail held at 2.90 V and the die at 27 C
 | engine clock `clk` | 10 MHz |
 | engine reset `reset_n` | released before `start` |
 | `trim[4:0]` | any code, ignored while `force` is high |
+| `target` | low for the lockout search, high for the overvoltage search, set no later than `start` |
 
 You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, because the search holds `rst_n` low, and a part whose untrimmed trip lies above 2.90 V never releases it. The search runs as follows:
 
@@ -105,6 +132,15 @@ You must supply VDDC, `clk`, `reset_n` and `test_en` independently of `rst_n`, b
 2. Each bit is set, the engine waits 16 us and keeps the bit if `flag` is high.
 3. The engine then checks that `flag` is high one code below the result and low two codes above it, waiting 16 us for each. A result of 30 is checked below only, and a result of 0 or 31 sets `fail` at once.
 4. The search with its check takes 112 us, after which `done` rises. You read `scode` and burn it into the `trim` straps, then drop `test_en` to VSS.
+
+The engine reads `flag` while its `target` input is low and `flag_ov` while it is high, and takes `target` with the rising edge of `start`, so you set `target` no later than `start`. With the overvoltage window in use you run two searches at 27 C, each as above:
+
+| search | VDD | `ov_en` | `target` | flag read | code burned into |
+|---|---|---|---|---|---|
+| lockout | 2.90 V | any | low | `flag` | `trim[4:0]` |
+| overvoltage | 3.50 V | high | high | `flag_ov` | `ov_trim[4:0]` |
+
+`scode` and `force` reach both dividers, and `force` holds `rst_n` and `ov` low, so neither search leaves the other channel's output undefined. You read `scode` after each search, because the second search overwrites it.
 
 Because of the half-LSB segment, the code found is the last one whose steady mission trip lies between 6 and 18 mV below 2.90 V. At tt the search finds code 15, whose rising trip on the 1 mV/us ramp with ripple reads 2.8998 to 2.9121 V from -40 to 125 C, while code 16 reads 2.9124 to 2.9223 V (plot runs of `make plots` on the circuit of commit b1fe17a, extracted, see the first plot below). In the sign-off run the trimmed trip at tt reads 2.9121 V at worst.
 
@@ -138,9 +174,14 @@ Layout of the bandgap comparator core (229 um by 149.7 um), drawn by `make layou
 
 ![Drawn leaves](leaves_layout.png)
 
-Every drawn leaf, from the top: the core, the divider (486 um by 81 um, with the `casc` filter's meander and capacitor at its right end), the supply detector (73 um by 127 um), `level_up` (105 um by 30 um), `level_down` (45 um by 20 um) and the output stage (460 um by 34 um), plotted by `make layout-png` on one scale.
+Every drawn leaf, from the top: the core, the divider (486 um by 81 um, with the `casc` filter's meander and capacitor at its right end), the overvoltage divider (536 um by 83 um, with its header beside the switches and a 7 um capacitor), the supply detector (73 um by 127 um), `level_up` (105 um by 30 um), `level_down` (45 um by 20 um) and the output stage (460 um by 34 um), plotted by `make layout-png` on one scale.
 
 ## Limitations
+
+`ov` is reported late when the rail returns above the rising overvoltage trip within the output stage's decision hold after `ov` fell: a step 100 mV above the trip 0.2 us after the fall took 1.85, 2.77 and 1.26 us at tt, slow_cold and fast_hot, against 1.13 to 1.30 us from a steady rail (design runs, see Overvoltage window). The hold is the one that keeps `rst_n` from chattering after a lockout, and it is not changed for the overvoltage channel.
+
+Treat `ov_en` and `ov_trim` as straps. In the model bench's block deck, dropping the second core's `base` and `casc` to VSS in 0.1 us with the rail at 3.3 V, as taking `ov_en` low with the rail up would, drove the output stage's output high for 2.3 us. No bench of the macro toggles `ov_en`.
+
 
 The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0.65 to 0.96 V over which the kit's npn13G2 card was fitted (core balance run of `make runs`, schematic core). The absolute untrimmed trip therefore carries a model risk, which the trim absorbs.
 

@@ -537,6 +537,70 @@ Not read in this range: the `trip`, `trim`, `model`, `system` and leaf benches, 
 
 With the drawn leaves every time step costs more. On the first 100 us of the shortened `trip` deck at tt (copies of one deck on the circuit of commit d38dd66): 59 s of CPU with every leaf but the core as its schematic, 91 s with the extracted divider alone, 96 s with every leaf extracted. The divider's extraction holds 252 rppd units and 2701 capacitors, 894 of them under 0.05 fF (16.5 fF of its 1565 fF). Without the coupling capacitors under 0.05 fF the same run took 77 s, and under 0.2 fF 73 s; neither cut was taken, because the macro's rows are meant to simulate the extraction as drawn.
 
+## Overvoltage window
+
+Commit 7291ee8 adds the overvoltage window: `divider_ov`, a second instance of the drawn core, of the output stage and of `level_down`, the ports `ov_en`, `ov_trim[4:0]`, `ov` and `flag_ov`, the engine's `target` input and the model's second channel. Figures in this section come from design runs on the working tree before that commit, every leaf extracted, made with `signoff sim signoff/ouray_trip.toml BENCH --corner C --samples 0 -j 1` beside six to eight other runs, unless a line says otherwise.
+
+### Overvoltage divider
+
+`divider_ov` is the lockout divider with RTOP lengthened from 109 to 259 kohm (418.97 to 999.40 um), which scales the code-16 ratio by 3.50/2.90, and a 20u/0.45u sg13_hv_pmos header above RH whose gate an inverter drives from `ov_en`. An operating point of both schematic dividers at 3.50 V and tt (code 16, `hyst_n` high) read ratios of 3.3893 and 2.8082, 1.2069 apart, and `casc` at 0.615 of the rail against 0.742, so that the second core sees the lockout core's `base` and `casc` at its own trip. The string draws 4.02 uA at 3.50 V; with `ov_en` low `base` sits at 8 uV and the string at under 1 nA (0.69, 0.62 and 7.7 nA at tt, slow_cold and fast_hot in the model bench's divider deck). The drawn divider has 151 units of 23.15 um, RTOP's 43 among them, with every stub at the row's centre as in the lockout divider; 151 units cannot split evenly, so `layout/centroids.py` reads the two groups 0.023 um apart (bound 2 um), and it starts from `casc`, because the string reaches VDD only through the header. The leaf measures 536.0 x 83.0 um and ends with `SIGNOFF PASS` in its own configuration (DRC clean, LVS matched).
+
+Failures met on the way:
+
+- With the lockout divider's CC (14 um square) the drawn divider settled `base` in 0.739, 0.799 and 0.683 us at tt, slow_cold and fast_hot against the 0.6 us of its row, and its schematic in 0.576, 0.627 and 0.531 us. The longer string settles more slowly behind the same filter, and its drawn wiring adds about 0.13 us at slow_cold. Smaller capacitors on the extraction gave 0.620 us at slow_cold for 10 um and 0.546 us for 7 um. CC is 7 um square, and `signoff run signoff/divider_ov.toml` reads 0.516, 0.545 and 0.492 us.
+- With RH at the lockout divider's 29 kohm the `ovtrip` bench read 140.7, 148.9 and 126.5 mV of hysteresis at tt, slow_cold and fast_hot, 1.1 mV inside the 150 mV limit at slow_cold, where the readings fall on 10 mV ripple crests. RH is nine tenths of the lockout divider's (100.74 um), which moves each reading down by about 12 mV.
+
+### Window design runs
+
+These runs carry RH at 29 kohm and CC at 7 um square. The rising overvoltage trip at code 16 read 3.5234 V at tt on the rippled 1 mV/us ramp, 23 mV from 3.50 V (W2), and 3.5513 and 3.4891 V at slow_cold and fast_hot.
+
+| bench | figure | tt |
+|---|---|---|
+| `ovtrim` | code found at 3.50 V and 27 C, trips at 27, -40 and 125 C | 14; 3.5006, 3.4899 and 3.4903 V (drift 10.7 mV) |
+| `ovassert` | steps from 3.0 and 3.3 V, and 0.2 us after a release | 1.22 and 1.10 us, 1.85 us |
+| `ovrelease` | step from 3.6 V, and 0.2 us after an assert | 0.80 us, 0.56 us |
+| `ovramp` | `ov` on 10 us and 1 ms power-ups to 3.3 V | 1.58 mV, 0.19 mV |
+| `ovidle` | rail current at 3.3 V, window enabled | 25.56 uA |
+| `cycle` | errors with the window, longest release | 0, 0.687 us |
+
+After RH was cut to 26 kohm (the working tree of commit 7291ee8, then of commit ba10e2a, whose dividers' GDS are identical), seven runs at a time:
+
+| bench | figure | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| `ovtrip` | rising and falling trip at code 16, hysteresis | 3.5063 and 3.3827 V, 123.5 mV | 3.5371 and 3.4023 V, 134.7 mV | 3.4810 and 3.3627 V, 118.3 mV |
+| `ovtrim` | code, trips at -40, 27 and 125 C | | 13; 3.5022, 3.4984 and 3.4930 V | 16; 3.5069, 3.5010 and 3.4809 V (drift 26.0 mV) |
+| `ovassert` | steps from 3.0 and 3.3 V, and 0.2 us after a release | | 1.30 and 1.17 us, 2.77 us | 1.13 and 1.00 us, 1.26 us |
+| `ovrelease` | step from 3.6 V, and 0.2 us after an assert | | 0.93 us, 0.56 us | 0.65 us, 0.50 us |
+| `ovramp` | `ov` on 10 us and 1 ms power-ups to 3.3 V | | 1.61 mV, 0.23 mV | 1.38 mV, 0.61 mV |
+| `cycle` | errors, longest release | | 0, 1.44 us | 0, 0.57 us |
+| `system` | errors, codes, trimmed trips | 0; 15 and 15; 2.9025 and 3.5066 V | | |
+
+With `ov_en` low the `lockout` bench read 0.994, 1.148 and 0.857 us with 0 wrong edges at tt, slow_cold and fast_hot, the figures of the clean-clone run of commit 9a6c702 without the window, and took 32.5, 34.6 and 31.0 minutes against 6.2 to 7.3.
+
+The `idle` bench with `ov_en` low read 16.80 uA at tt (limit 20 uA), 1.29 uA above the run of commit 9a6c702: the second output stage keeps its bias, as the model bench's idle figure for it (1.290 uA) says.
+
+The clean-clone run of commit 7291ee8, stopped after 25 minutes (see Run time of the window), had by then run the `trim` bench's searches and two of its three trip decks at each corner: codes 15, 13 and 16 at tt, slow_cold and fast_hot, as in the run of commit 9a6c702, with trips of 2.8998 and 2.9121 V (27 and -40 C) at tt, 2.9023 and 2.9023 V (-40 and 27 C) at slow_cold, and 2.8923 and 2.9122 V (125 and -40 C) at fast_hot; the readings farthest from 2.90 V in the run of commit 9a6c702 (2.9121, 2.9023 and 2.9122 V) are among them to the printed digit.
+
+In the `system` run both searches ended with `done` high and `fail` low, and the edge count found 5 rises and 4 falls of `rst_n` and 3 and 3 of `ov`, as the deck announces. At fast_hot the `cycle` bench's rail of 3.6 V lies above the overvoltage trips, and it counted 2 rises and 2 falls of `ov` on the 10 us cycle and one rise on the 1 ms power-up, as expected there.
+
+The model bench (every corner, parameters from the block decks of `divider_ov`, the core and the output stage at 3.50 V) read the model's rising overvoltage trip -0.27, -0.37 and -0.28 mV from the transistors' at tt, slow_cold and fast_hot. The engine bench searched both targets over its twelve offsets with no failure, and the planted check-step slip failed 13 of its 24 searches (a scratch run of `benches/engine.py` with the patched engine).
+
+The model bench's supply detector deck took the first rise of `valid`, which at fast_hot came at 0.185 V, where leakage holds `valid` above half of a tiny rail (the detector's own deck takes the last rise for that reason). It now takes the last rise on the ramp, and a run at fast_hot read 2.028 V, with the model rows at -0.37 and -0.30 mV.
+
+W2 asks for code 16 within 60 mV of 3.50 V at tt: the `ovtrip` run above read 3.5063 V. The code sweep of the second channel on the macro (`signoff sim benches/runs/design.toml codesweep_ov --corner tt --samples 0 -j 1`, search mode at 3.50 V) first ran into the 30-minute time-out, and with the time-out tripled it stopped after 78 minutes with "timestep too small" at 270 us, as the search code stepped from 24 to 25, with "trouble with node vdd"; the cause was not looked into, and the run stands as a failed record of `make runs`. Operating points of the schematic `divider_ov` at 3.50 V and tt (`hyst_n` high, `ov_en` high) over every code, scaled to the `ovtrip` run's 3.5063 V at code 16, put code 0 at 3.312 V and code 31 at 3.689 V, with steps of 11.72 to 12.38 mV, the smallest at the carry from 15 to 16. The model bench's divider deck on the same schematic fits the five bit steps to every code within 156 ppm at fast_hot.
+
+### Assert after a release
+
+`ov` rising is the output stage's release, and after a lockout (`ov` falling) that stage holds its decision for 2.22, 3.19 and 1.57 us at tt, slow_cold and fast_hot (see Stops at the Schmitt inverters), while the hysteresis moves `base_ov`. A step above the rising trip that lands 0.2 us after `ov` fell therefore waits for the hold: 1.85 us at tt, against 1.22 and 1.10 us from a steady rail. The case is kept as a row of its own, `ov_assert_after_release`, and listed in `signoff/pending`, because at slow_cold the hold alone exceeds 2 us. A shorter hold after a lockout would change the lockout channel's rows and was not attempted.
+
+### Run time of the window
+
+The first 100 us of the `ramp` deck at tt, run side by side on copies of one deck, took 148 s without the overvoltage channel, 300 s with it and `ov_en` low, and 306 s with `ov_en` high. The second core and `divider_ov`'s extraction (3025 elements, 2418 of them capacitors, against 2756 and 2202 for the lockout divider) double the cost of each point whatever `ov_en` does. Without the channel the deck took 4966 points at 44 ms each beside seven other runs, against the 20 ms of the note on Short runs, so this machine was slower too. Beside seven other runs the `ramp` deck took 10.9 minutes at tt (2.6 in the clean-clone run of commit 9a6c702), `cycle` with the window 25 minutes (5.6), `ovtrip` 18, `ovtrim` 15, `ovramp` 12, the model bench 12.6 to 22.5 and the first `ovassert` and `ovrelease` decks about 30 minutes. The macro's configuration therefore sets `patience = 3`, which triples every run's time-out of 30 minutes.
+
+Where the cost lies was read on the first 20 us of the `ramp` deck at tt (the power-up, 2412 points), on copies of its netlist with one kind of leaf put back to its schematic, four copies run side by side beside seven other runs: 373 s with every leaf extracted, 257 s with both dividers as schematics, 337 s with the core as its schematic and 387 s with the output stage as its schematic. The two drawn dividers thus take about a third of every point. Each is a chain of rppd units, every one an r3_cmc device with its own thermal node, and RCASC alone is 100 of them in each divider, where the schematic has one resistor; drawing RCASC as one bent rppd, or leaving the smallest coupling capacitors out, was not tried.
+
+The first cut of `ovassert` and `ovrelease` paused their transient with `stop when` once both trips were measured, appended the steps to the rail's PWL and resumed, so that one power-up served the whole deck. All six runs (three corners each) passed the pause and then ran into the 30-minute time-out, while the two-transient decks had finished at tt in about 30 minutes; the cause was not looked into, and the decks keep two transients.
+
 ## Model records
 
 These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
