@@ -597,7 +597,7 @@ W2 asks for code 16 within 60 mV of 3.50 V at tt: the `ovtrip` run above read 3.
 
 The first 100 us of the `ramp` deck at tt, run side by side on copies of one deck, took 148 s without the overvoltage channel, 300 s with it and `ov_en` low, and 306 s with `ov_en` high. The second core and `divider_ov`'s extraction (3025 elements, 2418 of them capacitors, against 2756 and 2202 for the lockout divider) double the cost of each point whatever `ov_en` does. Without the channel the deck took 4966 points at 44 ms each beside seven other runs, against the 20 ms of the note on Short runs, so this machine was slower too. Beside seven other runs the `ramp` deck took 10.9 minutes at tt (2.6 in the clean-clone run of commit 9a6c702), `cycle` with the window 25 minutes (5.6), `ovtrip` 18, `ovtrim` 15, `ovramp` 12, the model bench 12.6 to 22.5 and the first `ovassert` and `ovrelease` decks about 30 minutes. The macro's configuration therefore sets `patience = 3`, which triples every run's time-out of 30 minutes.
 
-Where the cost lies was read on the first 20 us of the `ramp` deck at tt (the power-up, 2412 points), on copies of its netlist with one kind of leaf put back to its schematic, four copies run side by side beside seven other runs: 373 s with every leaf extracted, 257 s with both dividers as schematics, 337 s with the core as its schematic and 387 s with the output stage as its schematic. The two drawn dividers thus take about a third of every point. Each is a chain of rppd units, every one an r3_cmc device with its own thermal node, and RCASC alone is 100 of them in each divider, where the schematic has one resistor; drawing RCASC as one bent rppd, or leaving the smallest coupling capacitors out, was not tried.
+Where the cost lies was read on the first 20 us of the `ramp` deck at tt (the power-up, 2412 points), on copies of its netlist with one kind of leaf put back to its schematic, four copies run side by side beside seven other runs: 373 s with every leaf extracted, 257 s with both dividers as schematics, 337 s with the core as its schematic and 387 s with the output stage as its schematic. The two drawn dividers thus take about a third of every point. Each is a chain of rppd units, every one an r3_cmc device with its own thermal node, and RCASC alone is 101 of them in each divider (with its dummy), where the schematic has one resistor. A second set of copies, three run side by side with nothing else, read 237 s for the full extraction, 201 s with each divider's RCASC units and the 796 capacitors on their inner nodes replaced by one 2000 um rppd, and 155 s with both dividers as schematics: one RCASC device would save about a sixth of every point. Drawing RCASC as one bent rppd, which changes the lockout divider too, and leaving the smallest coupling capacitors out were not tried.
 
 The first cut of `ovassert` and `ovrelease` paused their transient with `stop when` once both trips were measured, appended the steps to the rail's PWL and resumed, so that one power-up served the whole deck. All six runs (three corners each) passed the pause and then ran into the 30-minute time-out, while the two-transient decks had finished at tt in about 30 minutes; the cause was not looked into, and the decks keep two transients.
 
