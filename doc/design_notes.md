@@ -577,6 +577,8 @@ After RH was cut to 26 kohm (the working tree of commit 7291ee8, then of commit 
 
 With `ov_en` low the `lockout` bench read 0.994, 1.148 and 0.857 us with 0 wrong edges at tt, slow_cold and fast_hot, the figures of the clean-clone run of commit 9a6c702 without the window, and took 32.5, 34.6 and 31.0 minutes against 6.2 to 7.3.
 
+With `ov_en` low, the `trip` bench's nominal part read 2.9220/2.7824, 2.9277/2.7927 and 2.8923/2.7624 V rising and falling at tt, slow_cold and fast_hot, the run of commit 9a6c702's figures to the printed digit, the `ramp` bench 1.53, 1.56 and 1.35 mV on the 10 us ramp and 0.17, 0.22 and 0.60 mV on the 1 ms ramp, and `brownout` and `fallrise` 0 errors at tt, each run taking 16 to 20 minutes beside seven others.
+
 The `idle` bench with `ov_en` low read 16.80 uA at tt (limit 20 uA), 1.29 uA above the run of commit 9a6c702: the second output stage keeps its bias, as the model bench's idle figure for it (1.290 uA) says.
 
 The clean-clone run of commit 7291ee8, stopped after 25 minutes (see Run time of the window), had by then run the `trim` bench's searches and two of its three trip decks at each corner: codes 15, 13 and 16 at tt, slow_cold and fast_hot, as in the run of commit 9a6c702, with trips of 2.8998 and 2.9121 V (27 and -40 C) at tt, 2.9023 and 2.9023 V (-40 and 27 C) at slow_cold, and 2.8923 and 2.9122 V (125 and -40 C) at fast_hot; the readings farthest from 2.90 V in the run of commit 9a6c702 (2.9121, 2.9023 and 2.9122 V) are among them to the printed digit.
