@@ -144,7 +144,7 @@ These figures come from design runs on the circuit of commits 7291ee8 and ba10e2
 | both searches, both burns and a rail cycle through the window with the engine in the loop (`function_tt`) | 0 errors | 0 (codes 15 and 15, trimmed trips 2.9025 and 3.5066 V; 5 rises and 4 falls of `rst_n`, 3 and 3 of `ov`, as expected) | | | met |
 | `divider_ov`: `base` within 1 mV after a 100 mV rail step at 3.50 V (`divider_ov_settling`, its own configuration) | at most 0.6 us | 0.516 us | 0.545 us | 0.492 us | met |
 
-At fast_hot the rail of 3.6 V lies above the overvoltage trips, so the `function` bench there expects `ov` to follow each power-up, and it counted 2 rises and 2 falls on the 10 us cycle and one rise on the 1 ms power-up. The tt figures of `ov_trip_trimmed`, `ov_assert_delay`, `ov_assert_after_release`, `ov_release_delay`, `ov_ramp_10us`, `ov_ramp_1ms`, `window_current` and `function` come from runs with RH at 29 kohm, before `divider_ov`'s RH was cut to 26 kohm (design notes, Overvoltage divider); the shorter RH lowers the rising overvoltage trip by about 12 mV, so the trimmed code at tt is 15 in the `system` run. The engine searched both targets on the model over its twelve offsets with no failure (`engine` bench), and the engine's route and derated slack rows were met after the new ports (0 violations, 78.26 ns setup and 0.139 ns hold slack). With `ov_en` low the lockout rows keep their benches; of them the `lockout` bench read the same delays as the sign-off run of commit 9a6c702 (0.994, 1.148 and 0.857 us, 0 wrong edges), the `system` bench found the same lockout code and trimmed trip (15, 2.9025 V), the `idle` bench read 16.80 uA (limit 20 uA) and the `trim` bench's searches in the stopped clean-clone run found the same codes (15, 13 and 16). The `trip` bench's nominal part read the same trips and hysteresis at every corner (139.6, 135.0 and 129.9 mV), the `ramp` bench 1.53, 1.56 and 1.35 mV and 0.17, 0.22 and 0.60 mV, and `brownout` and `fallrise` 0 errors at tt. The `trip` bench's 30 mismatch samples, `powerup`, `ripple`, and `brownout` and `fallrise` at slow_cold and fast_hot were not run to the end with the window's drawn circuit.
+At fast_hot the rail of 3.6 V lies above the overvoltage trips, so the `function` bench there expects `ov` to follow each power-up, and it counted 2 rises and 2 falls on the 10 us cycle and one rise on the 1 ms power-up. The tt figures of `ov_trip_trimmed`, `ov_assert_delay`, `ov_assert_after_release`, `ov_release_delay`, `ov_ramp_10us`, `ov_ramp_1ms`, `window_current` and `function` come from runs with RH at 29 kohm, before `divider_ov`'s RH was cut to 26 kohm (design notes, Overvoltage divider); the shorter RH lowers the rising overvoltage trip by about 12 mV, so the trimmed code at tt is 15 in the `system` run. The engine searched both targets on the model over its twelve offsets with no failure (`engine` bench), and the engine's route and derated slack rows were met after the new ports (0 violations, 78.26 ns setup and 0.139 ns hold slack). With `ov_en` low the lockout rows keep their benches; of them the `lockout` bench read the same delays as the sign-off run of commit 9a6c702 (0.994, 1.148 and 0.857 us, 0 wrong edges), the `system` bench found the same lockout code and trimmed trip (15, 2.9025 V), the `idle` bench read 16.80 uA (limit 20 uA) and the `trim` bench's searches in the stopped clean-clone run found the same codes (15, 13 and 16). The `trip` bench's nominal part read the same trips and hysteresis at every corner (139.6, 135.0 and 129.9 mV), the `ramp` bench 1.53, 1.56 and 1.35 mV and 0.17, 0.22 and 0.60 mV, `brownout` and `fallrise` 0 errors at every corner and `powerup` 0 errors at tt. The `trip` bench's 30 mismatch samples, `ripple` (stopped after 26 minutes at each corner when the session ended) and `powerup` at slow_cold and fast_hot were not run to the end with the window's drawn circuit.
 
 ## Run time
 

@@ -577,7 +577,7 @@ After RH was cut to 26 kohm (the working tree of commit 7291ee8, then of commit 
 
 With `ov_en` low the `lockout` bench read 0.994, 1.148 and 0.857 us with 0 wrong edges at tt, slow_cold and fast_hot, the figures of the clean-clone run of commit 9a6c702 without the window, and took 32.5, 34.6 and 31.0 minutes against 6.2 to 7.3.
 
-With `ov_en` low, the `trip` bench's nominal part read 2.9220/2.7824, 2.9277/2.7927 and 2.8923/2.7624 V rising and falling at tt, slow_cold and fast_hot, the run of commit 9a6c702's figures to the printed digit, the `ramp` bench 1.53, 1.56 and 1.35 mV on the 10 us ramp and 0.17, 0.22 and 0.60 mV on the 1 ms ramp, and `brownout` and `fallrise` 0 errors at tt, each run taking 16 to 20 minutes beside seven others.
+With `ov_en` low, the `trip` bench's nominal part read 2.9220/2.7824, 2.9277/2.7927 and 2.8923/2.7624 V rising and falling at tt, slow_cold and fast_hot, the run of commit 9a6c702's figures to the printed digit, the `ramp` bench 1.53, 1.56 and 1.35 mV on the 10 us ramp and 0.17, 0.22 and 0.60 mV on the 1 ms ramp, and `brownout` and `fallrise` 0 errors at tt, each run taking 16 to 20 minutes beside seven others. A last batch read 0 errors for `brownout` and `fallrise` at slow_cold and fast_hot (14 to 16 minutes) and for `powerup` at tt (7 minutes); its three `ripple` runs were stopped unfinished after 26 minutes.
 
 The `idle` bench with `ov_en` low read 16.80 uA at tt (limit 20 uA), 1.29 uA above the run of commit 9a6c702: the second output stage keeps its bias, as the model bench's idle figure for it (1.290 uA) says.
 
