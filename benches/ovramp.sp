@@ -16,7 +16,12 @@ set num_threads=1
 save v(vdd) v(rst_n) v(ov)
 
 * Fast power-up
+* Preset every measure to a failing value, because a failed meas keeps it
 tran 20n 60u 0 100n
+let top = 1e3
+let bottom = 0
+let released = -1
+let rail = 1e3
 meas tran top max v(ov) from=0 to=60u
 meas tran bottom min v(ov) from=0 to=60u
 meas tran released find v(rst_n) at=59u
@@ -34,6 +39,10 @@ set peak_fast = $&excursion
 * Slow power-up
 alter @vramp[pwl] = [ 0 0 1m 3.3 1.05m 3.3 ]
 tran 1u 1.05m 0 2u
+let top = 1e3
+let bottom = 0
+let released = -1
+let rail = 1e3
 meas tran top max v(ov) from=0 to=1.05m
 meas tran bottom min v(ov) from=0 to=1.05m
 meas tran released find v(rst_n) at=1.049m

@@ -39,15 +39,15 @@ T {3.2k, 1 LSB of 12 mV at the rail. Each segment is 2^i LSB plus one closed swi
 C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RHALF w=1e-6 l=6.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 100 -70 0 0 {name=l12 lab=nt}
-T {1.7k, half LSB: shorted in mission and in the string during the search, so the code found sits half an LSB low and the trip read on a rippled 1 mV/us ramp centres on 2.90 V} 120 -110 0 0 0.2 0.2 {}
+T {1.7k, half LSB: shorted in mission and in the string during the search, so the code found sits half an LSB low and the trip read on a rippled 1 mV/us ramp centres on 3.50 V} 120 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RH w=1e-6 l=100.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l13 lab=nsupply}
 C {lab_pin.sym} 100 30 0 0 {name=l14 lab=nh}
-T {26k, nine tenths of the lockout divider's RH: with 29k the overvoltage hysteresis read 127 to 149 mV on the rippled 1 mV/us ramp, 1 mV inside its limit at slow_cold. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
+T {26k, nine tenths of the lockout divider's RH: with 29k the overvoltage hysteresis read 126 to 149 mV on the rippled 1 mV/us ramp, 1 mV inside its limit at slow_cold. It is the top segment because its switch toggles in mission: the gate kick then lands on a node held by the rail and dies in ns.} 120 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RTOP w=1e-6 l=999.40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 70 0 0 {name=l15 lab=nt}
 C {lab_pin.sym} 100 130 0 0 {name=l16 lab=ncasc}
-T {259k, sets code 16 at 3.50 V: the lockout string's 109k plus 0.580 of RBOT, which scales its code-16 ratio of 2.804 by 3.50/2.90} 120 90 0 0 0.2 0.2 {}
+T {259k: the lockout string's 109k plus 0.580 of RBOT, which scales its code-16 ratio by 3.50/2.90. With the shorter RH, code 16 read 3.506 V at tt on the rippled ramp.} 120 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RMID w=1e-6 l=1083.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l17 lab=ncasc}
 C {lab_pin.sym} 100 230 0 0 {name=l18 lab=base}

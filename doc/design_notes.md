@@ -603,6 +603,16 @@ Where the cost lies was read on the first 20 us of the `ramp` deck at tt (the po
 
 The first cut of `ovassert` and `ovrelease` paused their transient with `stop when` once both trips were measured, appended the steps to the rail's PWL and resumed, so that one power-up served the whole deck. All six runs (three corners each) passed the pause and then ran into the 30-minute time-out, while the two-transient decks had finished at tt in about 30 minutes; the cause was not looked into, and the decks keep two transients.
 
+### Review of commits 227c219 to ca9953f
+
+The diffs of `spice/ouray_trip.spice`, `xschem/divider_ov.sch` (its text against its values), `benches/ovramp.sp`, `benches/ovassert.sp`, `benches/ovrelease.sp`, `benches/ovtrip.sp`, `benches/ovidle.sp`, `benches/cycle.sp`, `benches/system.sp`, `benches/trim.py` and the document edits were read again; the helpers' files (`layout/divider_ov.tcl`, `benches/model.py`, `benches/engine.py`, the RTL and the tests) were not read again in full. Faults found, fixed after commit ca9953f:
+
+- `xschem/divider_ov.sch`: RHALF's comment said that the trip centres on 2.90 V, copied from the lockout divider; it reads 3.50 V. RTOP's comment said that it sets code 16 at 3.50 V with the lockout's ratio of 2.804; with the shorter RH code 16 read 3.506 V at tt, and the comment says so. The netlist is unchanged.
+- `benches/ovramp.sp` read `ov`'s top and bottom, the release and the rail with measures that were not preset, so a failed measure in the 1 ms transient would have kept the 10 us transient's value. Each is preset to a failing value before each transient. A run at fast_hot afterwards read the same 1.38 and 0.61 mV.
+- Also met this session, each recorded above: the full CC missed the settling row, the 29 kohm RH left 1 mV of hysteresis margin, the one-transient `ovassert` and `ovrelease` decks ran into the time-out, the `system` design run ran into the 30-minute time-out before `patience = 3` (its rerun passed in 30.3 minutes), the code sweep of the second channel stopped the solver, and the model bench's detector deck took the wrong rise of `valid`.
+
+Still standing: `layout/divider.tcl` and `layout/divider_ov.tcl` still repeat their slot set-up and select routing (about 80 lines in runs), with the ov_en inverter's wiring as the difference; the string, the logic cell and the capacitor stand once in `layout/string.tcl`. The `system` deck reads the codes and levels at chosen times with measures that are not preset, as before this change, guarded by its check that the transient reached its end; its `rst_n` and `ov` edges are counted by `benches/edges.py`.
+
 ## Model records
 
 These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
