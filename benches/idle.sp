@@ -1,9 +1,12 @@
 Ouray-Trip rail current after release
 .include $ROOT/spice/ouray_trip.spice
 
-* Rail through 1 ohm
-Vramp src 0 PWL(0 0 10u {vdd})
+* Rail through 1 ohm, at the corner's rail from the operating point, with the
+* output stages' latch nodes `held` set to the released state (rst_n high,
+* ov low), in place of a power-up, which the power-up benches cover
+Vramp src 0 PWL(0 {vdd} 30u {vdd})
 Rsource src VDD 1
+.ic v(xdut.xoutput.held)={vdd} v(xdut.xoutput_ov.held)=0
 
 * Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
@@ -14,18 +17,18 @@ Rforce force 0 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n) i(vramp)
-tran 50n 80u 0 200n
+tran 50n 30u 0 200n
 
 * Check the release before averaging
-meas tran rst_end find v(rst_n) at=60u
-meas tran vdd_end find v(vdd) at=60u
+meas tran rst_end find v(rst_n) at=10u
+meas tran vdd_end find v(vdd) at=10u
 if rst_end < 0.9*vdd_end
   echo "error: rst_n is not released at $&vdd_end V"
   quit 1
 end
 
 * Average the rail current over the last 20 us
-meas tran i_avg avg i(vramp) from=60u to=80u
+meas tran i_avg avg i(vramp) from=10u to=30u
 let i_ua = -i_avg * 1e6
 print i_ua
 .endc

@@ -2,16 +2,20 @@ Ouray-Trip overvoltage assert delay above the rising overvoltage trip
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm, rise and fall at 4 mV/us to find both overvoltage trips
-Vramp ramp 0 PWL(0 0 10u 3.3 25u 3.3 30u 3.38 105u 3.68 110u 3.68 115u 3.6 195u 3.28)
+* Each transient starts from the operating point at its first rail with rst_n
+* released and ov low (the output stages' latch nodes `held` set high and
+* low), in place of a power-up, which the ramp benches cover.
+Vramp ramp 0 PWL(0 3.3 5u 3.3 10u 3.38 85u 3.68 90u 3.68 95u 3.6 175u 3.28)
 Rsource src VDD 1
+.ic v(xdut.xoutput.held)=3.0 v(xdut.xoutput_ov.held)=0
 
 * Tester step after an ov release
-* Once armed, Bwait integrates 1 V/us while ov is low after 61 us, and the
+* Once armed, Bwait integrates 1 V/us while ov is low after 41 us, and the
 * rail steps to the level of Vhigh when it passes 0.2 V, with a 100 ns edge,
 * so the step lands 0.2 us after the release while the decision hold runs.
 Varm arm 0 0
 Vhigh high 0 0
-Vgate gate 0 PWL(0 0 61u 0 62u 1)
+Vgate gate 0 PWL(0 0 41u 0 42u 1)
 Bwait 0 wait I=V(arm) * V(gate) * (0.5 + 0.5 * tanh((0.5 * V(VDD) - V(ov)) / 20m)) * 1u
 Cwait wait 0 1p
 Bsrc src 0 V=V(ramp) + (V(high) - V(ramp)) * min(1, max(0, (V(wait) - 0.2) / 0.1))
@@ -27,14 +31,14 @@ set num_threads=1
 save v(vdd) v(ov) v(wait)
 
 * Measure both trips
-tran 100n 195u 0 200n
+tran 100n 175u 0 200n
 wrdata ovassert_ramp.txt v(vdd) v(ov)
 echo "edges: file=ovassert_ramp.txt rises=1 falls=1"
 let half = v(ov) - 0.5*v(vdd)
 let t_up = -1
 let t_down = -1
-meas tran t_up when half=0 rise=1 from=30u
-meas tran t_down when half=0 fall=1 from=110u
+meas tran t_up when half=0 rise=1 from=10u
+meas tran t_down when half=0 fall=1 from=90u
 if t_up < 0 or t_down < 0
   echo "error: ov did not assert and release on the 4 mV/us ramps"
   quit 1
@@ -57,8 +61,8 @@ set fall = $&fall_v
 * 1 mV/us until the release sets off the step after it
 alter @vhigh[dc] = $&v_high
 alter @varm[dc] = 1
-alter @vramp[pwl] = [ 0 0 10u 3.0 25u 3.0 25.1u $&v_high 33u $&v_high 34u 3.3 46u 3.3 46.1u $&v_high 54u $&v_high 60u $&v_ramp 140u $&v_bottom ]
-tran 50n 110u 0 50n
+alter @vramp[pwl] = [ 0 3.0 5u 3.0 5.1u $&v_high 13u $&v_high 14u 3.3 26u 3.3 26.1u $&v_high 34u $&v_high 40u $&v_ramp 120u $&v_bottom ]
+tran 50n 90u 0 50n
 wrdata ovassert_steps.txt v(vdd) v(ov)
 echo "edges: file=ovassert_steps.txt rises=3 falls=2"
 let half = v(ov) - 0.5*v(vdd)
@@ -73,7 +77,7 @@ end
 
 * Steps from a steady rail, then the step after a release, which the output
 * stage's decision hold after a lockout sets rather than the core
-foreach t_step 25u 46u $&t_after
+foreach t_step 5u 26u $&t_after
   let low = 1
   meas tran low find half at=$t_step
   if low > 0
@@ -88,7 +92,7 @@ foreach t_step 25u 46u $&t_after
   end
   let step_delay = (t_assert - $t_step) * 1e6
   echo "step at $t_step: $&step_delay us"
-  if $t_step > 47u
+  if $t_step > 27u
     let after_release_us = step_delay
   else
     if step_delay > delay_us

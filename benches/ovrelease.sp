@@ -2,16 +2,22 @@ Ouray-Trip overvoltage release delay below the falling overvoltage trip
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm, rise and fall at 4 mV/us to find both overvoltage trips
-Vramp ramp 0 PWL(0 0 10u 3.3 25u 3.3 30u 3.38 105u 3.68 110u 3.68 115u 3.6 195u 3.28)
+* Each transient starts from the operating point at its first rail with rst_n
+* released (the lockout's output stage's latch node `held` set high) and ov
+* as the transient needs it (held_ov_ic: low for the ramps, high for the
+* steps), in place of a power-up, which the ramp benches cover.
+.param held_ov_ic=0
+Vramp ramp 0 PWL(0 3.3 5u 3.3 10u 3.38 85u 3.68 90u 3.68 95u 3.6 175u 3.28)
 Rsource src VDD 1
+.ic v(xdut.xoutput.held)=3.3 v(xdut.xoutput_ov.held)={held_ov_ic}
 
 * Tester step after an ov assert
-* Once armed, Bwait integrates 1 V/us while ov is high after 35 us, and the
+* Once armed, Bwait integrates 1 V/us while ov is high after 15 us, and the
 * rail steps to the level of Vlow when it passes 0.2 V, with a 100 ns edge,
 * so the step lands 0.2 us after the assert while the decision hold runs.
 Varm arm 0 0
 Vlow low 0 0
-Vgate gate 0 PWL(0 0 35u 0 36u 1)
+Vgate gate 0 PWL(0 0 15u 0 16u 1)
 Bwait 0 wait I=V(arm) * V(gate) * (0.5 + 0.5 * tanh((V(ov) - 0.5 * V(VDD)) / 20m)) * 1u
 Cwait wait 0 1p
 Bsrc src 0 V=V(ramp) + (V(low) - V(ramp)) * min(1, max(0, (V(wait) - 0.2) / 0.1))
@@ -27,14 +33,14 @@ set num_threads=1
 save v(vdd) v(ov) v(wait)
 
 * Measure both trips
-tran 100n 195u 0 200n
+tran 100n 175u 0 200n
 wrdata ovrelease_ramp.txt v(vdd) v(ov)
 echo "edges: file=ovrelease_ramp.txt rises=1 falls=1"
 let half = v(ov) - 0.5*v(vdd)
 let t_up = -1
 let t_down = -1
-meas tran t_up when half=0 rise=1 from=30u
-meas tran t_down when half=0 fall=1 from=110u
+meas tran t_up when half=0 rise=1 from=10u
+meas tran t_down when half=0 fall=1 from=90u
 if t_up < 0 or t_down < 0
   echo "error: ov did not assert and release on the 4 mV/us ramps"
   quit 1
@@ -61,12 +67,14 @@ set fall = $&fall_v
 
 * Step 100 mV below the falling trip from the top of the range, then rise at
 * 1 mV/us until the assert sets off the step after it
+alterparam held_ov_ic=$&v_start
+reset
 alter @vlow[dc] = $&v_low
 alter @varm[dc] = 1
-alter @vramp[pwl] = [ 0 0 10u $&v_start 25u $&v_start 25.1u $&v_low 33u $&v_low 39u $&v_ramp 119u $&v_top ]
-tran 50n 90u 0 50n
+alter @vramp[pwl] = [ 0 $&v_start 5u $&v_start 5.1u $&v_low 13u $&v_low 19u $&v_ramp 99u $&v_top ]
+tran 50n 70u 0 50n
 wrdata ovrelease_steps.txt v(vdd) v(ov)
-echo "edges: file=ovrelease_steps.txt rises=2 falls=2"
+echo "edges: file=ovrelease_steps.txt rises=1 falls=2"
 let half = v(ov) - 0.5*v(vdd)
 let delay_us = -1
 let t_after = -1
@@ -75,7 +83,7 @@ if t_after < 0
   echo "error: ov never asserted on the 1 mV/us rise"
   quit 1
 end
-foreach t_step 25u $&t_after
+foreach t_step 5u $&t_after
   let high = -1
   meas tran high find half at=$t_step
   if high < 0

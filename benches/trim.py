@@ -17,6 +17,9 @@ class Channel:
 
     def __init__(self, name, target_v, target_pin, enable, straps_prefix, output, ramp_start, ramp_end):
         self.name = name
+        # The lockout's latch node at the ramp's first rail: low below its
+        # trips, high (released) at the overvoltage channel's rails
+        self.held_lockout = 0 if output == "rst_n" else ramp_start
         self.target_v = target_v
         self.target_pin = target_pin
         self.enable = enable
@@ -158,9 +161,15 @@ def trip_deck(body, code, temperature, channel):
     return f"""Ouray-Trip trimmed {channel.name} rising trip at {temperature:g} C
 {body}
 * Rail through 1 ohm, slow rise with 20 mVpp 100 kHz ripple
-Vramp ramp 0 PWL(0 0 20u {channel.ramp_start} 40u {channel.ramp_start} 340u {channel.ramp_end})
+* From the operating point at the ramp's first rail, with the output stages'
+* latch nodes `held` set to the state there (the channel's output low, rst_n
+* released above the lockout's trips), in place of a power-up; the ramp starts
+* on a whole ripple period, and the run stops once the output is well past
+* its half rail.
+Vramp ramp 0 PWL(0 {channel.ramp_start} 10u {channel.ramp_start} 310u {channel.ramp_end})
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
+.ic v(xdut.xoutput.held)={channel.held_lockout} v(xdut.xoutput_ov.held)=0
 
 * Code on the channel's straps, engine idle
 {channel_pins(channel, code)}
@@ -170,10 +179,17 @@ Rsource src VDD 1
 set num_threads=1
 option temp={temperature:g}
 save v(vdd) v({channel.output})
-tran 100n 340u 0 100n
+stop when v({channel.output}) > {0.7 * channel.ramp_start:.2f}
+tran 100n 310u 0 100n
 let half = v({channel.output}) - 0.5*v(vdd)
+let start = -1
 let t_up = -1
-meas tran t_up when half=0 rise=1 from=40u
+meas tran start find half at=0
+meas tran t_up when half=0 rise=1
+if start >= 0
+  echo "error: {channel.output} was not low at the start of the ramp at {temperature:g} C"
+  quit 1
+end
 if t_up < 0
   echo "error: {channel.output} never rose at {temperature:g} C"
   quit 1

@@ -2,14 +2,20 @@ Ouray-Trip rising and falling trip on a slow ramp with ripple
 .include $ROOT/spice/ouray_trip.spice
 
 * Rail through 1 ohm, 20 mVpp 100 kHz ripple
-* Power up to the corner's rail, then fall at 1 mV/us from 2.88 to 2.68 V and
-* rise from 2.80 to 3.02 V, each more than 60 mV beyond the trips that the
-* corners and the 30 mismatch samples gave in design runs. Each ramp starts on
-* a whole ripple period, so the ripple's phase at a given rail is that of the
-* longer ramps before.
-Vramp ramp 0 PWL(0 0 20u {vdd} 60u {vdd} 70u 2.88 270u 2.68 280u 2.68 290u 2.80 510u 3.02 520u 3.02)
+* Each trip is read on a transient of its own that starts from the operating
+* point at the ramp's first rail, with the output stage's latch node `held`
+* set there to the state that the ramp leaves (low: locked, high: released),
+* so that no power-up and no decision outside the one measured is simulated.
+* The rise spans 2.80 to 3.02 V and the fall 2.88 to 2.68 V at 1 mV/us, each
+* more than 60 mV beyond the trips that the corners and the 30 mismatch
+* samples gave in design runs; each starts after a 10 us hold, a whole ripple
+* period, so the ripple's phase at a given rail is that of the ramps from a
+* power-up before. Each transient stops once rst_n has passed its half rail.
+.param held_ic=0
+Vramp ramp 0 PWL(0 2.80 10u 2.80 230u 3.02)
 Vripple src ramp SIN(0 10m 100k)
 Rsource src VDD 1
+.ic v(xdut.xoutput.held)={held_ic} v(xdut.xoutput_ov.held)=0
 
 * Mission pins, code 16, lockout alone
 .include $ROOT/benches/mission_pins.spice
@@ -20,26 +26,49 @@ Rforce force 0 1k
 .control
 set num_threads=1
 save v(vdd) v(rst_n)
-tran 200n 520u 0 200n
 
-* Find rst_n crossing half the rail
+* Rising trip: locked at 2.80 V, rise until rst_n is well past its half rail
+stop when v(rst_n) > 2.0
+tran 200n 230u 0 200n
 let half = v(rst_n) - 0.5*v(vdd)
+let rise_start = -1
 let t_up = -1
-let t_down = -1
-meas tran t_down when half=0 fall=1 from=70u
-meas tran t_up when half=0 rise=1 from=280u
-if t_down < 0
-  echo "error: rst_n never asserted on the falling ramp"
+meas tran rise_start find half at=0
+meas tran t_up when half=0 rise=1
+if rise_start >= 0
+  echo "error: rst_n was not low at the start of the rise"
   quit 1
 end
 if t_up < 0
   echo "error: rst_n never released on the rising ramp"
   quit 1
 end
+meas tran rise_v find v(vdd) at=$&t_up
+set rise = $&rise_v
+
+* Falling trip: released at 2.88 V, fall until rst_n is well past its half rail
+alterparam held_ic=2.88
+reset
+alter @vramp[pwl] = [ 0 2.88 10u 2.88 210u 2.68 ]
+stop when v(rst_n) < 0.7
+tran 200n 210u 0 200n
+let half = v(rst_n) - 0.5*v(vdd)
+let fall_start = -1
+let t_down = -1
+meas tran fall_start find half at=0
+meas tran t_down when half=0 fall=1
+if fall_start <= 0
+  echo "error: rst_n was not high at the start of the fall"
+  quit 1
+end
+if t_down < 0
+  echo "error: rst_n never asserted on the falling ramp"
+  quit 1
+end
+meas tran fall_v find v(vdd) at=$&t_down
 
 * Report the rail at each crossing
-meas tran rise_v find v(vdd) at=$&t_up
-meas tran fall_v find v(vdd) at=$&t_down
+let rise_v = $rise
 let hyst_v = rise_v - fall_v
 print rise_v fall_v hyst_v
 .endc

@@ -603,6 +603,16 @@ Where the cost lies was read on the first 20 us of the `ramp` deck at tt (the po
 
 The first cut of `ovassert` and `ovrelease` paused their transient with `stop when` once both trips were measured, appended the steps to the rail's PWL and resumed, so that one power-up served the whole deck. All six runs (three corners each) passed the pause and then ran into the 30-minute time-out, while the two-transient decks had finished at tt in about 30 minutes; the cause was not looked into, and the decks keep two transients.
 
+### Shorter runs with the window
+
+The clean-clone run of commit 7291ee8 was stopped because a whole run would have taken about 1600 CPU minutes, and the landing CI of that submission ran into its two-hour limit in the macro's `spec` check. Three changes cut the cost without touching a circuit, a limit or a row's event. Each figure below comes from a run on this machine, every leaf extracted, with `ngspice -b` on copies of the `trip` deck's netlist at tt (rows 1 to 3) or with `signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1` beside six other runs (rows 4 on).
+
+1. Solver. ngspice 45 here is built with KLU and uses Sparse 1.3 unless told. The first 60 us of the `trip` deck (the power-up and the release) took 572 s with Sparse 1.3 and 373 s with KLU, for 4156 and 4141 accepted points: the same equations solved faster. `spice/options.spice` adds `klu`; the integration settings are unchanged. A profile of a run under KLU puts about a quarter of the time in the PSP transistor model, a tenth in the rppd model and most of the rest in ngspice's own device code, so the matrix is no longer the larger part.
+2. Dummies. The core's extraction carried 65 devices whose every terminal is one net (56 npn13G2, 4 rppd and 5 MOS dummies), each with the inner nodes that the simulator solves at every point while no current leaves them. `make layout` now drops such devices from the core's own netlist (`layout/shorted.awk`); the same 60 us took 346 s. `signoff run signoff/ouray_core.toml` ended with `SIGNOFF PASS` on that netlist. Without the overvoltage half the same 60 us took 192 s, so the second channel still doubles each point.
+3. Operating-point starts. A power-up from 0 V and its release cost about 4000 accepted points, more than the rest of most decks, and every decision (a release or a lockout) about 1200 points and as many rejected ones, spent on the output stage's logic edges at steps of 2 to 30 ps. The benches whose rows are not about the power-up now start from the operating point at their first rail, with the output stages' latch node `held` set by `.ic` to the state that the rail leaves (low for locked, high for released); the deck checks that state before it measures. The rows' events are those of before: the same ramps at the same rates, each starting on a whole ripple period where the deck has ripple, the same steps and the same edge counts less the power-up's release. The `trip` bench reads each trip on a transient of its own and stops it once `rst_n` is past its half rail, and the trim bench's trip decks stop the same way; the other benches keep their whole transient, so every edge after an event is still counted. `trip` at tt took 4.7 minutes alone against 21.7 and read the same rising trip, falling trip and hysteresis (2.9220 V, 2.7824 V, 139.57 mV). The other decks at tt read: `lockout` 0.994 us and 0 errors (18.9 min), `ovtrip` 3.5063 V and 123.5 mV, 0 errors (8.2 min), `ovassert` 1.21 us from a steady rail and 1.86 us after a release, 0 errors (21.5 min), `ovrelease` 0.80 us (17.0 min), `trim` 2.9121 V and 12.43 mV of drift (10.0 min), `ovtrim` 3.4893 V (11.1 min), `ripple`, `brownout` and `fallrise` 0 errors (16.6, 6.1 and 5.8 min), `idle` 16.80 uA and `ovidle` 25.61 uA (0.5 min each).
+
+The power-up benches (`ramp`, `ovramp`, `powerup`, `cycle`, `system`) and the model bench keep their power-ups, which are their rows' events.
+
 ### Review of commits 227c219 to ca9953f
 
 The diffs of `spice/ouray_trip.spice`, `xschem/divider_ov.sch` (its text against its values), `benches/ovramp.sp`, `benches/ovassert.sp`, `benches/ovrelease.sp`, `benches/ovtrip.sp`, `benches/ovidle.sp`, `benches/cycle.sp`, `benches/system.sp`, `benches/trim.py` and the document edits were read again; the helpers' files (`layout/divider_ov.tcl`, `benches/model.py`, `benches/engine.py`, the RTL and the tests) were not read again in full. Faults found, fixed after commit ca9953f:
