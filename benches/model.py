@@ -333,17 +333,28 @@ def ramp_points(trip):
 
 
 # One ramp through a rising trip, for the model and for the transistors
-def ramp_deck(title, header, device, trip, output="rst_n"):
+# The model powers up to the ramp's first rail, so that its bistable node
+# settles low; the transistors start from the operating point at that rail
+# with the output stages' latch nodes `held` set to the state there, which
+# spares the power-up's start-up. Both hold the first rail until 20 us and
+# then run the same ramp.
+def ramp_deck(title, header, device, trip, output="rst_n", transistors=False):
     points, ramp_end = ramp_points(trip)
     enable = "VDD" if output == "ov" else "0"
+    start = points[1][1]
+    initial = ""
+    if transistors:
+        points = [(0, start)] + points[2:]
+        held = f"{start:.4f}" if output == "ov" else "0"
+        initial = f".ic v(xdut.xoutput.held)={held} v(xdut.xoutput_ov.held)=0\n"
     return f"""{title}
 .include {header}
 {device}
 
-* Rail through 1 ohm, powered up below the trip, then 1 mV/us
+* Rail through 1 ohm, held below the trip, then 1 mV/us
 Vramp src 0 {pwl(points)}
 Rsource src VDD 1
-
+{initial}
 * Mission pins, overvoltage channel enabled only for its own ramp
 {straps(CODE)}
 {straps(CODE, "ov_trim")}
@@ -495,7 +506,8 @@ def compare_ramp(header, netlist, root, folder, environment, card, trip, output)
     (model_rise,) = need(figures, ["rise_v"], f"{prefix}model_ramp")
     progress(f"transistors on the same ramp, reading {label}")
     device = f".include {netlist}\n.include {root}/spice/ouray_trip.spice\nXdut {PINS}\n+ ouray_trip"
-    figures = run_ngspice(ramp_deck(f"Ouray-Trip transistors on a ramp, {label}", header, device, trip, output),
+    figures = run_ngspice(ramp_deck(f"Ouray-Trip transistors on a ramp, {label}", header, device, trip, output,
+                                    transistors=True),
                           f"{prefix}transistor_ramp", folder, environment)
     (transistor_rise,) = need(figures, ["rise_v"], f"{prefix}transistor_ramp")
     return model_rise, transistor_rise
