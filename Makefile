@@ -9,7 +9,7 @@ PYTHON ?= python3
 # The kit's layout scripts need a Python with the klayout module
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-CELLS := bandgap_comparator divider divider_ov supply_detector output_stage level_up level_down
+CELLS := bandgap_comparator divider divider_ov supply_detector output_stage output_stage_ov level_up level_down
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/ouray_trip.toml
 RUNS := benches/runs/design.toml

@@ -249,7 +249,8 @@ def pwl(points):
 
 
 # Core behind the divider's source resistance into the output stage
-def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle=False):
+def core_deck(header, netlist, balance, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle=False,
+              stage="output_stage"):
     rail_points, casc_points, base_points, at = balance_timeline(balance, ratio, released, casc_share, corner_vdd,
                                                                  idle)
     idle_lines = ""
@@ -272,7 +273,7 @@ Rbase base_source base {source_ohm:.6g}
 Bvalid valid_source 0 V = v(vdd) * min(max((time - 11u) / 100n, 0), 1)
 Rvalid valid_source valid 10k
 Xcore VDD 0 base casc cmp bandgap_comparator
-Xoutput VDD 0 cmp valid 0 hyst_n rst_n flag_hv output_stage
+Xoutput VDD 0 cmp valid 0 hyst_n rst_n flag_hv {stage}
 Cw_base base 0 40f
 Cw_casc casc 0 30f
 Cw_cmp cmp 0 15f
@@ -417,7 +418,7 @@ def compiled_model(root):
 
 
 def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, rail):
-    """Return one channel's figures from its divider, core and output stage, each run at rail."""
+    """Return one channel's figures from its divider, core and its own output stage, each run at rail."""
     name = "lockout" if cell == "divider" else "overvoltage"
 
     # Divider ratios per code
@@ -440,7 +441,9 @@ def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, r
     (estimate,) = need(run_ngspice(deck, f"{name}_balance", folder, environment), ["balance_dc"], "balance")
     progress(f"core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us around {estimate:.4f} V")
     idle = cell == "divider_ov"
-    deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle)
+    stage = "output_stage_ov" if cell == "divider_ov" else "output_stage"
+    deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle,
+                     stage)
     figures = run_ngspice(deck, f"{name}_core", folder, environment)
     base_at_rise, falling_us, rising_us, core_output_ua = need(
         figures, ["base_at_release", "lockout_us", "release_us", "core_output_ua"], "core")

@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := bandgap_comparator divider divider_ov supply_detector level_up level_down output_stage
+DRAWN := bandgap_comparator divider divider_ov supply_detector level_up level_down output_stage output_stage_ov
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 CORE_GDS := build/layout/bandgap_comparator.gds
 CORE_SPICE := build/layout/bandgap_comparator.spice
@@ -59,3 +59,4 @@ doc/core_layout.png: $(CORE_GDS) layout/plot.py
 # Draw every leaf in one column, in the order of DRAWN
 doc/leaves_layout.png: $(DRAWN_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $@ $(DRAWN_GDS)
+build/layout/output_stage_ov.gds: layout/output_stage.tcl

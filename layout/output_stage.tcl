@@ -4,7 +4,11 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] islands.tcl]
 
-open_cell output_stage
+# The overvoltage channel's variant sets these before it reads this script
+if {![info exists stage_cell]} { set stage_cell output_stage }
+if {![info exists timer_sink_w]} { set timer_sink_w 0.5 }
+
+open_cell $stage_cell
 
 # Set the resistor and spacing values
 # RB and RPD are rppd snakes of 20 legs (b = 19), each leg the schematic's l.
@@ -57,7 +61,7 @@ set groups {
     {timer
         {{0.4 1.0 {VDD starve_p} {slow_bias}}
          {0.5 0.45 {starve_p late_n} {lock}}}
-        {{0.5 6.0 {VSS starve_n} {bias}}
+        {{TIMER_SINK_W 6.0 {VSS starve_n} {bias}}
          {0.5 0.45 {starve_n late_n} {lock}}}}
     {hysteresis
         {{0.5 0.45 {VDD lock_n} {lock}}
@@ -79,6 +83,9 @@ set groups {
         {{2.0 0.45 {VDD rst_n} {lock}}}
         {{2.0 0.45 {VSS rst_n} {lock}}}}
 }
+# MNS2, the timer's starved pull-down, is the one width that the variant sets
+set groups [string map [list TIMER_SINK_W $timer_sink_w] $groups]
+
 set ports {cmp valid force_hv hyst_n rst_n flag_hv}
 set port_channel {cmp pgate valid pgate force_hv ngate hyst_n psd rst_n psd flag_hv psd}
 
@@ -430,5 +437,5 @@ foreach net $ports {
 }
 
 # Write the GDS
-write_cell output_stage
+write_cell $stage_cell
 quit -noprompt

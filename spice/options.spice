@@ -6,6 +6,6 @@
 * fewer points through the trip deck's two decisions and moved its trips by
 * under 0.01 mV; the stops once met under trtol=3 fell at the Schmitt
 * inverters that the output stage no longer has (design notes, Shorter runs
-* with the window). KLU in place of Sparse 1.3 solves the same equations: on
-* the trip deck's first 60 us at tt it took 373 s against 572 s.
-.option method=gear maxord=1 reltol=1e-4 trtol=3 rshunt=1e12 cshunt=1e-16 klu
+* with the window). The default Sparse 1.3 solver stays: KLU was faster but
+* failed operating points with divider_ov disabled (same section).
+.option method=gear maxord=1 reltol=1e-4 trtol=3 rshunt=1e12 cshunt=1e-16

@@ -29,7 +29,7 @@ Xdown VDD VDDC VSS flag_hv flag level_down
 Xdivider_ov VDD VSS ov_trim0 ov_trim1 ov_trim2 ov_trim3 ov_trim4 scode_hv0 scode_hv1 scode_hv2 scode_hv3
 + scode_hv4 force_hv hyst_ov_n ov_en base_ov casc_ov divider_ov
 Xcore_ov VDD VSS base_ov casc_ov cmp_ov bandgap_comparator
-Xoutput_ov VDD VSS cmp_ov valid force_hv hyst_ov_n ov flag_hv_ov output_stage
+Xoutput_ov VDD VSS cmp_ov valid force_hv hyst_ov_n ov flag_hv_ov output_stage_ov
 Xdown_ov VDD VDDC VSS flag_hv_ov flag_ov level_down
 
 * Estimated wire loads

@@ -595,6 +595,10 @@ W2 asks for code 16 within 60 mV of 3.50 V at tt: the `ovtrip` run above read 3.
 
 `ov` rising is the output stage's release, and after a lockout (`ov` falling) that stage holds its decision for 2.22, 3.19 and 1.57 us at tt, slow_cold and fast_hot (see Stops at the Schmitt inverters), while the hysteresis moves `base_ov`. A step above the rising trip that lands 0.2 us after `ov` fell therefore waits for the hold: 1.85 us at tt, against 1.22 and 1.10 us from a steady rail. The case is kept as a row of its own, `ov_assert_after_release`, and listed in `signoff/pending`, because at slow_cold the hold alone exceeds 2 us. A shorter hold after a lockout would change the lockout channel's rows and was not attempted.
 
+The hold after a lockout is set by the timer's starved pull-down MNS2 (0.5u/6u), which the lockout channel keeps weaker than the pull-up on purpose. Three sizes were tried on the schematic output stage alone (`ngspice -b` on a block deck with the core stand-in of 1 Mohm and 30 fF, 3.6 V, `cmp` back at the released level 0.22 us after it fell, time from its return to the output's release): 1.67, 2.54 and 1.09 us at tt, slow_cold and fast_hot as drawn; MNS2 1.0 um wide 0.69, 1.04 and 0.43 us; 2.0 um wide 0.20, 0.36 and 0.11 us; 3 um long 0.54, 0.73 and 0.38 us. On the macro (a copy of the `ovassert` deck's netlist at slow_cold with every leaf extracted and the overvoltage output stage's MNS2 widened to 1.0 um in its extraction, `ngspice -b`, trtol=3) `ov` asserted 1.18 us after the step that lands 0.2 us after `ov` fell, against 2.77 us, and 1.31 and 1.18 us after the steps from a steady rail, with 0 wrong `ov` edges (`benches/edges.py` on the run's waveforms).
+
+The overvoltage channel therefore has its own leaf, `output_stage_ov`: the output stage with MNS2 1.0 um wide, drawn by the same script (`layout/output_stage_ov.tcl` sets the cell's name and that width before it reads `layout/output_stage.tcl`; the lockout stage's GDS is unchanged, compared with KLayout's LayoutDiff). Its own configuration `signoff/output_stage_ov.toml` adds the row `release_after_fall` (at most 1.5 us from `cmp` back at the released level 0.2 us after it fell to the output's release): `signoff run signoff/output_stage_ov.toml` ended with `SIGNOFF PASS`, DRC clean and LVS matched, `output_delay` 19.7, 25.7 and 13.6 ns and `release_after_fall` 0.854, 1.248 and 0.573 us at tt, slow_cold and fast_hot. The lockout channel keeps its stage and its longer hold. The model bench takes the overvoltage channel's delays with this stage.
+
 ### Run time of the window
 
 The first 100 us of the `ramp` deck at tt, run side by side on copies of one deck, took 148 s without the overvoltage channel, 300 s with it and `ov_en` low, and 306 s with `ov_en` high. The second core and `divider_ov`'s extraction (3025 elements, 2418 of them capacitors, against 2756 and 2202 for the lockout divider) double the cost of each point whatever `ov_en` does. Without the channel the deck took 4966 points at 44 ms each beside seven other runs, against the 20 ms of the note on Short runs, so this machine was slower too. Beside seven other runs the `ramp` deck took 10.9 minutes at tt (2.6 in the clean-clone run of commit 9a6c702), `cycle` with the window 25 minutes (5.6), `ovtrip` 18, `ovtrim` 15, `ovramp` 12, the model bench 12.6 to 22.5 and the first `ovassert` and `ovrelease` decks about 30 minutes. The macro's configuration therefore sets `patience = 3`, which triples every run's time-out of 30 minutes.
@@ -607,11 +611,17 @@ The first cut of `ovassert` and `ovrelease` paused their transient with `stop wh
 
 The clean-clone run of commit 7291ee8 was stopped because a whole run would have taken about 1600 CPU minutes, and the landing CI of that submission ran into its two-hour limit in the macro's `spec` check. Three changes cut the cost without touching a circuit, a limit or a row's event. Each figure below comes from a run on this machine, every leaf extracted, with `ngspice -b` on copies of the `trip` deck's netlist at tt (rows 1 to 3) or with `signoff sim signoff/ouray_trip.toml BENCH --corner tt --samples 0 -j 1` beside six other runs (rows 4 on).
 
-1. Solver. ngspice 45 here is built with KLU and uses Sparse 1.3 unless told. The first 60 us of the `trip` deck (the power-up and the release) took 572 s with Sparse 1.3 and 373 s with KLU, for 4156 and 4141 accepted points: the same equations solved faster. `spice/options.spice` adds `klu`; the integration settings are unchanged. A profile of a run under KLU puts about a quarter of the time in the PSP transistor model, a tenth in the rppd model and most of the rest in ngspice's own device code, so the matrix is no longer the larger part.
-2. Dummies. The core's extraction carried 65 devices whose every terminal is one net (56 npn13G2, 4 rppd and 5 MOS dummies), each with the inner nodes that the simulator solves at every point while no current leaves them. `make layout` now drops such devices from the core's own netlist (`layout/shorted.awk`); the same 60 us took 346 s. `signoff run signoff/ouray_core.toml` ended with `SIGNOFF PASS` on that netlist. Without the overvoltage half the same 60 us took 192 s, so the second channel still doubles each point.
-3. Operating-point starts. A power-up from 0 V and its release cost about 4000 accepted points, more than the rest of most decks, and every decision (a release or a lockout) about 1200 points and as many rejected ones, spent on the output stage's logic edges at steps of 2 to 30 ps. The benches whose rows are not about the power-up now start from the operating point at their first rail, with the output stages' latch node `held` set by `.ic` to the state that the rail leaves (low for locked, high for released); the deck checks that state before it measures. The rows' events are those of before: the same ramps at the same rates, each starting on a whole ripple period where the deck has ripple, the same steps and the same edge counts less the power-up's release. The `trip` bench reads each trip on a transient of its own and stops it once `rst_n` is past its half rail, and the trim bench's trip decks stop the same way; the other benches keep their whole transient, so every edge after an event is still counted. `trip` at tt took 4.7 minutes alone against 21.7 and read the same rising trip, falling trip and hysteresis (2.9220 V, 2.7824 V, 139.57 mV). The other decks at tt read: `lockout` 0.994 us and 0 errors (18.9 min), `ovtrip` 3.5063 V and 123.5 mV, 0 errors (8.2 min), `ovassert` 1.21 us from a steady rail and 1.86 us after a release, 0 errors (21.5 min), `ovrelease` 0.80 us (17.0 min), `trim` 2.9121 V and 12.43 mV of drift (10.0 min), `ovtrim` 3.4893 V (11.1 min), `ripple`, `brownout` and `fallrise` 0 errors (16.6, 6.1 and 5.8 min), `idle` 16.80 uA and `ovidle` 25.61 uA (0.5 min each).
+1. Solver, tried and taken back. ngspice 45 here is built with KLU and uses Sparse 1.3 unless told. The first 60 us of the `trip` deck (the power-up and the release) took 572 s with Sparse 1.3 and 373 s with KLU, for 4156 and 4141 accepted points. A profile of a run under KLU put about a quarter of the time in the PSP transistor model, a tenth in the rppd model and most of the rest in ngspice's own device code. Commit f413449 added `klu` to `spice/options.spice`, and the clean-clone run of commit 0e9de71 then stopped the `lockout` bench at fast_hot in its first operating point (3.6 V, `ov_en` low): "singular matrix" at an inner node of an rppd unit of `divider_ov`, whose string floats behind its open header, then "Transient op failed, timestep too small". The unit test that probes the mismatch draws failed the same way on the schematic cells with mismatch seed 2 and held without mismatch. Sparse 1.3 solved both. KLU was taken out again, and the gains below are without it.
+2. Dummies. The core's extraction carried 65 devices whose every terminal is one net (56 npn13G2, 4 rppd and 5 MOS dummies), each with the inner nodes that the simulator solves at every point while no current leaves them. `make layout` now drops such devices from the core's own netlist (`layout/shorted.awk`); the same 60 us took 346 s (under KLU, against 373 s). `signoff run signoff/ouray_core.toml` ended with `SIGNOFF PASS` on that netlist. Without the overvoltage half the same 60 us took 192 s, so the second channel still doubles each point.
+3. Operating-point starts. A power-up from 0 V and its release cost about 4000 accepted points, more than the rest of most decks, and every decision (a release or a lockout) about 1200 points and as many rejected ones, spent on the output stage's logic edges at steps of 2 to 30 ps. The benches whose rows are not about the power-up now start from the operating point at their first rail, with the output stages' latch node `held` set by `.ic` to the state that the rail leaves (low for locked, high for released); the deck checks that state before it measures. The rows' events are those of before: the same ramps at the same rates, each starting on a whole ripple period where the deck has ripple, the same steps and the same edge counts less the power-up's release. The `trip` bench reads each trip on a transient of its own and stops it once `rst_n` is past its half rail, and the trim bench's trip decks stop the same way; the other benches keep their whole transient, so every edge after an event is still counted. `trip` at tt took 4.7 minutes alone against 21.7 and read the same rising trip, falling trip and hysteresis (2.9220 V, 2.7824 V, 139.57 mV). The other decks at tt read: `lockout` 0.994 us and 0 errors (18.9 min), `ovtrip` 3.5063 V and 123.5 mV, 0 errors (8.2 min), `ovassert` 1.21 us from a steady rail and 1.86 us after a release, 0 errors (21.5 min), `ovrelease` 0.80 us (17.0 min), `trim` 2.9121 V and 12.43 mV of drift (10.0 min), `ovtrim` 3.4893 V (11.1 min), `ripple`, `brownout` and `fallrise` 0 errors (16.6, 6.1 and 5.8 min), `idle` 16.80 uA and `ovidle` 25.61 uA (0.5 min each). These runs were made under KLU (item 1).
 
-The power-up benches (`ramp`, `ovramp`, `powerup`, `cycle`, `system`) and the model bench keep their power-ups, which are their rows' events.
+The power-up benches (`ramp`, `ovramp`, `powerup`, `cycle`, `system`) keep their power-ups, which are their rows' events. The model bench's transistor ramps start from the operating point at the ramp's first rail as well, while its model ramps keep the power-up, so that the model's bistable node settles low; both then hold that rail until 20 us and run the same ramp.
+
+A clean-clone run of commit f413449 (the three changes above) was stopped after 24 minutes, once its order of work was clear: the trim bench and the 30 `trip` samples had finished (samples of 4.2 to 4.7 minutes each beside seven other runs; untrimmed sigma 20.57 mV, trips 2.8737 to 2.9623 V; codes 15, 13 and 16 with trimmed trips of 2.9121, 2.9023 and 2.9122 V as before), and the rest of the rows, at the minutes a run of the design runs above, would have put the whole run near two hours, the landing CI's limit. Two more changes followed:
+
+4. Truncation tolerance, the fourth solver attempt (the first three are under Short runs). Its figures were read under KLU. The stops that trtol=3 met then (with reltol 2e-4) fell where the output stage's Schmitt inverters began to flip, and both Schmitt feedback pairs have since been removed (see Stops at the Schmitt inverters). On the `trip` deck at tt (KLU, both transients from the operating point, `ngspice -b` beside three other runs) trtol=3 took 1292 and 1035 accepted points and 697 and 539 rejected ones through the rise and the fall against 1847, 1472, 1271 and 994 under trtol=1, 173 s of CPU against 265 s, and read 2.921959 and 2.782394 V against 2.921967 and 2.782401 V; trtol=2 took 1457 and 1171 accepted points and read 2.921961 and 2.782398 V. `spice/options.spice` sets trtol=3 with reltol 1e-4 and backward Euler as before. A larger `itl4` (40) left the points unchanged (1847 and 1271): the rejections are truncation-error ones, not failed Newton iterations.
+5. Order. In the stopped run sign-off started the runs in the order of the rows, the specification's first (the trim bench, the `trip` samples, then `lockout`, `ramp`, `idle`, `system`, `cycle` and the model bench, then `brownout` and `powerup`), so the window's benches, among the longest, would have started last. The project's own rows now stand with the longest runs first.
+
 
 ### Review of commits 227c219 to ca9953f
 
