@@ -76,12 +76,23 @@ block: netlist engine
 	cd build/blocks/$(BLOCK) && set -o pipefail && ngspice -b deck.sp | tee deck.log
 
 # Run every check of every configuration
+# The leaves' configurations run in the background, each into a log of its own
+# outside the tree that is printed whole once the macro's run, which prints as
+# it goes, has ended, so that their short runs overlap the macro's long one.
 signoff: netlist engine layout model
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@logs=$$(mktemp -d); for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $$logs/$$name.log 2>&1; echo $$? > $$logs/$$name.status; } & \
+	done; \
+	echo "== signoff run $(CONFIG)"; status=0; signoff run $(CONFIG) || status=1; wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $$logs/$$name.log; \
+	  code=$$(cat $$logs/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$code" = 0 ] || { echo "== signoff run $$config ended with $$code"; status=1; }; \
+	done; rm -rf $$logs; exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"
@@ -110,7 +121,11 @@ setup:
 unit: setup netlist engine rtl-test
 	$(PYTHON) -m pytest -q tests
 
-test: setup signoff rules pending unit
+# The sign-off runs, the layout rules and the tests run side by side; the
+# pending list is printed once they have ended.
+test: setup netlist engine layout model rtl-test
+	@status=0; $(MAKE) --no-print-directory -k -j3 signoff rules unit || status=1; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -286,9 +286,14 @@ and in ``signoff/pending``.
        schematic ``divider_ov`` at 3.50 V and tt over every code, scaled to
        that trip, put code 0 at 3.312 V and code 31 at 3.689 V, with steps
        of 11.72 to 12.38 mV (design notes, Overvoltage window). The code
-       sweep of the second channel on the macro (``make runs``) stopped
-       with "timestep too small" at code 25, and the ``ov_trip_trimmed``
-       row was met at every corner in design runs.
+       sweep of the second channel on the macro, every leaf extracted
+       (``signoff sim benches/runs/design.toml codesweep_ov --corner tt``,
+       the ``make runs`` record, on the tree of commit f413449 under its
+       solver options with KLU), read steps of 11.73 to 12.20 mV over every
+       code, scaled to code 16 at 3.50 V, which puts code 0 at 3.306 V and
+       code 31 at 3.681 V; an earlier run of it had stopped with "timestep
+       too small" at code 25. Code 16 itself is covered by the ``ovtrip``
+       bench of the sign-off run (README, Overvoltage window results).
    * - W3
      - Drawn leaves joined by ideal nets would leave the routes between
        blocks out of every row, and would bring back the picosecond node of

@@ -4,7 +4,7 @@ Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watch
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
-Every leaf cell is drawn by its own short Magic script, and every row of the macro simulates the extracted layouts of all six, with estimated wire loads on the nets between them until the top cell is drawn. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
+Every leaf cell is drawn by its own short Magic script, and every row of the macro simulates the extracted layouts of all eight, with estimated wire loads on the nets between them until the top cell is drawn. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
   └────────────────────────────────────────────────────────┘
 
  overvoltage channel, enabled by ov_en (VDD):
- ov_trim ─► divider_ov ─► bandgap_comparator ─► output_stage ─► ov
+ ov_trim ─► divider_ov ─► bandgap_comparator ─► output_stage_ov ─► ov
  [4:0]      base_ov, casc_ov   (second core)     valid, force_hv shared
                                                   flag_hv_ov ─► level_down ─► flag_ov
 ```
@@ -41,9 +41,10 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
 | `divider_ov` | the divider with RTOP lengthened to 259 kohm, so that code 16 sits at 3.50 V (code-16 ratio 3.389 against the lockout divider's 2.808), RCASC's capacitor at 7 um square, and an sg13_hv_pmos header that opens the string while `ov_en` is low, so that its core draws nothing | xschem, drawn (`layout/divider_ov.tcl`), 536 x 83 um |
 | `supply_detector` | MOS rail detector with its own hysteresis and a static bias, so it has no zero-current state; `valid` rose between 2.0 and 2.3 V over five corners in its block deck | xschem, drawn (`layout/supply_detector.tcl`), 73 x 127 um |
 | `output_stage` | first stage on `cmp` with a default sink and a stacked inverter, a decision latch held for 0.58 to 0.67 us after a release and 1.6 to 3.2 us after a lockout while the hysteresis moves the base (extracted, design notes, Stops at the Schmitt inverters), `rst_n` buffer with a pull-down, `hyst_n` driver and the rail-level `flag_hv` | xschem, drawn (`layout/output_stage.tcl`), 464 x 34 um |
+| `output_stage_ov` | the output stage of the overvoltage channel: the same circuit and drawing with the hold timer's starved pull-down MNS2 twice as wide (1.0 um), so that the hold after `ov` falls is shorter and a rail back above the rising overvoltage trip soon after `ov` fell is reported within 2 us | xschem, drawn (`layout/output_stage_ov.tcl`, which sets that width and reads `layout/output_stage.tcl`), 460 x 34 um |
 | `level_up` | VDDC to rail shifter, gated by `test_en`, no static current | xschem, drawn (`layout/level_up.tcl`), 105 x 30 um |
 | `level_down` | rail to VDDC shifter for the decision, held low by weak rail-gated pulls while VDDC is absent | xschem, drawn (`layout/level_down.tcl`), 45 x 20 um |
-| `ouray_trip` | top level that wires the leaves and adds estimated wire loads; the overvoltage channel is a second `bandgap_comparator`, `output_stage` and `level_down` behind `divider_ov`, sharing `valid`, `force_hv` and `scode_hv` with the lockout channel | `spice/ouray_trip.spice` |
+| `ouray_trip` | top level that wires the leaves and adds estimated wire loads; the overvoltage channel is a second `bandgap_comparator`, an `output_stage_ov` and a second `level_down` behind `divider_ov`, sharing `valid`, `force_hv` and `scode_hv` with the lockout channel | `spice/ouray_trip.spice` |
 | `trim_engine` | successive-approximation search with a check, in ngspice through `d_cosim` and Icarus behind kit buffers | `rtl/trim_engine.sv`, `spice/trim_engine.spice` |
 
 ## Ports

@@ -589,7 +589,7 @@ The model bench (every corner, parameters from the block decks of `divider_ov`, 
 
 The model bench's supply detector deck took the first rise of `valid`, which at fast_hot came at 0.185 V, where leakage holds `valid` above half of a tiny rail (the detector's own deck takes the last rise for that reason). It now takes the last rise on the ramp, and a run at fast_hot read 2.028 V, with the model rows at -0.37 and -0.30 mV.
 
-W2 asks for code 16 within 60 mV of 3.50 V at tt: the `ovtrip` run above read 3.5063 V. The code sweep of the second channel on the macro (`signoff sim benches/runs/design.toml codesweep_ov --corner tt --samples 0 -j 1`, search mode at 3.50 V) first ran into the 30-minute time-out, and with the time-out tripled it stopped after 78 minutes with "timestep too small" at 270 us, as the search code stepped from 24 to 25, with "trouble with node vdd"; the cause was not looked into, and the run stands as a failed record of `make runs`. Operating points of the schematic `divider_ov` at 3.50 V and tt (`hyst_n` high, `ov_en` high) over every code, scaled to the `ovtrip` run's 3.5063 V at code 16, put code 0 at 3.312 V and code 31 at 3.689 V, with steps of 11.72 to 12.38 mV, the smallest at the carry from 15 to 16. The model bench's divider deck on the same schematic fits the five bit steps to every code within 156 ppm at fast_hot.
+W2 asks for code 16 within 60 mV of 3.50 V at tt: the `ovtrip` run above read 3.5063 V. The code sweep of the second channel on the macro (`signoff sim benches/runs/design.toml codesweep_ov --corner tt --samples 0 -j 1`, search mode at 3.50 V) first ran into the 30-minute time-out, and with the time-out tripled it stopped after 78 minutes with "timestep too small" at 270 us, as the search code stepped from 24 to 25, with "trouble with node vdd"; the cause was not looked into, and the run stands as a failed record of `make runs`. Run again on the tree of commit f413449 (solver options with KLU and trtol=1, every leaf extracted, beside seven to nine other runs), it finished in 79 minutes: steps of 11.73 to 12.20 mV over every code (`code_step_ov` 12.20 mV against its 14 mV), scaled to code 16 at 3.50 V, code 0 at 3.306 V and code 31 at 3.681 V. Operating points of the schematic `divider_ov` at 3.50 V and tt (`hyst_n` high, `ov_en` high) over every code, scaled to the `ovtrip` run's 3.5063 V at code 16, put code 0 at 3.312 V and code 31 at 3.689 V, with steps of 11.72 to 12.38 mV, the smallest at the carry from 15 to 16. The model bench's divider deck on the same schematic fits the five bit steps to every code within 156 ppm at fast_hot.
 
 ### Assert after a release
 
