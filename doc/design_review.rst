@@ -272,7 +272,13 @@ and in ``signoff/pending``.
        macro deck costs about twice as much whether ``ov_en`` is high or low
        (design notes, Overvoltage window, Run time of the window), and a
        clean-clone run of commit 7291ee8 was stopped after 25 minutes, when
-       each ``trip`` sample had run 23 minutes without finishing.
+       each ``trip`` sample had run 23 minutes without finishing. Since
+       then the benches whose rows are not about the power-up start from an
+       operating point, the solver runs with trtol=3 and the core's netlist
+       has no shorted dummies: the clean-clone run of commit 93c32da ran its
+       ``trip`` samples in 3.2 to 5.4 minutes each and the macro's rows that
+       it accepted in 63 minutes on 8 cores (design notes, Shorter runs with
+       the window; README, Run time).
    * - W2
      - An overvoltage ratio taken from the first plan's VB* puts code 16
        near 3.32 V and saturates the search at code 31 on many parts.
