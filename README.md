@@ -1,6 +1,6 @@
 # Ouray-Trip
 
-Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip 129 to 140 mV lower over the corners (139.8 mV at tt in the sign-off run below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V. With `ov_en` high a second instance of the same core reports an overvoltage window on `ov`, which rises above 3.50 V and falls about 120 mV lower, with its own 5-bit trim.
+Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watches the 3.3 V I/O rail of the die, which is also its only supply, and holds `rst_n` low until the rail rises through 2.90 V. Below a falling trip 129 to 140 mV lower over the corners (139.6 mV at tt in the design run of the `trip` bench below) it asserts `rst_n` again. A 5-bit trim code in steps of about 12 mV centres the rising trip, and an on-die engine finds that code with the rail held at 2.90 V. With `ov_en` high a second instance of the same core reports an overvoltage window on `ov`, which rises above 3.50 V and falls about 120 mV lower, with its own 5-bit trim.
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
@@ -83,13 +83,13 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-The figures below come from the clean-clone run that `bash .ci/run` made of commit 93c32da on 2026-12-27 (started 07:15 UTC), the macro with the overvoltage window, every leaf extracted. Its `spec` check of the macro ran 488.6 minutes of runs in 63 minutes on 8 cores and ended with `ERROR` on eleven rows whose decks it did not accept: `trip_sigma`, because the new `trip` deck printed `rise_v` twice with different digits, and the `hysteresis` row and the nine rows of the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches, because their decks never used the corner's `{vdd}`. Those decks and rows were corrected after it (the `trip` deck prints each trip once and starts its fall at the corner's rail; the overvoltage rows say that their decks set their own rails), and the figures of those benches below come from design runs of the corrected decks, marked as such. Every other row was met at the corners that it names, with no solver stop. The earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) read the same figures to the last printed digit, except the supply current (15.5 uA without the window's second output stage bias, 16.80 uA with it) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies). The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+The figures below come from the clean-clone run that `bash .ci/run` made of commit 93c32da on 2026-12-27 (started 07:15 UTC), the macro with the overvoltage window, every leaf extracted. Its `spec` check of the macro ran 488.6 minutes of runs in 63 minutes on 8 cores and ended with `ERROR` on eleven rows whose decks it did not accept: `trip_sigma`, because the new `trip` deck printed `rise_v` twice with different digits, and the `hysteresis` row and the nine rows of the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches, because their decks never used the corner's `{vdd}`. Those decks and rows were corrected after it (the `trip` deck prints each trip once and starts its fall at the corner's rail; the overvoltage rows say that their decks set their own rails), and the figures of those benches below come from design runs of the corrected decks, marked as such. Every other row was met at the corners that it names, with no solver stop. Against the earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) the codes and trimmed trips are the same, and the lockout delays, ramp peaks and model errors lie within 0.01 us, 0.03 mV and 0.01 mV; the supply current (15.5 uA then, 16.80 uA now with the second output stage's bias) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies) differ. The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.9121 V (code 15) | 2.9023 V (code 13) | 2.9122 V (code 16) | met at every corner |
 | untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 20.60 mV (2.8732 to 2.9623 V; computed from the 30 samples' printed trips, which the run refused as a statistic, see above) | | | met by that reading |
-| hysteresis, slow ramp with ripple | 90 to 150 mV | 139.57 mV (design run) | see the trip design runs | | see Overvoltage window results |
+| hysteresis, slow ramp with ripple (design run of the corrected `trip` deck) | 90 to 150 mV | 139.56 mV | 134.90 mV | 129.90 mV | met at every corner |
 | trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 12.43 mV | 0.50 mV | 19.91 mV | missed at fast_hot, gates nothing |
 | lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.996 us | 1.150 us | 0.859 us | met at every corner |
 | wrong `rst_n` edges in the lockout bench's slow fall and three steps (`lockout_edges`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
@@ -131,14 +131,14 @@ Figures marked "sign-off" come from the clean-clone run of commit 93c32da above;
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | trimmed rising overvoltage trip, farthest from 3.50 V of -40, 27 and 125 C (`ov_trip_trimmed`, sign-off) | 3.46 to 3.54 V | 3.4893 V (code 15) | 3.4930 V (code 13) | 3.4809 V (code 16) | met at every corner |
-| overvoltage hysteresis, code 16, slow ramp with ripple (`ov_hysteresis`, design) | 90 to 150 mV | OVTRIP_HYST | | | |
-| untrimmed rising overvoltage trip, code 16, same ramp (design) | | OVTRIP_RISE | | | |
-| `ov` asserted after a step 100 mV above the rising overvoltage trip from 3.0 and 3.3 V, 1 pF (`ov_assert_delay`, design) | at most 2 us | OVASSERT_DELAY | | | |
-| the same step 0.2 us after `ov` fell (`ov_assert_after_release`, own, design) | at most 2 us | OVASSERT_AFTER | | | |
-| `ov` released after a step 100 mV below the falling overvoltage trip, from 3.6 V and 0.2 us after an assert, 1 pF (`ov_release_delay`, design) | at most 2 us | OVRELEASE_DELAY | | | |
-| wrong `ov` edges in the assert and release benches (`ov_assert_edges`, `ov_release_edges`, own, design) and wrong `ov` and `rst_n` edges in the trip bench (`ov_trip_edges`, design) | 0 errors | OV_EDGES | | | |
-| highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`, design) | within 0.3 V | OVRAMP_FAST | | | |
-| highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`, design) | within 0.3 V | OVRAMP_SLOW | | | |
+| overvoltage hysteresis, code 16, slow ramp with ripple (`ov_hysteresis`, design) | 90 to 150 mV | 123.50 mV | 134.66 mV | 118.37 mV | met at every corner |
+| untrimmed rising overvoltage trip, code 16, same ramp (design) | | 3.5062 V | 3.5370 V | 3.4810 V | |
+| `ov` asserted after a step 100 mV above the rising overvoltage trip from 3.0 and 3.3 V, 1 pF (`ov_assert_delay`, design) | at most 2 us | 1.21 us | 1.31 us | 1.13 us | met at every corner |
+| the same step 0.2 us after `ov` fell (`ov_assert_after_release`, own, design) | at most 2 us | 0.80 us | 1.18 us | 0.54 us | met at every corner |
+| `ov` released after a step 100 mV below the falling overvoltage trip, from 3.6 V and 0.2 us after an assert, 1 pF (`ov_release_delay`, design) | at most 2 us | 0.80 us | 0.93 us | 0.65 us | met at every corner |
+| wrong `ov` edges in the assert and release benches (`ov_assert_edges`, `ov_release_edges`, own, design) and wrong `ov` and `rst_n` edges in the trip bench (`ov_trip_edges`, design) | 0 errors | 0 | 0 | 0 | met at every corner |
+| highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`, design) | within 0.3 V | 1.57 mV | 1.61 mV | 1.37 mV | met at every corner |
+| highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`, design) | within 0.3 V | 0.18 mV | 0.23 mV | 0.61 mV | met at every corner |
 | rail current at 3.3 V with the window enabled (`window_current`, sign-off) | at most 30 uA | 25.61 uA | | | met |
 | model rising overvoltage trip minus transistors, code 16 ramp (`ov_model_trip`, sign-off) | within 10 mV | -0.28 mV | -0.36 mV | -0.29 mV | met at every corner |
 
@@ -146,7 +146,7 @@ The `function` and `function_tt` rows (Results above) run the window: at tt and 
 
 ## Run time
 
-The clean-clone run of commit 93c32da (above) built the leaves, ran their configurations and reached the macro's `spec` check in 4 minutes; that check ran 488.6 minutes of runs in 63 minutes on 8 cores, beside nothing else, without the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches and the nominal `trip` runs, which it refused (see Results). Those add about 190 minutes of runs at the design runs' times, so a whole run of the macro's rows takes about 680 minutes of runs, about 85 minutes on 8 cores, and the planted faults, which rerun the model bench at every corner for two of them, follow it. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. Since commit 699093c the leaves' configurations, the layout rules and the tests run beside the macro's sign-off run, so that only the macro's run and its faults set the length of `make test`.
+The clean-clone run of commit 93c32da (above) built the leaves, ran their configurations and reached the macro's `spec` check in 4 minutes; that check ran 488.6 minutes of runs in 63 minutes on 8 cores, beside nothing else, without the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches and the nominal `trip` runs, which it refused (see Results). Those add about 171 minutes of runs at the design runs' times (below), so a whole run of the macro's rows takes about 660 minutes of runs, about 85 minutes on 8 cores, and the planted faults, which rerun the model bench at every corner for two of them, follow it. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. Since commit 699093c the leaves' configurations, the layout rules and the tests run beside the macro's sign-off run, so that only the macro's run and its faults set the length of `make test`.
 
 The cost was cut this session by starting every bench whose rows are not about the power-up from an operating point, by a looser truncation tolerance (trtol=3) and by dropping the core's shorted dummies from its netlist; KLU was tried and taken back (design notes, Shorter runs with the window). Minutes per run and corner in that run, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` (the time from a run folder's first file to its last, with 8 runs at once):
 
@@ -168,7 +168,7 @@ The cost was cut this session by starting every bench whose rows are not about t
 | `flow` | 3.3 | | |
 | `ovidle`, `idle` | 0.4, 0.3 | | |
 
-The window's benches that the run refused took these minutes in design runs of the corrected decks (`signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, seven runs at once): see the design notes (Shorter runs with the window).
+The benches that the run refused took these minutes in design runs of the corrected decks (`signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, seven runs at once, partly beside the end of that run): `ovassert` 18.7, 18.5 and 18.9, `ovrelease` 15.3, 14.7 and 14.6, `ovramp` 11.3, 11.0 and 9.1, `ovtrip` 8.3, 8.8 and 8.3 and the nominal `trip` 4.9, 5.0 and 4.1 minutes at tt, slow_cold and fast_hot, 171 minutes in all.
 
 ## Set-up and use
 

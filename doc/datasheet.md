@@ -70,9 +70,9 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | trim code found at 2.90 V and 27 C | 15 | 13 | 16 | | sign-off run, `trim` bench, extracted |
 | trimmed drift over -40 to 125 C | 12.4 mV | 0.5 mV | 19.9 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
 | untrimmed rising trip sigma, 30 mismatch samples | 20.60 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
-| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9220 V | 2.9277 V | 2.8923 V | | sign-off run, `trip` bench, extracted |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9220 V | 2.9276 V | 2.8923 V | | window design runs, corrected `trip` bench, extracted |
 | untrimmed falling trip, same ramp | 2.7824 V | 2.7927 V | 2.7624 V | | as the row above |
-| hysteresis, same ramp | 139.6 mV | 135.0 mV | 129.9 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
+| hysteresis, same ramp | 139.6 mV | 134.9 mV | 129.9 mV | 90 to 150 mV | window design runs, corrected `trip` bench, extracted |
 | hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs on earlier circuits, extracted core |
 | largest trim step | 12.40 mV | | | at most 14 mV | code sweep design run, extracted |
 | lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.00 us | 1.15 us | 0.86 us | at most 2 us | sign-off run, `lockout` bench, extracted |
@@ -90,26 +90,26 @@ The supply detector releases at 2.143, 2.276 and 1.981 V at tt, slow_cold and fa
 
 ### Overvoltage window
 
-With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. These figures come from design runs of the window on commits 7291ee8 and ba10e2a (every leaf extracted, `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, design notes under Overvoltage window), not from a sign-off run; the tt figures marked with an asterisk come from runs with `divider_ov`'s RH at 29 kohm, before it was cut to 26 kohm, which lowered the untrimmed rising overvoltage trip by about 12 mV.
+With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. Figures marked "sign-off" come from the sign-off run; the others from the window design runs of the corrected decks (see the runs above).
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
-| trimmed rising overvoltage trip, farthest from 3.50 V over -40, 27 and 125 C | 3.4899 V* | 3.4930 V | 3.4809 V | 3.46 to 3.54 V | `ovtrim` bench, extracted |
-| overvoltage code found at 3.50 V and 27 C | 14* | 13 | 16 | | `ovtrim` bench, extracted |
-| trimmed overvoltage drift over -40 to 125 C | 10.7 mV* | 9.2 mV | 26.0 mV | | `ovtrim` bench, extracted |
-| untrimmed rising overvoltage trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 3.5063 V | 3.5371 V | 3.4810 V | | `ovtrip` bench, extracted |
-| untrimmed falling overvoltage trip, same ramp | 3.3827 V | 3.4023 V | 3.3627 V | | `ovtrip` bench, extracted |
-| overvoltage hysteresis, same ramp | 123.5 mV | 134.7 mV | 118.3 mV | 90 to 150 mV | `ovtrip` bench, extracted |
-| `ov` assert delay, rail stepped from 3.0 or 3.3 V to 100 mV above the rising overvoltage trip, 1 pF | 1.22 us* | 1.30 us | 1.13 us | at most 2 us | `ovassert` bench, extracted |
-| `ov` assert delay, the same step 0.2 us after `ov` fell | 1.85 us* | 2.77 us | 1.26 us | at most 2 us (missed at slow_cold) | `ovassert` bench, extracted |
-| `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us* | 0.93 us | 0.65 us | at most 2 us | `ovrelease` bench, extracted |
-| highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.58 mV* | 1.61 mV | 1.38 mV | within 0.3 V | `ovramp` bench, extracted |
-| highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.19 mV* | 0.23 mV | 0.61 mV | within 0.3 V | `ovramp` bench, extracted |
-| supply current at 3.3 V after release, window enabled | 25.56 uA* | | | at most 30 uA | `ovidle` bench, extracted |
-| supply current at 3.3 V after release, `ov_en` low | 16.80 uA | | | at most 20 uA | `idle` bench, extracted |
-| model rising overvoltage trip minus transistors, code 16 ramp | -0.27 mV | -0.37 mV | -0.30 mV | within 10 mV | `model` bench, model against extracted |
+| trimmed rising overvoltage trip, farthest from 3.50 V over -40, 27 and 125 C | 3.4893 V | 3.4930 V | 3.4809 V | 3.46 to 3.54 V | sign-off run, `ovtrim` bench, extracted |
+| overvoltage code found at 3.50 V and 27 C | 15 | 13 | 16 | | sign-off run, `ovtrim` bench, extracted |
+| trimmed overvoltage drift over -40 to 125 C | 17.5 mV | 9.3 mV | 26.0 mV | | sign-off run, `ovtrim` bench, extracted |
+| untrimmed rising overvoltage trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 3.5062 V | 3.5370 V | 3.4810 V | | window design runs, `ovtrip` bench, extracted |
+| untrimmed falling overvoltage trip, same ramp | 3.3828 V | 3.4023 V | 3.3626 V | | window design runs, `ovtrip` bench, extracted |
+| overvoltage hysteresis, same ramp | 123.5 mV | 134.7 mV | 118.4 mV | 90 to 150 mV | window design runs, `ovtrip` bench, extracted |
+| `ov` assert delay, rail stepped from 3.0 or 3.3 V to 100 mV above the rising overvoltage trip, 1 pF | 1.21 us | 1.31 us | 1.13 us | at most 2 us | window design runs, `ovassert` bench, extracted |
+| `ov` assert delay, the same step 0.2 us after `ov` fell | 0.80 us | 1.18 us | 0.54 us | at most 2 us | window design runs, `ovassert` bench, extracted |
+| `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us | 0.93 us | 0.65 us | at most 2 us | window design runs, `ovrelease` bench, extracted |
+| highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.57 mV | 1.61 mV | 1.37 mV | within 0.3 V | window design runs, `ovramp` bench, extracted |
+| highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.18 mV | 0.23 mV | 0.61 mV | within 0.3 V | window design runs, `ovramp` bench, extracted |
+| supply current at 3.3 V after release, window enabled | 25.61 uA | | | at most 30 uA | sign-off run, `ovidle` bench, extracted |
+| supply current at 3.3 V after release, `ov_en` low | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
+| model rising overvoltage trip minus transistors, code 16 ramp | -0.28 mV | -0.36 mV | -0.29 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
-`divider_ov` settles `base` within 1 mV of a 100 mV rail step at 3.50 V in 0.516, 0.545 and 0.492 us at tt, slow_cold and fast_hot (its own configuration, extracted). After `ov` falls, the output stage holds its decision for 1.6 to 3.2 us while the hysteresis moves the second core's base, so a rail that returns above the rising overvoltage trip within that time is reported late (see Limitations).
+`divider_ov` settles `base` within 1 mV of a 100 mV rail step at 3.50 V in 0.516, 0.545 and 0.492 us at tt, slow_cold and fast_hot (its own configuration, extracted). After `ov` falls, the overvoltage channel's output stage (`output_stage_ov`) holds its decision for a shorter time than the lockout's while the hysteresis moves the second core's base: `cmp` returning 0.2 us after a fall is followed by `ov` in 0.854, 1.248 and 0.573 us at tt, slow_cold and fast_hot (sign-off run, its own configuration, extracted).
 
 ## Trimming
 
@@ -146,7 +146,7 @@ Because of the half-LSB segment, the code found is the last one whose steady mis
 
 ## Plots
 
-Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the circuit of this datasheet, and drawn again with the same readings after commit 9a6c702 preset the decks' measures and raised the `step` and `power` decks' step limits to 100 and 200 ns.
+Every plot except the layout was drawn by `make plots`, which runs the decks in `benches/plots/` at tt through `signoff sim` with every leaf extracted, writes the waveforms to `build/plots/` and draws the PNGs into `doc/` with `doc/plots.py`. The decks drive the rail through 1 ohm and load `rst_n` with 1 pF, with code 16 on the straps and `test_en` low unless a caption says otherwise. The figures quoted in the captions are readings of these plot runs, not sign-off figures. The plots were drawn on the circuit of commit b1fe17a, the lockout macro before the overvoltage window, and drawn again with the same readings after commit 9a6c702 preset the decks' measures and raised the `step` and `power` decks' step limits to 100 and 200 ns. They were not drawn again with the window's circuit, whose lockout trips, delays and ramp peaks in the tables above read within 0.1 mV and 0.01 us of that circuit's.
 
 ![Rising trip against temperature](plot_trip_temperature.png)
 
@@ -187,6 +187,6 @@ The balance point of the npn13G2 pair sits at a Vbe of about 0.60 V, below the 0
 
 The trimmed drift over temperature misses the 15 mV stretch goal at fast_hot (19.9 mV in the sign-off run), and the trimmed trip keeps 28 mV from its 2.94 V limit at tt and fast_hot. Of the design attempts recorded in the design notes (Trimmed drift), the fourth, a divider at half its resistance with one more R2 unit, met the stretch goal at every corner on the circuit of commit 8127434 (0.7, 10.6 and 9.9 mV at tt, slow_cold and fast_hot, schematic core). The half string is built since commit b1fe17a. The extra R2 unit on the present circuit read 1.35, 25.72 and 20.19 mV in a design run and was not taken, so the figures of this sheet are of the present circuit. On the rippled 1 mV/us ramp the decision falls on one ripple cycle or the next, 10 mV apart, so the drift readings cluster near 0, 10 and 20 mV. In `make mismatch` (commit 5be34fd, an earlier circuit, extracted core, 30 samples trimmed at tt and 27 C and read at -40, 27 and 125 C) every sample trimmed without `fail`, every reading lay between 2.8751 and 2.9123 V, and 8 of the 30 drifted by more than 15 mV, up to 32.1 mV (design notes, Mismatch (DR3)).
 
-ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. The benches run backward Euler with trtol=3; maxord=2 and the other faster settings recorded in the design notes stopped, and KLU failed operating points with `divider_ov` disabled, so a whole run of the macro's rows with the window takes about 680 CPU minutes on this machine (README, Run time).
+ngspice 45 overruns the heap for each XSPICE bridge under `gear maxord=1`, the integration setting of the project's benches (valgrind, design notes). Every bench that co-simulates the search engine (`engine`, `system` and `trim`) therefore runs under `maxord=2`; the `trim` bench moved to it in the sign-off run's commit and read the same codes and trips within 0.1 mV of the run before (design notes, Trim bench under `maxord=2`). Solver stops ("timestep too small") at releases near balance met in earlier runs are recorded in the design notes; the last ones fell where a Schmitt inverter of the output stage began to flip, and both are now plain stacked inverters (design notes, Stops at the Schmitt inverters). None occurred in the sign-off run. The benches run backward Euler with trtol=3; maxord=2 and the other faster settings recorded in the design notes stopped, and KLU failed operating points with `divider_ov` disabled, so a whole run of the macro's rows with the window takes about 660 CPU minutes on this machine (README, Run time).
 
 The divider's `base` settles within 1 mV of a 100 mV rail step in 0.451, 0.490 and 0.428 us at tt, slow_cold and fast_hot (sign-off run, the divider's own configuration, extracted), inside the 0.6 us share of the lockout budget that the plan gives it.
