@@ -622,7 +622,7 @@ A clean-clone run of commit f413449 (the three changes above) was stopped after 
 4. Truncation tolerance, the fourth solver attempt (the first three are under Short runs). Its figures were read under KLU. The stops that trtol=3 met then (with reltol 2e-4) fell where the output stage's Schmitt inverters began to flip, and both Schmitt feedback pairs have since been removed (see Stops at the Schmitt inverters). On the `trip` deck at tt (KLU, both transients from the operating point, `ngspice -b` beside three other runs) trtol=3 took 1292 and 1035 accepted points and 697 and 539 rejected ones through the rise and the fall against 1847, 1472, 1271 and 994 under trtol=1, 173 s of CPU against 265 s, and read 2.921959 and 2.782394 V against 2.921967 and 2.782401 V; trtol=2 took 1457 and 1171 accepted points and read 2.921961 and 2.782398 V. `spice/options.spice` sets trtol=3 with reltol 1e-4 and backward Euler as before. A larger `itl4` (40) left the points unchanged (1847 and 1271): the rejections are truncation-error ones, not failed Newton iterations.
 5. Order. In the stopped run sign-off started the runs in the order of the rows, the specification's first (the trim bench, the `trip` samples, then `lockout`, `ramp`, `idle`, `system`, `cycle` and the model bench, then `brownout` and `powerup`), so the window's benches, among the longest, would have started last. The project's own rows now stand with the longest runs first.
 
-The clean-clone run of commit 93c32da (KLU out, trtol=3, the overvoltage channel's own output stage; started 07:15 UTC) reached the macro's `spec` check after 4 minutes and ran 488.6 minutes of runs there in 63 minutes. In that run sign-off did not follow the order of the project's own rows: it started `ripple`, `ovtrim`, `brownout`, `fallrise`, `powerup` and `ovidle` after the specification's benches, and it never started `ovassert`, `ovrelease`, `ovramp`, `ovtrip` or the nominal `trip` runs, whose rows it refused before running them: their decks never used the corner's `{vdd}` (the window's decks set their own rails, the new `trip` deck its own ramps), which a row must then say in its reason. The `ovassert`, `ovrelease`, `ovtrip` and `ovramp` decks had never used `{vdd}` since commit 7291ee8, and no whole run had reached that check before. It also refused `trip_sigma`: the new `trip` deck printed `rise_v` once from its measure and once from a copy through a string of six digits, and the two differed in 26 of the 30 samples. Fixed after it: the `trip` deck starts its fall at the corner's rail and prints each trip once, and the window's rows say in their reason that their decks set their own rails. Every row that it ran was met, with no solver stop: the figures are in the README (Results). The untrimmed sigma from the 30 samples' first printed trips is 20.60 mV.
+The clean-clone run of commit 93c32da (KLU out, trtol=3, the overvoltage channel's own output stage; started 07:15 UTC) reached the macro's `spec` check after 4 minutes and ran 488.6 minutes of runs there in 63 minutes. In that run sign-off did not follow the order of the project's own rows: it started `ripple`, `ovtrim`, `brownout`, `fallrise`, `powerup` and `ovidle` after the specification's benches, and it never started `ovassert`, `ovrelease`, `ovramp`, `ovtrip` or the nominal `trip` runs, whose rows it refused before running them: their decks never used the corner's `{vdd}` (the window's decks set their own rails, the new `trip` deck its own ramps), which a row must then say in its reason. The `ovassert`, `ovrelease`, `ovtrip` and `ovramp` decks had never used `{vdd}` since commit 7291ee8, and no whole run had reached that check before. It also refused `trip_sigma`: the new `trip` deck printed `rise_v` once from its measure and once from a copy through a string of six digits, and the two differed in 26 of the 30 samples. Fixed after it: the `trip` deck starts its fall at the corner's rail and prints each trip once, and the window's rows say in their reason that their decks set their own rails. Every row that it ran was met, with no solver stop: the figures are in the README (Results). The untrimmed sigma from the 30 samples' first printed trips is 20.60 mV. Design runs of the corrected decks at every corner (`signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, seven runs at once, partly beside the end of that run) met every row that the run had refused: `trip` 2.9220, 2.9276 and 2.8923 V rising, 2.7824, 2.7927 and 2.7624 V falling, 139.56, 134.90 and 129.90 mV of hysteresis at tt, slow_cold and fast_hot; `ovtrip` 123.50, 134.66 and 118.37 mV with 0 wrong edges; `ovassert` 1.21, 1.31 and 1.13 us from a steady rail and 0.80, 1.18 and 0.54 us after a release, 0 wrong edges; `ovrelease` 0.80, 0.93 and 0.65 us, 0 wrong edges; `ovramp` 1.57, 1.61 and 1.37 mV and 0.18, 0.23 and 0.61 mV.
 
 
 ### Review of commits 227c219 to ca9953f
