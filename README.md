@@ -71,7 +71,7 @@ The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because
 
 With `ov_en` high the macro reports a window. `rst_n` is the lockout output as before, and `ov` rises when the rail passes a rising overvoltage trip of 3.50 V and falls about 120 mV lower. The overvoltage channel is a second instance of the drawn core behind its own divider, `divider_ov`, whose code-16 ratio is the lockout divider's scaled by 3.50/2.90, so that the second core sees the lockout core's `base` and `casc` at its own trip. Both channels compare at once, because a single core multiplexed between two taps could not meet the 2 us response of either. `ov_trim[4:0]` moves the overvoltage trip in steps of about 12 mV, as `trim[4:0]` moves the lockout trip.
 
-`ov` is low while `valid` is low, while `force` is high and while the second core sees its `base` below its balance, where the larger Q1 wins and the output stage's default sink holds the decision low. With `ov_en` low the header of `divider_ov` opens the string, `base_ov` and `casc_ov` fall to VSS, the second core draws nothing and `ov` stays low; the second output stage keeps its bias of about 1.3 uA, which the lockout-only supply current includes (16.80 uA at 3.3 V and tt in a design run of the `idle` bench, against 15.5 uA without the window). `ov_en` and `ov_trim` are rail-level straps and are not meant to change while the rail is up.
+`ov` is low while `valid` is low, while `force` is high and while the second core sees its `base` below its balance, where the larger Q1 wins and the output stage's default sink holds the decision low. With `ov_en` low the header of `divider_ov` opens the string, `base_ov` and `casc_ov` fall to VSS, the second core draws nothing and `ov` stays low; the second output stage keeps its bias of about 1.3 uA, which the lockout-only supply current includes (16.80 uA at 3.3 V and tt in the clean-clone run of commit 93c32da, against 15.5 uA without the window). `ov_en` and `ov_trim` are rail-level straps and are not meant to change while the rail is up.
 
 ## Trimming
 
