@@ -20,8 +20,11 @@ save v(vdd) v(rst_n) v(ov) i(vramp)
 tran 50n 30u 0 200n
 
 * Check the release and ov before averaging
+let rst_end = -1
 meas tran rst_end find v(rst_n) at=10u
+let ov_end = 1e6
 meas tran ov_end find v(ov) at=10u
+let vdd_end = 1e6
 meas tran vdd_end find v(vdd) at=10u
 if rst_end < 0.9*vdd_end
   echo "error: rst_n is not released at $&vdd_end V"
@@ -33,6 +36,7 @@ if ov_end > 0.3
 end
 
 * Average the rail current over the last 20 us
+let i_avg = 1
 meas tran i_avg avg i(vramp) from=10u to=30u
 let i_ua = -i_avg * 1e6
 print i_ua

@@ -182,7 +182,7 @@ save v(vdd) v({channel.output})
 stop when v({channel.output}) > {0.7 * channel.ramp_start:.2f}
 tran 100n 310u 0 100n
 let half = v({channel.output}) - 0.5*v(vdd)
-let start = -1
+let start = 1
 let t_up = -1
 meas tran start find half at=0
 meas tran t_up when half=0 rise=1

@@ -55,7 +55,7 @@ alter @vramp[pwl] = [ 0 2.80 10u 2.80 230u 3.02 ]
 stop when v(rst_n) > 2.0
 tran 200n 230u 0 200n
 let half = v(rst_n) - 0.5*v(vdd)
-let rise_start = -1
+let rise_start = 1
 let t_up = -1
 meas tran rise_start find half at=0
 meas tran t_up when half=0 rise=1

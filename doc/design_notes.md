@@ -635,6 +635,18 @@ The diffs of `spice/ouray_trip.spice`, `xschem/divider_ov.sch` (its text against
 
 Still standing: `layout/divider.tcl` and `layout/divider_ov.tcl` still repeat their slot set-up and select routing (about 80 lines in runs), with the ov_en inverter's wiring as the difference; the string, the logic cell and the capacitor stand once in `layout/string.tcl`. The `system` deck reads the codes and levels at chosen times with measures that are not preset, as before this change, guarded by its check that the transient reached its end; its `rst_n` and `ov` edges are counted by `benches/edges.py`.
 
+### Review of commits f5257b4 to 8fc3b7d
+
+The diffs of `benches/trip.sp`, `benches/lockout.sp`, `benches/ovrelease.sp`, `benches/trim.py`, `benches/idle.sp`, `benches/ovidle.sp` and `layout/output_stage_ov.tcl` were read again after the session's last commit; the other files of the change (`benches/ovassert.sp`, `benches/ovtrip.sp`, `benches/fallrise.sp`, `benches/ripple.sp`, `benches/brownout.sp`, `benches/model.py`, `benches/output_stage_ov.sp`, the Makefile, the configurations and the documents) were read when written, not again in this review. Found and fixed:
+
+- `benches/trip.sp` and the trim bench's trip decks preset the measure of the output's level at the start of the ramp to -1, the passing value for a start that must be low, so a failed measure would have passed the check. Both now preset it to the failing value 1.
+- `benches/idle.sp` and `benches/ovidle.sp` read the rail, the outputs and the current with measures that were not preset; each is now preset to a failing value. A run at tt afterwards read the same 16.80 and 25.61 uA.
+- `layout/output_stage_ov.tcl` said that the wider MNS2 makes the hold after `ov` falls about half as long; the block run read 1.04 against 2.54 us at slow_cold, less than half, and the comment says so. The layout is unchanged.
+
+Design failures of this session, each recorded above with its cause and fix: KLU's failed operating points with `divider_ov` disabled (taken back out); the `trip` deck's second copy of `rise_v` through a six-digit string (each trip now printed once); the window's decks that never used `{vdd}` since commit 7291ee8 (their rows now say why); the one-transient `trip` deck's fall that no longer used the corner's rail (the fall now starts there); the probe test that KLU failed (passes again under the sign-off options without KLU).
+
+Standing: `ovassert` and `ovrelease` each run the same first transient to find the overvoltage trips, and `benches/output_stage_ov.sp` repeats most of `benches/output_stage.sp`, with the return of `cmp` and its timing as the difference.
+
 ## Model records
 
 These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
