@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from simulate import parse_figures, run_ngspice  # noqa: F401
@@ -429,7 +430,7 @@ def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, r
         figures, ["released", "search", "casc_share", "source_ohm", "casc_ohm", "divider_ua"], cell)
     ratio_code0, steps, worst = divider_ratios(ratios)
     ratio = ratios[CODE]
-    progress(f"code {CODE} ratio {ratio:.5f} unreleased and {released:.5f} released, base source "
+    progress(f"{name}: code {CODE} ratio {ratio:.5f} unreleased and {released:.5f} released, base source "
              f"{source_ohm / 1e3:.1f} kohm, casc source {casc_ohm / 1e3:.1f} kohm, "
              f"largest miss of the bit steps {worst * 1e6:.0f} ppm")
     if cell == "divider_ov":
@@ -439,7 +440,8 @@ def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, r
     # Core balance on the ramp that the macro's base sees, and the output delays
     deck = balance_deck(header, netlist, source_ohm, casc_share, rail)
     (estimate,) = need(run_ngspice(deck, f"{name}_balance", folder, environment), ["balance_dc"], "balance")
-    progress(f"core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us around {estimate:.4f} V")
+    progress(f"{name}: core and output stage, base ramp at {RAMP_RATE / ratio * 1e-3:.3f} mV/us "
+             f"around {estimate:.4f} V")
     idle = cell == "divider_ov"
     stage = "output_stage_ov" if cell == "divider_ov" else "output_stage"
     deck = core_deck(header, netlist, estimate, ratio, released, source_ohm, casc_share, casc_ohm, corner_vdd, idle,
@@ -451,7 +453,8 @@ def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, r
 
     # Take the model's own rising delay back out of the balance
     vb_star = ramp_balance(base_at_rise, ratio, rising_us * 1e-6)
-    progress(f"VB* {vb_star:.5f} V at {rail} V, output falls in {falling_us:.3f} us and rises in {rising_us:.3f} us")
+    progress(f"{name}: VB* {vb_star:.5f} V at {rail} V, output falls in {falling_us:.3f} us and rises in "
+             f"{rising_us:.3f} us")
     return {
         "vb_star": vb_star,
         "ratio_code0": ratio_code0,
@@ -469,16 +472,21 @@ def channel_parameters(header, netlist, corner_vdd, folder, environment, cell, r
 
 def block_parameters(header, netlist, corner_vdd, folder, environment):
     """Return the model's parameters from the block simulations, and the code's ratio in each channel."""
-    lockout = channel_parameters(header, netlist, corner_vdd, folder, environment, "divider", DIVIDER_RAIL)
+    # The overvoltage channel's decks share nothing with the lockout
+    # channel's and the detector's, so they run beside them: two ngspice
+    # runs at once, each on one thread and with files of its own.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        overvoltage_job = pool.submit(channel_parameters, header, netlist, corner_vdd, folder, environment,
+                                      "divider_ov", OVERVOLTAGE_RAIL)
+        lockout = channel_parameters(header, netlist, corner_vdd, folder, environment, "divider", DIVIDER_RAIL)
 
-    # Supply detector
-    progress("supply detector on a slow rise and fall")
-    figures = run_ngspice(detector_deck(header, netlist, corner_vdd), "detector", folder, environment)
-    valid_rise, valid_fall, detector_ua = need(figures, ["valid_rise", "valid_fall", "detector_ua"], "detector")
-    progress(f"valid rises at {valid_rise:.3f} V and falls at {valid_fall:.3f} V")
-
-    overvoltage = channel_parameters(header, netlist, corner_vdd, folder, environment, "divider_ov",
-                                     OVERVOLTAGE_RAIL)
+        # Supply detector
+        progress("supply detector on a slow rise and fall")
+        figures = run_ngspice(detector_deck(header, netlist, corner_vdd), "detector", folder, environment)
+        valid_rise, valid_fall, detector_ua = need(figures, ["valid_rise", "valid_fall", "detector_ua"],
+                                                   "detector")
+        progress(f"valid rises at {valid_rise:.3f} V and falls at {valid_fall:.3f} V")
+        overvoltage = overvoltage_job.result()
     ratio_names = ["vb_star", "ratio_code0"] + [f"ratio_bit{bit}" for bit in range(5)] + ["ratio_half", "ratio_hyst"]
     parameters = {
         **{name: lockout[name] for name in ratio_names},
@@ -529,14 +537,17 @@ def main():
     for name, value in parameters.items():
         progress(f"parameter {name} {value:.7g}")
 
-    # Same ramp through the model and the transistors, lockout then overvoltage
-    model_rise, transistor_rise = compare_ramp(header, netlist, root, folder, environment, card,
-                                               parameters["vb_star"] * ratio, "rst_n")
-    print(f"model_rise_v = {model_rise:.5f}")
-    print(f"transistor_rise_v = {transistor_rise:.5f}")
-    print(f"rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}", flush=True)
-    model_rise, transistor_rise = compare_ramp(header, netlist, root, folder, environment, card,
-                                               parameters["vb_star_ov"] * ratio_ov, "ov")
+    # Same ramp through the model and the transistors, the lockout's and the
+    # overvoltage channel's side by side as above
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        overvoltage_job = pool.submit(compare_ramp, header, netlist, root, folder, environment, card,
+                                      parameters["vb_star_ov"] * ratio_ov, "ov")
+        model_rise, transistor_rise = compare_ramp(header, netlist, root, folder, environment, card,
+                                                   parameters["vb_star"] * ratio, "rst_n")
+        print(f"model_rise_v = {model_rise:.5f}")
+        print(f"transistor_rise_v = {transistor_rise:.5f}")
+        print(f"rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}", flush=True)
+        model_rise, transistor_rise = overvoltage_job.result()
     print(f"ov_model_rise_v = {model_rise:.5f}")
     print(f"ov_transistor_rise_v = {transistor_rise:.5f}")
     print(f"ov_rise_error_mv = {(model_rise - transistor_rise) * 1e3:.2f}")

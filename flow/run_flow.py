@@ -95,6 +95,14 @@ def flow_environment():
     environment["TMPDIR"] = "/tmp"
     if environment.get("TERM", "dumb") == "dumb":
         environment["TERM"] = "xterm"
+
+    # Run the stock flow as a make of its own, one stage at a time
+    # A calling make (make test runs the sign-off runs with -j3 and -k)
+    # hands its flags and its job server down through MAKEFLAGS; the stock
+    # flow's stages, run side by side, then asked for files that an earlier
+    # stage writes without a rule ("No rule to make target ... .sdc").
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
     return environment
 
 

@@ -103,6 +103,20 @@ def test_worst_picks_smaller_slack_in_either_order():
     assert run_flow.worst({"slow": -0.3, "fast": 0.2}) == (-0.3, "slow")
 
 
+def test_flow_runs_as_a_make_of_its_own(monkeypatch):
+    # make test runs the sign-off runs under make -j3 -k, whose flags and job
+    # server would reach the stock flow through the environment
+    monkeypatch.setenv("MAKEFLAGS", " -kj3 --jobserver-auth=fifo:/tmp/x")
+    monkeypatch.setenv("MFLAGS", "-kj3")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    monkeypatch.setenv("MAKEOVERRIDES", "")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    environment = run_flow.flow_environment()
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        assert name not in environment
+    assert environment["FLOW_HOME"] == "/opt/orfs/flow"
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         run_flow.worst({})

@@ -647,6 +647,19 @@ Design failures of this session, each recorded above with its cause and fix: KLU
 
 Standing: `ovassert` and `ovrelease` each run the same first transient to find the overvoltage trips, and `benches/output_stage_ov.sp` repeats most of `benches/output_stage.sp`, with the return of `cmp` and its timing as the difference.
 
+### Landing run of commit 58b3352
+
+The landing CI of commit 58b3352 failed with exit 2 after 6707 s; what it printed of the run ended with the leaves' configurations (all `SIGNOFF PASS`) and `make[1]: *** [Makefile:83: signoff] Error 1`, without the macro's verdict. A clean-clone `bash .ci/run` of the same commit here (started 11:36 UTC, beside design runs of this session that took one to four more cores for most of it) ran 120.6 minutes and 764 CPU minutes and showed the cause: the macro's `spec` check met 30 of its 33 rows and stopped on `engine_route`, `engine_setup` and `engine_hold`, whose `flow` bench exited with "the stock flow stopped". The stock flow's log read `make[2]: *** No rule to make target 'results/ihp-sg13g2/trim_engine/base/2_1_floorplan.sdc'`. Since commit 699093c `make test` runs the sign-off runs with `-j3 -k`; that make's flags and job server reach the flow script through MAKEFLAGS, and the stock flow, run as a sub-make in parallel, asked for a file that an earlier stage writes without a rule. The clean-clone run of commit 93c32da, the last before that change, ran the flow in 3.3 minutes. `flow/run_flow.py` now removes MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES from the stock flow's environment, and a unit test holds it to that. With MAKEFLAGS set to `-kj3` the old script stopped the same way and the new one finished with 0 route violations and 78.26 and 0.139 ns of derated setup and hold slack, as in the run of commit 93c32da.
+
+Every other row of that run was met, with no solver stop: the same codes (15, 13, 16), hysteresis 139.56, 134.90 and 129.90 mV, untrimmed sigma 20.18 mV from the 30 samples' trips (2.8732 to 2.9623 V), `ovassert` 1.21, 1.31 and 1.13 us and 0.80, 1.18 and 0.54 us after a release, `ovrelease` 0.80, 0.93 and 0.65 us. Its faults check took 984 s with 3 of 4 caught (`base_load_typo` listed as before). The faults ran side by side, but each fault's model bench ran two corners at once and then the third, so that check took twice the model bench.
+
+Run time. `python3 doc/bench_times.py` read 805.8 minutes of runs in the `spec` check of that run, slowed by the design runs beside it. Two cuts were tried:
+
+1. The model bench now runs the overvoltage channel's decks beside the lockout channel's and the detector's, and the two channels' ramps side by side, two ngspice runs at once, each on one thread and with files of its own. At tt (`signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 -j 1`, beside the clean-clone run) it took 8.0 minutes and read the same -0.35 and -0.28 mV as before; the overvoltage channel's core deck (3.9 minutes) and ramp (3.2 minutes) are now its longest path. The planted faults that rerun the model bench are shortened by as much.
+2. Taken back: one deck for the overvoltage assert and release steps in place of `ovassert` and `ovrelease`, which run the same first transient to find both trips (about 5.5 minutes a corner). The merged deck read the same delays at tt (1.21281, 0.80344 and 0.79763 us) and met every row at slow_cold, but at fast_hot its release steps' operating point (3.6 V, both outputs' latch nodes set high) failed: gmin and source stepping failed, then "Transient op failed, timestep too small" at an npn13G2 of the lockout core. The same operating point converged at once in the `ovrelease` deck's netlist, and in the merged one only with the lockout stage's latch node set to 3.0 V (by source stepping) or, at tt, to the rail; the disarmed assert tester's elements alone moved it. The two decks stay.
+
+The trip bench's 30 samples run the fall as well, which only the nominal runs' hysteresis needs. A sample run cannot be told from a nominal one inside the deck: sign-off writes the `seed` option into both, and the mismatch libraries differ only in their parameters.
+
 ## Model records
 
 These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
