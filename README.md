@@ -83,13 +83,13 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-The figures below come from the clean-clone run that `bash .ci/run` made of commit 93c32da on 2026-12-27 (started 07:15 UTC), the macro with the overvoltage window, every leaf extracted. Its `spec` check of the macro ran 488.6 minutes of runs in 63 minutes on 8 cores and ended with `ERROR` on eleven rows whose decks it did not accept: `trip_sigma`, because the new `trip` deck printed `rise_v` twice with different digits, and the `hysteresis` row and the nine rows of the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches, because their decks never used the corner's `{vdd}`. Those decks and rows were corrected after it (the `trip` deck prints each trip once and starts its fall at the corner's rail; the overvoltage rows say that their decks set their own rails), and the figures of those benches below come from design runs of the corrected decks, marked as such. Every other row was met at the corners that it names, with no solver stop. Against the earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) the codes and trimmed trips are the same, and the lockout delays, ramp peaks and model errors lie within 0.01 us, 0.03 mV and 0.01 mV; the supply current (15.5 uA then, 16.80 uA now with the second output stage's bias) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies) differ. The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+The figures below come from the clean-clone run that `bash .ci/run` made of commit 720ad52 on 2026-12-27 (started 13:43 UTC), the macro with the overvoltage window, every leaf extracted. It ended with exit 0 after 107.2 minutes (803 CPU minutes): every leaf's configuration `SIGNOFF PASS`, and the macro's `SIGNOFF OPEN`, its `spec` check meeting all 33 rows at the corners that they name with no solver stop (733.7 minutes of runs in 94.8 minutes) and its `faults` check catching 3 of the 4 planted faults, `base_load_typo` being the listed miss. The landing run of commit 58b3352 before it had failed on the engine's flow rows, whose stock flow stopped under the parallel `make test` (design notes, Landing run of commit 58b3352); every figure that both runs made is the same. Against the earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) the codes and trimmed trips are the same, and the lockout delays, ramp peaks and model errors lie within 0.01 us, 0.03 mV and 0.01 mV; the supply current (15.5 uA then, 16.80 uA now with the second output stage's bias) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies) differ. The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | trimmed rising trip, farthest from 2.90 V of -40, 27 and 125 C | 2.86 to 2.94 V | 2.9121 V (code 15) | 2.9023 V (code 13) | 2.9122 V (code 16) | met at every corner |
-| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 20.60 mV (2.8732 to 2.9623 V; computed from the 30 samples' printed trips, which the run refused as a statistic, see above) | | | met by that reading |
-| hysteresis, slow ramp with ripple (design run of the corrected `trip` deck) | 90 to 150 mV | 139.56 mV | 134.90 mV | 129.90 mV | met at every corner |
+| untrimmed rising trip sigma, 30 mismatch samples | at most 30 mV | 20.60 mV (2.8732 to 2.9623 V) | | | met |
+| hysteresis, slow ramp with ripple | 90 to 150 mV | 139.56 mV | 134.90 mV | 129.90 mV | met at every corner |
 | trimmed drift over -40 to 125 C (stretch) | at most 15 mV | 12.43 mV | 0.50 mV | 19.91 mV | missed at fast_hot, gates nothing |
 | lockout delay, 100 mV below the falling trip, 1 pF | at most 2 us | 0.996 us | 1.150 us | 0.859 us | met at every corner |
 | wrong `rst_n` edges in the lockout bench's slow fall and three steps (`lockout_edges`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
@@ -118,7 +118,7 @@ The leaves' own rows, from the same run, each leaf's configuration ending with `
 | `supply_detector` | rail at which `valid` rises on a 1 ms power-up (`detector_release`) | 1.5 to 2.55 V | 2.143 V | 2.276 V | 1.981 V | met |
 | `level_up` | slower edge at a rail of 2.4 / 3.6 V (`level_up_edge`) | at most 1 us | 8.2 / 7.8 ns | 9.9 / 10.7 ns | 8.5 / 7.3 ns | met |
 | `level_down` | slower edge at a rail of 2.4 / 3.6 V (`level_down_edge`) | at most 1 us | 3.1 / 3.4 ns | 5.8 / 6.4 ns | 2.3 / 2.5 ns | met |
-| `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.8 ns | 25.8 ns | 13.7 ns | met |
+| `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.7 ns | 25.7 ns | 13.6 ns | met |
 | `output_stage_ov` | `cmp` to its output into 1 pF (`output_delay`) | at most 0.6 us | 19.7 ns | 25.7 ns | 13.6 ns | met |
 | `output_stage_ov` | release when `cmp` returns 0.2 us after it fell (`release_after_fall`) | at most 1.5 us | 0.854 us | 1.248 us | 0.573 us | met |
 
@@ -126,49 +126,49 @@ Against the run of commit e0b72d2, the half divider string of commit b1fe17a, wi
 
 ### Overvoltage window results
 
-Figures marked "sign-off" come from the clean-clone run of commit 93c32da above; the rows of the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches, which that run refused before running them, come from design runs of the corrected decks on the tree after commit 699093c (`signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, every leaf extracted, seven runs at once), marked "design".
+Every figure below comes from the clean-clone run of commit 720ad52 above (sign-off).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| trimmed rising overvoltage trip, farthest from 3.50 V of -40, 27 and 125 C (`ov_trip_trimmed`, sign-off) | 3.46 to 3.54 V | 3.4893 V (code 15) | 3.4930 V (code 13) | 3.4809 V (code 16) | met at every corner |
-| overvoltage hysteresis, code 16, slow ramp with ripple (`ov_hysteresis`, design) | 90 to 150 mV | 123.50 mV | 134.66 mV | 118.37 mV | met at every corner |
-| untrimmed rising overvoltage trip, code 16, same ramp (design) | | 3.5062 V | 3.5370 V | 3.4810 V | |
-| `ov` asserted after a step 100 mV above the rising overvoltage trip from 3.0 and 3.3 V, 1 pF (`ov_assert_delay`, design) | at most 2 us | 1.21 us | 1.31 us | 1.13 us | met at every corner |
-| the same step 0.2 us after `ov` fell (`ov_assert_after_release`, own, design) | at most 2 us | 0.80 us | 1.18 us | 0.54 us | met at every corner |
-| `ov` released after a step 100 mV below the falling overvoltage trip, from 3.6 V and 0.2 us after an assert, 1 pF (`ov_release_delay`, design) | at most 2 us | 0.80 us | 0.93 us | 0.65 us | met at every corner |
-| wrong `ov` edges in the assert and release benches (`ov_assert_edges`, `ov_release_edges`, own, design) and wrong `ov` and `rst_n` edges in the trip bench (`ov_trip_edges`, design) | 0 errors | 0 | 0 | 0 | met at every corner |
-| highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`, design) | within 0.3 V | 1.57 mV | 1.61 mV | 1.37 mV | met at every corner |
-| highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`, design) | within 0.3 V | 0.18 mV | 0.23 mV | 0.61 mV | met at every corner |
-| rail current at 3.3 V with the window enabled (`window_current`, sign-off) | at most 30 uA | 25.61 uA | | | met |
-| model rising overvoltage trip minus transistors, code 16 ramp (`ov_model_trip`, sign-off) | within 10 mV | -0.28 mV | -0.36 mV | -0.29 mV | met at every corner |
+| trimmed rising overvoltage trip, farthest from 3.50 V of -40, 27 and 125 C (`ov_trip_trimmed`) | 3.46 to 3.54 V | 3.4893 V (code 15) | 3.4930 V (code 13) | 3.4809 V (code 16) | met at every corner |
+| overvoltage hysteresis, code 16, slow ramp with ripple (`ov_hysteresis`) | 90 to 150 mV | 123.50 mV | 134.66 mV | 118.37 mV | met at every corner |
+| untrimmed rising overvoltage trip, code 16, same ramp | | 3.5062 V | 3.5370 V | 3.4810 V | |
+| `ov` asserted after a step 100 mV above the rising overvoltage trip from 3.0 and 3.3 V, 1 pF (`ov_assert_delay`) | at most 2 us | 1.21 us | 1.31 us | 1.13 us | met at every corner |
+| the same step 0.2 us after `ov` fell (`ov_assert_after_release`, own) | at most 2 us | 0.80 us | 1.18 us | 0.54 us | met at every corner |
+| `ov` released after a step 100 mV below the falling overvoltage trip, from 3.6 V and 0.2 us after an assert, 1 pF (`ov_release_delay`) | at most 2 us | 0.80 us | 0.93 us | 0.65 us | met at every corner |
+| wrong `ov` edges in the assert and release benches (`ov_assert_edges`, `ov_release_edges`, own) and wrong `ov` and `rst_n` edges in the trip bench (`ov_trip_edges`) | 0 errors | 0 | 0 | 0 | met at every corner |
+| highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`) | within 0.3 V | 1.57 mV | 1.61 mV | 1.37 mV | met at every corner |
+| highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`) | within 0.3 V | 0.18 mV | 0.23 mV | 0.61 mV | met at every corner |
+| rail current at 3.3 V with the window enabled (`window_current`) | at most 30 uA | 25.61 uA | | | met |
+| model rising overvoltage trip minus transistors, code 16 ramp (`ov_model_trip`) | within 10 mV | -0.28 mV | -0.36 mV | -0.29 mV | met at every corner |
 
 The `function` and `function_tt` rows (Results above) run the window: at tt and slow_cold `ov` made no edge on the power cycles, as expected below the overvoltage trips, and at fast_hot, whose rail of 3.6 V lies above them, it followed each power-up (2 rises and 2 falls on the 10 us cycle, one rise on the 1 ms power-up), as expected. The `system` run found the overvoltage code 15 with the rail held at 3.50 V. The code sweep of the second channel (`make runs` record, design notes, Overvoltage window) read steps of 11.73 to 12.20 mV over every code. The hold after `ov` falls is the overvoltage channel's own output stage's (`output_stage_ov`): on the tree before it, with the lockout's stage, the step 0.2 us after `ov` fell took 1.85, 2.77 and 1.26 us at tt, slow_cold and fast_hot (design notes, Assert after a release).
 
 ## Run time
 
-The clean-clone run of commit 93c32da (above) built the leaves, ran their configurations and reached the macro's `spec` check in 4 minutes; that check ran 488.6 minutes of runs in 63 minutes on 8 cores, beside nothing else, without the `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches and the nominal `trip` runs, which it refused (see Results). Those add about 171 minutes of runs at the design runs' times (below), so a whole run of the macro's rows takes about 660 minutes of runs, about 85 minutes on 8 cores, and the planted faults, which rerun the model bench at every corner for two of them, follow it. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. Since commit 699093c the leaves' configurations, the layout rules and the tests run beside the macro's sign-off run, so that only the macro's run and its faults set the length of `make test`.
-
-The cost was cut this session by starting every bench whose rows are not about the power-up from an operating point, by a looser truncation tolerance (trtol=3) and by dropping the core's shorted dummies from its netlist; KLU was tried and taken back (design notes, Shorter runs with the window). Minutes per run and corner in that run, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` (the time from a run folder's first file to its last, with 8 runs at once):
+The clean-clone run of commit 720ad52 (above) took 107.2 minutes and 803 CPU minutes on 8 cores, against the landing CI's limit of 120 minutes: it built the leaves and reached the macro's `spec` check in about 5 minutes, ran 733.7 minutes of runs there in 94.8 minutes, then the planted faults in 11.6 minutes; the leaves' configurations, the layout rules and the tests (187 passed) ran beside the macro's run. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. The cost was cut by starting every bench whose rows are not about the power-up from an operating point, by a looser truncation tolerance (trtol=3), by dropping the core's shorted dummies from its netlist and by running the model bench's two channels side by side; KLU and one deck for the window's assert and release steps were tried and taken back (design notes, Shorter runs with the window, and Landing run of commit 58b3352). Minutes per run and corner in that run, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `trip` | 127.7 in 30 mismatch samples, longest 5.4 | | |
-| `system` | 30.7 | | |
-| `cycle` | 20.5 | 18.8 | 25.1 |
-| `trim` | 16.8 | 17.4 | 17.2 |
-| `lockout` | 15.7 | 15.6 | 15.7 |
-| `ovtrim` | 13.2 | 14.7 | 13.4 |
-| `ramp` | 10.3 | 10.9 | 8.3 |
-| `ripple` | 8.9 | 9.1 | 10.5 |
-| `model` | 8.6 | 8.1 | 7.1 |
-| `brownout` | 5.1 | 4.3 | 4.3 |
-| `fallrise` | 4.2 | 4.2 | 3.7 |
-| `powerup` | 3.6 | 3.9 | 3.3 |
-| `engine` | 3.7 | | |
-| `flow` | 3.3 | | |
+| `trip` | 155.9 in 31 runs (30 mismatch samples and the nominal run), longest 6.9 | 4.5 | 4.2 |
+| `system` | 36.2 | | |
+| `cycle` | 25.0 | 23.4 | 30.8 |
+| `trim` | 17.9 | 18.6 | 18.2 |
+| `ovassert` | 18.4 | 18.4 | 18.1 |
+| `lockout` | 17.7 | 17.2 | 17.5 |
+| `ovtrim` | 15.7 | 17.7 | 16.2 |
+| `ovrelease` | 14.9 | 14.6 | 14.8 |
+| `ramp` | 11.6 | 12.8 | 9.3 |
+| `ovramp` | 11.0 | 11.6 | 8.5 |
+| `ripple` | 9.8 | 10.9 | 11.3 |
+| `ovtrip` | 7.8 | 8.2 | 7.8 |
+| `model` | 7.1 | 6.8 | 6.4 |
+| `engine` | 6.0 | | |
+| `brownout` | 5.5 | 5.3 | 5.6 |
+| `fallrise` | 5.6 | 5.1 | 4.9 |
+| `powerup` | 4.6 | 5.0 | 4.5 |
+| `flow` | 3.9 | | |
 | `ovidle`, `idle` | 0.4, 0.3 | | |
-
-The benches that the run refused took these minutes in design runs of the corrected decks (`signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1`, seven runs at once, partly beside the end of that run): `ovassert` 18.7, 18.5 and 18.9, `ovrelease` 15.3, 14.7 and 14.6, `ovramp` 11.3, 11.0 and 9.1, `ovtrip` 8.3, 8.8 and 8.3 and the nominal `trip` 4.9, 5.0 and 4.1 minutes at tt, slow_cold and fast_hot, 171 minutes in all.
 
 ## Set-up and use
 

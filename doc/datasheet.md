@@ -55,11 +55,10 @@ The runs are these:
 
 | run | what it is |
 |---|---|
-| sign-off run | `bash .ci/run` on a clean clone of commit 93c32da, 2026-12-27, the macro with the overvoltage window and every leaf extracted, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). Every row that it ran was met with no run stopped; it refused the rows of the `trip` bench's nominal runs and of the window's `ovassert`, `ovrelease`, `ovramp` and `ovtrip` benches before running them, and the `trip` samples' statistic, for faults in those decks that were corrected after it (project overview, Results). Figures of those benches come from the window design runs of the corrected decks. |
+| sign-off run | `bash .ci/run` on a clean clone of commit 720ad52, 2026-12-27, the macro with the overvoltage window and every leaf extracted, which is also the run behind the results table of the project overview (Ouray-Trip, section Results). It ended with exit 0: every leaf `SIGNOFF PASS`, the macro `SIGNOFF OPEN` with all 33 of its rows met and the planted fault `base_load_typo` the listed miss. |
 | slow-ramp design runs | `make runs` and `signoff sim benches/runs/design.toml slowramp --corner CORNER --samples 0`, tt and fast_hot on the circuit of commit fb0971e, slow_cold on commit da218a6 |
 | slow_cold trip design run | `signoff sim signoff/ouray_trip.toml trip --corner slow_cold --samples 0` on commit da218a6 |
 | ripple pair design run | `signoff sim benches/runs/design.toml trippair --corner tt --samples 0` on the circuit of commit fb0971e |
-| window design runs | `signoff sim signoff/ouray_trip.toml BENCH --corner CORNER --samples 0 -j 1` on the working tree after commit 699093c, with the corrected `trip`, `ovassert`, `ovrelease`, `ovramp` and `ovtrip` decks, seven runs at once (design notes, Shorter runs with the window) |
 | code sweep design run | `signoff sim benches/runs/design.toml codesweep --corner tt --samples 0 -j 1` on commit b1fe17a, with the drawn half string (design notes, Drawn leaves) |
 
 A dash marks a corner at which the run gave no value, and a blank cell a figure that the run does not make at that corner.
@@ -70,9 +69,9 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | trim code found at 2.90 V and 27 C | 15 | 13 | 16 | | sign-off run, `trim` bench, extracted |
 | trimmed drift over -40 to 125 C | 12.4 mV | 0.5 mV | 19.9 mV | at most 15 mV (stretch) | sign-off run, `trim` bench, extracted |
 | untrimmed rising trip sigma, 30 mismatch samples | 20.60 mV | | | at most 30 mV | sign-off run, `trip` bench, extracted |
-| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9220 V | 2.9276 V | 2.8923 V | | window design runs, corrected `trip` bench, extracted |
+| untrimmed rising trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 2.9220 V | 2.9276 V | 2.8923 V | | sign-off run, `trip` bench, extracted |
 | untrimmed falling trip, same ramp | 2.7824 V | 2.7927 V | 2.7624 V | | as the row above |
-| hysteresis, same ramp | 139.6 mV | 134.9 mV | 129.9 mV | 90 to 150 mV | window design runs, corrected `trip` bench, extracted |
+| hysteresis, same ramp | 139.6 mV | 134.9 mV | 129.9 mV | 90 to 150 mV | sign-off run, `trip` bench, extracted |
 | hysteresis, 0.1 mV/us ramp without ripple | 117.6 mV | 119.0 mV | 115.3 mV | | slow-ramp design runs on earlier circuits, extracted core |
 | largest trim step | 12.40 mV | | | at most 14 mV | code sweep design run, extracted |
 | lockout delay, rail stepped 100 mV below the falling trip, 1 pF on `rst_n` | 1.00 us | 1.15 us | 0.86 us | at most 2 us | sign-off run, `lockout` bench, extracted |
@@ -90,21 +89,21 @@ The supply detector releases at 2.143, 2.276 and 1.981 V at tt, slow_cold and fa
 
 ### Overvoltage window
 
-With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. Figures marked "sign-off" come from the sign-off run; the others from the window design runs of the corrected decks (see the runs above).
+With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. Every figure of this table comes from the sign-off run.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 |---|---|---|---|---|---|
 | trimmed rising overvoltage trip, farthest from 3.50 V over -40, 27 and 125 C | 3.4893 V | 3.4930 V | 3.4809 V | 3.46 to 3.54 V | sign-off run, `ovtrim` bench, extracted |
 | overvoltage code found at 3.50 V and 27 C | 15 | 13 | 16 | | sign-off run, `ovtrim` bench, extracted |
 | trimmed overvoltage drift over -40 to 125 C | 17.5 mV | 9.3 mV | 26.0 mV | | sign-off run, `ovtrim` bench, extracted |
-| untrimmed rising overvoltage trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 3.5062 V | 3.5370 V | 3.4810 V | | window design runs, `ovtrip` bench, extracted |
-| untrimmed falling overvoltage trip, same ramp | 3.3828 V | 3.4023 V | 3.3626 V | | window design runs, `ovtrip` bench, extracted |
-| overvoltage hysteresis, same ramp | 123.5 mV | 134.7 mV | 118.4 mV | 90 to 150 mV | window design runs, `ovtrip` bench, extracted |
-| `ov` assert delay, rail stepped from 3.0 or 3.3 V to 100 mV above the rising overvoltage trip, 1 pF | 1.21 us | 1.31 us | 1.13 us | at most 2 us | window design runs, `ovassert` bench, extracted |
-| `ov` assert delay, the same step 0.2 us after `ov` fell | 0.80 us | 1.18 us | 0.54 us | at most 2 us | window design runs, `ovassert` bench, extracted |
-| `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us | 0.93 us | 0.65 us | at most 2 us | window design runs, `ovrelease` bench, extracted |
-| highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.57 mV | 1.61 mV | 1.37 mV | within 0.3 V | window design runs, `ovramp` bench, extracted |
-| highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.18 mV | 0.23 mV | 0.61 mV | within 0.3 V | window design runs, `ovramp` bench, extracted |
+| untrimmed rising overvoltage trip, code 16, 1 mV/us ramp with 20 mVpp of 100 kHz ripple | 3.5062 V | 3.5370 V | 3.4810 V | | sign-off run, `ovtrip` bench, extracted |
+| untrimmed falling overvoltage trip, same ramp | 3.3828 V | 3.4023 V | 3.3626 V | | sign-off run, `ovtrip` bench, extracted |
+| overvoltage hysteresis, same ramp | 123.5 mV | 134.7 mV | 118.4 mV | 90 to 150 mV | sign-off run, `ovtrip` bench, extracted |
+| `ov` assert delay, rail stepped from 3.0 or 3.3 V to 100 mV above the rising overvoltage trip, 1 pF | 1.21 us | 1.31 us | 1.13 us | at most 2 us | sign-off run, `ovassert` bench, extracted |
+| `ov` assert delay, the same step 0.2 us after `ov` fell | 0.80 us | 1.18 us | 0.54 us | at most 2 us | sign-off run, `ovassert` bench, extracted |
+| `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us | 0.93 us | 0.65 us | at most 2 us | sign-off run, `ovrelease` bench, extracted |
+| highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.57 mV | 1.61 mV | 1.37 mV | within 0.3 V | sign-off run, `ovramp` bench, extracted |
+| highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.18 mV | 0.23 mV | 0.61 mV | within 0.3 V | sign-off run, `ovramp` bench, extracted |
 | supply current at 3.3 V after release, window enabled | 25.61 uA | | | at most 30 uA | sign-off run, `ovidle` bench, extracted |
 | supply current at 3.3 V after release, `ov_en` low | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
 | model rising overvoltage trip minus transistors, code 16 ramp | -0.28 mV | -0.36 mV | -0.29 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
