@@ -83,7 +83,7 @@ The half-LSB segment is in the string only during the search, so the code found 
 
 ## Results
 
-The figures below come from the clean-clone run that `bash .ci/run` made of commit 720ad52 on 2026-12-27 (started 13:43 UTC), the macro with the overvoltage window, every leaf extracted. It ended with exit 0 after 107.2 minutes (803 CPU minutes): every leaf's configuration `SIGNOFF PASS`, and the macro's `SIGNOFF OPEN`, its `spec` check meeting all 33 rows at the corners that they name with no solver stop (733.7 minutes of runs in 94.8 minutes) and its `faults` check catching 3 of the 4 planted faults, `base_load_typo` being the listed miss. The landing run of commit 58b3352 before it had failed on the engine's flow rows, whose stock flow stopped under the parallel `make test` (design notes, Landing run of commit 58b3352); every figure that both runs made is the same. Against the earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) the codes and trimmed trips are the same, and the lockout delays, ramp peaks and model errors lie within 0.01 us, 0.03 mV and 0.01 mV; the supply current (15.5 uA then, 16.80 uA now with the second output stage's bias) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies) differ. The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+The figures below come from the clean-clone run that `bash .ci/run` made of commit 720ad52 on 2026-12-27 (started 13:43 UTC), the macro with the overvoltage window, every leaf extracted. It ended with exit 0 after 107.2 minutes (803 CPU minutes): every leaf's configuration `SIGNOFF PASS`, and the macro's `SIGNOFF OPEN`, its `spec` check meeting all 33 rows at the corners that they name with no solver stop (733.7 minutes of runs in 94.8 minutes) and its `faults` check catching 3 of the 4 planted faults, `base_load_typo` being the listed miss. The landing run of commit 58b3352 before it had failed on the engine's flow rows, whose stock flow stopped under the parallel `make test` (design notes, Landing run of commit 58b3352); of the figures that both runs made, the `trip` bench's hysteresis and the `ovassert` and `ovrelease` delays were compared and are the same, the others were not compared. Against the earlier lockout-only sign-off run of commit 9a6c702 (37.6 minutes) the codes and trimmed trips are the same, and the lockout delays, ramp peaks and model errors lie within 0.01 us, 0.03 mV and 0.01 mV; the supply current (15.5 uA then, 16.80 uA now with the second output stage's bias) and the untrimmed sigma (20.3 against 20.60 mV, the mismatch draws having moved with the dropped dummies) differ. The solver setting is backward Euler with trtol=3 (design notes, Shorter runs with the window). Every leaf cell is simulated as its extracted layout (Magic's capacitance-only extraction, the core with self-heating off in every npn13G2 as in its schematic and without its shorted dummies), with estimated wire loads on the nets between the leaves. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The leaves' own rows, from the same run, each leaf's configuration ending with `
 | `divider` | `base` within 1 mV after a 100 mV rail step (`divider_settling`) | at most 0.6 us | 0.451 us | 0.490 us | 0.428 us | met |
 | `divider_ov` | `base` within 1 mV after a 100 mV rail step at 3.50 V (`divider_ov_settling`) | at most 0.6 us | 0.516 us | 0.545 us | 0.492 us | met |
 | `supply_detector` | rail at which `valid` rises on a 1 ms power-up (`detector_release`) | 1.5 to 2.55 V | 2.143 V | 2.276 V | 1.981 V | met |
-| `level_up` | slower edge at a rail of 2.4 / 3.6 V (`level_up_edge`) | at most 1 us | 8.2 / 7.8 ns | 9.9 / 10.7 ns | 8.5 / 7.3 ns | met |
+| `level_up` | slower edge at a rail of 2.4 / 3.6 V (`level_up_edge`) | at most 1 us | 8.2 / 7.8 ns | 9.9 / 10.7 ns | 8.4 / 7.2 ns | met |
 | `level_down` | slower edge at a rail of 2.4 / 3.6 V (`level_down_edge`) | at most 1 us | 3.1 / 3.4 ns | 5.8 / 6.4 ns | 2.3 / 2.5 ns | met |
 | `output_stage` | `cmp` to `rst_n` into 1 pF (`output_delay`) | at most 0.6 us | 19.7 ns | 25.7 ns | 13.6 ns | met |
 | `output_stage_ov` | `cmp` to its output into 1 pF (`output_delay`) | at most 0.6 us | 19.7 ns | 25.7 ns | 13.6 ns | met |
@@ -146,7 +146,7 @@ The `function` and `function_tt` rows (Results above) run the window: at tt and 
 
 ## Run time
 
-The clean-clone run of commit 720ad52 (above) took 107.2 minutes and 803 CPU minutes on 8 cores, against the landing CI's limit of 120 minutes: it built the leaves and reached the macro's `spec` check in about 5 minutes, ran 733.7 minutes of runs there in 94.8 minutes, then the planted faults in 11.6 minutes; the leaves' configurations, the layout rules and the tests (187 passed) ran beside the macro's run. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. The cost was cut by starting every bench whose rows are not about the power-up from an operating point, by a looser truncation tolerance (trtol=3), by dropping the core's shorted dummies from its netlist and by running the model bench's two channels side by side; KLU and one deck for the window's assert and release steps were tried and taken back (design notes, Shorter runs with the window, and Landing run of commit 58b3352). Minutes per run and corner in that run, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` (the time from a run folder's first file to its last, with 8 runs at once):
+The clean-clone run of commit 720ad52 (above) took 107.2 minutes and 803 CPU minutes on 8 cores, against the landing CI's limit of 120 minutes: it started the macro's sign-off run about a minute in, whose `spec` check (configuring the netlists included) ran 733.7 minutes of runs in 94.8 minutes, then the planted faults in 11.6 minutes; the leaves' configurations, the layout rules and the tests (187 passed) ran beside the macro's run. Against the aim of 30 minutes and 200 CPU minutes this stays listed as `ci_time`. The cost was cut by starting every bench whose rows are not about the power-up from an operating point, by a looser truncation tolerance (trtol=3), by dropping the core's shorted dummies from its netlist and by running the model bench's two channels side by side; KLU and one deck for the window's assert and release steps were tried and taken back (design notes, Shorter runs with the window, and Landing run of commit 58b3352). Minutes per run and corner in that run, from `python3 doc/bench_times.py build/signoff/ouray_trip/spec` (the time from a run folder's first file to its last, with 8 runs at once):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -660,11 +660,20 @@ Run time. `python3 doc/bench_times.py` read 805.8 minutes of runs in the `spec` 
 
 The trip bench's 30 samples run the fall as well, which only the nominal runs' hysteresis needs. A sample run cannot be told from a nominal one inside the deck: sign-off writes the `seed` option into both, and the mismatch libraries differ only in their parameters.
 
-The clean-clone run of commit 720ad52 (both changes above; started 13:43 UTC, nothing else run beside it) ended with exit 0 after 107.2 minutes and 803 CPU minutes: every leaf's configuration `SIGNOFF PASS`, the macro's `SIGNOFF OPEN` with its `spec` check meeting all 33 rows (733.7 minutes of runs in 94.8 minutes, the stock flow in 3.9 minutes with the same slacks) and its faults check catching 3 of 4 in 694 s against 984 s, the model bench at 6.4 to 7.1 minutes a corner against 8.5 to 9.7. Every figure that it shares with the run of commit 58b3352 is the same; the untrimmed sigma of its 30 samples reads 20.60 mV.
+The clean-clone run of commit 720ad52 (both changes above; started 13:43 UTC, nothing else run beside it) ended with exit 0 after 107.2 minutes and 803 CPU minutes: every leaf's configuration `SIGNOFF PASS`, the macro's `SIGNOFF OPEN` with its `spec` check meeting all 33 rows (733.7 minutes of runs in 94.8 minutes, the stock flow in 3.9 minutes with the same slacks) and its faults check catching 3 of 4 in 694 s against 984 s, the model bench at 6.4 to 7.1 minutes a corner against 8.5 to 9.7. Of the figures that it shares with the run of commit 58b3352, the `trip` hysteresis and the `ovassert` and `ovrelease` delays were compared and are the same; the untrimmed sigma of its 30 samples reads 20.60 mV (2.8732 to 2.9623 V).
 
 ### Review of commits 58b3352 to 720ad52
 
 The diffs of `benches/model.py`, `flow/run_flow.py` and `tests/test_flow.py` were read again after the clean-clone run; the merged step deck, taken back before any commit, is described above and not kept. Found: a failure in the lockout channel's decks of the model bench now waits for the overvoltage channel's decks to end (at most about four minutes) before the bench exits with it, which the bench's failure path allows; nothing changed. The bench still runs each ngspice deck under `simulate.run_ngspice`'s time-out of 1500 s, a limit in seconds that this change did not add. Not read again: the README, the datasheet and `signoff/pending` edits beyond their figures, which were compared with the run's `spec/values.csv`, its run logs and the leaves' `values.csv`.
+
+### Review of the diff since commit 58b3352
+
+Read again as a whole after commit ef8cea3: the diffs of `benches/model.py`, `flow/run_flow.py`, `tests/test_flow.py`, `README.md`, `doc/datasheet.md`, `doc/design_notes.md` and `signoff/pending` against commit 58b3352. No netlist, deck or layout changed, so no device size, measure, edge count or mismatch draw is touched by the change. Found:
+
+- The README's leaf table gave `level_up` at fast_hot as 8.5 / 7.3 ns; the clean-clone run of commit 720ad52 read 8.4484 / 7.2427 ns, and the table now says 8.4 / 7.2 ns. The `output_stage` row (19.8, 25.8 and 13.7 ns, from an earlier run) was corrected to that run's 19.7, 25.7 and 13.6 ns when the table was moved to it.
+- The README's run-time paragraph said that the run reached the macro's `spec` check after about 5 minutes; the run folders show the macro's sign-off starting about one minute after the CI began, its `spec` time of 94.8 minutes including the netlists' configuration. Corrected.
+- The README and these notes said that every figure shared by the runs of commits 58b3352 and 720ad52 is the same; only the `trip` hysteresis and the `ovassert` and `ovrelease` delays were compared, because the earlier run's folder was removed before the rest were read. Both now say so.
+- Fix at the wrong depth, standing: the stock flow's failure came from `make test` handing `-j3 -k` and its job server to everything below the sign-off run. The fix removes them where the stock flow starts, which also guards `make flow` called from a parallel make, but the sign-off run itself still inherits them, and so do the commands that it starts: the planted faults' builds (`make layout`, `make netlist`, `make engine`) and the `reset` bench (`make -s reset-test`). Those ran without fault in the clean-clone run of commit 720ad52. Starting `signoff run` in the Makefile without MAKEFLAGS is the deeper fix; it was not made, because a change to the Makefile needs a whole clean-clone run (107 minutes) that did not fit in this session after the review.
 
 ## Model records
 
