@@ -352,3 +352,9 @@ and in ``signoff/pending``.
      - minor
      - Every note names its commit and reads as failure, cause, fix and run.
      - The design notes.
+   * - RV5
+     - The documents omitted VDDC's static current in both ``level_down``
+       shifters, and shipped the model's defaults of an earlier circuit.
+     - minor
+     - The documents state both.
+     - The README and the datasheet.

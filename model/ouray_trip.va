@@ -25,8 +25,12 @@ electrical decision, valid, output_lag, decision_ov, output_lag_ov;
 (* type="instance", units="V" *) parameter real trip_offset = 0.0;
 (* type="instance", units="V" *) parameter real trip_offset_ov = 0.0;
 
-// Defaults are the tt figures that the model bench wrote in
-// signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 on commit d3d6b0b
+// The fitted defaults are the tt figures of an earlier circuit and do not describe
+// this one. Take the parameters at each corner from the card that the model
+// bench writes (model_parameters.spice in its run folder). The lockout
+// channel's defaults are the tt figures that the model bench wrote in
+// signoff sim signoff/ouray_trip.toml model --corner tt --samples 0 on commit
+// d3d6b0b, before the half divider string of commit b1fe17a.
 
 // Core balance on a 1 mV/us rail ramp behind the divider's source resistance, less the release delay
 (* units="V" *) parameter real vb_star = 1.03365 from (0:inf);
@@ -54,7 +58,9 @@ parameter real ratio_hyst = 0.111666 from [0:inf);
 (* units="A" *) parameter real bias_current = 1.075855e-05 from [0:inf);
 
 // Overvoltage channel, its own core balance at 3.50 V and divider_ov's ratios
-// Defaults are the tt figures of the same bench on the drawn divider_ov
+// Defaults are the tt figures of the same bench on the drawn divider_ov, set
+// when the window was added in commit 7291ee8, before the channel had its own
+// output stage
 (* units="V" *) parameter real vb_star_ov = 1.038031 from (0:inf);
 parameter real ratio_code0_ov = 3.202023 from (1:inf);
 parameter real ratio_bit0_ov = 0.0117857 from [0:inf);

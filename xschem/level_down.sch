@@ -28,4 +28,4 @@ C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=in_n,out}
 C {lab_pin.sym} 460 -100 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 500 -70 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 500 -100 2 0 {name=l12 lab=VSS}
-T {weak pulls from the rail: with VDDC absent both inverters are off, and a floating in_n stopped the solver; under 1 uA of VDDC when up} 520 -120 0 0 0.2 0.2 {}
+T {weak pulls from the rail: with VDDC absent both inverters are off, and a floating in_n stopped the solver; while VDDC is up one of in_n and out is high, so one pull always draws a static current from VDDC} 520 -120 0 0 0.2 0.2 {}

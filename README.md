@@ -4,7 +4,7 @@ Ouray-Trip is a trimmed undervoltage-lockout hard macro for IHP SG13G2. It watch
 
 The reference and the comparator are one stage. An npn13G2 pair with a 4:1 emitter ratio is biased from a tap of an rppd divider, and its two branch currents are compared through a degenerated PMOS mirror. The trip falls where the tap reaches the pair's balance voltage VB* (1.025 V at tt in the core balance run of `make runs`, schematic core), so the rising trip is VB* times the divider ratio. The core follows the bandgap comparator of *Design of a high-precision undervoltage lockout circuit with an anti-false-flip function* (Journal of Central South University, Science and Technology, 2017), section 2.2, and the supply detector has the role of that paper's anti-false-flip circuit (section 2.1).
 
-Every leaf cell is drawn by its own short Magic script, and every row of the macro simulates the extracted layouts of all eight, with estimated wire loads on the nets between them until the top cell is drawn. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow.
+Every leaf cell is drawn by its own short Magic script, and every row of the macro simulates the extracted layouts of all eight, with estimated wire loads on the nets between them until the top cell is drawn. A Verilog-A model of the macro, with parameters taken from block simulations at each corner, is checked against the transistors, and the trim engine goes through the kit's stock OpenROAD flow. The model's defaults are the tt figures of an earlier circuit and do not describe this one. Take the parameters at each corner from the card that the `model` bench writes (`model_parameters.spice` in its run folder, `build/signoff/ouray_trip/spec/model/CORNER/` after `make test`).
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ Every leaf cell is drawn by its own short Magic script, and every row of the mac
 |---|---|---|
 | VDD | 2.4 to 3.6 V | monitored rail, the only supply of the lockout function |
 | VSS | 0 V | ground and substrate |
-| VDDC | 1.08 to 1.32 V | core supply, used by the search path only |
+| VDDC | 1.08 to 1.32 V | core supply, used by the search path only. While VDDC is up, in mission too, both `level_down` shifters draw a static current from it. |
 | trim[4:0] | VDD | mission trim code from rail-level straps or fuses; code up moves the trip up by about 12 mV |
 | test_en | VDD | test enable, tied to VSS in mission; while it is low, `scode` and `force` cannot reach the macro |
 | scode[4:0] | VDDC | code under test from the engine, used only while `force` and `test_en` are high |
@@ -95,7 +95,7 @@ The figures below come from the clean-clone run that `bash .ci/run` made of comm
 | wrong `rst_n` edges in the lockout bench's slow fall and three steps (`lockout_edges`, own) | 0 errors | 0 | 0 | 0 | met at every corner |
 | highest `rst_n` on a 10 us ramp to 2.80 V | within 0.3 V | 1.52 mV | 1.55 mV | 1.34 mV | met at every corner |
 | highest `rst_n` on a 1 ms ramp to 2.80 V | within 0.3 V | 0.17 mV | 0.22 mV | 0.59 mV | met at every corner |
-| supply current at 3.3 V after release, `ov_en` low | at most 20 uA | 16.80 uA | | | met |
+| supply current at 3.3 V after release, `ov_en` low, the current from VDD (VDDC's current not included) | at most 20 uA | 16.80 uA | | | met |
 | both searches, both burns and a rail cycle through the window with the engine in the loop (`function_tt`) | 0 errors | 0 (codes 15 and 15; 5 rises and 4 falls of `rst_n`, 3 and 3 of `ov`, as expected) | | | met; the sign-off table marks it "on the schematic", since the deck holds the engine's kit buffers, which no layout of the project draws |
 | power-up in 10 us, dip to 1.0 V, recovery, power-down and 1 ms power-up with the window, every `rst_n` and `ov` edge counted (`function`) | 0 errors | 0 | 0 | 0 | met at every corner |
 | worst release after 10 us and 1 ms power-ups and a dip to 1.0 V | at most 20 us | 0.69 us | 1.44 us | 0.57 us | met at every corner |
@@ -139,7 +139,7 @@ Every figure below comes from the clean-clone run of commit 720ad52 above (sign-
 | wrong `ov` edges in the assert and release benches (`ov_assert_edges`, `ov_release_edges`, own) and wrong `ov` and `rst_n` edges in the trip bench (`ov_trip_edges`) | 0 errors | 0 | 0 | 0 | met at every corner |
 | highest `ov` on a 10 us power-up to 3.3 V (`ov_ramp_10us`) | within 0.3 V | 1.57 mV | 1.61 mV | 1.37 mV | met at every corner |
 | highest `ov` on a 1 ms power-up to 3.3 V (`ov_ramp_1ms`) | within 0.3 V | 0.18 mV | 0.23 mV | 0.61 mV | met at every corner |
-| rail current at 3.3 V with the window enabled (`window_current`) | at most 30 uA | 25.61 uA | | | met |
+| supply current at 3.3 V with the window enabled, the current from VDD, VDDC's current not included (`window_current`) | at most 30 uA | 25.61 uA | | | met |
 | model rising overvoltage trip minus transistors, code 16 ramp (`ov_model_trip`) | within 10 mV | -0.28 mV | -0.36 mV | -0.29 mV | met at every corner |
 
 The `function` and `function_tt` rows (Results above) run the window: at tt and slow_cold `ov` made no edge on the power cycles, as expected below the overvoltage trips, and at fast_hot, whose rail of 3.6 V lies above them, it followed each power-up (2 rises and 2 falls on the 10 us cycle, one rise on the 1 ms power-up), as expected. The `system` run found the overvoltage code 15 with the rail held at 3.50 V. The code sweep of the second channel (`make runs` record, design notes, Overvoltage window) read steps of 11.73 to 12.20 mV over every code. The hold after `ov` falls is the overvoltage channel's own output stage's (`output_stage_ov`): on the tree before it, with the lockout's stage, the step 0.2 us after `ov` fell took 1.85, 2.77 and 1.26 us at tt, slow_cold and fast_hot (design notes, Assert after a release).

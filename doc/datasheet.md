@@ -12,7 +12,7 @@ The overvoltage channel is a second instance of the core behind its own divider,
 |---|---|---|---|
 | VDD | supply | 2.4 to 3.6 V | monitored rail and the only supply of the lockout function |
 | VSS | supply | 0 V | ground and substrate |
-| VDDC | supply | 1.08 to 1.32 V | core supply of the search path, needed only while trimming |
+| VDDC | supply | 1.08 to 1.32 V | core supply of the search path, needed only while trimming. While VDDC is up, in mission too, both `level_down` shifters draw a static current from it. |
 | trim[4:0] | input | VDD | mission trim code from rail-level straps or fuses, a higher code moves the trip up by about 12 mV |
 | test_en | input | VDD | test enable, tie to VSS in mission |
 | scode[4:0] | input | VDDC | code under test from the search engine, used only while `force` and `test_en` are high |
@@ -24,7 +24,7 @@ The overvoltage channel is a second instance of the core behind its own divider,
 | ov | output | VDD | high while the rail is above the overvoltage trip and `ov_en` is high, up to 1 pF of load |
 | flag_ov | output | VDDC | overvoltage decision for the search engine, high when the rail is above the overvoltage trip, not gated by `force` |
 
-The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because a search engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low. While `test_en` is low, `scode` and `force` cannot reach the macro whatever VDDC and the engine do. With `test_en` high, a lost VDDC turns `force` and `scode` off inside the macro, so the trip returns to the `trim` code and `rst_n` follows the rail (design run at tt, schematic, in the design notes under DR2); each level shifter then draws up to 0.63 uA from VDD while its output is high in test mode, and nothing in mission.
+The mission trip never depends on VDDC. Tie `test_en` to VSS in mission, because a search engine that powers up unreset on a live VDDC could otherwise raise `force` and hold `rst_n` low. While `test_en` is low, `scode` and `force` cannot reach the macro whatever VDDC and the engine do. With `test_en` high, a lost VDDC turns `force` and `scode` off inside the macro, so the trip returns to the `trim` code and `rst_n` follows the rail (design run at tt, schematic, in the design notes under DR2); each `level_up` then draws up to 0.63 uA from VDD while its output is high in test mode, and nothing in mission.
 
 ## Operating conditions
 
@@ -49,7 +49,7 @@ The figures below are simulated at these corners:
 
 ## Electrical characteristics
 
-Each figure names the run that made it and the view that was simulated. "Extracted" means that every leaf was simulated as its extracted layout (Magic's capacitance-only extraction) with estimated wire loads between the leaves; "extracted core" marks the earlier runs in which only the core was, and every other leaf was its schematic. "Model" means the macro's Verilog-A model, with parameters from block simulations at the same corner.
+Each figure names the run that made it and the view that was simulated. "Extracted" means that every leaf was simulated as its extracted layout (Magic's capacitance-only extraction) with estimated wire loads between the leaves; "extracted core" marks the earlier runs in which only the core was, and every other leaf was its schematic. "Model" means the macro's Verilog-A model, with parameters from block simulations at the same corner. The model's defaults are the tt figures of an earlier circuit and do not describe this one. Take the parameters at each corner from the card that the `model` bench writes (`model_parameters.spice` in its run folder, `build/signoff/ouray_trip/spec/model/CORNER/` after `make test`).
 
 The runs are these:
 
@@ -79,7 +79,7 @@ A dash marks a corner at which the run gave no value, and a blank cell a figure 
 | highest `rst_n` on a 1 ms ramp from 0 to 2.80 V, VDDC at 0 V | 0.17 mV | 0.22 mV | 0.59 mV | at most 0.3 V | sign-off run, `ramp` bench, extracted |
 | worst release after 10 us and 1 ms power-ups and a dip to 1.0 V, from the rail passing 2.94 V | 0.69 us | 1.44 us | 0.57 us | at most 20 us | sign-off run, `cycle` bench, extracted |
 | wrong `rst_n` edges on power cycles, brown-outs, a 10 ms power-up, slow ramps and 1 MHz ripple, VDDC at 0 V | 0 | 0 | 0 | 0 | sign-off run, `cycle`, `brownout`, `powerup`, `fallrise` and `ripple` benches, extracted |
-| supply current at 3.3 V after release, `ov_en` low, divider and every bias included | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
+| supply current at 3.3 V after release, `ov_en` low, the current from VDD (VDDC's current not included) | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
 | errors in both searches, both burns and a rail cycle through the window with the engine in the loop | 0 (codes 15 and 15) | | | 0 | sign-off run, `system` bench, extracted leaves with the engine's kit buffers; every `rst_n` and `ov` edge counted (5 rises and 4 falls, 3 and 3, as expected) |
 | model rising trip minus transistor rising trip, code 16 ramp | -0.35 mV | -0.39 mV | -0.37 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
@@ -104,8 +104,8 @@ With `ov_en` high, `ov` is high while the rail is above the overvoltage trip. Ev
 | `ov` release delay, rail stepped from 3.6 V, or 0.2 us after an assert, to 100 mV below the falling overvoltage trip, 1 pF | 0.80 us | 0.93 us | 0.65 us | at most 2 us | sign-off run, `ovrelease` bench, extracted |
 | highest `ov` on a 10 us power-up to 3.3 V, VDDC at 0 V | 1.57 mV | 1.61 mV | 1.37 mV | within 0.3 V | sign-off run, `ovramp` bench, extracted |
 | highest `ov` on a 1 ms power-up to 3.3 V, VDDC at 0 V | 0.18 mV | 0.23 mV | 0.61 mV | within 0.3 V | sign-off run, `ovramp` bench, extracted |
-| supply current at 3.3 V after release, window enabled | 25.61 uA | | | at most 30 uA | sign-off run, `ovidle` bench, extracted |
-| supply current at 3.3 V after release, `ov_en` low | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
+| supply current at 3.3 V after release, window enabled, the current from VDD (VDDC's current not included) | 25.61 uA | | | at most 30 uA | sign-off run, `ovidle` bench, extracted |
+| supply current at 3.3 V after release, `ov_en` low, the current from VDD (VDDC's current not included) | 16.80 uA | | | at most 20 uA | sign-off run, `idle` bench, extracted |
 | model rising overvoltage trip minus transistors, code 16 ramp | -0.28 mV | -0.36 mV | -0.29 mV | within 10 mV | sign-off run, `model` bench, model against extracted |
 
 `divider_ov` settles `base` within 1 mV of a 100 mV rail step at 3.50 V in 0.516, 0.545 and 0.492 us at tt, slow_cold and fast_hot (its own configuration, extracted). After `ov` falls, the overvoltage channel's output stage (`output_stage_ov`) holds its decision for a shorter time than the lockout's while the hysteresis moves the second core's base: `cmp` returning 0.2 us after a fall is followed by `ov` in 0.854, 1.248 and 0.573 us at tt, slow_cold and fast_hot (sign-off run, its own configuration, extracted).
