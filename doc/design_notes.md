@@ -675,6 +675,19 @@ Read again as a whole after commit ef8cea3: the diffs of `benches/model.py`, `fl
 - The README and these notes said that every figure shared by the runs of commits 58b3352 and 720ad52 is the same; only the `trip` hysteresis and the `ovassert` and `ovrelease` delays were compared, because the earlier run's folder was removed before the rest were read. Both now say so.
 - Fix at the wrong depth, standing: the stock flow's failure came from `make test` handing `-j3 -k` and its job server to everything below the sign-off run. The fix removes them where the stock flow starts, which also guards `make flow` called from a parallel make, but the sign-off run itself still inherits them, and so do the commands that it starts: the planted faults' builds (`make layout`, `make netlist`, `make engine`) and the `reset` bench (`make -s reset-test`). Those ran without fault in the clean-clone run of commit 720ad52. Starting `signoff run` in the Makefile without MAKEFLAGS is the deeper fix; it was not made, because a change to the Makefile needs a whole clean-clone run (107 minutes) that did not fit in this session after the review.
 
+### VDDC's current and the model's defaults
+
+**VDDC's current left out of the documents.** The `level_down` schematic's comment gave its weak pulls "under 1 uA of VDDC when up", and the README and the datasheet gave VDDC as a supply of the search path alone, with supply-current rows that said "divider and every bias included". Cause: the `idle` and `ovidle` benches read the VDD source alone, and the comment's figure came from no recorded run; read from the schematic, one of `in_n` and `out` is high whenever VDDC is up, so one of the two pulls (sg13_hv_nmos, W 0.5 um, L 40 um, gate on VDD) always conducts from VDDC, in mission too. Fix (commit 651cc26, documents and that comment only): the VDDC rows say that both `level_down` shifters draw a static current from VDDC while it is up, and the supply-current rows say that they give the current from VDD without VDDC's. No run of the project measures VDDC's current, so no figure is given; the `level_down` netlist written by xschem is the same before and after the comment's change.
+
+**Model defaults of earlier circuits.** The fitted defaults in `model/ouray_trip.va` are the model bench's tt figures of commit d3d6b0b (lockout channel) and of commit 7291ee8 (overvoltage channel, before it had its own output stage). Cause: the bench writes its card at run time, and the defaults were not renewed as the circuit changed. Fix (commit 651cc26, words): the README, the datasheet and the model's comment say so and point to the card, `model_parameters.spice` in `build/signoff/ouray_trip/spec/model/CORNER/`, where the clean-clone run of commit 651cc26 wrote it at all three corners; its tt card differs from the defaults (ratio_hyst_ov 0.1001 against 0.1112, divider_conductance 1.427e-06 against 7.227e-07 S). The defaults were not changed, because the `engine` bench runs on them.
+
+### Review of the diff since commit 948969e
+
+Read as a whole: the diffs of `README.md`, `doc/datasheet.md`, `doc/design_review.rst`, `model/ouray_trip.va`, `signoff/ouray_trip.toml` and `xschem/level_down.sch` against commit 948969e. No device, deck, measure, edge count or mismatch draw changed. No new figure was added to the documents. Found, and left as it is:
+
+- Written more than once: the model's defaults sentence and the card's path stand in the README, the datasheet and the model's comment, and the VDDC sentence stands in the README and the datasheet. Issue 20 asks for each place, and the datasheet is read without the README. The datasheet's overvoltage table repeats the lockout's supply-current row of its main table, as it did before this change.
+- Fix at the wrong depth, standing: the documents give no figure for VDDC's current, because no bench reads it. The deeper fix is for the `idle` bench to read its VDDC source as well. The model draws no current from VDDC, and its defaults still describe earlier circuits. None of these was made, because issue 20 asks for documents alone.
+
 ## Model records
 
 These records run the Verilog-A model, not the transistors. At each corner its parameters come from the `model` bench's own block simulations (`benches/model.py`, called through its `block_parameters`), which run the divider, the supply detector and the output stage as schematics and the core as its extracted layout. Both records were made on the circuit of commit 5be34fd (the working tree differed from it only in the `system` bench, which neither record runs) and recorded in commit 274a6c2. They used the sign-off solver setting at every corner, by `make model-codes` and `make model-search`, which call `signoff sim benches/runs/design.toml modelcodes --corner tt,slow_cold,fast_hot --samples 0 -j 1` and `signoff sim benches/runs/design.toml modelsearch --corner tt --samples 0 -j 1`. Every block deck of both completed, and neither met a solver stop or the unreadable line below.
